@@ -1,0 +1,26 @@
+# ugrol: the README's two commands (make main, make test) and the CI slice. Each sets up .venv on first use.
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+JOBS ?= 2
+
+.PHONY: main test ci-slice
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11), "ugrol needs Python 3.11, found " + sys.version'
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# The main job: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 into runs/main/, then proof 1 on what it wrote.
+main: $(VENV)/installed
+	$(VENV)/bin/ugrol characterise --run main --cell dfxtp_1 --corner tt_025C_1v80 -j $(JOBS)
+	$(VENV)/bin/ugrol verify --run main -j $(JOBS)
+
+# The tests (.ci/run calls this).
+test: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q
+
+# The CI slice: the same rebuild into runs/ci/, which signoff's [[rebuilt]] compares with samples/.
+ci-slice: $(VENV)/installed
+	$(VENV)/bin/ugrol characterise --run ci --cell dfxtp_1 --corner tt_025C_1v80 -j $(JOBS)
+	$(VENV)/bin/ugrol verify --run ci -j $(JOBS)

@@ -1,0 +1,299 @@
+* ugrol constraint search: ${cell} ${timing_type} ${edge}_constraint, corner ${corner}
+* One 3 x 3 table: for each (related_pin_transition, constrained_pin_transition) a relaxed reference,
+* a coarse sweep of the data-to-clock offset and two bisections (goal, pushout).
+* Generated from decks/constraint.sp by ugrol.characterise; values are in seconds and volts.
+* mode 1 = setup (data moves to the captured value before the clock edge, offset = data leads clock);
+* mode 2 = hold (data moves to the captured value early and leaves it after the clock edge, offset = data lags clock).
+* Both modes start with the output opposite to the captured value, so a pass is an output that switches.
+
+* ---- circuit
+.lib "${models}" ${section}
+.include "${netlist}"
+.temp ${temp}
+.option ${options} noinit
+vpwr vpwr 0 ${vdd}
+vpb vpb 0 ${vdd}
+vgnd vgnd 0 0
+vnb vnb 0 0
+${instance}
+cload ${output} 0 ${load}
+
+* ---- stimulus (rewritten before every trial by alter)
+vclk ${related} 0 pwl(0 0 1 0)
+vdat ${pin} 0 pwl(0 ${vold} 1 ${vold})
+
+* ---- measurements are made in .control, each after a sentinel:
+* a failed .measure leaves the sentinel, printed as ABSENT; a transient cut short prints ABORTED.
+
+.control
+set noaskquit
+save v(${related}) v(${pin}) v(${output})
+* ---- parameters of this table
+let mode = ${mode}
+let vdd = ${vdd}
+let vold = ${vold}
+let vnew = ${vnew}
+let vth = ${vth}
+let vin = ${vin}
+let pin = ${pin_share}
+let rampk = ${rampk}
+let quick = ${quick}
+let refguess = ${refguess}
+let nsweep = ${nsweep}
+let capn = ${cap}
+let pushk = ${pushk}
+let tolabs = ${tolabs}
+let tolrel = ${tolrel}
+let sgn = ${sgn}
+* a trailing 0 keeps a one-value index a vector; the loops stop before it
+compose slewc values ${index_1} 0
+compose slewd values ${index_2} 0
+let pgoal = vector(nsweep)
+let ppush = vector(nsweep)
+let i = 0
+while i lt length(slewc) - 1
+let j = 0
+while j lt length(slewd) - 1
+  let sc = slewc[i]
+  let sd = slewd[j]
+  let rc = sc * rampk
+  let rd = sd * rampk
+  let rq = quick * rampk
+  let phase = 0
+  let k = 0
+  let n = 0
+  let last = 0
+  let ref = refguess
+  let w = refguess + rc + rd
+  let off = w
+  let lo = 0
+  let hi = 0
+  let entryok = 1
+  while phase lt 5
+    * ---- one trial at offset off
+    let tc1 = rc + rq + 5e-11
+    let tf1 = tc1 + 1.5 * w
+    let tc2 = tc1 + 3 * w
+    let tsamp = tc2 + 2 * ref
+    let tstop = tc2 + 2.5 * ref
+    let a1 = tc1 - pin * rc
+    let a2 = a1 + rc
+    let b1 = tf1 - (1 - pin) * rc
+    let b2 = b1 + rc
+    let c1 = tc2 - pin * rc
+    let c2 = c1 + rc
+    alter @vclk[pwl] = [ 0 0 $&a1 0 $&a2 $&vdd $&b1 $&vdd $&b2 0 $&c1 0 $&c2 $&vdd ]
+    if mode eq 1
+      let td = tc2 - off
+      let sh = (vnew gt vold) * pin + (vnew lt vold) * (1 - pin)
+      let d1 = td - sh * rd
+      let d2 = d1 + rd
+      alter @vdat[pwl] = [ 0 $&vold $&d1 $&vold $&d2 $&vnew ]
+    else
+      let te = tc2 - 2 * w
+      let sh = (vnew gt vold) * pin + (vnew lt vold) * (1 - pin)
+      let e1 = te - sh * rq
+      let e2 = e1 + rq
+      let tr = tc2 + off
+      let d1 = tr - (1 - sh) * rd
+      let d2 = d1 + rd
+      alter @vdat[pwl] = [ 0 $&vold $&e1 $&vold $&e2 $&vnew $&d1 $&vnew $&d2 $&vold ]
+    end
+    let tstop = tstop + (d2 + 1e-11 - tstop) * (d2 + 1e-11 gt tstop)
+    let tmax = ${tmax_share} * ref
+    destroy all
+    tran $&tmax $&tstop 0 $&tmax
+    let tend = -1
+    let tck = -1
+    let tq = -1
+    let vs = -1000
+    let tend = time[length(time) - 1]
+    meas tran tck when v(${related})=$&vin rise=2
+    if sgn gt 0
+      meas tran tq when v(${output})=$&vth rise=last td=$&tc2
+    else
+      meas tran tq when v(${output})=$&vth fall=last td=$&tc2
+    end
+    meas tran vs find v(${output}) at=$&tsamp
+    let tdc = -1
+    meas tran tdc when v(${pin})=$&vin cross=last
+    set s_end = "$&tend"
+    set s_ck = "$&tck"
+    set s_q = "$&tq"
+    set s_vs = "$&vs"
+    set s_dc = "$&tdc"
+    destroy all
+    * ---- judge (search.py judges every printed line again)
+    let aborted = ($s_end lt tstop * 0.9999) | ($s_ck lt 0) | ($s_vs lt -999) | ($s_dc lt 0)
+    let dck = ($s_ck - tc2)
+    let dq = ($s_q - $s_ck)
+    let gm = ($s_vs - vth) * sgn
+    let pm = pushk * ref - dq
+    let goal = gm gt 0
+    let push = (gm gt 0) & ($s_q gt 0) & (pm ge 0)
+    let offps = off * 1e12
+    let datps = ($s_dc - $s_ck) * 1e12
+    let dckps = dck * 1e12
+    let dqps = dq * 1e12
+    let sampps = (tsamp - $s_ck) * 1e12
+    let endps = ($s_end - tc2) * 1e12
+    let refps = ref * 1e12
+    let pmps = pm * 1e12
+    if phase eq 0
+      set s_phase = REF0
+    end
+    if phase eq 1
+      set s_phase = REF
+    end
+    if phase eq 2
+      set s_phase = SWEEP
+    end
+    if phase eq 3
+      set s_phase = GOAL
+    end
+    if phase eq 4
+      set s_phase = PUSHOUT
+    end
+    if aborted
+      echo TRIAL $&i $&j $s_phase $&n off=$&offps ABORTED
+      quit
+    end
+    if $s_q lt 0
+      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$&dckps dat=$&datps q=ABSENT samp=$&sampps vs=$s_vs gm=$&gm ref=$&refps pm=ABSENT end=$&endps goal=$&goal push=$&push
+    else
+      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$&dckps dat=$&datps q=$&dqps samp=$&sampps vs=$s_vs gm=$&gm ref=$&refps pm=$&pmps end=$&endps goal=$&goal push=$&push
+    end
+    * ---- next step of the search
+    if phase eq 0
+      if goal eq 0
+        echo FAILED $&i $&j REF0 the relaxed trial did not capture
+        let entryok = 0
+        let phase = 5
+      else
+        let ref = dq
+        let w = ref + rc + rd
+        let off = w
+        let phase = 1
+      end
+    else
+    if phase eq 1
+      if goal eq 0
+        echo FAILED $&i $&j REF the relaxed trial did not capture
+        let entryok = 0
+        let phase = 5
+      else
+        let ref = dq
+        let tol = tolrel * ref
+        if tol lt tolabs
+          let tol = tolabs
+        end
+        let tolps = tol * 1e12
+        let refps = ref * 1e12
+        echo REFERENCE $&i $&j ref=$&refps tol=$&tolps w=$&offps
+        let phase = 2
+        let k = 0
+        let off = -w
+      end
+    else
+    if phase eq 2
+      let pgoal[$&k] = goal
+      let ppush[$&k] = push
+      let k = k + 1
+      let off = -w + k * 2 * w / (nsweep - 1)
+      if k ge nsweep
+        * ---- brackets: exactly one change from fail to pass, for each definition
+        let cg = 0
+        let cp = 0
+        let m = 1
+        let glo = 0
+        let plo = 0
+        while m lt nsweep
+          let mm = m - 1
+          if pgoal[$&m] ne pgoal[$&mm]
+            let cg = cg + 1
+            let glo = m - 1
+          end
+          if ppush[$&m] ne ppush[$&mm]
+            let cp = cp + 1
+            let plo = m - 1
+          end
+          let m = m + 1
+        end
+        let gok = (cg eq 1) & (pgoal[0] eq 0)
+        let pok = (cp eq 1) & (ppush[0] eq 0)
+        let glops = (-w + glo * 2 * w / (nsweep - 1)) * 1e12
+        let plops = (-w + plo * 2 * w / (nsweep - 1)) * 1e12
+        echo SWEEP $&i $&j goal changes=$&cg at=$&glops
+        echo SWEEP $&i $&j pushout changes=$&cp at=$&plops
+        let phase = 3
+        let n = 0
+        let last = 0
+        let lo = -w + glo * 2 * w / (nsweep - 1)
+        let hi = lo + 2 * w / (nsweep - 1)
+        let off = (lo + hi) / 2
+        if gok eq 0
+          echo FAILED $&i $&j GOAL no single change from fail to pass in the sweep
+          let entryok = 0
+          let phase = 4
+          let lo = -w + plo * 2 * w / (nsweep - 1)
+          let hi = lo + 2 * w / (nsweep - 1)
+          let off = (lo + hi) / 2
+          if pok eq 0
+            echo FAILED $&i $&j PUSHOUT no single change from fail to pass in the sweep
+            let phase = 5
+          end
+        end
+      end
+    else
+    if (phase eq 3) | (phase eq 4)
+      let n = n + 1
+      if ((phase eq 3) & (goal eq 1)) | ((phase eq 4) & (push eq 1))
+        let hi = off
+        let last = 1
+      else
+        let lo = off
+        let last = 0
+      end
+      let done = ((hi - lo) lt tol) & (last eq 1)
+      if done
+        let hips = hi * 1e12
+        if phase eq 3
+          echo RESULT $&i $&j goal $&hips
+        else
+          echo RESULT $&i $&j pushout $&hips
+        end
+      end
+      if (done eq 0) & (n ge capn)
+        echo FAILED $&i $&j $s_phase the trial cap was reached
+        let entryok = 0
+        let done = 1
+      end
+      let off = (lo + hi) / 2
+      if done
+        let phase = phase + 1
+        let n = 0
+        let last = 0
+        if phase eq 4
+          let lo = -w + plo * 2 * w / (nsweep - 1)
+          let hi = lo + 2 * w / (nsweep - 1)
+          let off = (lo + hi) / 2
+          if pok eq 0
+            echo FAILED $&i $&j PUSHOUT no single change from fail to pass in the sweep
+            let entryok = 0
+            let phase = 5
+          end
+        end
+      end
+    end
+    end
+    end
+    end
+  end
+  let j = j + 1
+end
+let i = i + 1
+end
+echo DONE
+quit
+.endc
+.end

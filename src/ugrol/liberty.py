@@ -1,0 +1,529 @@
+"""Liberty writing and reading of ugrol cell results, and Liberty-style table interpolation.
+
+A Cell result is the JSON-serialisable dict of the interface note, in SI units (s, F). The writer converts to
+the units of the kit header. The reader goes through liberty-parser and converts back to SI.
+"""
+
+import math
+import os
+import re
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import UgrolError
+
+LIBRARY_PREFIX = "ugrol_sky130_fd_sc_hd__"
+DEFINITIONS = ("goal", "pushout")
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+_CAP_VARIABLES = ("total_output_net_capacitance",)
+
+_IDENT = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Interpolation
+
+
+def _interval(index, v):
+    """(lower, upper, weight of upper) of v on an index; the first or last interval outside the index."""
+    n = len(index)
+    if n == 1:
+        return 0, 0, 0.0
+    i = int(np.searchsorted(index, v, side="right")) - 1
+    i = min(max(i, 0), n - 2)
+    return i, i + 1, (v - index[i]) / (index[i + 1] - index[i])
+
+
+def bilinear(table, x, y):
+    """Liberty-style interpolation of a 2-D table at index_1 = x, index_2 = y.
+
+    Linear in each axis between the neighbouring index points; outside the index, linear extrapolation from
+    the first or last interval. An axis with one point is constant along that axis.
+    """
+    i1 = np.asarray(table["index_1"], dtype=float)
+    i2 = np.asarray(table["index_2"], dtype=float)
+    v = np.asarray(table["values"], dtype=float)
+    if v.shape != (len(i1), len(i2)):
+        raise UgrolError(f"bilinear: values have shape {v.shape}, indices ({len(i1)}, {len(i2)})")
+    a0, a1, ta = _interval(i1, float(x))
+    b0, b1, tb = _interval(i2, float(y))
+    return float(
+        (1 - ta) * (1 - tb) * v[a0, b0]
+        + (1 - ta) * tb * v[a0, b1]
+        + ta * (1 - tb) * v[a1, b0]
+        + ta * tb * v[a1, b1]
+    )
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Reading
+
+
+def _text(value):
+    if isinstance(value, list) and len(value) == 1:
+        value = value[0]
+    return value.value if hasattr(value, "value") else str(value)
+
+
+def _bool(value):
+    return _text(value).strip().lower() == "true"
+
+
+def _table_from_group(g, templates, time_scale, cap_scale, source, where):
+    """A 2-D table dict in SI units, or None for a table that is not two-dimensional."""
+    name = _text(g.args) if g.args else None
+    tmpl = templates.get(name)
+    if tmpl is None:
+        raise UgrolError(f"{source}: {where}: lu_table_template {name!r} is missing")
+    variables = tmpl["variables"]
+    if len(variables) != 2:
+        return None
+    index = []
+    for i in (1, 2):
+        if g.get(f"index_{i}") is not None:
+            index.append(np.asarray(g.get_array(f"index_{i}"), dtype=float).ravel())
+        elif len(tmpl["index"]) >= i:
+            index.append(np.asarray(tmpl["index"][i - 1], dtype=float))
+        else:
+            raise UgrolError(f"{source}: {where}: index_{i} is missing from the table and its template")
+    if g.get("values") is None:
+        raise UgrolError(f"{source}: {where}: values are missing")
+    values = np.asarray(g.get_array("values"), dtype=float)
+    if values.shape != (len(index[0]), len(index[1])):
+        raise UgrolError(
+            f"{source}: {where}: values have shape {values.shape}, indices ({len(index[0])}, {len(index[1])})"
+        )
+    if variables[0] in CONSTRAINT_VARIABLES[1:] + DELAY_VARIABLES[1:]:  # stored the other way round
+        variables = variables[::-1]
+        index = index[::-1]
+        values = values.T
+    scales = [cap_scale if v in _CAP_VARIABLES else time_scale for v in variables]
+    return {
+        "index_1": [float(x) * scales[0] for x in index[0]],
+        "index_2": [float(x) * scales[1] for x in index[1]],
+        "values": [[float(x) * time_scale for x in row] for row in values],
+    }
+
+
+def cell_from_group(group, time_scale, cap_scale, templates, source):
+    """A Cell result dict (SI units) from a liberty-parser cell group."""
+    name = _text(group.args)
+    pins, constraints, delays = {}, [], []
+    try:
+        for pg in group.get_groups("pin"):
+            pin = _text(pg.args)
+            direction = _text(pg["direction"]) if pg.get("direction") is not None else None
+            if direction is None:
+                raise UgrolError(f"{source}: cell {name} pin {pin}: direction is missing")
+            entry = {"direction": direction}
+            if direction == "input":
+                entry["clock"] = _bool(pg["clock"]) if pg.get("clock") is not None else False
+            for key in ("rise_capacitance", "fall_capacitance"):
+                if pg.get(key) is not None:
+                    entry[key] = float(pg[key]) * cap_scale
+            if pg.get("function") is not None:
+                entry["function"] = _text(pg["function"])
+            pins[pin] = entry
+            for t in pg.get_groups("timing"):
+                timing_type = _text(t["timing_type"]) if t.get("timing_type") is not None else "combinational"
+                related = _text(t["related_pin"]) if t.get("related_pin") is not None else None
+                where = f"cell {name} pin {pin} timing {timing_type} related_pin {related}"
+                arc = {"pin": pin, "related_pin": related, "timing_type": timing_type}
+                if any(t.get_groups(k) for k in CONSTRAINT_TABLES):
+                    tables = {}
+                    for k in CONSTRAINT_TABLES:
+                        for g in t.get_groups(k):
+                            tables[k] = _table_from_group(g, templates, time_scale, cap_scale, source, f"{where} {k}")
+                    if any(v is None for v in tables.values()):
+                        continue  # one-dimensional (min_pulse_width): not in the Cell result form
+                    constraints.append({**arc, **tables})
+                elif any(t.get_groups(k) for k in DELAY_TABLES):
+                    if t.get("timing_sense") is not None:
+                        arc["timing_sense"] = _text(t["timing_sense"])
+                    for k in DELAY_TABLES:
+                        for g in t.get_groups(k):
+                            arc[k] = _table_from_group(g, templates, time_scale, cap_scale, source, f"{where} {k}")
+                    delays.append(arc)
+        result = {"cell": name, "pins": pins}
+        ffs = group.get_groups("ff")
+        if ffs:
+            ff = ffs[0]
+            result["ff"] = {"names": [_text(a) for a in ff.args]}
+            for key in ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+                if ff.get(key) is not None:
+                    result["ff"][key] = _text(ff[key])
+    except UgrolError:
+        raise
+    except Exception as exc:  # liberty-parser values of an unexpected kind
+        raise UgrolError(f"{source}: cell {name} does not read: {exc!r}") from None
+    result["constraints"] = constraints
+    result["delays"] = delays
+    return result
+
+
+def _parse_file(path):
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise UgrolError(f"{path}: cannot read the Liberty file: {exc.strerror or exc}") from None
+    try:
+        group = parse_liberty(text)
+    except Exception as exc:
+        raise UgrolError(f"{path}: the Liberty file does not parse: {exc}") from None
+    if getattr(group, "group_name", None) != "library":
+        raise UgrolError(f"{path}: the Liberty file holds no library group")
+    return path, group
+
+
+def read_library(path):
+    """{cell name: Cell result dict (SI units)} of a Liberty file, read through liberty-parser."""
+    from .kit import header_from_group
+
+    path, group = _parse_file(path)
+    hdr = header_from_group(group, path)
+    cells = {}
+    for cg in group.get_groups("cell"):
+        cell = cell_from_group(cg, hdr.time_scale, hdr.cap_scale, hdr.templates, path)
+        cells[cell["cell"]] = cell
+    return cells
+
+
+def read_library_info(path):
+    """Library-level values of a Liberty file: name, nom_*, voltage_map, operating conditions, cell areas."""
+    path, group = _parse_file(path)
+    try:
+        info = {
+            "library": _text(group.args),
+            "nom_process": group.get("nom_process"),
+            "nom_temperature": group.get("nom_temperature"),
+            "nom_voltage": group.get("nom_voltage"),
+            "voltage_map": {_text(v[0]): float(v[1]) for v in group.get_attributes("voltage_map")},
+            "default_operating_conditions": (
+                _text(group["default_operating_conditions"])
+                if group.get("default_operating_conditions") is not None else None
+            ),
+            "operating_conditions": {
+                _text(oc.args): {k: oc.get(k) for k in ("process", "temperature", "voltage")}
+                for oc in group.get_groups("operating_conditions")
+            },
+            "areas": {_text(c.args): c.get("area") for c in group.get_groups("cell")},
+        }
+    except Exception as exc:
+        raise UgrolError(f"{path}: library attributes do not read: {exc!r}") from None
+    return info
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Writing
+
+
+def _num(x, where):
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise UgrolError(f"{where}: {x!r} is not a number") from None
+    if not math.isfinite(v):
+        raise UgrolError(f"{where}: value {x!r} is not finite")
+    return format(v + 0.0, ".10g")  # 10 significant digits; + 0.0 turns -0 into 0
+
+
+def _q(s):
+    return '"' + str(s) + '"'
+
+
+class _Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("  " * self.depth + text)
+
+    def attr(self, key, value):
+        self.line(f"{key} : {value};")
+
+    def open(self, name, *args):
+        self.line(f"{name} ({', '.join(args)}) {{")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def _template_name(variables, sizes):
+    return "_x_".join(f"{v}_{n}" for v, n in zip(variables, sizes))
+
+
+def _check_table(table, where):
+    """(index_1, index_2, values) as float arrays; UgrolError for a wrong shape or a value that is not finite."""
+    if not isinstance(table, dict) or any(k not in table for k in ("index_1", "index_2", "values")):
+        raise UgrolError(f"{where}: table needs index_1, index_2 and values")
+    out = []
+    for key in ("index_1", "index_2"):
+        idx = table[key]
+        if not isinstance(idx, (list, tuple, np.ndarray)) or len(idx) == 0:
+            raise UgrolError(f"{where}: {key} is empty or not a list")
+        for x in idx:
+            _num(x, f"{where} {key}")
+        idx = np.asarray(idx, dtype=float)
+        if idx.ndim != 1 or np.any(np.diff(idx) <= 0):
+            raise UgrolError(f"{where}: {key} {idx.tolist()} is not strictly increasing")
+        out.append(idx)
+    rows = table["values"]
+    shape_ok = isinstance(rows, (list, tuple, np.ndarray)) and len(rows) == len(out[0]) and all(
+        isinstance(r, (list, tuple, np.ndarray)) and len(r) == len(out[1]) for r in rows
+    )
+    if not shape_ok:
+        got = [len(r) if isinstance(r, (list, tuple, np.ndarray)) else "?" for r in rows] if isinstance(
+            rows, (list, tuple, np.ndarray)) else type(rows).__name__
+        raise UgrolError(
+            f"{where}: values do not have the shape of the indices ({len(out[0])} x {len(out[1])}); rows: {got}"
+        )
+    for r in rows:
+        for x in r:
+            _num(x, f"{where} values")
+    out.append(np.asarray(rows, dtype=float))
+    return out
+
+
+def _write_table(w, key, table, variables, scales, time_scale, where):
+    i1, i2, v = _check_table(table, where)
+    w.open(key, _q(_template_name(variables, (len(i1), len(i2)))))
+    w.line(f'index_1 ("{", ".join(_num(x / scales[0], where) for x in i1)}");')
+    w.line(f'index_2 ("{", ".join(_num(x / scales[1], where) for x in i2)}");')
+    rows = ['"' + ", ".join(_num(x / time_scale, where) for x in row) + '"' for row in v]
+    if len(rows) == 1:
+        w.line(f"values ({rows[0]});")
+    else:
+        w.line("values (" + rows[0] + ", \\")
+        for r in rows[1:-1]:
+            w.line("  " + r + ", \\")
+        w.line("  " + rows[-1] + ");")
+    w.close()
+    return (tuple(variables), (len(i1), len(i2)))
+
+
+def _identifiers(expr):
+    return [x for x in _IDENT.findall(expr)]
+
+
+def _write_cell(w, cell, header, area, templates):
+    name = cell.get("cell") if isinstance(cell, dict) else None
+    if not name:
+        raise UgrolError(f"cell result {cell!r:.80} has no cell name")
+    pins = cell.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise UgrolError(f"cell {name}: pins are missing")
+    ts, cs = header.time_scale, header.cap_scale
+    ff = cell.get("ff") or {}
+    ff_names = list(ff.get("names", ())) if ff else []
+    if ff and len(ff_names) != 2:
+        raise UgrolError(f"cell {name}: ff names {ff_names!r} are not two names")
+
+    def need_pins(expr, where, extra=()):
+        for ident in _identifiers(expr):
+            if ident not in pins and ident not in extra:
+                raise UgrolError(f"cell {name}: {where} names pin {ident}, which is missing from the pins")
+
+    by_pin = {p: [] for p in pins}
+    for kind, arcs in (("constraint", cell.get("constraints", [])), ("delay", cell.get("delays", []))):
+        for arc in arcs:
+            pin, related = arc.get("pin"), arc.get("related_pin")
+            where = f"cell {name} {kind} {arc.get('timing_type')} {pin} to {related}"
+            if pin not in pins:
+                raise UgrolError(f"{where}: pin {pin} is missing from the pins")
+            if related not in pins:
+                raise UgrolError(f"{where}: related_pin {related} is missing from the pins")
+            if not arc.get("timing_type"):
+                raise UgrolError(f"{where}: timing_type is missing")
+            keys = CONSTRAINT_TABLES if kind == "constraint" else DELAY_TABLES
+            if not any(k in arc for k in keys):
+                raise UgrolError(f"{where}: none of the tables {', '.join(keys)} is there")
+            by_pin[pin].append((kind, arc))
+
+    w.open("cell", _q(name))
+    w.attr("area", _num(area, f"cell {name} area"))
+    if ff:
+        w.open("ff", *(_q(n) for n in ff_names))
+        for key in ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+            if key in ff:
+                if key in ("clocked_on", "next_state", "clear", "preset"):
+                    need_pins(ff[key], f"ff {key}")
+                w.attr(key, _q(ff[key]))
+        for key in ("clocked_on", "next_state"):
+            if key not in ff:
+                raise UgrolError(f"cell {name}: ff {key} is missing")
+        w.close()
+    for pg, pg_type, bias in (("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB"),
+                              ("VPB", "nwell", None), ("VNB", "pwell", None)):
+        w.open("pg_pin", _q(pg))
+        w.attr("pg_type", pg_type)
+        if bias:
+            w.attr("related_bias_pin", _q(bias))
+        w.attr("voltage_name", _q(pg))
+        w.close()
+    for pin, p in pins.items():
+        where = f"cell {name} pin {pin}"
+        direction = p.get("direction")
+        if direction not in ("input", "output", "inout"):
+            raise UgrolError(f"{where}: direction {direction!r} is not input, output or inout")
+        w.open("pin", _q(pin))
+        w.attr("direction", direction)
+        if p.get("clock"):
+            w.attr("clock", "true")
+        caps = [p.get("rise_capacitance"), p.get("fall_capacitance")]
+        if direction == "input" and None in caps:
+            raise UgrolError(f"{where}: rise_capacitance and fall_capacitance are both needed on an input")
+        if None not in caps:
+            w.attr("capacitance", _num((caps[0] + caps[1]) / 2 / cs, f"{where} capacitance"))
+            w.attr("rise_capacitance", _num(caps[0] / cs, f"{where} rise_capacitance"))
+            w.attr("fall_capacitance", _num(caps[1] / cs, f"{where} fall_capacitance"))
+        if p.get("function"):
+            need_pins(p["function"], f"pin {pin} function", extra=ff_names)
+            w.attr("function", _q(p["function"]))
+        w.attr("related_power_pin", _q("VPWR"))
+        w.attr("related_ground_pin", _q("VGND"))
+        for kind, arc in by_pin[pin]:
+            awhere = f"cell {name} {kind} {arc['timing_type']} {pin} to {arc['related_pin']}"
+            w.open("timing")
+            w.attr("related_pin", _q(arc["related_pin"]))
+            w.attr("timing_type", arc["timing_type"])
+            if kind == "constraint":
+                for k in CONSTRAINT_TABLES:
+                    if k in arc:
+                        templates.add(_write_table(w, k, arc[k], CONSTRAINT_VARIABLES, (ts, ts), ts,
+                                                   f"{awhere} {k}"))
+            else:
+                if arc.get("timing_sense"):
+                    w.attr("timing_sense", arc["timing_sense"])
+                for k in DELAY_TABLES:
+                    if k in arc:
+                        templates.add(_write_table(w, k, arc[k], DELAY_VARIABLES, (ts, cs), ts, f"{awhere} {k}"))
+            w.close()
+        w.close()
+    w.close()
+
+
+def write_library(path, header, corner, cells, definition, area_of, comment):
+    """Write one Liberty library of cell results; nothing is written if any check fails.
+
+    header: kit.Header (units, thresholds, driver waveform). corner: kit.Corner or its name; the nominal and
+    operating conditions and the voltage_map come from it. cells: Cell result dicts (a list, or a dict of them).
+    definition: "goal" or "pushout" (library name suffix). area_of(cell name) -> um2. comment: the header
+    comment text (which definition the constraints use).
+    """
+    from .kit import Corner
+
+    if definition not in DEFINITIONS:
+        raise UgrolError(f"definition {definition!r} is not one of {', '.join(DEFINITIONS)}")
+    if not isinstance(corner, Corner):
+        corner = Corner.parse(corner)
+    if not isinstance(comment, str) or not comment.strip():
+        raise UgrolError("the library comment is empty; it must say which definition the constraints use")
+    if "*/" in comment:
+        raise UgrolError("the library comment contains */, which would end the Liberty comment")
+    if isinstance(cells, dict) and "cell" not in cells:
+        cells = list(cells.values())
+    elif isinstance(cells, dict):
+        cells = [cells]
+    if not cells:
+        raise UgrolError("no cells to write")
+    names = [c.get("cell") for c in cells]
+    if len(set(names)) != len(names):
+        raise UgrolError(f"cell names repeat: {names}")
+
+    library = LIBRARY_PREFIX + corner.name + ("_pushout" if definition == "pushout" else "")
+    ts, cs = header.time_scale, header.cap_scale
+
+    body = _Writer()
+    body.depth = 1
+    templates = set()
+    for cell in cells:
+        _write_cell(body, cell, header, area_of(cell.get("cell")), templates)
+
+    w = _Writer()
+    w.line("/*")
+    for line in comment.strip().splitlines():
+        w.line("  " + line.rstrip())
+    w.line("*/")
+    w.open("library", _q(library))
+    w.line('technology ("cmos");')
+    w.attr("delay_model", "table_lookup")
+    for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+        number, unit = getattr(header, key)
+        w.attr(key, _q(f"{number:g}{unit}"))
+    number, unit = header.capacitive_load_unit
+    w.line(f'capacitive_load_unit ({number:g}, "{unit}");')
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library"):
+        w.attr(key, _num(getattr(header, key), key))
+    w.attr("nom_process", "1")
+    w.attr("nom_temperature", _num(corner.temp, "nom_temperature"))
+    w.attr("nom_voltage", _num(corner.vdd / header.voltage_scale, "nom_voltage"))
+    for pg, v in (("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)):
+        w.line(f'voltage_map ("{pg}", {_num(v / header.voltage_scale, "voltage_map")});')
+    w.open("operating_conditions", _q(corner.name))
+    w.attr("process", "1")
+    w.attr("temperature", _num(corner.temp, "temperature"))
+    w.attr("voltage", _num(corner.vdd / header.voltage_scale, "voltage"))
+    w.close()
+    w.attr("default_operating_conditions", _q(corner.name))
+
+    wave_vars = tuple(header.driver_waveform_variables)
+    i1 = np.asarray(header.driver_waveform_index_1, dtype=float) / ts
+    i2 = np.asarray(header.driver_waveform_index_2, dtype=float)
+    wv = np.asarray(header.driver_waveform_values, dtype=float) / ts
+    w.open("lu_table_template", _q(header.driver_waveform_template))
+    for i, v in enumerate(wave_vars, 1):
+        w.attr(f"variable_{i}", v)
+    for i, idx in enumerate((i1, i2), 1):
+        w.line(f'index_{i} ("{", ".join(str(k + 1) for k in range(len(idx)))}");')
+    w.close()
+    for variables, sizes in sorted(templates):
+        w.open("lu_table_template", _q(_template_name(variables, sizes)))
+        for i, v in enumerate(variables, 1):
+            w.attr(f"variable_{i}", v)
+        for i, n in enumerate(sizes, 1):
+            w.line(f'index_{i} ("{", ".join(str(k + 1) for k in range(n))}");')
+        w.close()
+    w.open("normalized_driver_waveform", _q(header.driver_waveform_template))
+    w.attr("driver_waveform_name", _q(header.driver_waveform_name))
+    w.line(f'index_1 ("{", ".join(_num(x, "driver waveform index_1") for x in i1)}");')
+    w.line(f'index_2 ("{", ".join(_num(x, "driver waveform index_2") for x in i2)}");')
+    rows = ['"' + ", ".join(_num(x, "driver waveform values") for x in r) + '"' for r in wv]
+    w.line("values (" + rows[0] + (", \\" if len(rows) > 1 else ");"))
+    for k, r in enumerate(rows[1:], 2):
+        w.line("  " + r + (", \\" if k < len(rows) else ");"))
+    w.close()
+    text = w.text() + body.text() + "}\n"
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        try:
+            os.unlink(tmp)
+        except OSError:
+            pass
+        raise
+    return path

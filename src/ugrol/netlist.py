@@ -1,0 +1,64 @@
+"""Which netlist a cell is simulated with: the layout extracted with capacitance (the default), or the kit's SPICE.
+
+The extracted netlist comes from `signoff extract signoff/ugrol.toml CELL --to build/extracted`, the same one
+that signoff simulates with parasitics = "c". The kit's plain SPICE stays available for comparison.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import UgrolError
+
+ROOT = Path(__file__).resolve().parents[2]
+EXTRACTED = ROOT / "build" / "extracted"
+CONFIG = ROOT / "signoff" / "ugrol.toml"
+
+
+def models_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise UgrolError("PDK_ROOT is not set; it names the folder that holds sky130A")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise UgrolError(f"the kit's device models are missing: {path}")
+    return path
+
+
+def extract(cell, folder=EXTRACTED):
+    """Run signoff extract for one cell; return the netlist's path."""
+    if not shutil.which("signoff"):
+        raise UgrolError("signoff is not on PATH; the project needs it to extract the kit's layouts")
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["signoff", "extract", str(CONFIG), cell, "--to", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+    path = folder / f"{cell}.spice"
+    if done.returncode != 0 or not path.is_file():
+        raise UgrolError(f"signoff extract failed for {cell} (exit {done.returncode}): {(done.stdout + done.stderr)[-400:]}")
+    return path
+
+
+def netlist(cell, kind="extracted"):
+    """(path, subcircuit ports) of the netlist that a cell is simulated with."""
+    if kind == "extracted":
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.is_file():
+            path = extract(cell)
+    elif kind == "plain":
+        root = os.environ.get("PDK_ROOT", "")
+        path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    else:
+        raise UgrolError(f"netlist kind {kind!r} is neither extracted nor plain")
+    if not path.is_file():
+        raise UgrolError(f"netlist {path} is missing")
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", path.read_text(errors="replace"), re.M | re.I)
+    if not found:
+        raise UgrolError(f"{path} has no .subckt {cell}")
+    return path, tuple(found.group(1).split())
+
+
+def instance(cell, ports):
+    """The instance line: every port on the node of its own name, in lower case."""
+    return f"xdut {' '.join(port.lower() for port in ports)} {cell}"

@@ -1,0 +1,112 @@
+"""docs/anchors.md: every constraint entry at the kit's typical corners, both definitions against the kit.
+
+Read from the runs' job JSONs (the search's own results) and the kit's Liberty. The error of an entry is
+|ours - kit| / |kit|, the form of signoff's kit_median_error figure; the medians are over every entry of
+every constraint table of the corner. The kit's tables are read for comparison only.
+"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import UgrolError, cells
+from .characterise import ROOT, run_folder
+from .kit import Corner, Kit
+
+
+def _jobs(folder):
+    found = []
+    for path in sorted((folder / "jobs").glob("*.json")):
+        found.append(json.loads(path.read_text()))
+    if not found:
+        raise UgrolError(f"{folder}: no job results")
+    return found
+
+
+def _kit_table(kit_tables, timing_type, pin, edge):
+    for group in kit_tables["constraints"]:
+        if group["timing_type"] == timing_type and group["pin"] == pin and group.get(f"{edge}_constraint"):
+            return group[f"{edge}_constraint"]
+    return None
+
+
+def _error(ours, theirs):
+    return abs(ours - theirs) / max(abs(theirs), 1e-15)
+
+
+def corner_section(folder, corner_name, kit):
+    jobs = [job for job in _jobs(folder) if job["corner"] == corner_name]
+    if not jobs:
+        raise UgrolError(f"{folder}: no job at {corner_name}")
+    manifest = json.loads((folder / "manifest.json").read_text())
+    lines = [f"## {corner_name}", "",
+             f"Run `{folder.name}` (commit {manifest['commit'][:12]}{', with uncommitted changes' if manifest.get('uncommitted_changes') else ''}; "
+             f"{manifest['ngspice']}; command `{manifest['command']}`).", ""]
+    errors = {"goal": [], "pushout": []}
+    summary = []
+    for cell_name in sorted({job["cell"] for job in jobs}):
+        kit_tables = kit.cell_tables(corner_name, cell_name)
+        for job in sorted((j for j in jobs if j["cell"] == cell_name and j["kind"] == "constraint"),
+                          key=lambda j: (j["timing_type"], j["edge"])):
+            theirs = _kit_table(kit_tables, job["timing_type"], job["pin"], job["edge"])
+            title = f"{cell_name} {job['pin']} {job['timing_type']} {job['edge']}_constraint (related_pin {job['related_pin']})"
+            lines += [f"### {title}", "",
+                      "| related_pin_transition (ps) | constrained_pin_transition (ps) | goal (ps) | pushout (ps) | kit (ps) "
+                      "| goal error | pushout error | CLK to Q at goal (ps) | reference (ps) | pushout at goal | trials (goal / pushout / all) | floor |",
+                      "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+            state = job["states"]["-"] if "-" in job["states"] else next(iter(job["states"].values()))
+            for i, a in enumerate(job["index_1"]):
+                for j, b in enumerate(job["index_2"]):
+                    entry = state["entries"][f"{i},{j}"]
+                    goal, pushout = job["worst"]["goal"][i][j], job["worst"]["pushout"][i][j]
+                    kit_value = theirs["values"][i][j] if theirs else math.nan
+                    eg, ep = (_error(goal, kit_value), _error(pushout, kit_value)) if theirs else (math.nan, math.nan)
+                    if theirs:
+                        errors["goal"].append(eg)
+                        errors["pushout"].append(ep)
+                    # Bisection floor: halvings from the sweep step to the tolerance, plus the sweep and two references.
+                    floor = math.ceil(math.log2(entry["goal_bracket_ps"] / entry["tol_ps"]))
+                    pushed = 100 * (entry["goal_q_ps"] / entry["ref_ps"] - 1)
+                    lines.append(
+                        f"| {a * 1e12:.4g} | {b * 1e12:.4g} | {goal * 1e12:.2f} | {pushout * 1e12:.2f} | {kit_value * 1e12:.2f} "
+                        f"| {100 * eg:.1f} % | {100 * ep:.1f} % | {entry['goal_q_ps']:.1f} | {entry['ref_ps']:.1f} | {pushed:+.0f} % "
+                        f"| {entry['goal_trials']} / {entry['pushout_trials']} / {entry['trials']} | {floor} + {len(entry['sweep'])} + 2 |")
+            lines += ["", f"CPU time of this table's deck: {job['cpu_s']:.0f} s.", ""]
+            summary.append((title, job["cpu_s"]))
+    medians = {key: 100 * float(np.median(values)) if values else math.nan for key, values in errors.items()}
+    head = [f"Median error against the kit over {len(errors['goal'])} constraint entries: goal (main library) "
+            f"{medians['goal']:.1f} %, pushout (sibling library) {medians['pushout']:.1f} %. The locked goal "
+            f"kit_median_error_{corner_name}_constraints_pct is at most 25 on the main library; signoff computes "
+            f"its own figure from the committed samples.", ""]
+    return lines[:4] + head + lines[4:], medians
+
+
+def anchors(run_ids, out):
+    kit = Kit()
+    sections, medians = [], {}
+    for run_id in run_ids:
+        folder = run_folder(run_id)
+        corners = sorted({job["corner"] for job in _jobs(folder)})
+        for corner_name in corners:
+            Corner.parse(corner_name)
+            lines, found = corner_section(folder, corner_name, kit)
+            sections += lines
+            medians[corner_name] = found
+    text = ["# Constraint anchors: ugrol against the kit's typical tables", "",
+            "Generated by `ugrol report` (src/ugrol/report.py) from the runs named in each section; edit the generator, not this file.",
+            "Each entry is the search of the paper's section III on the extracted netlist (decks/constraint.sp):",
+            "goal = the output past output_threshold_pct at the clock edge + 2 x the reference delay (main library);",
+            "pushout = the output crossing no later than 1.10 x the reference delay (the *_pushout.lib library).",
+            "The error is |ours - kit| / |kit| per entry. CLK to Q at goal is the clock-to-output delay of the last passing",
+            "goal trial, and pushout at goal is its excess over the reference delay (the relaxed clock-to-output delay).",
+            "trials counts the bisection trials of each definition and all trials of the entry (two references, the",
+            "coarse sweep and both bisections); floor is ceil(log2(sweep step / tolerance)) + sweep points + references.", "",
+            "| corner | median error, goal | median error, pushout |", "|---|---:|---:|"]
+    text += [f"| {name} | {m['goal']:.1f} % | {m['pushout']:.1f} % |" for name, m in medians.items()]
+    text += [""] + sections
+    path = ROOT / out if not Path(out).is_absolute() else Path(out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text) + "\n")
+    return path

@@ -1,0 +1,305 @@
+"""The paper's method, checked from the deck's log: relaxed reference, coarse sweep, bracket, bisection, stop rule.
+
+The constraint deck (decks/constraint.sp) runs the whole search for one 3 x 3 table in its .control block and
+prints one line per trial. This module parses every line, judges every trial again from the printed values,
+rebuilds each bracket and bisection step, and checks the stop rule. Anything missing, garbled, aborted or
+contradicting fails the job with UgrolError; no search gets a default value.
+
+Line grammar (times in ps relative to the related pin's measured threshold crossing, volts in V):
+    TRIAL i j PHASE n off=X ck=X dat=X q=X|ABSENT samp=X vs=X gm=X ref=X pm=X|ABSENT end=X goal=0|1 push=0|1
+    TRIAL i j PHASE n off=X ABORTED
+    REFERENCE i j ref=X tol=X w=X
+    SWEEP i j goal|pushout changes=N at=X
+    RESULT i j goal|pushout X
+    FAILED i j PHASE words
+    DONE
+"""
+
+import math
+import re
+from dataclasses import dataclass, field
+
+from . import UgrolError
+
+PHASES = ("REF0", "REF", "SWEEP", "GOAL", "PUSHOUT")
+DEFINITIONS = ("goal", "pushout")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# $& in ngspice prints six significant digits: printed values carry that resolution.
+PRINT_REL = 1e-5
+
+_TRIAL = re.compile(
+    rf"TRIAL (\d) (\d) (\w+) (\d+) off=({NUMBER}) ck=({NUMBER}) dat=({NUMBER}) q=({NUMBER}|ABSENT) samp=({NUMBER}) "
+    rf"vs=({NUMBER}) gm=({NUMBER}) ref=({NUMBER}) pm=({NUMBER}|ABSENT) end=({NUMBER}) goal=([01]) push=([01])$")
+_ABORTED = re.compile(rf"TRIAL (\d) (\d) (\w+) (\d+) off=({NUMBER}) ABORTED$")
+_REFERENCE = re.compile(rf"REFERENCE (\d) (\d) ref=({NUMBER}) tol=({NUMBER}) w=({NUMBER})$")
+_SWEEP = re.compile(rf"SWEEP (\d) (\d) (goal|pushout) changes=(\d+) at=({NUMBER})$")
+_RESULT = re.compile(rf"RESULT (\d) (\d) (goal|pushout) ({NUMBER})$")
+_FAILED = re.compile(r"FAILED (\d) (\d) (\w+) (.+)$")
+KEYWORDS = ("TRIAL", "REFERENCE", "SWEEP", "RESULT", "FAILED", "DONE")
+# ngspice lines that make a log worthless. A failed .measure is expected: its sentinel stands and prints ABSENT.
+_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|invalid", re.I)
+_MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+\w+\s+(when|find)\(|meas tran \w+ .* failed!)", re.I)
+
+
+@dataclass
+class Trial:
+    i: int
+    j: int
+    phase: str
+    n: int
+    off: float  # ps
+    ck: float = math.nan
+    dat: float = math.nan
+    q: float | None = None  # ps after the related crossing; None when ABSENT
+    samp: float = math.nan
+    vs: float = math.nan
+    gm: float = math.nan
+    ref: float = math.nan
+    pm: float | None = None
+    end: float = math.nan
+    goal: int = 0
+    push: int = 0
+    aborted: bool = False
+    line: str = ""
+
+
+@dataclass
+class Log:
+    trials: list = field(default_factory=list)
+    references: dict = field(default_factory=dict)  # (i, j) -> (ref, tol, w) in ps
+    sweeps: dict = field(default_factory=dict)  # (i, j, definition) -> (changes, at)
+    results: dict = field(default_factory=dict)  # (i, j, definition) -> ps
+    failures: list = field(default_factory=list)  # (i, j, phase, text)
+    done: bool = False
+
+
+@dataclass(frozen=True)
+class Criteria:
+    """What a pass is, from the kit header and the arc: the output threshold, the side of the captured value."""
+
+    vth: float  # V, output threshold
+    sense: int  # +1: a pass leaves the output above vth; -1: below
+    pushk: float  # 1 + violation_delay_degrade_pct / 100
+    vdd: float
+    tolabs: float = 0.2  # ps
+    tolrel: float = 1e-3
+    nsweep: int = 24
+    cap: int = 40  # bisection trials per definition, a count
+
+
+def parse(text):
+    """Every line of a constraint deck's log. A line that starts with a keyword and does not parse fails."""
+    log = Log()
+    for raw in text.splitlines():
+        line = raw.strip()
+        word = line.split(" ", 1)[0] if line else ""  # the deck prints its keywords in capitals; ngspice prints "Reference value"
+        if _ERROR.search(line) and not _MEASURE_FAILED.match(line):
+            raise UgrolError(f"ngspice reported an error: {line[:200]}")
+        if word not in KEYWORDS:
+            continue
+        if word == "TRIAL":
+            if match := _ABORTED.match(line):
+                i, j, phase, n, off = match.groups()
+                log.trials.append(Trial(int(i), int(j), phase.upper(), int(n), float(off), aborted=True, line=line))
+                continue
+            match = _TRIAL.match(line)
+            if not match:
+                raise UgrolError(f"garbled trial line: {line[:200]}")
+            g = match.groups()
+            if g[2].upper() not in PHASES:
+                raise UgrolError(f"unknown phase in trial line: {line[:200]}")
+            log.trials.append(Trial(
+                int(g[0]), int(g[1]), g[2].upper(), int(g[3]), float(g[4]), float(g[5]), float(g[6]),
+                None if g[7] == "ABSENT" else float(g[7]), float(g[8]), float(g[9]), float(g[10]), float(g[11]),
+                None if g[12] == "ABSENT" else float(g[12]), float(g[13]), int(g[14]), int(g[15]), line=line))
+        elif word == "REFERENCE":
+            match = _REFERENCE.match(line)
+            if not match:
+                raise UgrolError(f"garbled reference line: {line[:200]}")
+            i, j, ref, tol, w = match.groups()
+            log.references[int(i), int(j)] = (float(ref), float(tol), float(w))
+        elif word == "SWEEP":
+            match = _SWEEP.match(line)
+            if not match:
+                raise UgrolError(f"garbled sweep line: {line[:200]}")
+            i, j, definition, changes, at = match.groups()
+            log.sweeps[int(i), int(j), definition] = (int(changes), float(at))
+        elif word == "RESULT":
+            match = _RESULT.match(line)
+            if not match:
+                raise UgrolError(f"garbled result line: {line[:200]}")
+            i, j, definition, value = match.groups()
+            log.results[int(i), int(j), definition] = float(value)
+        elif word == "FAILED":
+            match = _FAILED.match(line)
+            if not match:
+                raise UgrolError(f"garbled failure line: {line[:200]}")
+            i, j, phase, words = match.groups()
+            log.failures.append((int(i), int(j), phase.upper(), words))
+        elif word == "DONE":
+            if line != "DONE":
+                raise UgrolError(f"garbled line: {line[:200]}")
+            log.done = True
+    return log
+
+
+def _close(a, b, scale=1.0):
+    """Equal within the printed resolution of six significant digits."""
+    return abs(a - b) <= PRINT_REL * max(abs(a), abs(b), scale) + 1e-9
+
+
+def judge(trial, criteria):
+    """(goal, pushout) verdicts of one trial, from its printed values alone.
+
+    goal: at the sample time (clock edge + 2 x reference delay) the output lies past the output threshold on
+    the side of the captured value. A settle after the sample time fails.
+    pushout: the goal holds, and the output's last crossing of the threshold towards the captured value comes
+    no later than pushk x the reference delay after the clock edge.
+    """
+    if trial.aborted:
+        raise UgrolError(f"the transient stopped early: {trial.line[:200]}")
+    margin = criteria.sense * (trial.vs - criteria.vth)
+    if abs(margin) <= PRINT_REL * criteria.vdd:
+        goal = trial.gm > 0  # within print resolution the deck's own margin decides
+    else:
+        goal = margin > 0
+    if trial.q is None:
+        return goal, False
+    limit = criteria.pushk * trial.ref
+    if abs(limit - trial.q) <= PRINT_REL * max(abs(limit), 1.0) + 1e-9 and trial.pm is not None:
+        within = trial.pm >= 0
+    else:
+        within = trial.q <= limit
+    return goal, goal and within
+
+
+def _rejudge(trial, criteria):
+    goal, push = judge(trial, criteria)
+    if (int(goal), int(push)) != (trial.goal, trial.push):
+        raise UgrolError(f"the deck's verdict (goal={trial.goal} push={trial.push}) contradicts the printed values "
+                         f"(goal={int(goal)} push={int(push)}): {trial.line[:200]}")
+    return goal, push
+
+
+def _sweep_text(sweep):
+    return "\n".join(f"    off {t.off:10.3f} ps  q {('ABSENT' if t.q is None else f'{t.q:.3f}'):>10}  vs {t.vs:.4f} V  "
+                     f"goal {g:d} pushout {p:d}" for t, g, p in sweep)
+
+
+def check_entry(log, i, j, criteria):
+    """The search of one table entry, rebuilt from its lines. Returns a dict of results in ps; fails loudly."""
+    where = f"entry ({i}, {j})"
+    trials = [t for t in log.trials if (t.i, t.j) == (i, j)]
+    if not trials:
+        raise UgrolError(f"{where}: no trial line")
+    for t in trials:
+        if t.aborted:
+            raise UgrolError(f"{where}: the transient stopped early (ABORTED) at offset {t.off} ps")
+    by_phase = {phase: [t for t in trials if t.phase == phase] for phase in PHASES}
+    if len(by_phase["REF0"]) != 1 or len(by_phase["REF"]) != 1:
+        raise UgrolError(f"{where}: expected one REF0 and one REF trial, found {len(by_phase['REF0'])} and {len(by_phase['REF'])}")
+    for t in by_phase["REF0"] + by_phase["REF"]:
+        goal, _ = _rejudge(t, criteria)
+        if not goal or t.q is None:
+            raise UgrolError(f"{where}: the relaxed trial at {t.off} ps did not capture: {t.line[:160]}")
+    ref_trial = by_phase["REF"][0]
+    if (i, j) not in log.references:
+        raise UgrolError(f"{where}: the REFERENCE line is missing")
+    ref, tol, w = log.references[i, j]
+    if not _close(ref, ref_trial.q) or not _close(w, ref_trial.off):
+        raise UgrolError(f"{where}: REFERENCE ref={ref} w={w} disagrees with the REF trial (q={ref_trial.q}, off={ref_trial.off})")
+    want_tol = max(criteria.tolabs, criteria.tolrel * ref)
+    if not _close(tol, want_tol, 1e-3):
+        raise UgrolError(f"{where}: tolerance {tol} ps, expected max({criteria.tolabs}, {criteria.tolrel} x {ref}) = {want_tol}")
+    sweep = by_phase["SWEEP"]
+    if len(sweep) != criteria.nsweep:
+        raise UgrolError(f"{where}: {len(sweep)} sweep trials, expected {criteria.nsweep}")
+    step = 2 * w / (criteria.nsweep - 1)
+    judged = []
+    for k, t in enumerate(sweep):
+        if t.n != 0 or not _close(t.off, -w + k * step, 1.0):
+            raise UgrolError(f"{where}: sweep trial {k} at {t.off} ps, expected {-w + k * step:.4f} ps")
+        judged.append((t, *_rejudge(t, criteria)))
+    out = {"ref_ps": ref, "tol_ps": tol, "window_ps": w, "sweep": [[t.off, t.q, t.vs, int(g), int(p)] for t, g, p in judged],
+           "trials": len(trials)}
+    for d, definition in enumerate(DEFINITIONS):
+        phase = definition.upper()
+        passes = [row[1 + d] for row in judged]
+        changes = [k for k in range(1, len(passes)) if passes[k] != passes[k - 1]]
+        printed = log.sweeps.get((i, j, definition))
+        if printed is None:
+            raise UgrolError(f"{where}: the SWEEP line of {definition} is missing")
+        if printed[0] != len(changes):
+            raise UgrolError(f"{where}: the deck counted {printed[0]} changes of {definition}, the judge {len(changes)}; "
+                             f"sweep:\n{_sweep_text(judged)}")
+        if len(changes) != 1 or passes[0]:
+            raise UgrolError(f"{where}: the {definition} sweep has {len(changes)} changes"
+                             f"{' and passes at its lowest offset' if passes[0] else ''}; no bound is taken:\n{_sweep_text(judged)}")
+        lo, hi = sweep[changes[0] - 1].off, sweep[changes[0]].off
+        steps = by_phase[phase]
+        if not steps:
+            raise UgrolError(f"{where}: no {definition} bisection trial")
+        if len(steps) > criteria.cap:
+            raise UgrolError(f"{where}: {len(steps)} {definition} bisection trials, over the cap of {criteria.cap}")
+        last = None
+        resolution = max(0.02, PRINT_REL * max(abs(lo), abs(hi)))
+        for n, t in enumerate(steps, 1):
+            if t.n != n - 1:
+                raise UgrolError(f"{where}: {definition} bisection trials out of order at {t.line[:120]}")
+            if abs(t.off - (lo + hi) / 2) > resolution:
+                raise UgrolError(f"{where}: {definition} trial {n} at {t.off} ps is not the midpoint of [{lo}, {hi}]")
+            verdict = _rejudge(t, criteria)[d]
+            if verdict:
+                hi, last = t.off, t
+            else:
+                lo = t.off
+            # The deck compares unrounded offsets: the rule held for certain only below tol by the print resolution.
+            stop = (hi - lo) < tol - resolution and verdict
+            if stop and n != len(steps):
+                raise UgrolError(f"{where}: {definition} went on after its stop rule held at trial {n}")
+        final = steps[-1]
+        if not _rejudge(final, criteria)[d] or (hi - lo) >= tol + resolution:
+            failed = [f for f in log.failures if (f[0], f[1], f[2]) == (i, j, phase)]
+            why = failed[0][3] if failed else "the stop rule (bracket under tolerance, last trial passed) does not hold"
+            raise UgrolError(f"{where}: {definition} bisection ended without a result: {why}")
+        printed = log.results.get((i, j, definition))
+        if printed is None:
+            raise UgrolError(f"{where}: the RESULT line of {definition} is missing")
+        if not _close(printed, final.off, 1.0):
+            raise UgrolError(f"{where}: RESULT {definition} {printed} ps is not the last passing offset {final.off} ps")
+        out[definition + "_ps"] = final.off
+        out[definition + "_trials"] = len(steps)
+        out[definition + "_bracket_ps"] = step
+        out[definition + "_q_ps"] = last.q  # the clock-to-output delay at the written value
+    return out
+
+
+def check_table(text, criteria, shape=(3, 3)):
+    """Every entry of one table from a deck's log: {(i, j): entry dict}. The first fault fails the whole table."""
+    log = parse(text)
+    if log.failures:
+        i, j, phase, words = log.failures[0]
+        sweep = [t for t in log.trials if (t.i, t.j, t.phase) == (i, j, "SWEEP")]
+        judged = [(t, *judge(t, criteria)) for t in sweep if not t.aborted]
+        raise UgrolError(f"entry ({i}, {j}) {phase}: {words}" + (f"; sweep:\n{_sweep_text(judged)}" if judged else ""))
+    entries = {(i, j): check_entry(log, i, j, criteria) for i in range(shape[0]) for j in range(shape[1])}
+    extra = {(t.i, t.j) for t in log.trials} - set(entries)
+    if extra:
+        raise UgrolError(f"trial lines for entries outside the table: {sorted(extra)}")
+    if not log.done:
+        raise UgrolError("the log has no DONE line: the deck stopped before its end")
+    return entries
+
+
+def worst(values):
+    """The worst side state of a constraint: the greatest value, sign included (finding L6).
+
+    values: {state name: value}. Returns (state, value). Ties keep the first state given.
+    """
+    if not values:
+        raise UgrolError("no side state was searched")
+    bad = [name for name, value in values.items() if value is None or not math.isfinite(value)]
+    if bad:
+        raise UgrolError(f"side states without a value: {', '.join(map(str, bad))}")
+    state = max(values, key=lambda name: values[name])
+    return state, values[state]

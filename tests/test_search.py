@@ -1,0 +1,204 @@
+"""The search's judge, parser and stop rule, on recorded and edited deck lines (no ngspice)."""
+
+from pathlib import Path
+
+import pytest
+
+from ugrol import UgrolError, search
+
+CASES = Path(__file__).parent / "cases"
+RISE = search.Criteria(vth=0.9, sense=1, pushk=1.1, vdd=1.8, nsweep=24)  # captured 1
+FALL = search.Criteria(vth=0.9, sense=-1, pushk=1.1, vdd=1.8, nsweep=24)  # captured 0
+
+
+def trial(vs, q, ref=300.0, samp=600.0, goal=None, push=None, criteria=RISE):
+    """A trial with the deck's verdicts filled in as the deck would compute them."""
+    margin = criteria.sense * (vs - criteria.vth)
+    pm = None if q is None else criteria.pushk * ref - q
+    t = search.Trial(0, 0, "SWEEP", 0, 0.0, 0.0, 0.0, q, samp, vs, margin, ref, pm, 700.0)
+    t.goal = int(margin > 0) if goal is None else goal
+    t.push = int(margin > 0 and q is not None and pm >= 0) if push is None else push
+    t.line = "TRIAL (built in the test)"
+    return t
+
+
+# ---- the judge just past each limit, for a captured 1 and a captured 0
+
+@pytest.mark.parametrize("criteria,above", [(RISE, True), (FALL, False)])
+def test_goal_level_just_past_the_threshold(criteria, above):
+    inside = 0.9 + (0.01 if above else -0.01)
+    outside = 0.9 - (0.01 if above else -0.01)
+    assert search.judge(trial(inside, 200.0, criteria=criteria), criteria)[0] is True
+    assert search.judge(trial(outside, 200.0, criteria=criteria), criteria)[0] is False
+
+
+@pytest.mark.parametrize("criteria", [RISE, FALL])
+def test_crossing_just_before_and_after_the_sample_time(criteria):
+    settled = 1.8 if criteria.sense > 0 else 0.0
+    short = 0.85 if criteria.sense > 0 else 0.95  # still short of the goal level at the sample time
+    # A crossing 0.4 ps before the sample time leaves the output past the level at the sample time: a pass.
+    assert search.judge(trial(settled if criteria.sense > 0 else 0.0, 599.6, criteria=criteria), criteria)[0] is True
+    # A crossing 0.4 ps after the sample time: at the sample time the output is short of the level: a fail.
+    assert search.judge(trial(short, 600.4, criteria=criteria), criteria)[0] is False
+    del settled
+
+
+@pytest.mark.parametrize("criteria", [RISE, FALL])
+def test_pushout_limit_just_before_and_after(criteria):
+    level = 1.8 if criteria.sense > 0 else 0.0
+    assert search.judge(trial(level, 329.9, ref=300.0, criteria=criteria), criteria) == (True, True)
+    assert search.judge(trial(level, 330.1, ref=300.0, criteria=criteria), criteria) == (True, False)
+
+
+def test_absent_crossing_fails_pushout_but_judges_goal_by_level():
+    assert search.judge(trial(0.0, None), RISE) == (False, False)
+
+
+def test_late_settle_recorded_trials_are_fails():
+    """Recorded goal trials where Q crosses the threshold only after the sample time: each must be judged a fail."""
+    log = search.parse((CASES / "late_settle_trials.txt").read_text())
+    late = [t for t in log.trials if t.q is not None and t.q > t.samp]
+    assert len(late) == 2, "the recorded case holds two late settles"
+    for t in late:
+        goal, push = search.judge(t, RISE)
+        assert not goal and not push, t.line
+
+
+# ---- the parser: ABSENT, ABORTED, garbled, missing and contradicting lines
+
+def entry_text():
+    return (CASES / "setup_rise_entry00.txt").read_text()
+
+
+def test_recorded_entry_passes_every_check():
+    entries = search.check_table(entry_text(), RISE, (1, 1))
+    found = entries[0, 0]
+    assert 30 < found["goal_ps"] < 50 and 60 < found["pushout_ps"] < 85
+    assert found["goal_q_ps"] > found["ref_ps"]
+    assert found["goal_trials"] <= RISE.cap
+
+
+def test_aborted_trial_fails_the_job():
+    lines = entry_text().splitlines()
+    at = next(k for k, line in enumerate(lines) if line.startswith("TRIAL 0 0 sweep"))
+    lines[at] = lines[at].split(" ck=")[0] + " ABORTED"
+    with pytest.raises(UgrolError, match="ABORTED|stopped early"):
+        search.check_table("\n".join(lines), RISE, (1, 1))
+
+
+def test_garbled_line_fails():
+    text = entry_text().replace(" samp=", " samp=x", 1)
+    with pytest.raises(UgrolError, match="garbled"):
+        search.check_table(text, RISE, (1, 1))
+
+
+def test_missing_trial_line_fails():
+    lines = entry_text().splitlines()
+    at = [k for k, line in enumerate(lines) if line.startswith("TRIAL 0 0 sweep")][5]
+    del lines[at]
+    with pytest.raises(UgrolError, match="sweep"):
+        search.check_table("\n".join(lines), RISE, (1, 1))
+
+
+def test_missing_done_line_fails():
+    text = entry_text().replace("\nDONE", "")
+    with pytest.raises(UgrolError, match="DONE"):
+        search.check_table(text, RISE, (1, 1))
+
+
+def test_contradicting_verdict_fails():
+    lines = entry_text().splitlines()
+    at = next(k for k, line in enumerate(lines) if line.startswith("TRIAL 0 0 sweep") and "goal=1" in line)
+    lines[at] = lines[at].replace("goal=1", "goal=0")
+    with pytest.raises(UgrolError, match="contradicts"):
+        search.check_table("\n".join(lines), RISE, (1, 1))
+
+
+def test_ngspice_error_line_fails():
+    text = entry_text().replace("DONE", "Error: RHS \"d1 + rd\" invalid\nDONE")
+    with pytest.raises(UgrolError, match="ngspice reported an error"):
+        search.check_table(text, RISE, (1, 1))
+
+
+def test_failed_measure_is_not_an_error():
+    text = entry_text().replace("DONE", "Error: measure  tq  when(WHEN) : out of interval\nDONE")
+    search.check_table(text, RISE, (1, 1))
+
+
+# ---- the stop rule and the sweep
+
+def _bisection_lines(definition):
+    lines = entry_text().splitlines()
+    return lines, [k for k, line in enumerate(lines) if line.startswith(f"TRIAL 0 0 {definition} ")]
+
+
+def test_stop_rule_last_trial_failed_goes_on():
+    """Cut the goal bisection after a failing trial with the bracket under tolerance: the job fails."""
+    lines, steps = _bisection_lines("goal")
+    log = search.parse("\n".join(lines))
+    goal_trials = [t for t in log.trials if t.phase == "GOAL"]
+    failing = [k for k, t in zip(steps, goal_trials) if not t.goal]
+    assert failing, "the recorded bisection has failing trials"
+    cut = failing[-1]
+    kept = [line for k, line in enumerate(lines) if not (k in steps and k > cut)]
+    with pytest.raises(UgrolError):
+        search.check_table("\n".join(kept), RISE, (1, 1))
+
+
+def test_trial_after_the_stop_rule_held_fails():
+    lines, steps = _bisection_lines("goal")
+    extra = lines[steps[-1]].replace(f" goal {len(steps) - 1} ", f" goal {len(steps)} ")
+    lines.insert(steps[-1] + 1, extra)
+    with pytest.raises(UgrolError):
+        search.check_table("\n".join(lines), RISE, (1, 1))
+
+
+def _sweep_flipped(indices):
+    lines = entry_text().splitlines()
+    sweeps = [k for k, line in enumerate(lines) if line.startswith("TRIAL 0 0 sweep")]
+    for at in indices:
+        line = lines[sweeps[at]]
+        # Edit the printed level as well as the verdicts, so that the line judges consistently.
+        if "goal=1" in line:
+            line = line.replace("vs=1.8 ", "vs=0 ").replace("vs=1.79999 ", "vs=0 ").replace("goal=1 push=1", "goal=0 push=0").replace("goal=1 push=0", "goal=0 push=0")
+        else:
+            line = line.replace("q=ABSENT", "q=100").replace("pm=ABSENT", "pm=198.298").split(" vs=")[0] + \
+                " vs=1.8 gm=0.9 ref=271.18 pm=198.298 end=677.95 goal=1 push=1"
+        lines[sweeps[at]] = line
+    return "\n".join(lines)
+
+
+def test_sweep_with_two_changes_fails_with_the_sweep_printed():
+    text = _sweep_flipped([2])  # a pass low in the sweep: fail, pass, fail ... pass
+    text = text.replace("goal changes=1 ", "goal changes=3 ").replace("pushout changes=1 ", "pushout changes=3 ")
+    with pytest.raises(UgrolError) as caught:
+        search.check_table(text, RISE, (1, 1))
+    assert "3 changes" in str(caught.value) and "off" in str(caught.value)
+
+
+def test_sweep_with_no_change_fails():
+    log = search.parse(entry_text())
+    sweep = [t for t in log.trials if t.phase == "SWEEP"]
+    passing = [k for k, t in enumerate(sweep) if t.goal]
+    text = _sweep_flipped(passing)  # every sweep point now fails
+    with pytest.raises(UgrolError):
+        search.check_table(text, RISE, (1, 1))
+
+
+# ---- the worst side state (finding L6)
+
+@pytest.mark.parametrize("values,expected", [
+    ({"a": -0.52e-9, "b": -0.13e-9}, ("b", -0.13e-9)),
+    ({"b": -0.13e-9, "a": -0.52e-9}, ("b", -0.13e-9)),
+    ({"a": 0.05e-9, "b": -0.2e-9}, ("a", 0.05e-9)),
+    ({"b": -0.2e-9, "a": 0.05e-9}, ("a", 0.05e-9)),
+])
+def test_worst_side_state_is_the_greatest_sign_included(values, expected):
+    assert search.worst(values) == expected
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(UgrolError):
+        search.worst({})
+    with pytest.raises(UgrolError):
+        search.worst({"a": float("nan")})
