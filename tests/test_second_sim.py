@@ -1,0 +1,182 @@
+"""Second simulations: figures that ugrol writes, each against a plain deck of tests/cases/ at one point.
+
+Cell sky130_fd_sc_hd__dfxtp_1, corner tt_025C_1v80, the extracted netlist of netlist.netlist. ugrol's side runs
+through its own job functions (capacitance_job, delay_job, constraint_job); where a job takes the kit's grid,
+characterise._grid is replaced for the test by one that cuts the table under test to one-value index lists, so
+the job fills its deck and parses its log as it does for the full table. The plain decks are run here with ngspice -b and read back
+through their .meas lines only. A missing ngspice, PDK_ROOT or netlist fails the test.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from ugrol import characterise, cells, netlist
+from ugrol.kit import Corner, Kit
+
+pytestmark = pytest.mark.ngspice
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "tt_025C_1v80"
+VDD = 1.8  # V
+# ngbehavior=hsa for the kit's device models; ng_nomodcheck skips ngspice's model parameter check.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+def run_plain(deck, folder, **fields):
+    """Fill tests/cases/DECK (models, netlist and FIELDS), run it in FOLDER, return {measure name: value}."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path, _ = netlist.netlist(CELL)
+    text = Template((CASES / deck).read_text()).substitute(models=netlist.models_path(), netlist=path, **fields)
+    (folder / deck).write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=env)
+    log = done.stdout + done.stderr
+    (folder / f"{deck}.log").write_text(log)
+    assert done.returncode == 0, f"ngspice exited {done.returncode} on {folder / deck}:\n{log[-800:]}"
+    block = log.split("Measurements for Transient Analysis", 1)
+    assert len(block) == 2, f"{folder / deck}: the log has no measurement block:\n{log[-800:]}"
+    found = {}
+    for line in block[1].splitlines():
+        match = _MEASURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    wanted = [m.group(1).lower() for m in re.finditer(r"^\.meas tran (\w+)", text, re.M)]
+    missing = [name for name in wanted if name not in found]
+    assert not missing, f"{folder / deck}: measures failed or missing: {missing}\n{block[1][:2000]}"
+    return found
+
+
+def one_point(monkeypatch, table, index_1, index_2):
+    """characterise._grid with TABLE ("constraint" or "delay") cut to the given one-value index lists."""
+    grid = characterise._grid
+
+    def cut(kit, cell, corner):
+        found = grid(kit, cell, corner)
+        found[table] = (list(index_1), list(index_2))
+        return found
+
+    monkeypatch.setattr(characterise, "_grid", cut)
+
+
+def setting():
+    return Kit(), cells.cell(CELL), Corner.parse(CORNER)
+
+
+def alongside(product, deck, folder, **fields):
+    """(product(), run_plain(deck, folder, **fields)): the plain deck runs in a thread while the product runs."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        plain = pool.submit(run_plain, deck, folder, **fields)
+        ours = product()
+        return ours, plain.result()
+
+
+# ---- 1. rise_capacitance and fall_capacitance of pin D
+
+def test_d_pin_capacitance_against_charge_over_swing(tmp_path):
+    kit, cell, corner = setting()
+    ours, plain = alongside(lambda: characterise.capacitance_job(kit, cell, corner, "D", tmp_path / "ugrol"),
+                            "second_capacitance.sp", tmp_path / "plain")
+    assert plain["v_high"] == pytest.approx(VDD, abs=1e-3) and plain["v_low"] == pytest.approx(0.0, abs=1e-3)
+    window = 2.1e-9  # s, each integration window: 0.1 ns before the edge to 2 ns after it
+    second = {
+        "rise_capacitance": (plain["q_rise"] - plain["i_high"] * window) / VDD,  # F
+        "fall_capacitance": -(plain["q_fall"] - plain["i_low"] * window) / VDD,  # F
+    }
+    for attribute, value in second.items():
+        written = ours[attribute]
+        ratio = written / value
+        where = f"{CELL} pin D {attribute}: ugrol {written * 1e15:.4f} fF, second deck {value * 1e15:.4f} fF"
+        assert 0.5e-15 < value < 10e-15, where
+        assert written == pytest.approx(value, rel=0.03), where
+        # A factor of 2 either way would put the ratio at 2 or 0.5: both lie far outside the 3 % band.
+        assert abs(ratio - 2.0) > 0.5 and abs(ratio - 0.5) > 0.25, where
+
+
+# ---- 2. CLK to Q: cell_rise and cell_fall at one grid point
+
+SLEW = 0.0531329e-9  # s, input_net_transition
+LOAD = 0.00343455e-12  # F, total_output_net_capacitance
+
+
+def _delay_tolerance(value):
+    """1 % of the value, or 0.5 ps where that is larger (s)."""
+    return max(0.01 * abs(value), 0.5e-12)
+
+
+def test_clk_to_q_against_trig_targ(tmp_path, monkeypatch):
+    kit, cell, corner = setting()
+    one_point(monkeypatch, "delay", [SLEW], [LOAD])
+    arc = next(arc for arc in cell.delays if (arc.related_pin, arc.pin, arc.timing_type) == ("CLK", "Q", "rising_edge"))
+    ours, plain = alongside(lambda: characterise.delay_job(kit, cell, corner, arc, tmp_path / "ugrol"),
+                            "second_clk_to_q.sp", tmp_path / "plain")
+    assert ours["index_1"] == [SLEW] and ours["index_2"] == [LOAD]
+    # The plain deck's own edges: Q rises at the second CLK edge and falls at the third.
+    assert plain["q_before_second"] < 0.1 * VDD and plain["q_after_second"] > 0.9 * VDD, plain
+    assert plain["q_before_third"] > 0.9 * VDD and plain["q_after_third"] < 0.1 * VDD, plain
+    rising_q, falling_q = plain["clk_to_q_rise"], plain["clk_to_q_fall"]  # s
+    assert rising_q > 0 and falling_q > 0, plain
+
+    # The two edges differ by more than the tolerance, so a cell_rise and cell_fall swapped would fail.
+    assert abs(rising_q - falling_q) > max(_delay_tolerance(rising_q), _delay_tolerance(falling_q)), (
+        f"rising Q {rising_q * 1e12:.3f} ps and falling Q {falling_q * 1e12:.3f} ps lie within the tolerance: "
+        "the comparison cannot tell the edges apart")
+    for form, second in (("cell_rise", rising_q), ("cell_fall", falling_q)):
+        written = ours["tables"][form][0][0]
+        assert abs(written - second) <= _delay_tolerance(second), (
+            f"{CELL} CLK to Q {form} at input_net_transition {SLEW * 1e9:g} ns, total_output_net_capacitance "
+            f"{LOAD * 1e12:g} pF: ugrol {written * 1e12:.3f} ps, second deck {second * 1e12:.3f} ps")
+
+
+# ---- 3. setup_rising rise_constraint at related_pin_transition 10 ps, constrained_pin_transition 10 ps
+
+def test_setup_rise_constraint_against_a_1ps_sweep(tmp_path, monkeypatch):
+    kit, cell, corner = setting()
+    one_point(monkeypatch, "constraint", [10e-12], [10e-12])
+    arc = next(arc for arc in cell.constraints if arc.timing_type == "setup_rising")
+    # The relaxed reference does not depend on the search: it runs while the search runs.
+    job, relaxed = alongside(lambda: characterise.constraint_job(kit, cell, corner, arc, "rise", tmp_path / "ugrol"),
+                             "second_setup_reference.sp", tmp_path / "reference")
+    entry = job["states"]["-"]["entries"]["0,0"]
+    value_ps = entry["goal_ps"]
+    assert job["worst"]["goal"] == [[value_ps * 1e-12]], job["worst"]
+
+    assert relaxed["q_before"] < 0.1 * VDD and relaxed["q_after"] > 0.9 * VDD, relaxed
+    ref_ps = relaxed["clk_to_q"] * 1e12
+    assert 100 < ref_ps < 1000, relaxed
+
+    # Two runs of the seven-copy deck side by side: offsets value - 6 ps to value, and value + 1 ps to value + 7 ps,
+    # of which value + 7 ps lies outside the sweep and is not read.
+    runs = (("low", value_ps - 6, 7), ("high", value_ps + 1, 6))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(run_plain, "second_setup_sweep.sp", tmp_path / f"sweep_{name}",
+                               first_ps=f"{first_ps:.4f}", ref_ps=f"{ref_ps:.4f}") for name, first_ps, _ in runs]
+        halves = [future.result() for future in futures]
+    rows = []
+    for (name, first_ps, count), plain in zip(runs, halves):
+        for j in range(count):
+            offset_ps = (plain["clk_at"] - plain[f"d_at_{j}"]) * 1e12  # D's 0.9 V crossing before CLK's
+            assert offset_ps == pytest.approx(first_ps + j, abs=0.05), (name, j, offset_ps)
+            assert plain[f"q_before_{j}"] < 0.1 * VDD, f"{name} copy {j}: Q is not 0 V at the second CLK edge"
+            rows.append((offset_ps, plain[f"q_sample_{j}"], plain[f"q_sample_{j}"] > VDD / 2))
+    assert len(rows) == 13
+    table = "\n".join(f"  offset {off:8.3f} ps  Q {vq:.4f} V  {'pass' if ok else 'fail'}" for off, vq, ok in rows)
+    passes = [ok for _, _, ok in rows]
+    changes = sum(1 for a, b in zip(passes, passes[1:]) if a != b)
+    assert changes == 1 and not passes[0] and passes[-1], f"the sweep shows {changes} changes:\n{table}"
+    first_pass_ps = next(off for off, _, ok in rows if ok)
+    assert abs(first_pass_ps - value_ps) <= 1.0, (
+        f"{CELL} setup_rising rise_constraint at 10 ps, 10 ps: search {value_ps:.3f} ps "
+        f"(tolerance {entry['tol_ps']:.3f} ps), first passing offset of the 1 ps sweep {first_pass_ps:.3f} ps; "
+        f"relaxed CLK to Q {ref_ps:.3f} ps\n{table}")

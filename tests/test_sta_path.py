@@ -1,0 +1,72 @@
+"""OpenSTA times a two-flop path with each committed sample, and takes our tables as they are meant.
+
+For the path ff1/CLK -> ff1/Q -> ff2/D (tests/cases/two_flop.v), the CLK to Q delay, the library setup time and
+the library hold time that OpenSTA reports must equal bilinear interpolation of our own tables at the slews and
+load that OpenSTA reports: the constraint of the edge that arrives at ff2/D, indexed by related_pin_transition
+(the clock's slew) and constrained_pin_transition (D's slew). A swap of the table's axes, of rise and fall or of
+setup and hold shows as a difference far above the 0.01 ps allowed here (the report's 6 digits in ns).
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ugrol.liberty import bilinear, read_library
+
+ROOT = Path(__file__).parents[1]
+SAMPLES = sorted((ROOT / "samples").glob("*/*.lib"))
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+ROW = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([v^])\s+(ff\d/\w+)")
+LIBRARY = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+library (setup|hold) time")
+
+
+def paths(lib, clock_slew_ns):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(ROOT / "sta" / "two_flop.tcl")],
+                         env={**os.environ, "UGROL_LIBERTY": str(lib), "UGROL_NETLIST": str(ROOT / "tests" / "cases" / "two_flop.v"),
+                              "UGROL_CLOCK_SLEW": str(clock_slew_ns)}, capture_output=True, text=True, timeout=120)
+    out = run.stdout + run.stderr
+    assert run.returncode == 0 and "Warning" not in out and "Error" not in out, out
+    found = []
+    for block in out.split("Startpoint:")[1:]:
+        rows = {match.group(5): match.groups() for match in map(ROW.match, block.splitlines()) if match}
+        check = [match.groups() for match in map(LIBRARY.match, block.splitlines()) if match]
+        assert len(check) == 1 and {"ff1/CLK", "ff1/Q", "ff2/D"} <= set(rows), block
+        found.append((rows, check[0]))
+    assert len(found) == 2, out
+    return found
+
+
+def table(cell, group_key, form):
+    for group in cell["constraints"] + cell["delays"]:
+        if group.get("timing_type") == group_key:
+            return group[form]
+    raise AssertionError(f"no {group_key} {form}")
+
+
+@pytest.mark.parametrize("lib", SAMPLES, ids=lambda path: path.name)
+@pytest.mark.parametrize("clock_slew_ns", [0.01, 0.3])
+def test_opensta_takes_our_tables_as_meant(lib, clock_slew_ns):
+    cell = read_library(lib)[CELL]
+    load = cell["pins"]["D"]
+    for rows, (delay, _, kind) in paths(lib, clock_slew_ns):
+        clock_slew = float(rows["ff1/CLK"][0]) * 1e-9
+        assert abs(clock_slew - clock_slew_ns * 1e-9) < 1e-15
+        q_slew, q_delay, _, edge, _ = rows["ff1/Q"]
+        d_slew = float(rows["ff2/D"][0]) * 1e-9
+        rising = edge == "^"
+        cap = load["rise_capacitance" if rising else "fall_capacitance"]
+        want_delay = bilinear(table(cell, "rising_edge", "cell_rise" if rising else "cell_fall"), clock_slew, cap)
+        want_slew = bilinear(table(cell, "rising_edge", "rise_transition" if rising else "fall_transition"), clock_slew, cap)
+        assert abs(float(q_delay) * 1e-9 - want_delay) < 1e-14
+        assert abs(float(q_slew) * 1e-9 - want_slew) < 1e-14
+        constraint = table(cell, f"{kind}_rising", "rise_constraint" if rising else "fall_constraint")
+        want = bilinear(constraint, clock_slew, d_slew)
+        # OpenSTA adds a setup time before the edge (printed negative) and a hold time after it.
+        got = -float(delay) * 1e-9 if kind == "setup" else float(delay) * 1e-9
+        assert abs(got - want) < 1e-14, (kind, edge, got, want)
