@@ -74,7 +74,6 @@ while j lt length(slewd) - 1
     let tc1 = rc + rq + 5e-11
     let tf1 = tc1 + 1.5 * w
     let tc2 = tc1 + 3 * w
-    let tsamp = tc2 + 2 * ref
     let tstop = tc2 + 2.5 * ref
     let a1 = tc1 - pin * rc
     let a2 = a1 + rc
@@ -82,61 +81,105 @@ while j lt length(slewd) - 1
     let b2 = b1 + rc
     let c1 = tc2 - pin * rc
     let c2 = c1 + rc
-    alter @vclk[pwl] = [ 0 0 $&a1 0 $&a2 $&vdd $&b1 $&vdd $&b2 0 $&c1 0 $&c2 $&vdd ]
+    * the breakpoints go to alter as vectors: $&x text keeps six significant digits of an absolute time
+    let pwc = vector(14) * 0
+    let pwc[2] = a1
+    let pwc[4] = a2
+    let pwc[5] = vdd
+    let pwc[6] = b1
+    let pwc[7] = vdd
+    let pwc[8] = b2
+    let pwc[10] = c1
+    let pwc[12] = c2
+    let pwc[13] = vdd
+    alter @vclk[pwl] = pwc
+    let sh = (vnew gt vold) * pin + (vnew lt vold) * (1 - pin)
     if mode eq 1
       let td = tc2 - off
-      let sh = (vnew gt vold) * pin + (vnew lt vold) * (1 - pin)
       let d1 = td - sh * rd
       let d2 = d1 + rd
-      alter @vdat[pwl] = [ 0 $&vold $&d1 $&vold $&d2 $&vnew ]
+      let pwd = vector(6) * 0
+      let pwd[1] = vold
+      let pwd[2] = d1
+      let pwd[3] = vold
+      let pwd[4] = d2
+      let pwd[5] = vnew
+      alter @vdat[pwl] = pwd
     else
       let te = tc2 - 2 * w
-      let sh = (vnew gt vold) * pin + (vnew lt vold) * (1 - pin)
       let e1 = te - sh * rq
       let e2 = e1 + rq
       let tr = tc2 + off
       let d1 = tr - (1 - sh) * rd
       let d2 = d1 + rd
-      alter @vdat[pwl] = [ 0 $&vold $&e1 $&vold $&e2 $&vnew $&d1 $&vnew $&d2 $&vold ]
+      let pwd = vector(10) * 0
+      let pwd[1] = vold
+      let pwd[2] = e1
+      let pwd[3] = vold
+      let pwd[4] = e2
+      let pwd[5] = vnew
+      let pwd[6] = d1
+      let pwd[7] = vnew
+      let pwd[8] = d2
+      let pwd[9] = vold
+      alter @vdat[pwl] = pwd
     end
     let tstop = tstop + (d2 + 1e-11 - tstop) * (d2 + 1e-11 gt tstop)
+    * a whole number of ps prints exactly in the tran line
+    let tstop = ceil(tstop * 1e12) * 1e-12
     let tmax = ${tmax_share} * ref
     destroy all
     tran $&tmax $&tstop 0 $&tmax
-    let tend = -1
-    let tck = -1
-    let tq = -1
-    let vs = -1000
-    let tend = time[length(time) - 1]
-    meas tran tck when v(${related})=$&vin rise=2
+    * ---- measurements, each after its sentinel; m_ vectors live in the transient's plot
+    let m_end = -1
+    let m_ck = -1
+    let m_q = -1
+    let m_dc = -1
+    let m_v0 = -1000
+    let m_vs = -1000
+    let m_end = time[length(time) - 1]
+    let m_c1 = c1
+    meas tran m_ck when v(${related})=$&vin rise=2
+    meas tran m_v0 find v(${output}) at=m_c1
     if sgn gt 0
-      meas tran tq when v(${output})=$&vth rise=last td=$&tc2
+      meas tran m_q when v(${output})=$&vth rise=last td=m_c1
     else
-      meas tran tq when v(${output})=$&vth fall=last td=$&tc2
+      meas tran m_q when v(${output})=$&vth fall=last td=m_c1
     end
-    meas tran vs find v(${output}) at=$&tsamp
-    let tdc = -1
-    meas tran tdc when v(${pin})=$&vin cross=last
-    set s_end = "$&tend"
-    set s_ck = "$&tck"
-    set s_q = "$&tq"
-    set s_vs = "$&vs"
-    set s_dc = "$&tdc"
+    meas tran m_dc when v(${pin})=$&vin cross=last
+    let m_samp = tc2 + 2 * ref
+    if m_ck gt 0
+      let m_samp = m_ck + 2 * ref
+    end
+    meas tran m_vs find v(${output}) at=m_samp
+    * ---- values relative to the measured clock crossing, taken before the plot is destroyed
+    * ($&x keeps six significant digits: an absolute time of some ns would lose its sub-ps part)
+    let m_ok = (m_end ge tstop * 0.9999) & (m_ck gt 0) & (m_vs gt -999) & (m_dc gt 0) & (m_v0 gt -999)
+    let m_hasq = m_q gt 0
+    let m_x = (m_ck - tc2) * 1e12
+    set s_dck = "$&m_x"
+    let m_x = (m_q - m_ck) * 1e12
+    set s_dq = "$&m_x"
+    let m_x = (m_dc - m_ck) * 1e12
+    set s_dat = "$&m_x"
+    let m_x = (m_samp - m_ck) * 1e12
+    set s_samp = "$&m_x"
+    let m_x = (m_end - m_ck) * 1e12
+    set s_end = "$&m_x"
+    set s_ok = "$&m_ok"
+    set s_hasq = "$&m_hasq"
+    set s_vs = "$&m_vs"
+    set s_v0 = "$&m_v0"
     destroy all
-    * ---- judge (search.py judges every printed line again)
-    let aborted = ($s_end lt tstop * 0.9999) | ($s_ck lt 0) | ($s_vs lt -999) | ($s_dc lt 0)
-    let dck = ($s_ck - tc2)
-    let dq = ($s_q - $s_ck)
+    * ---- judge (search.py judges every printed line again, from these printed values)
+    let aborted = $s_ok eq 0
+    let dq = $s_dq * 1e-12
     let gm = ($s_vs - vth) * sgn
+    let init = (($s_v0 - vth) * sgn) lt 0
     let pm = pushk * ref - dq
-    let goal = gm gt 0
-    let push = (gm gt 0) & ($s_q gt 0) & (pm ge 0)
+    let goal = (gm gt 0) & init
+    let push = goal & ($s_hasq eq 1) & (pm ge 0)
     let offps = off * 1e12
-    let datps = ($s_dc - $s_ck) * 1e12
-    let dckps = dck * 1e12
-    let dqps = dq * 1e12
-    let sampps = (tsamp - $s_ck) * 1e12
-    let endps = ($s_end - tc2) * 1e12
     let refps = ref * 1e12
     let pmps = pm * 1e12
     if phase eq 0
@@ -158,10 +201,10 @@ while j lt length(slewd) - 1
       echo TRIAL $&i $&j $s_phase $&n off=$&offps ABORTED
       quit
     end
-    if $s_q lt 0
-      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$&dckps dat=$&datps q=ABSENT samp=$&sampps vs=$s_vs gm=$&gm ref=$&refps pm=ABSENT end=$&endps goal=$&goal push=$&push
+    if $s_hasq eq 0
+      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=ABSENT samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=ABSENT end=$s_end goal=$&goal push=$&push
     else
-      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$&dckps dat=$&datps q=$&dqps samp=$&sampps vs=$s_vs gm=$&gm ref=$&refps pm=$&pmps end=$&endps goal=$&goal push=$&push
+      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=$s_dq samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=$&pmps end=$s_end goal=$&goal push=$&push
     end
     * ---- next step of the search
     if phase eq 0

@@ -1,5 +1,6 @@
 """The search's judge, parser and stop rule, on recorded and edited deck lines (no ngspice)."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,8 @@ def trial(vs, q, ref=300.0, samp=600.0, goal=None, push=None, criteria=RISE):
     """A trial with the deck's verdicts filled in as the deck would compute them."""
     margin = criteria.sense * (vs - criteria.vth)
     pm = None if q is None else criteria.pushk * ref - q
-    t = search.Trial(0, 0, "SWEEP", 0, 0.0, 0.0, 0.0, q, samp, vs, margin, ref, pm, 700.0)
+    start = 0.0 if criteria.sense > 0 else 1.8  # the output starts opposite the captured value
+    t = search.Trial(0, 0, "SWEEP", 0, 0.0, ck=0.0, dat=0.0, v0=start, q=q, samp=samp, vs=vs, gm=margin, ref=ref, pm=pm, end=700.0)
     t.goal = int(margin > 0) if goal is None else goal
     t.push = int(margin > 0 and q is not None and pm >= 0) if push is None else push
     t.line = "TRIAL (built in the test)"
@@ -50,8 +52,22 @@ def test_pushout_limit_just_before_and_after(criteria):
     assert search.judge(trial(level, 330.1, ref=300.0, criteria=criteria), criteria) == (True, False)
 
 
-def test_absent_crossing_fails_pushout_but_judges_goal_by_level():
+def test_absent_crossing_fails_both():
     assert search.judge(trial(0.0, None), RISE) == (False, False)
+
+
+def test_a_pass_with_no_crossing_fails_the_job():
+    """Q past the goal level with no crossing after the clock edge: the trial proves nothing."""
+    with pytest.raises(UgrolError, match="no crossing"):
+        search.judge(trial(1.8, None), RISE)
+
+
+@pytest.mark.parametrize("criteria", [RISE, FALL])
+def test_output_not_starting_opposite_fails_the_job(criteria):
+    t = trial(1.8 if criteria.sense > 0 else 0.0, 200.0, criteria=criteria)
+    t.v0 = 1.8 if criteria.sense > 0 else 0.0
+    with pytest.raises(UgrolError, match="did not start opposite"):
+        search.judge(t, criteria)
 
 
 def test_late_settle_recorded_trials_are_fails():
@@ -154,17 +170,18 @@ def test_trial_after_the_stop_rule_held_fails():
 
 
 def _sweep_flipped(indices):
+    """The recorded entry with the verdicts of some sweep trials turned over, their printed values edited to agree."""
     lines = entry_text().splitlines()
     sweeps = [k for k, line in enumerate(lines) if line.startswith("TRIAL 0 0 sweep")]
     for at in indices:
-        line = lines[sweeps[at]]
-        # Edit the printed level as well as the verdicts, so that the line judges consistently.
-        if "goal=1" in line:
-            line = line.replace("vs=1.8 ", "vs=0 ").replace("vs=1.79999 ", "vs=0 ").replace("goal=1 push=1", "goal=0 push=0").replace("goal=1 push=0", "goal=0 push=0")
-        else:
-            line = line.replace("q=ABSENT", "q=100").replace("pm=ABSENT", "pm=198.298").split(" vs=")[0] + \
-                " vs=1.8 gm=0.9 ref=271.18 pm=198.298 end=677.95 goal=1 push=1"
-        lines[sweeps[at]] = line
+        fields = dict(re.findall(r"(\w+)=(\S+)", lines[sweeps[at]]))
+        head = lines[sweeps[at]].split(" off=")[0]
+        if fields["goal"] == "1":  # a pass turned into a fail: Q stays low, no crossing
+            fields |= {"q": "ABSENT", "vs": "0", "gm": "-0.9", "pm": "ABSENT", "goal": "0", "push": "0"}
+        else:  # a fail turned into a pass: Q crosses at 100 ps and stands high
+            ref = float(fields["ref"])
+            fields |= {"q": "100", "vs": "1.8", "gm": "0.9", "pm": f"{1.1 * ref - 100:g}", "goal": "1", "push": "1"}
+        lines[sweeps[at]] = head + " " + " ".join(f"{key}={value}" for key, value in fields.items())
     return "\n".join(lines)
 
 
@@ -202,3 +219,16 @@ def test_worst_of_nothing_or_nan_fails():
         search.worst({})
     with pytest.raises(UgrolError):
         search.worst({"a": float("nan")})
+
+
+def test_hold_is_judged_on_a_switching_output():
+    """Second review, case 1: a flop's hold starts with Q opposite the value at stake, so a pass is Q switching.
+
+    In the recorded hold_rising fall_constraint trials (captured 1), every passing goal trial has a crossing of Q
+    towards 1 after the clock edge, and its pushout can be judged from that crossing.
+    """
+    log = search.parse((CASES / "late_settle_trials.txt").read_text())
+    passing = [t for t in log.trials if search.judge(t, RISE)[0]]
+    assert passing
+    for t in passing:
+        assert t.q is not None and 0 < t.q < t.samp, t.line

@@ -6,7 +6,8 @@ rebuilds each bracket and bisection step, and checks the stop rule. Anything mis
 contradicting fails the job with UgrolError; no search gets a default value.
 
 Line grammar (times in ps relative to the related pin's measured threshold crossing, volts in V):
-    TRIAL i j PHASE n off=X ck=X dat=X q=X|ABSENT samp=X vs=X gm=X ref=X pm=X|ABSENT end=X goal=0|1 push=0|1
+    TRIAL i j PHASE n off=X ck=X dat=X v0=X q=X|ABSENT samp=X vs=X gm=X ref=X pm=X|ABSENT end=X goal=0|1 push=0|1
+(v0: the output's level as the clock edge starts; it must lie opposite the captured value.)
     TRIAL i j PHASE n off=X ABORTED
     REFERENCE i j ref=X tol=X w=X
     SWEEP i j goal|pushout changes=N at=X
@@ -28,13 +29,13 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINT_REL = 1e-5
 
 _TRIAL = re.compile(
-    rf"TRIAL (\d) (\d) (\w+) (\d+) off=({NUMBER}) ck=({NUMBER}) dat=({NUMBER}) q=({NUMBER}|ABSENT) samp=({NUMBER}) "
+    rf"TRIAL (\d+) (\d+) (\w+) (\d+) off=({NUMBER}) ck=({NUMBER}) dat=({NUMBER}) v0=({NUMBER}) q=({NUMBER}|ABSENT) samp=({NUMBER}) "
     rf"vs=({NUMBER}) gm=({NUMBER}) ref=({NUMBER}) pm=({NUMBER}|ABSENT) end=({NUMBER}) goal=([01]) push=([01])$")
-_ABORTED = re.compile(rf"TRIAL (\d) (\d) (\w+) (\d+) off=({NUMBER}) ABORTED$")
-_REFERENCE = re.compile(rf"REFERENCE (\d) (\d) ref=({NUMBER}) tol=({NUMBER}) w=({NUMBER})$")
-_SWEEP = re.compile(rf"SWEEP (\d) (\d) (goal|pushout) changes=(\d+) at=({NUMBER})$")
-_RESULT = re.compile(rf"RESULT (\d) (\d) (goal|pushout) ({NUMBER})$")
-_FAILED = re.compile(r"FAILED (\d) (\d) (\w+) (.+)$")
+_ABORTED = re.compile(rf"TRIAL (\d+) (\d+) (\w+) (\d+) off=({NUMBER}) ABORTED$")
+_REFERENCE = re.compile(rf"REFERENCE (\d+) (\d+) ref=({NUMBER}) tol=({NUMBER}) w=({NUMBER})$")
+_SWEEP = re.compile(rf"SWEEP (\d+) (\d+) (goal|pushout) changes=(\d+) at=({NUMBER})$")
+_RESULT = re.compile(rf"RESULT (\d+) (\d+) (goal|pushout) ({NUMBER})$")
+_FAILED = re.compile(r"FAILED (\d+) (\d+) (\w+) (.+)$")
 KEYWORDS = ("TRIAL", "REFERENCE", "SWEEP", "RESULT", "FAILED", "DONE")
 # ngspice lines that make a log worthless. A failed .measure is expected: its sentinel stands and prints ABSENT.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|invalid", re.I)
@@ -50,6 +51,7 @@ class Trial:
     off: float  # ps
     ck: float = math.nan
     dat: float = math.nan
+    v0: float = math.nan  # V, the output as the clock edge starts
     q: float | None = None  # ps after the related crossing; None when ABSENT
     samp: float = math.nan
     vs: float = math.nan
@@ -109,9 +111,9 @@ def parse(text):
             if g[2].upper() not in PHASES:
                 raise UgrolError(f"unknown phase in trial line: {line[:200]}")
             log.trials.append(Trial(
-                int(g[0]), int(g[1]), g[2].upper(), int(g[3]), float(g[4]), float(g[5]), float(g[6]),
-                None if g[7] == "ABSENT" else float(g[7]), float(g[8]), float(g[9]), float(g[10]), float(g[11]),
-                None if g[12] == "ABSENT" else float(g[12]), float(g[13]), int(g[14]), int(g[15]), line=line))
+                int(g[0]), int(g[1]), g[2].upper(), int(g[3]), float(g[4]), float(g[5]), float(g[6]), float(g[7]),
+                None if g[8] == "ABSENT" else float(g[8]), float(g[9]), float(g[10]), float(g[11]), float(g[12]),
+                None if g[13] == "ABSENT" else float(g[13]), float(g[14]), int(g[15]), int(g[16]), line=line))
         elif word == "REFERENCE":
             match = _REFERENCE.match(line)
             if not match:
@@ -158,12 +160,16 @@ def judge(trial, criteria):
     """
     if trial.aborted:
         raise UgrolError(f"the transient stopped early: {trial.line[:200]}")
+    if criteria.sense * (trial.v0 - criteria.vth) >= 0:
+        raise UgrolError(f"the output did not start opposite the captured value (v0 {trial.v0} V): {trial.line[:200]}")
     margin = criteria.sense * (trial.vs - criteria.vth)
     if abs(margin) <= PRINT_REL * criteria.vdd:
         goal = trial.gm > 0  # within print resolution the deck's own margin decides
     else:
         goal = margin > 0
     if trial.q is None:
+        if goal:
+            raise UgrolError(f"the output lies past the threshold with no crossing after the clock edge: {trial.line[:200]}")
         return goal, False
     limit = criteria.pushk * trial.ref
     if abs(limit - trial.q) <= PRINT_REL * max(abs(limit), 1.0) + 1e-9 and trial.pm is not None:

@@ -1,0 +1,576 @@
+"""Proof 1: every entry of every written constraint table passes just inside its value and fails just outside.
+
+verify reads the written Liberty files only (the main library ugrol_sky130_fd_sc_hd__CORNER.lib holds the goal
+definition, the sibling *_pushout.lib the pushout definition). For each constraint table (one cell, one
+timing_type, rise_constraint or fall_constraint) one deck, decks/verify.sp, simulates every entry again:
+two relaxed trials (data at a generous offset) give the entry's reference delay, then one trial at value + d
+(inside: it must pass) and one at value - d (outside: it must fail), with d = 2 x tol and
+tol = max(0.2 ps, 0.1 % of the reference delay). Larger offsets are safer for setup and for hold.
+
+The deck prints measured values only. This module judges every trial from the printed line, with its own
+code: it does not use the search's judge (ugrol.search) and does not read the search's job files.
+
+    goal:    at the sample time (the clock crossing + 2 x the reference delay) Q lies past
+             output_threshold_pct of the supply, on the side of the captured value.
+    pushout: the goal holds, and Q's last crossing of that threshold towards the captured value comes no later
+             than 1.10 x the reference delay after the clock crossing.
+
+A trial gets no verdict, and its entry is a miss, when its line is missing, garbled, printed twice or ABORTED,
+when a value the verdict needs is ABSENT, when the transient ends before its stop time, when Q did not start on
+the side opposite to the captured value, when Q lies past the threshold but its crossing was not measured, or
+when the measured clock crossing, data-to-clock offset or sample time is not where the deck was asked to put
+it. No entry is passed or skipped by default.
+
+Line grammar of decks/verify.sp (times in ps; ck is relative to the programmed clock crossing; dat, q, samp,
+end and stop are relative to the measured clock crossing; v0 and vs in V):
+    VERIFY PARAMS mode=N sgn=N vdd=V vth=V vin=V load=F rows=N columns=N
+    VERIFY i j ENTRY related=X constrained=X value=X
+    VERIFY i j TRIAL off=X ck=X dat=X v0=X q=X samp=X vs=X end=X stop=X     (each measured value may be ABSENT)
+    VERIFY i j TRIAL off=X ABORTED
+    VERIFY i j REFERENCE ref=X tol=X d=X w=X
+    VERIFY i j REFERENCE ABSENT
+    VERIFY DONE
+TRIAL is RELAXED0, RELAXED, INSIDE or OUTSIDE.
+"""
+
+import json
+import re
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import UgrolError, cells, ngspice, netlist, stimulus
+from .kit import Corner, Kit, read_header
+from .liberty import LIBRARY_PREFIX, read_library, read_library_info
+
+DEFINITIONS = ("goal", "pushout")
+TABLES = ("rise_constraint", "fall_constraint")
+TOL_ABS_PS = 0.2  # ps, least search tolerance
+TOL_REL = 1e-3  # search tolerance as a share of the reference delay
+MARGIN = 2.0  # d = MARGIN x tol
+PUSHK = 1.10  # 1 + violation_delay_degrade_pct (10) / 100
+PRINT_REL = 1e-5  # ngspice prints $&x with six significant digits
+# ps, allowed gap between the measured and the requested data-to-clock offset (and the clock crossing and its
+# programmed time): ngspice keeps a meas result with seven significant digits (%e), 0.01 ps at 10 to 100 ns.
+OFFSET_PS = 0.02
+TRIALS = ("RELAXED0", "RELAXED", "INSIDE", "OUTSIDE")
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_VALUE = rf"(?:{_NUMBER}|ABSENT)"
+_FIELDS = ("ck", "dat", "v0", "q", "samp", "vs", "end", "stop")
+_TRIAL_LINE = re.compile(rf"VERIFY (\d+) (\d+) ({'|'.join(TRIALS)}) off=({_NUMBER}) "
+                         + " ".join(rf"{name}=({_VALUE})" for name in _FIELDS) + "$")
+_ABORTED_LINE = re.compile(rf"VERIFY (\d+) (\d+) ({'|'.join(TRIALS)}) off=({_NUMBER}) ABORTED$")
+_ENTRY_LINE = re.compile(rf"VERIFY (\d+) (\d+) ENTRY related=({_NUMBER}) constrained=({_NUMBER}) value=({_NUMBER})$")
+_REFERENCE_LINE = re.compile(rf"VERIFY (\d+) (\d+) REFERENCE ref=({_NUMBER}) tol=({_NUMBER}) d=({_NUMBER}) w=({_NUMBER})$")
+_REFERENCE_ABSENT = re.compile(r"VERIFY (\d+) (\d+) REFERENCE ABSENT$")
+_PARAMS_LINE = re.compile(rf"VERIFY PARAMS mode=({_NUMBER}) sgn=({_NUMBER}) vdd=({_NUMBER}) vth=({_NUMBER}) "
+                          rf"vin=({_NUMBER}) load=({_NUMBER}) rows=({_NUMBER}) columns=({_NUMBER})$")
+_PREFIX = re.compile(r"VERIFY (\d+) (\d+) (\w+)")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# What a pass is
+
+
+@dataclass(frozen=True)
+class Criteria:
+    """The judge's settings for one table: the definition, the arc kind and the captured value's side."""
+
+    definition: str  # goal or pushout
+    kind: str  # setup or hold
+    vdd: float  # V
+    vth: float  # V, output_threshold_pct x vdd
+    sense: int  # +1: the captured value is 1 (Q must lie above vth); -1: it is 0
+    pushk: float = PUSHK
+    tolabs_ps: float = TOL_ABS_PS
+    tolrel: float = TOL_REL
+    margin: float = MARGIN
+
+    def __post_init__(self):
+        if self.definition not in DEFINITIONS:
+            raise UgrolError(f"definition {self.definition!r} is not one of {', '.join(DEFINITIONS)}")
+        if self.kind not in ("setup", "hold"):
+            raise UgrolError(f"arc kind {self.kind!r}: verify takes setup and hold arcs only")
+        if self.sense not in (1, -1):
+            raise UgrolError(f"sense {self.sense!r} is not +1 or -1")
+
+    def tol_ps(self, ref_ps):
+        return max(self.tolabs_ps, self.tolrel * ref_ps)
+
+    def d_ps(self, ref_ps):
+        return self.margin * self.tol_ps(ref_ps)
+
+
+@dataclass
+class Trial:
+    """One printed trial line. q is None when Q did not cross (ABSENT); other ABSENT values are None as well."""
+
+    i: int
+    j: int
+    name: str
+    off: float  # ps, the data-to-clock offset the deck was asked for
+    ck: float | None = None
+    dat: float | None = None
+    v0: float | None = None
+    q: float | None = None
+    samp: float | None = None
+    vs: float | None = None
+    end: float | None = None
+    stop: float | None = None
+    aborted: bool = False
+    line: str = ""
+
+
+@dataclass
+class Log:
+    params: dict | None = None
+    entries: dict = field(default_factory=dict)  # (i, j) -> (related, constrained, value) in ps
+    trials: dict = field(default_factory=dict)  # (i, j, name) -> Trial
+    references: dict = field(default_factory=dict)  # (i, j) -> (ref, tol, d, w) in ps, or None when ABSENT
+    faults: dict = field(default_factory=dict)  # (i, j) -> [text], or (None, None) for the whole table
+    done: bool = False
+
+    def fault(self, i, j, text):
+        self.faults.setdefault((i, j), []).append(text)
+
+
+def _number(text):
+    return None if text == "ABSENT" else float(text)
+
+
+def parse(text):
+    """Every VERIFY line of a verify deck's log. Garbled and repeated lines are kept as faults, never dropped."""
+    log = Log()
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line.startswith("VERIFY"):
+            continue
+        if line == "VERIFY DONE":
+            log.done = True
+            continue
+        if match := _PARAMS_LINE.match(line):
+            if log.params is not None:
+                log.fault(None, None, f"PARAMS line printed twice: {line[:200]}")
+            g = [float(x) for x in match.groups()]
+            log.params = {"mode": g[0], "sgn": g[1], "vdd": g[2], "vth": g[3], "vin": g[4], "load": g[5],
+                          "rows": g[6], "columns": g[7]}
+            continue
+        prefix = _PREFIX.match(line)
+        if not prefix:
+            log.fault(None, None, f"garbled line: {line[:200]}")
+            continue
+        i, j, word = int(prefix.group(1)), int(prefix.group(2)), prefix.group(3)
+        if word in TRIALS:
+            if (i, j, word) in log.trials:
+                log.fault(i, j, f"{word} line printed twice: {line[:200]}")
+                continue
+            if match := _ABORTED_LINE.match(line):
+                log.trials[i, j, word] = Trial(i, j, word, float(match.group(4)), aborted=True, line=line)
+            elif match := _TRIAL_LINE.match(line):
+                g = match.groups()
+                log.trials[i, j, word] = Trial(i, j, word, float(g[3]), *(_number(x) for x in g[4:]), line=line)
+            else:
+                log.fault(i, j, f"garbled {word} line: {line[:200]}")
+        elif word == "ENTRY":
+            match = _ENTRY_LINE.match(line)
+            if not match or (i, j) in log.entries:
+                log.fault(i, j, f"{'garbled' if not match else 'repeated'} ENTRY line: {line[:200]}")
+                continue
+            log.entries[i, j] = tuple(float(x) for x in match.groups()[2:])
+        elif word == "REFERENCE":
+            if (i, j) in log.references:
+                log.fault(i, j, f"REFERENCE line printed twice: {line[:200]}")
+            elif match := _REFERENCE_LINE.match(line):
+                log.references[i, j] = tuple(float(x) for x in match.groups()[2:])
+            elif _REFERENCE_ABSENT.match(line):
+                log.references[i, j] = None
+            else:
+                log.fault(i, j, f"garbled REFERENCE line: {line[:200]}")
+        else:
+            log.fault(i, j, f"garbled line: {line[:200]}")
+    return log
+
+
+def _close(a, b, absolute=1e-4):
+    """Equal within six printed significant digits (absolute in ps or V for values near zero)."""
+    return abs(a - b) <= PRINT_REL * max(abs(a), abs(b)) + absolute
+
+
+def judge(trial, criteria, ref_ps=None):
+    """(verdict, note) of one trial from its printed values: True passes, False fails, None has no verdict.
+
+    ref_ps is the entry's reference delay; with it the sample time and the pushout limit are checked, without
+    it (the relaxed trials) only the goal at the deck's own sample time is judged.
+    """
+    if trial is None:
+        return None, "the line is missing"
+    if trial.aborted:
+        return None, "the transient stopped early (ABORTED)"
+    absent = [name for name in ("ck", "dat", "v0", "samp", "vs", "end", "stop") if getattr(trial, name) is None]
+    if absent:
+        return None, f"{', '.join(absent)} not measured (ABSENT)"
+    if trial.end < trial.stop - PRINT_REL * abs(trial.stop) - 1e-3 or trial.end < trial.samp:
+        return None, f"the transient ends at {trial.end:g} ps, before its stop time {trial.stop:g} ps or the sample time"
+    if abs(trial.ck) > OFFSET_PS:
+        return None, f"the clock crossed {trial.ck:g} ps away from its programmed time"
+    measured = -trial.dat if criteria.kind == "setup" else trial.dat
+    if abs(measured - trial.off) > OFFSET_PS + PRINT_REL * max(abs(measured), abs(trial.off)):
+        return None, f"the measured data-to-clock offset {measured:g} ps is not the requested {trial.off:g} ps"
+    if criteria.sense * (trial.v0 - criteria.vth) >= 0:
+        return None, f"Q did not start opposite to the captured value (Q {trial.v0:g} V before the clock edge)"
+    if ref_ps is not None and not _close(trial.samp, 2 * ref_ps, 1e-3):
+        return None, f"the sample time {trial.samp:g} ps is not 2 x the reference delay {ref_ps:g} ps"
+    goal = criteria.sense * (trial.vs - criteria.vth) > 0
+    side = "above" if criteria.sense > 0 else "below"
+    if goal and trial.q is None:
+        return None, f"Q lies {side} {criteria.vth:g} V at the sample time but its crossing was not measured (ABSENT)"
+    at_sample = f"Q {trial.vs:g} V at the sample time {trial.samp:g} ps, threshold {criteria.vth:g} V"
+    crossing = "no crossing" if trial.q is None else f"crossing {trial.q:g} ps"
+    if criteria.definition == "goal" or ref_ps is None:
+        return goal, f"{at_sample}; {crossing}"
+    limit = criteria.pushk * ref_ps
+    within = trial.q is not None and trial.q <= limit
+    return goal and within, f"{at_sample}; {crossing}, limit {limit:g} ps"
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Entries and misses
+
+
+@dataclass(frozen=True)
+class Outcome:
+    """What one trial showed: its offset, the verdict (True, False, or None for no verdict) and the printed Q."""
+
+    trial: str  # inside or outside
+    offset_ps: float | None
+    passed: bool | None
+    vs: float | None = None  # V, Q at the sample time
+    q_ps: float | None = None  # Q's crossing after the clock crossing
+    note: str = ""
+
+    def text(self):
+        where = f"{self.trial} {self.offset_ps:g} ps" if self.offset_ps is not None else self.trial
+        verdict = {True: "passes", False: "fails", None: "no verdict"}[self.passed]
+        return f"{where} {verdict} ({self.note})"
+
+
+@dataclass(frozen=True)
+class Miss:
+    library: str
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    table: str  # rise_constraint or fall_constraint
+    corner: str
+    definition: str
+    i: int
+    j: int
+    related_ps: float  # related_pin_transition
+    constrained_ps: float  # constrained_pin_transition
+    value_ps: float  # the written value
+    inside: Outcome
+    outside: Outcome
+    reason: str
+
+    def __str__(self):
+        return (f"{self.cell} {self.timing_type} {self.table} ({self.pin} to related_pin {self.related_pin}), "
+                f"corner {self.corner}, {self.definition} ({self.library}): entry ({self.i}, {self.j}) at "
+                f"related_pin_transition {self.related_ps:g} ps, constrained_pin_transition {self.constrained_ps:g} ps, "
+                f"written {self.value_ps:g} ps: {self.reason}; {self.inside.text()}; {self.outside.text()}")
+
+
+@dataclass(frozen=True)
+class Table:
+    """One written constraint table and what its deck needs."""
+
+    library: str  # library name
+    path: str  # Liberty file
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    table: str
+    corner: str
+    criteria: Criteria
+    index_1: tuple  # s, related_pin_transition
+    index_2: tuple  # s, constrained_pin_transition
+    values: tuple  # s, values[i][j]
+
+    @property
+    def name(self):
+        return f"{self.library}.{self.cell}.{self.pin}_{self.timing_type}_{self.table}"
+
+
+def check_entry(log, table, i, j):
+    """(miss or None, record) of one entry, from its lines alone."""
+    c = table.criteria
+    value_ps = table.values[i][j] * 1e12
+    related_ps, constrained_ps = table.index_1[i] * 1e12, table.index_2[j] * 1e12
+    record = {"i": i, "j": j, "related_ps": related_ps, "constrained_ps": constrained_ps, "value_ps": value_ps}
+    reasons = log.faults.get((None, None), []) + log.faults.get((i, j), [])
+    if not log.trials:
+        # nothing ran: the faults (or the missing lines) are the whole story
+        reasons = reasons or ["the log holds no trial line"]
+        none = Outcome("inside", None, None, note="no trial"), Outcome("outside", None, None, note="no trial")
+        record |= {"ref_ps": None, "tol_ps": None, "d_ps": None, "inside": asdict(none[0]),
+                   "outside": asdict(none[1]), "ok": False, "reasons": reasons}
+        return Miss(table.library, table.cell, table.pin, table.related_pin, table.timing_type, table.table,
+                    table.corner, c.definition, i, j, related_ps, constrained_ps, value_ps, *none,
+                    "; ".join(reasons)), record
+    params = log.params
+    want = {"mode": 1 if c.kind == "setup" else 2, "sgn": c.sense, "vdd": c.vdd, "vth": c.vth,
+            "rows": len(table.index_1), "columns": len(table.index_2)}
+    if params is None:
+        reasons.append("the PARAMS line is missing")
+    else:
+        wrong = [f"{key} {params[key]:g} (expected {value:g})" for key, value in want.items()
+                 if not _close(params[key], value, 1e-9)]
+        if wrong:
+            reasons.append(f"the deck ran with {', '.join(wrong)}")
+    if not log.done:
+        reasons.append("the log has no DONE line: the deck stopped before its end")
+    entry = log.entries.get((i, j))
+    if entry is None:
+        reasons.append("the ENTRY line is missing")
+    else:
+        for name, got, expected in zip(("related_pin_transition", "constrained_pin_transition", "value"), entry,
+                                       (related_ps, constrained_ps, value_ps)):
+            if not _close(got, expected):
+                reasons.append(f"the deck took {name} {got:g} ps, the Liberty holds {expected:g} ps")
+    # the reference delay: the second relaxed trial's clock-to-Q delay
+    ref_ps = None
+    for name in ("RELAXED0", "RELAXED"):
+        verdict, note = judge(log.trials.get((i, j, name)), c)
+        if verdict is not True:
+            reasons.append(f"the relaxed trial {name} did not capture: {note}")
+    relaxed = log.trials.get((i, j, "RELAXED"))
+    if relaxed is not None and not relaxed.aborted and relaxed.q is not None and relaxed.q > 0:
+        ref_ps = relaxed.q
+    if (i, j) not in log.references:
+        reasons.append("the REFERENCE line is missing")
+    elif log.references[i, j] is None:
+        reasons.append("the deck printed no reference delay (REFERENCE ABSENT)")
+    elif ref_ps is not None:
+        ref, tol, d, w = log.references[i, j]
+        if not _close(ref, ref_ps) or not _close(tol, c.tol_ps(ref_ps)) or not _close(d, c.d_ps(ref_ps)):
+            reasons.append(f"REFERENCE ref={ref:g} tol={tol:g} d={d:g} ps disagrees with the relaxed delay "
+                           f"{ref_ps:g} ps (tol {c.tol_ps(ref_ps):g} ps, d {c.d_ps(ref_ps):g} ps)")
+    outcomes = {}
+    d_ps = c.d_ps(ref_ps) if ref_ps is not None else None
+    for name, sign in (("INSIDE", 1), ("OUTSIDE", -1)):
+        trial = log.trials.get((i, j, name))
+        wanted = value_ps + sign * d_ps if d_ps is not None else None
+        if ref_ps is None:
+            verdict, note = None, "no reference delay"
+        else:
+            verdict, note = judge(trial, c, ref_ps)
+            if trial is not None and verdict is not None and not _close(trial.off, wanted):
+                verdict, note = None, f"the deck tried {trial.off:g} ps, not value {'+' if sign > 0 else '-'} d = {wanted:g} ps"
+        outcomes[name] = Outcome(name.lower(), trial.off if trial is not None else wanted, verdict,
+                                 trial.vs if trial is not None else None, trial.q if trial is not None else None, note)
+    inside, outside = outcomes["INSIDE"], outcomes["OUTSIDE"]
+    if inside.passed is None or outside.passed is None:
+        reasons.append("a trial has no verdict")
+    else:
+        if not inside.passed:
+            reasons.append("inside fails: it must pass")
+        if outside.passed:
+            reasons.append("outside passes: it must fail")
+    record |= {"ref_ps": ref_ps, "tol_ps": c.tol_ps(ref_ps) if ref_ps else None, "d_ps": d_ps,
+               "inside": asdict(inside), "outside": asdict(outside), "ok": not reasons, "reasons": reasons}
+    if not reasons:
+        return None, record
+    miss = Miss(table.library, table.cell, table.pin, table.related_pin, table.timing_type, table.table,
+                table.corner, c.definition, i, j, related_ps, constrained_ps, value_ps, inside, outside,
+                "; ".join(reasons))
+    return miss, record
+
+
+def check_table(text, table, deck_fault=None):
+    """(misses, records) of every entry of one table from its deck's log. deck_fault (a text) marks a deck
+    that did not run: every entry is then a miss."""
+    log = parse(text)
+    known = {(i, j) for i in range(len(table.index_1)) for j in range(len(table.index_2))}
+    extra = sorted({key[:2] for key in log.trials} - known)
+    if extra:
+        log.fault(None, None, f"trial lines for entries outside the table: {extra}")
+    if deck_fault:
+        log = Log(faults={(None, None): [deck_fault]}, done=True)
+    misses, records = [], []
+    for i, j in sorted(known):
+        miss, record = check_entry(log, table, i, j)
+        records.append(record)
+        if miss is not None:
+            misses.append(miss)
+    return misses, records
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Tables of a written Liberty
+
+
+def library_corner(path, definition):
+    """(library name, Corner) from the library group's name; its suffix must agree with the definition."""
+    name = read_library_info(path)["library"]
+    if not name.startswith(LIBRARY_PREFIX):
+        raise UgrolError(f"{path}: library {name!r} is not named {LIBRARY_PREFIX}CORNER[_pushout]")
+    rest = name[len(LIBRARY_PREFIX):]
+    found = "pushout" if rest.endswith("_pushout") else "goal"
+    if found != definition:
+        raise UgrolError(f"{path}: library {name!r} holds the {found} definition, not {definition}")
+    return name, Corner.parse(rest.removesuffix("_pushout"))
+
+
+def tables_of(lib_path, definition):
+    """Every constraint table of a written Liberty as Table records."""
+    if definition not in DEFINITIONS:
+        raise UgrolError(f"definition {definition!r} is not one of {', '.join(DEFINITIONS)}")
+    lib_path = Path(lib_path)
+    name, corner = library_corner(lib_path, definition)
+    header = read_header(lib_path)
+    if header.output_threshold_pct_rise != header.output_threshold_pct_fall:
+        raise UgrolError(f"{lib_path}: output_threshold_pct_rise and _fall differ; verify takes one threshold")
+    vth = header.output_threshold_pct_rise / 100 * corner.vdd
+    found = []
+    for cell_name, result in read_library(lib_path).items():
+        cell = cells.cell(cell_name)
+        for group in result.get("constraints", []):
+            arcs = [arc for arc in cell.constraints if (arc.pin, arc.related_pin, arc.timing_type) ==
+                    (group["pin"], group["related_pin"], group["timing_type"])]
+            if len(arcs) != 1:
+                raise UgrolError(f"{lib_path}: {cell_name} {group['timing_type']} on {group['pin']} to related_pin "
+                                 f"{group['related_pin']} is not one arc of the catalogue")
+            arc = arcs[0]
+            for table in TABLES:
+                if table not in group:
+                    continue
+                edge = table.split("_")[0]
+                if edge not in arc.edges:
+                    raise UgrolError(f"{lib_path}: {cell_name} {arc.timing_type} has a {table}, which the catalogue "
+                                     f"does not list")
+                criteria = Criteria(definition, arc.kind, corner.vdd, vth, 1 if arc.capture[edge] else -1)
+                t = group[table]
+                found.append(Table(name, str(lib_path), cell_name, arc.pin, arc.related_pin, arc.timing_type, table,
+                                   corner.name, criteria, tuple(t["index_1"]), tuple(t["index_2"]),
+                                   tuple(tuple(row) for row in t["values"])))
+    if not found:
+        raise UgrolError(f"{lib_path}: the library holds no constraint table")
+    return found
+
+
+def _light_load(kit, cell_name, corner):
+    """The output load of the constraint searches: the first load index of the cell's kit delay table, read from
+    the kit corner with the same process and temperature at 1.80 V."""
+    kit_corner = Corner.make(corner.process, corner.temp, 1.8).name
+    delays = kit.cell_tables(kit_corner, cell_name)["delays"]
+    if not delays or "cell_rise" not in delays[0]:
+        raise UgrolError(f"the kit has no cell_rise table of {cell_name} at {kit_corner}")
+    return delays[0]["cell_rise"]["index_2"][0]
+
+
+def deck_fields(table, kit):
+    """The fields of decks/verify.sp for one table."""
+    from .characterise import QUICK, TMAX_SHARE, refguess  # the search's stimulus settings, not its judge
+
+    cell = cells.cell(table.cell)
+    arc = next(a for a in cell.constraints if a.timing_type == table.timing_type and a.pin == table.pin)
+    corner = Corner.parse(table.corner)
+    edges = stimulus.edges(read_header(table.path))
+    c = table.criteria
+    path, ports = netlist.netlist(cell.name)
+    vnew = corner.vdd if c.sense > 0 else 0.0
+    flat = [value for row in table.values for value in row]
+    return {
+        "cell": cell.name, "timing_type": table.timing_type, "table": table.table, "pin_name": arc.pin,
+        "related_name": arc.related_pin, "corner": corner.name, "definition": c.definition,
+        "models": netlist.models_path(), "section": corner.process, "netlist": path, "temp": corner.temp,
+        "options": ngspice.OPTIONS, "vdd": corner.vdd, "instance": netlist.instance(cell.name, ports),
+        "output": arc.output.lower(), "load": _light_load(kit, cell.name, corner),
+        "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "mode": 1 if c.kind == "setup" else 2,
+        "vold": corner.vdd - vnew, "vnew": vnew, "vth": c.vth, "vin": edges.pin_share * corner.vdd,
+        "pin_share": edges.pin_share, "rampk": edges.rampk, "quick": QUICK, "refguess": refguess(corner),
+        "tmax_share": TMAX_SHARE, "tolabs": c.tolabs_ps * 1e-12, "tolrel": c.tolrel, "margin": c.margin,
+        "sgn": c.sense,
+        "index_1": " ".join(f"{x:.10g}" for x in table.index_1),
+        "index_2": " ".join(f"{x:.10g}" for x in table.index_2),
+        "values": " ".join(f"({x:.10g})" for x in flat),
+    }
+
+
+def _run_table(table, fields, folder):
+    """(misses, records, seconds, deck folder) of one deck run. A deck that does not run leaves every entry of
+    its table a miss."""
+    started = time.time()
+    work = Path(folder) / table.name
+    try:
+        text, fault = ngspice.run(ngspice.fill("verify.sp", **fields), work, "verify"), None
+    except UgrolError as error:
+        text, fault = "", f"the deck did not run: {str(error)[:400]}"
+    misses, records = check_table(text, table, fault)
+    return misses, records, round(time.time() - started, 3), str(work)
+
+
+def _run_tables(tables, folder, jobs):
+    """Every table's deck, one folder each under FOLDER, jobs at a time; results in the order of tables."""
+    from joblib import Parallel, delayed
+
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    kit = Kit()
+    fields = [deck_fields(table, kit) for table in tables]  # extracts each netlist once, before the workers start
+    return Parallel(n_jobs=jobs, prefer="threads")(
+        delayed(_run_table)(table, f, folder) for table, f in zip(tables, fields))
+
+
+def verify_library(run_folder, lib_path, definition, jobs=1):
+    """Re-simulate every entry of every constraint table of one written Liberty; return the misses.
+
+    One deck per table runs in its own folder under RUN_FOLDER/verify/. definition is "goal" for the main
+    library and "pushout" for the *_pushout.lib sibling.
+    """
+    tables = tables_of(lib_path, definition)
+    done = _run_tables(tables, Path(run_folder) / "verify", jobs)
+    return [miss for misses, _, _, _ in done for miss in misses]
+
+
+def verify_run(run_folder, jobs=1):
+    """Verify every Liberty of a run (RUN_FOLDER/lib/*.lib), write RUN_FOLDER/verify.json, and raise UgrolError
+    listing every miss. Returns the report dict when there is none. RUN_FOLDER may also be a bare run id (runs/ID)."""
+    folder = Path(run_folder)
+    if not folder.is_dir() and "/" not in str(run_folder):
+        from .characterise import run_folder as folder_of
+
+        folder = folder_of(str(run_folder))
+    libs = sorted((folder / "lib").glob("*.lib"))
+    if not libs:
+        raise UgrolError(f"{folder / 'lib'}: no Liberty file to verify")
+    plan = []
+    for lib in libs:
+        definition = "pushout" if lib.stem.endswith("_pushout") else "goal"
+        plan.append((lib, definition, tables_of(lib, definition)))
+    started = time.time()
+    done = iter(_run_tables([t for _, _, tables in plan for t in tables], folder / "verify", jobs))
+    report = {"run": folder.name, "ngspice": ngspice.version(), "jobs": jobs,
+              "method": {"tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "d": f"{MARGIN:g} x tol", "pushk": PUSHK},
+              "libraries": [], "entries": 0, "misses": []}
+    all_misses = []
+    for lib, definition, tables in plan:
+        entry = {"path": str(lib.relative_to(folder)), "definition": definition, "tables": []}
+        for table in tables:
+            misses, records, seconds, work = next(done)
+            all_misses += misses
+            report["entries"] += len(records)
+            entry["library"], entry["corner"] = table.library, table.corner
+            entry["tables"].append({"cell": table.cell, "pin": table.pin, "related_pin": table.related_pin,
+                                    "timing_type": table.timing_type, "table": table.table, "wall_s": seconds,
+                                    "deck": str(Path(work).relative_to(folder)), "entries": records,
+                                    "misses": len(misses)})
+        report["libraries"].append(entry)
+    report["misses"] = [str(miss) for miss in all_misses]
+    report["wall_s"] = round(time.time() - started, 3)
+    (folder / "verify.json").write_text(json.dumps(report, indent=1, default=float))
+    if all_misses:
+        raise UgrolError(f"verify: {len(all_misses)} of {report['entries']} entries miss (report {folder / 'verify.json'}):\n"
+                         + "\n".join(str(miss) for miss in all_misses))
+    return report
