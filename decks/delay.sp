@@ -89,47 +89,37 @@ while j lt length(loads) - 1
   meas tran qf when v(${output})=$&vth fall=1 td=$&ck3
   meas tran qf80 when v(${output})=$&vhi fall=1 td=$&ck3
   meas tran qf20 when v(${output})=$&vlo fall=1 td=$&ck3
-  set s_end = "$&tend"
-  set s_ck2 = "$&ck2"
-  set s_ck3 = "$&ck3"
-  set s_qr = "$&qr"
-  set s_qr20 = "$&qr20"
-  set s_qr80 = "$&qr80"
-  set s_qf = "$&qf"
-  set s_qf80 = "$&qf80"
-  set s_qf20 = "$&qf20"
+  * ---- values relative to the measured clock crossings, taken before the plot is destroyed
+  * ($&x keeps six significant digits: an absolute time of some ns would lose its sub-ps part)
+  let m_ok = (tend ge tstop * 0.9999) & (ck2 gt 0) & (ck3 gt 0)
+  set s_ok = "$&m_ok"
+  set s_cr = ABSENT
+  set s_rt = ABSENT
+  set s_cf = ABSENT
+  set s_ft = ABSENT
+  if qr gt 0
+    let x = (qr - ck2) * 1e12
+    set s_cr = "$&x"
+  end
+  if (qr20 gt 0) & (qr80 gt 0)
+    let x = (qr80 - qr20) / derate * 1e12
+    set s_rt = "$&x"
+  end
+  if qf gt 0
+    let x = (qf - ck3) * 1e12
+    set s_cf = "$&x"
+  end
+  if (qf20 gt 0) & (qf80 gt 0)
+    let x = (qf20 - qf80) / derate * 1e12
+    set s_ft = "$&x"
+  end
   destroy all
-  let aborted = ($s_end lt tstop * 0.9999) | ($s_ck2 lt 0) | ($s_ck3 lt 0)
-  if aborted
+  if $s_ok eq 0
     echo DELAY $&i $&j ABORTED
     quit
   end
   let slewps = sc * 1e12
   let loadff = cl * 1e15
-  if $s_qr lt 0
-    set s_cr = ABSENT
-  else
-    let x = ($s_qr - $s_ck2) * 1e12
-    set s_cr = "$&x"
-  end
-  if ($s_qr20 lt 0) | ($s_qr80 lt 0)
-    set s_rt = ABSENT
-  else
-    let x = ($s_qr80 - $s_qr20) / derate * 1e12
-    set s_rt = "$&x"
-  end
-  if $s_qf lt 0
-    set s_cf = ABSENT
-  else
-    let x = ($s_qf - $s_ck3) * 1e12
-    set s_cf = "$&x"
-  end
-  if ($s_qf20 lt 0) | ($s_qf80 lt 0)
-    set s_ft = ABSENT
-  else
-    let x = ($s_qf20 - $s_qf80) / derate * 1e12
-    set s_ft = "$&x"
-  end
   echo DELAY $&i $&j slew=$&slewps load=$&loadff cell_rise=$s_cr rise_transition=$s_rt cell_fall=$s_cf fall_transition=$s_ft
   let j = j + 1
 end

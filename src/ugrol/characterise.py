@@ -161,8 +161,9 @@ def parse_delay(text, rows, columns):
     import re
 
     number = search.NUMBER
+    # ngspice lower-cases the text of set: ABSENT may print as absent.
     pattern = re.compile(rf"DELAY (\d+) (\d+) slew=({number}) load=({number}) " +
-                         " ".join(rf"{form}=({number}|ABSENT)" for form in FORMS) + "$")
+                         " ".join(rf"{form}=({number}|ABSENT|absent)" for form in FORMS) + "$")
     found = {}
     done = False
     for raw in text.splitlines():
@@ -177,7 +178,7 @@ def parse_delay(text, rows, columns):
                 raise UgrolError(f"garbled delay line: {line[:200]}")
             i, j = int(match.group(1)), int(match.group(2))
             values = match.groups()[4:]
-            if "ABSENT" in values:
+            if any(value.upper() == "ABSENT" for value in values):
                 raise UgrolError(f"entry ({i}, {j}): the output did not cross a threshold: {line}")
             if (i, j) in found:
                 raise UgrolError(f"entry ({i}, {j}) printed twice")
