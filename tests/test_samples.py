@@ -54,6 +54,6 @@ def test_header_is_the_corners_and_names_its_definition(path):
     text = path.read_text()
     comment = re.match(r"\s*/\*(.*?)\*/", text, re.S).group(1)
     assert ("pushout definition" if pushout else "goal definition") in comment
-    assert "run " in comment and "commit " in comment
+    assert re.search(r"from run \w+, commit\s+[0-9a-f]{40}", comment), comment
     cells = read_library(path)
     assert set(cells) == {"sky130_fd_sc_hd__dfxtp_1"}

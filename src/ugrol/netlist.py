@@ -4,6 +4,7 @@ The extracted netlist comes from `signoff extract signoff/ugrol.toml CELL --to b
 that signoff simulates with parasitics = "c". The kit's plain SPICE stays available for comparison.
 """
 
+import fcntl
 import os
 import re
 import shutil
@@ -45,7 +46,12 @@ def netlist(cell, kind="extracted"):
     if kind == "extracted":
         path = EXTRACTED / f"{cell}.spice"
         if not path.is_file():
-            path = extract(cell)
+            # Workers that start together extract once: signoff refuses two extractions into one folder.
+            EXTRACTED.mkdir(parents=True, exist_ok=True)
+            with open(EXTRACTED / ".lock", "w") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                if not path.is_file():
+                    path = extract(cell)
     elif kind == "plain":
         root = os.environ.get("PDK_ROOT", "")
         path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"

@@ -21,9 +21,10 @@ A rerun skips finished jobs.
 
 ## Tools the project needs
 
-- `signoff`, the project's sign-off command: `signoff run signoff/ugrol.toml` judges the committed samples
-  (logic, liberty, arcs, reference, rebuilt, goals, the planted fault). Only a last line `SIGNOFF PASS` is
-  signed off; `SIGNOFF OPEN` means every failure stands on signoff/pending.
+- `signoff`, the project's sign-off command: `signoff run signoff/ugrol.toml` judges the committed samples of
+  the main libraries (logic, liberty, arcs, reference, rebuilt, goals, the planted fault), and
+  `signoff run signoff/ugrol_pushout.toml` the sibling *_pushout.lib libraries. Only a last line
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands on signoff/pending.
 - ngspice 45 (batch mode), OpenSTA (`sta`), Yosys, the sky130A kit (`$PDK_ROOT`, default /opt/pdk).
 
 ## Definitions
