@@ -12,15 +12,6 @@ CASES = Path(__file__).parent / "cases"
 DFXTP_1 = "sky130_fd_sc_hd__dfxtp_1"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def header(kit):
-    return kit.header("tt_025C_1v80")
-
 
 def test_header_tt_025C_1v80(header):
     assert header.time_unit == (1.0, "ns")

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from ugrol import UgrolError
-from ugrol.kit import Corner, Kit
+from ugrol.kit import Corner
 from ugrol.liberty import bilinear, read_library, read_library_info, write_library
 
 ROOT = Path(__file__).parents[1]
@@ -19,15 +19,6 @@ STA_SCRIPT = ROOT / "sta" / "read_liberty.tcl"
 DFXTP_1 = "sky130_fd_sc_hd__dfxtp_1"
 COMMENT = "Constraints: goal definition (test library written from tests/cases/dfxtp_1_result.json)."
 
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def header(kit):
-    return kit.header("tt_025C_1v80")
 
 
 @pytest.fixture
