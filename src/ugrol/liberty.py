@@ -1,6 +1,10 @@
 """Liberty writing and reading of ugrol cell results, and Liberty-style table interpolation.
 
-A Cell result is the JSON-serialisable dict of the interface note, in SI units (s, F). The writer converts to
+A Cell result is the JSON-serialisable dict that assemble.cell_result builds, in SI units (s, F):
+{"cell", "pins": {pin: {direction, clock, rise_capacitance, fall_capacitance | function}}, "ff",
+"constraints": [{pin, related_pin, timing_type, rise_constraint / fall_constraint: {index_1, index_2, values}}],
+"delays": [{pin, related_pin, timing_type, timing_sense, cell_rise, cell_fall, rise_transition,
+fall_transition}]}; tests/cases/dfxtp_1_result.json is one. The writer converts to
 the units of the kit header. The reader goes through liberty-parser and converts back to SI.
 """
 

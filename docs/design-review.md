@@ -16,7 +16,7 @@ that shows the finding handled, or the pending row (signoff/pending) that holds 
 | L4b, B5 | The mismatch-dropped fault cannot fail a check. | not built yet | Release 0.2 (open:fault:mismatch_dropped, open:montecarlo:mismatch). |
 | L5 | One signoff configuration cannot cover corners whose cells differ. | handled for now | signoff/ugrol.toml holds the two 1.80 V typical corners, where the one built cell works. Further configurations come with the supply sweep (open:sweep:supply). |
 | L6 | The worst side state of a negative constraint. | handled | search.worst picks the greatest value, sign included; tests/test_search.py::test_worst_side_state_is_the_greatest_sign_included with -0.52 ns and -0.13 ns in both orders, and with mixed signs in both orders. dfxtp_1 has one side state. |
-| B1 | The CI slice does not fit 60 min on 2 cores. | handled | The CI slice rebuilds dfxtp_1 at tt_025C_1v80 only, one deck per 3 x 3 table; its time is stated in the closing note of the issue that built it. |
+| B1 | The CI slice does not fit 60 min on 2 cores. | handled | The CI slice rebuilds dfxtp_1 at tt_025C_1v80 only, one deck per 3 x 3 table. .ci/run on a clean clone with an empty HOME under taskset -c 0,1 took 12 min on 2026-12-19 (tests 2 min, the slice and proof 1 about 7 min, both signoff configurations the rest). |
 | B2 | The 15 % sigma gate fails by chance. | not built yet | Release 0.2 (open:lvf:sigma, open:ring:oscillator). |
 | B3 | Proof 2 on grid points repeats deterministic runs. | not built yet | Proof 2 is to run only between grid points and in the last interval (open:proof:direct-runs). Proof 1 runs one deck per table (src/ugrol/verify.py). |
 | B4 | Monte Carlo at every supply in CI breaks the limit. | not built yet | Release 0.2 (open:montecarlo:mismatch). |
