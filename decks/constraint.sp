@@ -68,7 +68,6 @@ while j lt length(slewd) - 1
   let off = w
   let lo = 0
   let hi = 0
-  let entryok = 1
   while phase lt 5
     * ---- one trial at offset off
     let tc1 = rc + rq + 5e-11
@@ -210,7 +209,6 @@ while j lt length(slewd) - 1
     if phase eq 0
       if goal eq 0
         echo FAILED $&i $&j REF0 the relaxed trial did not capture
-        let entryok = 0
         let phase = 5
       else
         let ref = dq
@@ -222,7 +220,6 @@ while j lt length(slewd) - 1
     if phase eq 1
       if goal eq 0
         echo FAILED $&i $&j REF the relaxed trial did not capture
-        let entryok = 0
         let phase = 5
       else
         let ref = dq
@@ -276,7 +273,6 @@ while j lt length(slewd) - 1
         let off = (lo + hi) / 2
         if gok eq 0
           echo FAILED $&i $&j GOAL no single change from fail to pass in the sweep
-          let entryok = 0
           let phase = 4
           let lo = -w + plo * 2 * w / (nsweep - 1)
           let hi = lo + 2 * w / (nsweep - 1)
@@ -308,7 +304,6 @@ while j lt length(slewd) - 1
       end
       if (done eq 0) & (n ge capn)
         echo FAILED $&i $&j $s_phase the trial cap was reached
-        let entryok = 0
         let done = 1
       end
       let off = (lo + hi) / 2
@@ -322,7 +317,6 @@ while j lt length(slewd) - 1
           let off = (lo + hi) / 2
           if pok eq 0
             echo FAILED $&i $&j PUSHOUT no single change from fail to pass in the sweep
-            let entryok = 0
             let phase = 5
           end
         end

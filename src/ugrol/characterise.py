@@ -8,6 +8,7 @@ import json
 import math
 import os
 import platform
+import re
 import shlex
 import subprocess
 import sys
@@ -85,7 +86,7 @@ def constraint_job(kit, cell, corner, arc, edge, work):
     capture = arc.capture[edge]
     vnew = corner.vdd if capture else 0.0
     vth = edges.vth_share * corner.vdd
-    load = _light_load(kit, cell, corner)
+    load = light_load(kit, cell, corner)
     fields |= {
         "timing_type": arc.timing_type, "edge": edge, "output": arc.output.lower(), "load": load,
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "vold": corner.vdd - vnew, "vnew": vnew,
@@ -125,7 +126,7 @@ def _worst_table(states, definition, rows, columns):
     return out
 
 
-def _light_load(kit, cell, corner):
+def light_load(kit, cell, corner):
     """The output load during constraint searches: the first load index of the cell's delay table."""
     return _grid(kit, cell, corner)["delay"][1][0]
 
@@ -158,8 +159,6 @@ FORMS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 def parse_delay(text, rows, columns):
     """{form: rows x columns values in s} from DELAY lines. ABSENT, ABORTED, garbled or missing lines fail."""
-    import re
-
     number = search.NUMBER
     # ngspice lower-cases the text of set: ABSENT may print as absent.
     pattern = re.compile(rf"DELAY (\d+) (\d+) slew=({number}) load=({number}) " +
@@ -198,7 +197,7 @@ def parse_delay(text, rows, columns):
 def capacitance_job(kit, cell, corner, pin, work):
     """rise_capacitance and fall_capacitance of one input pin, by charge over swing."""
     header, edges, fields = _common(kit, cell, corner)
-    load = _light_load(kit, cell, corner)
+    load = light_load(kit, cell, corner)
     ramp = QUICK * edges.rampk
     r1, f1 = 0.5e-9, 3.5e-9
     others = "\n".join(f"v{other.lower()} {other.lower()} 0 0" for other in cell.inputs if other != pin)
@@ -212,8 +211,6 @@ def capacitance_job(kit, cell, corner, pin, work):
 
 
 def parse_capacitance(text):
-    import re
-
     number = search.NUMBER
     found, done = None, False
     for raw in text.splitlines():

@@ -7,13 +7,13 @@ contradicting fails the job with UgrolError; no search gets a default value.
 
 Line grammar (times in ps relative to the related pin's measured threshold crossing, volts in V):
     TRIAL i j PHASE n off=X ck=X dat=X v0=X q=X|ABSENT samp=X vs=X gm=X ref=X pm=X|ABSENT end=X goal=0|1 push=0|1
-(v0: the output's level as the clock edge starts; it must lie opposite the captured value.)
     TRIAL i j PHASE n off=X ABORTED
     REFERENCE i j ref=X tol=X w=X
     SWEEP i j goal|pushout changes=N at=X
     RESULT i j goal|pushout X
     FAILED i j PHASE words
     DONE
+v0 is the output's level as the clock edge starts; it must lie opposite the captured value.
 """
 
 import math

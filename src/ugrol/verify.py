@@ -460,19 +460,9 @@ def tables_of(lib_path, definition):
     return found
 
 
-def _light_load(kit, cell_name, corner):
-    """The output load of the constraint searches: the first load index of the cell's kit delay table, read from
-    the kit corner with the same process and temperature at 1.80 V."""
-    kit_corner = Corner.make(corner.process, corner.temp, 1.8).name
-    delays = kit.cell_tables(kit_corner, cell_name)["delays"]
-    if not delays or "cell_rise" not in delays[0]:
-        raise UgrolError(f"the kit has no cell_rise table of {cell_name} at {kit_corner}")
-    return delays[0]["cell_rise"]["index_2"][0]
-
-
 def deck_fields(table, kit):
     """The fields of decks/verify.sp for one table."""
-    from .characterise import QUICK, TMAX_SHARE, refguess  # the search's stimulus settings, not its judge
+    from .characterise import QUICK, TMAX_SHARE, light_load, refguess  # the search's stimulus settings, not its judge
 
     cell = cells.cell(table.cell)
     arc = next(a for a in cell.constraints if a.timing_type == table.timing_type and a.pin == table.pin)
@@ -487,7 +477,7 @@ def deck_fields(table, kit):
         "related_name": arc.related_pin, "corner": corner.name, "definition": c.definition,
         "models": netlist.models_path(), "section": corner.process, "netlist": path, "temp": corner.temp,
         "options": ngspice.OPTIONS, "vdd": corner.vdd, "instance": netlist.instance(cell.name, ports),
-        "output": arc.output.lower(), "load": _light_load(kit, cell.name, corner),
+        "output": arc.output.lower(), "load": light_load(kit, cell, corner),
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "mode": 1 if c.kind == "setup" else 2,
         "vold": corner.vdd - vnew, "vnew": vnew, "vth": c.vth, "vin": edges.pin_share * corner.vdd,
         "pin_share": edges.pin_share, "rampk": edges.rampk, "quick": QUICK, "refguess": refguess(corner),
