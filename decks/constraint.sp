@@ -1,10 +1,14 @@
 * ugrol constraint search: ${cell} ${timing_type} ${edge}_constraint, corner ${corner}
-* One 3 x 3 table: for each (related_pin_transition, constrained_pin_transition) a relaxed reference,
+* One table, entry by entry: for each (related_pin_transition, constrained_pin_transition) a relaxed reference,
 * a coarse sweep of the data-to-clock offset and two bisections (goal, pushout).
 * Generated from decks/constraint.sp by ugrol.characterise; values are in seconds and volts.
 * mode 1 = setup (data moves to the captured value before the clock edge, offset = data leads clock);
 * mode 2 = hold (data moves to the captured value early and leaves it after the clock edge, offset = data lags clock).
 * Both modes start with the output opposite to the captured value, so a pass is an output that switches.
+* Every priming phase is a multiple of the entry's measured timescale: the lead before the priming clock edge
+* (ks windows), the clock's high phase (kh reference delays), its low phase before the capturing edge (kl windows),
+* and in hold mode the time data holds the captured value before that edge (kd windows); a window w is the
+* reference delay plus both ramps. Each entry carries its own multiples.
 
 * ---- circuit
 .lib "${models}" ${section}
@@ -45,17 +49,27 @@ let pushk = ${pushk}
 let tolabs = ${tolabs}
 let tolrel = ${tolrel}
 let sgn = ${sgn}
-* a trailing 0 keeps a one-value index a vector; the loops stop before it
-compose slewc values ${index_1} 0
-compose slewd values ${index_2} 0
+* ---- entries: table position, slews and phase multiples; a trailing 0 keeps a one-entry list a vector
+compose ei values ${entry_i} 0
+compose ej values ${entry_j} 0
+compose esc values ${entry_slewc} 0
+compose esd values ${entry_slewd} 0
+compose eks values ${entry_ks} 0
+compose ekh values ${entry_kh} 0
+compose ekl values ${entry_kl} 0
+compose ekd values ${entry_kd} 0
 let pgoal = vector(nsweep)
 let ppush = vector(nsweep)
-let i = 0
-while i lt length(slewc) - 1
-let j = 0
-while j lt length(slewd) - 1
-  let sc = slewc[i]
-  let sd = slewd[j]
+let e = 0
+while e lt length(ei) - 1
+  let i = ei[e]
+  let j = ej[e]
+  let sc = esc[e]
+  let sd = esd[e]
+  let ks = eks[e]
+  let kh = ekh[e]
+  let kl = ekl[e]
+  let kd = ekd[e]
   let rc = sc * rampk
   let rd = sd * rampk
   let rq = quick * rampk
@@ -63,16 +77,23 @@ while j lt length(slewd) - 1
   let k = 0
   let n = 0
   let last = 0
-  let ref = refguess
-  let w = refguess + rc + rd
+  * a slow clock ramp adds up to half of itself to the delay: the first relaxed trial allows for all of it
+  let ref = refguess + rc
+  let w = ref + rc + rd
   let off = w
   let lo = 0
   let hi = 0
   while phase lt 5
-    * ---- one trial at offset off
-    let tc1 = rc + rq + 5e-11
-    let tf1 = tc1 + 1.5 * w
-    let tc2 = tc1 + 3 * w
+    * ---- one trial at offset off: the priming edge tc1 stores the opposite value, tc2 is the edge under test
+    let tc1 = ks * w + rc
+    * the high phase counts reference delays, not windows: the capture after it still drifts with its length
+    * (a slow settling inside the cell that does not scale with the input ramps)
+    let high = kh * ref
+    if high lt 2 * rc
+      let high = 2 * rc
+    end
+    let tf1 = tc1 + high
+    let tc2 = tf1 + kl * w
     let tstop = tc2 + 2.5 * ref
     let a1 = tc1 - pin * rc
     let a2 = a1 + rc
@@ -105,7 +126,7 @@ while j lt length(slewd) - 1
       let pwd[5] = vnew
       alter @vdat[pwl] = pwd
     else
-      let te = tc2 - 2 * w
+      let te = tc2 - kd * w
       let e1 = te - sh * rq
       let e2 = e1 + rq
       let tr = tc2 + off
@@ -326,9 +347,7 @@ while j lt length(slewd) - 1
     end
     end
   end
-  let j = j + 1
-end
-let i = i + 1
+  let e = e + 1
 end
 echo DONE
 quit

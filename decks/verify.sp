@@ -7,6 +7,9 @@
 * mode 1 = setup: data moves to the captured value before the second clock edge; offset = data leads clock.
 * mode 2 = hold: data moves to the captured value early and leaves it after the second clock edge;
 * offset = data lags clock. The first clock edge stores the opposite value, so a pass is an output that switches.
+* The priming phases are those of decks/constraint.sp: the lead before the priming edge (ks windows), the clock's
+* high phase (kh reference delays), its low phase (kl windows) and, in hold mode, the time data holds the captured
+* value before the edge under test (kd windows); a window w is the reference delay plus both ramps.
 
 * ---- circuit
 .lib "${models}" ${section}
@@ -57,6 +60,10 @@ let tolrel = ${tolrel}
 let margin = ${margin}
 let sgn = ${sgn}
 let load = ${load}
+let ks = ${ks}
+let kh = ${kh}
+let kl = ${kl}
+let kd = ${kd}
 * a trailing 0 keeps a one-value list a vector; the loops stop before it.
 * written values are row-major (index_1 row, index_2 column), each in parentheses so that a negative value
 * stays a value of its own.
@@ -81,17 +88,24 @@ while j lt nj
   let rc = sc * rampk
   let rd = sd * rampk
   let rq = quick * rampk
-  let ref = refguess
-  let w = refguess + rc + rd
+  * a slow clock ramp adds up to half of itself to the delay: the first relaxed trial allows for all of it
+  let ref = refguess + rc
+  let w = ref + rc + rd
   let off = w
   let tol = 0
   let d = 0
   let t = 0
   while t lt 4
     * ---- one trial at offset off: clock edges at tc1 (stores the opposite value) and tc2 (the edge under test)
-    let tc1 = rc + rq + 5e-11
-    let tf1 = tc1 + 1.5 * w
-    let tc2 = tc1 + 3 * w
+    let tc1 = ks * w + rc
+    * the high phase counts reference delays, not windows: the capture after it still drifts with its length
+    * (a slow settling inside the cell that does not scale with the input ramps)
+    let high = kh * ref
+    if high lt 2 * rc
+      let high = 2 * rc
+    end
+    let tf1 = tc1 + high
+    let tc2 = tf1 + kl * w
     let tstop = tc2 + 2.5 * ref
     let a1 = tc1 - pin * rc
     let a2 = a1 + rc
@@ -124,7 +138,7 @@ while j lt nj
       let pwd[5] = vnew
       alter @vdat[pwl] = pwd
     else
-      let te = tc2 - 2 * w
+      let te = tc2 - kd * w
       let e1 = te - sh * rq
       let e2 = e1 + rq
       let tr = tc2 + off

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ugrol import UgrolError
-from ugrol.kit import Corner, Kit, read_header
+from ugrol.kit import HEADER_CORNER, Corner, Kit, read_header
 
 CASES = Path(__file__).parent / "cases"
 DFXTP_1 = "sky130_fd_sc_hd__dfxtp_1"
@@ -43,8 +43,21 @@ def test_unknown_kit_names_the_folder():
 
 
 def test_missing_liberty_file_is_named(kit):
-    with pytest.raises(UgrolError, match=r"sky130_fd_sc_hd__tt_100C_0v85\.lib: cannot read"):
+    with pytest.raises(UgrolError, match=r"sky130_fd_sc_hd__tt_100C_0v85\.lib: the kit ships no Liberty file "
+                                         r"for corner tt_100C_0v85$"):
         kit.header("tt_100C_0v85")
+
+
+def test_liberty_path_of_a_missing_file(kit):
+    path = kit.liberty_path("tt_100C_0v85")
+    assert path.name == "sky130_fd_sc_hd__tt_100C_0v85.lib" and not path.exists()
+    assert kit.has_corner("tt_100C_0v85") is False
+    assert kit.has_corner("tt_100C_1v80") is True
+
+
+def test_header_defaults_to_the_header_corner(kit):
+    assert HEADER_CORNER == "tt_025C_1v80"
+    assert kit.header().path == kit.liberty_path("tt_025C_1v80")
 
 
 def test_garbled_header_is_named():

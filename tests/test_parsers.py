@@ -11,7 +11,7 @@ def delay_log(rows=2, columns=2, edit=None):
     for i in range(rows):
         for j in range(columns):
             lines.append(f"DELAY {i} {j} slew={10 * (i + 1)} load={0.5 * (j + 1)} cell_rise={300 + i + j} "
-                         f"rise_transition={30 + i} cell_fall={310 + j} fall_transition={20 + i + j}")
+                         f"rise_transition={30 + i} cell_fall={310 + j} fall_transition={20 + i + j} per={2200 * (j + 1)} doublings={j}")
     lines.append("DONE")
     if edit:
         lines = edit(lines)
@@ -19,7 +19,8 @@ def delay_log(rows=2, columns=2, edit=None):
 
 
 def test_complete_delay_log_reads_in_seconds():
-    tables = parse_delay(delay_log(), 2, 2)
+    tables, periods = parse_delay(delay_log(), 2, 2)
+    assert periods[1][1] == pytest.approx(4.4e-9)
     assert tables["cell_rise"][1][0] == pytest.approx(301e-12)
     assert tables["cell_fall"][0][1] == pytest.approx(311e-12)
     assert tables["rise_transition"][1][1] == pytest.approx(31e-12)
@@ -35,6 +36,8 @@ def test_complete_delay_log_reads_in_seconds():
     (lambda lines: [lines[0]] + lines, "twice"),
     (lambda lines: [lines[0].replace("cell_rise=300", "cell_rise=-3")] + lines[1:], "not positive"),
     (lambda lines: ["Error: RHS \"x\" invalid"] + lines, "ngspice reported an error"),
+    (lambda lines: ["DELAY 0 0 UNSETTLED per=140800 doublings=6"] + lines[1:], "did not settle"),
+    (lambda lines: [lines[0].replace(" doublings=0", "")] + lines[1:], "garbled"),
 ])
 def test_broken_delay_logs_fail(edit, match):
     with pytest.raises(UgrolError, match=match):

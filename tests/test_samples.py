@@ -13,7 +13,7 @@ from ugrol.liberty import read_library, read_library_info
 
 ROOT = Path(__file__).parents[1]
 SAMPLES = sorted((ROOT / "samples").glob("*/*.lib"))
-CORNERS = ("tt_025C_1v80", "tt_100C_1v80")
+CORNERS = ("tt_025C_1v80", "tt_100C_1v80", "tt_025C_0v90")
 
 
 def test_every_corner_has_both_definitions():

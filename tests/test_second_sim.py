@@ -1,10 +1,9 @@
 """Second simulations: figures that ugrol writes, each against a plain deck of tests/cases/ at one point.
 
 Cell sky130_fd_sc_hd__dfxtp_1, corner tt_025C_1v80, the extracted netlist of netlist.netlist. ugrol's side runs
-through its own job functions (capacitance_job, delay_job, constraint_job); where a job takes the kit's grid,
-characterise._grid is replaced for the test by one that cuts the table under test to one-value index lists, so
-the job fills its deck and parses its log as it does for the full table. The plain decks are run here with ngspice -b and read back
-through their .meas lines only. A missing ngspice, PDK_ROOT or netlist fails the test.
+through its own job functions (timescale_job, then capacitance_job, delay_job, constraint_job on a one-point grid),
+so each job fills its deck and parses its log as it does for the full table. The plain decks are run here with
+ngspice -b and read back through their .meas lines only. A missing ngspice, PDK_ROOT or netlist fails the test.
 """
 
 import os
@@ -58,16 +57,10 @@ def run_plain(deck, folder, **fields):
     return found
 
 
-def one_point(monkeypatch, table, index_1, index_2):
-    """characterise._grid with TABLE ("constraint" or "delay") cut to the given one-value index lists."""
-    grid = characterise._grid
-
-    def cut(kit, cell, corner):
-        found = grid(kit, cell, corner)
-        found[table] = (list(index_1), list(index_2))
-        return found
-
-    monkeypatch.setattr(characterise, "_grid", cut)
+@pytest.fixture(scope="module")
+def timescale(tmp_path_factory):
+    kit, cell, corner = setting()
+    return characterise.timescale_job(kit, cell, corner, tmp_path_factory.mktemp("timescale"))
 
 
 def setting():
@@ -84,9 +77,9 @@ def alongside(product, deck, folder, **fields):
 
 # ---- 1. rise_capacitance and fall_capacitance of pin D
 
-def test_d_pin_capacitance_against_charge_over_swing(tmp_path):
+def test_d_pin_capacitance_against_charge_over_swing(tmp_path, timescale):
     kit, cell, corner = setting()
-    ours, plain = alongside(lambda: characterise.capacitance_job(kit, cell, corner, "D", tmp_path / "ugrol"),
+    ours, plain = alongside(lambda: characterise.capacitance_job(kit, cell, corner, "D", tmp_path / "ugrol", timescale),
                             "second_capacitance.sp", tmp_path / "plain")
     assert plain["v_high"] == pytest.approx(VDD, abs=1e-3) and plain["v_low"] == pytest.approx(0.0, abs=1e-3)
     window = 2.1e-9  # s, each integration window: 0.1 ns before the edge to 2 ns after it
@@ -115,11 +108,11 @@ def _delay_tolerance(value):
     return max(0.01 * abs(value), 0.5e-12)
 
 
-def test_clk_to_q_against_trig_targ(tmp_path, monkeypatch):
+def test_clk_to_q_against_trig_targ(tmp_path, timescale):
     kit, cell, corner = setting()
-    one_point(monkeypatch, "delay", [SLEW], [LOAD])
+    grid = {"delay": ([SLEW], [LOAD])}
     arc = next(arc for arc in cell.delays if (arc.related_pin, arc.pin, arc.timing_type) == ("CLK", "Q", "rising_edge"))
-    ours, plain = alongside(lambda: characterise.delay_job(kit, cell, corner, arc, tmp_path / "ugrol"),
+    ours, plain = alongside(lambda: characterise.delay_job(kit, cell, corner, arc, tmp_path / "ugrol", grid, timescale),
                             "second_clk_to_q.sp", tmp_path / "plain")
     assert ours["index_1"] == [SLEW] and ours["index_2"] == [LOAD]
     # The plain deck's own edges: Q rises at the second CLK edge and falls at the third.
@@ -141,12 +134,13 @@ def test_clk_to_q_against_trig_targ(tmp_path, monkeypatch):
 
 # ---- 3. setup_rising rise_constraint at related_pin_transition 10 ps, constrained_pin_transition 10 ps
 
-def test_setup_rise_constraint_against_a_1ps_sweep(tmp_path, monkeypatch):
+def test_setup_rise_constraint_against_a_1ps_sweep(tmp_path, timescale):
     kit, cell, corner = setting()
-    one_point(monkeypatch, "constraint", [10e-12], [10e-12])
+    grid = {"constraint": ([10e-12], [10e-12])}
     arc = next(arc for arc in cell.constraints if arc.timing_type == "setup_rising")
     # The relaxed reference does not depend on the search: it runs while the search runs.
-    job, relaxed = alongside(lambda: characterise.constraint_job(kit, cell, corner, arc, "rise", tmp_path / "ugrol"),
+    job, relaxed = alongside(lambda: characterise.constraint_job(kit, cell, corner, arc, "rise", tmp_path / "ugrol",
+                                                                 grid, timescale),
                              "second_setup_reference.sp", tmp_path / "reference")
     entry = job["states"]["-"]["entries"]["0,0"]
     value_ps = entry["goal_ps"]

@@ -1,19 +1,28 @@
-"""Gathers a run's job results into cell results and writes each corner's Liberty, both definitions.
-
-Written files: runs/RUN_ID/lib/ugrol_sky130_fd_sc_hd__CORNER.lib (goal) and ..._pushout.lib (pushout).
-A cell whose jobs are not all finished is not written; the missing jobs are named.
-"""
+"""Each corner's Liberty, both definitions, from a run's job results."""
 
 import json
 
 from . import UgrolError, liberty
-from .characterise import CONSTRAINT_COMMENT, DEFINITIONS, jobs_of
+from .characterise import DEFINITIONS, jobs_of
+
+CONSTRAINT_COMMENT = {
+    "goal": ("Constraints (setup_rising, hold_rising) use the goal definition: at the clock edge plus 2 x the relaxed "
+             "clock-to-output delay the output lies past output_threshold_pct on the captured side. At these values "
+             "the clock-to-output delay is pushed out by up to 100 %, so this library is optimistic when its "
+             "constraints are used with its own CLK to Q tables; the sibling library *_pushout.lib, whose constraints "
+             "allow a 10 % pushout, is the one consistent with the CLK to Q tables."),
+    "pushout": ("Constraints (setup_rising, hold_rising) use the pushout definition: the output crosses "
+                "output_threshold_pct no later than 1.10 x the relaxed clock-to-output delay after the clock edge "
+                "(violation_delay_degrade_pct 10 of the kit). This library is the one consistent with its CLK to Q tables."),
+}
 
 
 def cell_result(folder, cell, corner, definition):
     """The Cell result dict (SI) of one cell at one corner from its job JSONs."""
     results, missing = {}, []
     for name, kind, _ in jobs_of(cell, corner):
+        if kind in ("grid", "timescale"):
+            continue
         path = folder / "jobs" / f"{name}.json"
         if not path.is_file():
             missing.append(name)
@@ -58,7 +67,7 @@ def write_libraries(folder, kit, chosen, corners):
     manifest = json.loads((folder / "manifest.json").read_text()) if (folder / "manifest.json").is_file() else {}
     written = []
     for corner in corners:
-        header = kit.header(corner.name if kit.liberty_path(corner.name).is_file() else "tt_025C_1v80")
+        header = kit.header()
         for definition in DEFINITIONS:
             results = [cell_result(folder, cell, corner, definition) for cell in chosen]
             suffix = "_pushout" if definition == "pushout" else ""

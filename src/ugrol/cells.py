@@ -54,6 +54,7 @@ class Cell:
     ff: dict = field(default_factory=dict)  # {"names": (IQ, IQN), "clocked_on": ..., "next_state": ...}
     constraints: tuple = ()
     delays: tuple = ()
+    delay_1v80: float = 0.0  # s, relaxed clock-to-output delay at tt_025C_1v80: where the timescale search starts
 
 
 def _dfxtp_1():
@@ -69,6 +70,7 @@ def _dfxtp_1():
         ff={"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"},
         constraints=(setup, hold),
         delays=(DelayArc("Q", "CLK", "rising_edge", "non_unate", "rise"),),
+        delay_1v80=271.2e-12,  # run r1, the reference of hold_rising fall_constraint at 10 ps / 10 ps
     )
 
 

@@ -1,8 +1,4 @@
-"""Jobs for (cell, corner, table); joblib runs them; each result is a JSON file in the run folder.
-
-A job is one deck: one constraint table (its coarse sweeps and bisections), one 7 x 7 delay table, or one pin's
-capacitance. A rerun skips every job whose JSON exists. Each job runs in a folder of its own with one thread.
-"""
+"""Jobs for (cell, corner, table); joblib runs them; each result is a JSON file in the run folder."""
 
 import json
 import math
@@ -18,7 +14,7 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import UgrolError, cells, netlist, ngspice, search, stimulus
+from . import UgrolError, cells, grids, netlist, ngspice, search, stimulus
 from .kit import Corner, Kit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,19 +23,20 @@ QUICK = 50e-12  # s, slew of the edges that only lead up to a measurement
 NSWEEP = 24  # coarse sweep points
 CAP = 40  # bisection trials per definition
 TOL_ABS_PS, TOL_REL = 0.2, 1e-3
-TMAX_SHARE = 0.1  # largest time step, as a share of the reference delay
+TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the reference delay
+DELAY_TMAX_SHARE = 0.02  # delay and capacitance decks: largest time step, as a share of the timescale
 DEGRADE_PCT = 10.0  # the kit's violation_delay_degrade_pct
 DEFINITIONS = ("goal", "pushout")
-CONSTRAINT_COMMENT = {
-    "goal": ("Constraints (setup_rising, hold_rising) use the goal definition: at the clock edge plus 2 x the relaxed "
-             "clock-to-output delay the output lies past output_threshold_pct on the captured side. At these values "
-             "the clock-to-output delay is pushed out by up to 100 %, so this library is optimistic when its "
-             "constraints are used with its own CLK to Q tables; the sibling library *_pushout.lib, whose constraints "
-             "allow a 10 % pushout, is the one consistent with the CLK to Q tables."),
-    "pushout": ("Constraints (setup_rising, hold_rising) use the pushout definition: the output crosses "
-                "output_threshold_pct no later than 1.10 x the relaxed clock-to-output delay after the clock edge "
-                "(violation_delay_degrade_pct 10 of the kit). This library is the one consistent with its CLK to Q tables."),
-}
+
+# priming phases of a constraint trial: lead before the priming clock edge, clock high, clock low, and the time
+# hold data holds the captured value; the high phase in reference delays, the others in windows (reference delay
+# plus both ramps). The high phase is long because setup_rising fall_constraint at 0.90 V still drifts with it.
+PHASES = {"ks": 1.0, "kh": 256.0, "kl": 32.0, "kd": 8.0}
+DOUBLINGS = 12  # timescale search: windows from the cell's 1.80 V, 25 C delay up to 4096 times it
+KPER = 8.0  # delay deck: first clock period in timescales, beside both ramps
+SETTLE_SHARE = 1e-3  # delay deck: the output within 0.1 % of the supply of its rail before the next edge
+SETTLE_DOUBLINGS = 6  # delay deck: doublings of the clock period allowed to get there
+CAP_WINDOWS = 10.0  # capacitance deck: each integration window in timescales
 
 
 def run_folder(run_id):
@@ -48,30 +45,10 @@ def run_folder(run_id):
     return RUNS / run_id
 
 
-def refguess(corner):
-    """A generous first reference delay; the deck measures the real one before it sweeps."""
-    return 1e-9 * (1.8 / corner.vdd) ** 2
-
-
-def _grid(kit, cell, corner):
-    """The kit's own index values at the corner's 1.80 V file: constraint 3 x 3 and delay 7 x 7."""
-    tables = kit.cell_tables(_kit_corner(corner), cell.name)
-    constraint = next(group for group in tables["constraints"] if group["timing_type"].startswith("setup"))
-    form = constraint.get("rise_constraint") or constraint.get("fall_constraint")
-    delay = tables["delays"][0]["cell_rise"]
-    return {"constraint": (list(form["index_1"]), list(form["index_2"])), "delay": (list(delay["index_1"]), list(delay["index_2"]))}
-
-
-def _kit_corner(corner):
-    """The shipped corner whose index values are taken: the same process and temperature at 1.80 V."""
-    return Corner.make(corner.process, corner.temp, 1.8).name
-
-
 def _common(kit, cell, corner, kind="extracted"):
     path, ports = netlist.netlist(cell.name, kind)
-    header = kit.header(_kit_corner(corner))
-    edges = stimulus.edges(header)
-    return header, edges, {
+    edges = stimulus.edges(kit.header())
+    return edges, {
         "cell": cell.name, "corner": corner.name, "models": netlist.models_path(), "section": corner.process,
         "netlist": path, "temp": corner.temp, "options": ngspice.OPTIONS, "vdd": corner.vdd,
         "instance": netlist.instance(cell.name, ports), "pin_share": edges.pin_share, "rampk": edges.rampk,
@@ -79,42 +56,94 @@ def _common(kit, cell, corner, kind="extracted"):
     }
 
 
-def constraint_job(kit, cell, corner, arc, edge, work):
-    """One constraint table by the deck's sweeps and bisections; returns the job's result dict (SI)."""
-    header, edges, fields = _common(kit, cell, corner)
-    index_1, index_2 = _grid(kit, cell, corner)["constraint"]
+def _series(values, form="{:.10g}"):
+    return " ".join(form.format(value) for value in values)
+
+
+def timescale_job(kit, cell, corner, work):
+    """The relaxed clock-to-output delay at the corner: a window that doubles from the cell's 1.80 V delay."""
+    edges, fields = _common(kit, cell, corner)
+    arc = cell.delays[0]
+    data = next(pin for pin in cell.inputs if pin not in cell.clock_pins)
+    if not cell.delay_1v80 > 0:
+        raise UgrolError(f"{cell.name}: the catalogue gives no 1.80 V delay to start the timescale search from")
+    fields |= {"related": arc.related_pin.lower(), "output": arc.pin.lower(), "data": data.lower(),
+               "load": light_load(kit, cell), "vth": edges.vth_share * corner.vdd, "window": cell.delay_1v80,
+               "doublings": DOUBLINGS}
+    text, cpu = _timed(lambda: ngspice.run(ngspice.fill("timescale.sp", **fields), work, "timescale"))
+    try:
+        found = search.check_timescale(text, corner.vdd, cell.delay_1v80 * 1e12, DOUBLINGS)
+    except UgrolError as error:
+        raise UgrolError(f"{cell.name} {corner.name} timescale: {error}") from None
+    return {"kind": "timescale", "cell": cell.name, "corner": corner.name, **found,
+            "delay_s": max(found["rise_ps"], found["fall_ps"]) * 1e-12, "cpu_s": cpu}
+
+
+def table_entries(grid, phases=None):
+    """[(i, j, related_pin_transition, constrained_pin_transition, phases)] of a whole constraint table."""
+    index_1, index_2 = grid["constraint"]
+    return [(i, j, index_1[i], index_2[j], dict(phases or PHASES)) for i in range(len(index_1)) for j in range(len(index_2))]
+
+
+def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None):
+    """One constraint table by the deck's sweeps and bisections; returns the job's result dict (SI).
+
+    entries: [(i, j, related_pin_transition, constrained_pin_transition, phases)], by default the grid's table with
+    the standing phases; each i, j names where the entry's lines print.
+    """
+    if arc.kind not in ("setup", "hold"):
+        raise UgrolError(f"{cell.name} {arc.timing_type}: the constraint deck takes setup and hold arcs only")
+    edges, fields = _common(kit, cell, corner)
+    index_1, index_2 = grid["constraint"]
+    entries = table_entries(grid) if entries is None else entries
+    for _, _, _, _, phases in entries:
+        if set(phases) != set(PHASES) or min(phases.values()) <= 0:
+            raise UgrolError(f"phases {phases} are not positive multiples of {', '.join(PHASES)}")
+        if phases["kd"] > phases["kl"]:
+            raise UgrolError(f"phases {phases}: hold data would move while the clock is high (kd must be at most kl)")
+    shape = (max(e[0] for e in entries) + 1, max(e[1] for e in entries) + 1)
+    if len({(e[0], e[1]) for e in entries}) != len(entries) or len(entries) != shape[0] * shape[1]:
+        raise UgrolError(f"entries {[(e[0], e[1]) for e in entries]} do not fill a table once")
     capture = arc.capture[edge]
     vnew = corner.vdd if capture else 0.0
     vth = edges.vth_share * corner.vdd
-    load = light_load(kit, cell, corner)
+    load = light_load(kit, cell)
     fields |= {
         "timing_type": arc.timing_type, "edge": edge, "output": arc.output.lower(), "load": load,
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "vold": corner.vdd - vnew, "vnew": vnew,
-        "mode": 1 if arc.kind == "setup" else 2, "vth": vth, "refguess": refguess(corner), "nsweep": NSWEEP,
+        "mode": 1 if arc.kind == "setup" else 2, "vth": vth, "refguess": timescale["delay_s"], "nsweep": NSWEEP,
         "cap": CAP, "pushk": 1 + DEGRADE_PCT / 100, "tolabs": TOL_ABS_PS * 1e-12, "tolrel": TOL_REL,
-        "sgn": 1 if capture else -1, "index_1": " ".join(f"{x:.6g}" for x in index_1),
-        "index_2": " ".join(f"{x:.6g}" for x in index_2), "tmax_share": TMAX_SHARE,
+        "sgn": 1 if capture else -1, "tmax_share": TMAX_SHARE,
+        "entry_i": _series(e[0] for e in entries), "entry_j": _series(e[1] for e in entries),
+        "entry_slewc": _series(e[2] for e in entries), "entry_slewd": _series(e[3] for e in entries),
+        **{f"entry_{key}": _series(e[4][key] for e in entries) for key in PHASES},
     }
-    if arc.kind not in ("setup", "hold"):
-        raise UgrolError(f"{cell.name} {arc.timing_type}: the constraint deck takes setup and hold arcs only")
     criteria = search.Criteria(vth=vth, sense=1 if capture else -1, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
                                tolabs=TOL_ABS_PS, tolrel=TOL_REL, nsweep=NSWEEP, cap=CAP)
     name = f"{arc.pin}_{arc.timing_type}_{edge}"
     text, cpu = _timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
     try:
-        entries = search.check_table(text, criteria, (len(index_1), len(index_2)))
+        found = search.check_table(text, criteria, shape)
     except UgrolError as error:
         raise UgrolError(f"{cell.name} {corner.name} {arc.timing_type} {edge}_constraint on {arc.pin}: {error}") from None
-    tables = {definition: [[entries[i, j][definition + "_ps"] * 1e-12 for j in range(len(index_2))]
-                           for i in range(len(index_1))] for definition in DEFINITIONS}
-    states = {"-": {"tables": tables, "entries": {f"{i},{j}": value for (i, j), value in entries.items()}}}
-    return {
+    for i, j, related, constrained, phases in entries:
+        found[i, j] |= {"related_s": related, "constrained_s": constrained, "phases": phases}
+    out = {
         "kind": "constraint", "cell": cell.name, "corner": corner.name, "pin": arc.pin, "related_pin": arc.related_pin,
         "timing_type": arc.timing_type, "edge": edge, "index_1": index_1, "index_2": index_2, "load": load,
-        "criteria": asdict(criteria), "states": states,
-        "worst": {definition: _worst_table(states, definition, len(index_1), len(index_2)) for definition in DEFINITIONS},
-        "cpu_s": cpu, "deck": str((Path(work) / f"{name}.sp").relative_to(ROOT)) if Path(work).is_relative_to(ROOT) else str(work),
+        "criteria": asdict(criteria), "timescale_s": timescale["delay_s"], "phases": PHASES, "cpu_s": cpu,
+        "deck": str((Path(work) / f"{name}.sp").relative_to(ROOT)) if Path(work).is_relative_to(ROOT) else str(work),
     }
+    entries_json = {f"{i},{j}": value for (i, j), value in found.items()}
+    if shape == (len(index_1), len(index_2)) and all((e[2], e[3]) == (index_1[e[0]], index_2[e[1]]) for e in entries):
+        tables = {definition: [[found[i, j][definition + "_ps"] * 1e-12 for j in range(len(index_2))]
+                               for i in range(len(index_1))] for definition in DEFINITIONS}
+        states = {"-": {"tables": tables, "entries": entries_json}}
+        out |= {"states": states, "worst": {definition: _worst_table(states, definition, len(index_1), len(index_2))
+                                            for definition in DEFINITIONS}}
+    else:
+        out["entries"] = entries_json
+    return out
 
 
 def _worst_table(states, definition, rows, columns):
@@ -126,31 +155,33 @@ def _worst_table(states, definition, rows, columns):
     return out
 
 
-def light_load(kit, cell, corner):
-    """The output load during constraint searches: the first load index of the cell's delay table."""
-    return _grid(kit, cell, corner)["delay"][1][0]
+def light_load(kit, cell):
+    """The output load of constraint searches and the timescale: the first load index of the kit's delay table."""
+    return grids.kit_grid(kit, cell)["delay"][1][0]
 
 
-def delay_job(kit, cell, corner, arc, work):
-    """One 7 x 7 delay table (cell_rise, cell_fall, rise_transition, fall_transition) of a rising_edge arc."""
-    header, edges, fields = _common(kit, cell, corner)
-    index_1, index_2 = _grid(kit, cell, corner)["delay"]
+def delay_job(kit, cell, corner, arc, work, grid, timescale, kper=KPER):
+    """One delay table (cell_rise, cell_fall, rise_transition, fall_transition) of a rising_edge arc."""
+    edges, fields = _common(kit, cell, corner)
+    index_1, index_2 = grid["delay"]
     data = next(pin for pin in cell.inputs if pin not in cell.clock_pins)
     fields |= {
         "timing_type": arc.timing_type, "related": arc.related_pin.lower(), "output": arc.pin.lower(),
         "data": data.lower(), "vth": edges.vth_share * corner.vdd, "vlo": edges.lower_share * corner.vdd,
-        "vhi": edges.upper_share * corner.vdd, "derate": edges.derate,
-        "base": 2e-9 * (1.8 / corner.vdd) ** 2, "per_farad": 3e4 * (1.8 / corner.vdd) ** 2,
-        "index_1": " ".join(f"{x:.6g}" for x in index_1), "index_2": " ".join(f"{x:.6g}" for x in index_2),
-        "tmax": 5e-12,
+        "vhi": edges.upper_share * corner.vdd, "derate": edges.derate, "timescale": timescale["delay_s"],
+        "kper": kper, "settle": SETTLE_SHARE, "doublings": SETTLE_DOUBLINGS,
+        "index_1": _series(index_1), "index_2": _series(index_2), "tmax_share": DELAY_TMAX_SHARE,
     }
     name = f"{arc.related_pin}_{arc.pin}_{arc.timing_type}"
     text, cpu = _timed(lambda: ngspice.run(ngspice.fill("delay.sp", **fields), work, name))
-    tables = parse_delay(text, len(index_1), len(index_2))
+    try:
+        tables, periods = parse_delay(text, len(index_1), len(index_2))
+    except UgrolError as error:
+        raise UgrolError(f"{cell.name} {corner.name} {arc.related_pin} to {arc.pin} {arc.timing_type}: {error}") from None
     return {
         "kind": "delay", "cell": cell.name, "corner": corner.name, "pin": arc.pin, "related_pin": arc.related_pin,
         "timing_type": arc.timing_type, "timing_sense": arc.timing_sense, "index_1": index_1, "index_2": index_2,
-        "tables": {form: values for form, values in tables.items()}, "cpu_s": cpu,
+        "tables": tables, "periods_s": periods, "timescale_s": timescale["delay_s"], "kper": kper, "cpu_s": cpu,
     }
 
 
@@ -158,12 +189,16 @@ FORMS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def parse_delay(text, rows, columns):
-    """{form: rows x columns values in s} from DELAY lines. ABSENT, ABORTED, garbled or missing lines fail."""
+    """({form: rows x columns values in s}, clock periods in s) from DELAY lines.
+
+    ABSENT, ABORTED, UNSETTLED, garbled or missing lines fail.
+    """
     number = search.NUMBER
     # ngspice lower-cases the text of set: ABSENT may print as absent.
     pattern = re.compile(rf"DELAY (\d+) (\d+) slew=({number}) load=({number}) " +
-                         " ".join(rf"{form}=({number}|ABSENT|absent)" for form in FORMS) + "$")
-    found = {}
+                         " ".join(rf"{form}=({number}|ABSENT|absent)" for form in FORMS) +
+                         rf" per=({number}) doublings=(\d+)$")
+    found, periods = {}, {}
     done = False
     for raw in text.splitlines():
         line = raw.strip()
@@ -172,16 +207,20 @@ def parse_delay(text, rows, columns):
         if line.startswith("DELAY"):
             if line.endswith("ABORTED"):
                 raise UgrolError(f"the transient stopped early: {line}")
+            if " UNSETTLED " in line:
+                raise UgrolError(f"the output did not settle before the next clock edge within the doublings of "
+                                 f"the clock period: {line}")
             match = pattern.match(line)
             if not match:
                 raise UgrolError(f"garbled delay line: {line[:200]}")
             i, j = int(match.group(1)), int(match.group(2))
-            values = match.groups()[4:]
+            values = match.groups()[4:8]
             if any(value.upper() == "ABSENT" for value in values):
                 raise UgrolError(f"entry ({i}, {j}): the output did not cross a threshold: {line}")
             if (i, j) in found:
                 raise UgrolError(f"entry ({i}, {j}) printed twice")
             found[i, j] = [float(value) * 1e-12 for value in values]
+            periods[i, j] = float(match.group(9)) * 1e-12
         elif line == "DONE":
             done = True
     missing = [(i, j) for i in range(rows) for j in range(columns) if (i, j) not in found]
@@ -191,23 +230,28 @@ def parse_delay(text, rows, columns):
     bad = [(i, j) for (i, j), values in found.items() if not all(v > 0 and math.isfinite(v) for v in values)]
     if bad:
         raise UgrolError(f"delay entries not positive: {bad}")
-    return {form: [[found[i, j][k] for j in range(columns)] for i in range(rows)] for k, form in enumerate(FORMS)}
+    tables = {form: [[found[i, j][k] for j in range(columns)] for i in range(rows)] for k, form in enumerate(FORMS)}
+    return tables, [[periods[i, j] for j in range(columns)] for i in range(rows)]
 
 
-def capacitance_job(kit, cell, corner, pin, work):
+def capacitance_job(kit, cell, corner, pin, work, timescale):
     """rise_capacitance and fall_capacitance of one input pin, by charge over swing."""
-    header, edges, fields = _common(kit, cell, corner)
-    load = light_load(kit, cell, corner)
+    edges, fields = _common(kit, cell, corner)
+    load = light_load(kit, cell)
     ramp = QUICK * edges.rampk
-    r1, f1 = 0.5e-9, 3.5e-9
+    scale = timescale["delay_s"]
+    window = CAP_WINDOWS * scale
+    r1 = 2 * scale
+    f1 = r1 + window + scale
     others = "\n".join(f"v{other.lower()} {other.lower()} 0 0" for other in cell.inputs if other != pin)
     fields |= {
         "pin": pin, "node": pin.lower(), "load": load, "loads": "\n".join(f"c{out.lower()} {out.lower()} 0 {load}" for out in cell.outputs),
-        "others": others, "r1": r1, "r1e": r1 + ramp, "f1": f1, "f1e": f1 + ramp, "w1": r1 + 2.5e-9,
-        "w2": f1 + 2.5e-9, "tstop": f1 + 2.6e-9, "tmax": 5e-12,
+        "others": others, "r1": r1, "r1e": r1 + ramp, "f1": f1, "f1e": f1 + ramp, "w1": r1 + window,
+        "w2": f1 + window, "tstop": f1 + window + 0.4 * scale, "tmax": DELAY_TMAX_SHARE * scale,
     }
     text, cpu = _timed(lambda: ngspice.run(ngspice.fill("capacitance.sp", **fields), work, f"{pin}_capacitance"))
-    return {"kind": "capacitance", "cell": cell.name, "corner": corner.name, "pin": pin, **parse_capacitance(text), "cpu_s": cpu}
+    return {"kind": "capacitance", "cell": cell.name, "corner": corner.name, "pin": pin, **parse_capacitance(text),
+            "timescale_s": scale, "cpu_s": cpu}
 
 
 def parse_capacitance(text):
@@ -242,8 +286,8 @@ def _timed(action):
 # ---- jobs and the run folder
 
 def jobs_of(cell, corner):
-    """[(job name, kind, arguments)] for one cell at one corner."""
-    found = []
+    """[(job name, kind, arguments)] for one cell at one corner; the grid and the timescale come first."""
+    found = [(f"{cell.name}.{corner.name}.grid", "grid", ()), (f"{cell.name}.{corner.name}.timescale", "timescale", ())]
     for arc in cell.constraints:
         for edge in arc.edges:
             found.append((f"{cell.name}.{corner.name}.{arc.pin}_{arc.timing_type}_{edge}", "constraint", (arc, edge)))
@@ -254,12 +298,39 @@ def jobs_of(cell, corner):
     return found
 
 
+FIRST = ("grid", "timescale")
+
+
+def prepared(folder, cell, corner):
+    """(grid, timescale) of a cell at a corner from the run's finished grid and timescale jobs."""
+    found = {}
+    for kind in FIRST:
+        path = folder / "jobs" / f"{cell.name}.{corner.name}.{kind}.json"
+        if not path.is_file():
+            raise UgrolError(f"{cell.name} at {corner.name}: the {kind} job has not finished ({path})")
+        try:
+            found[kind] = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise UgrolError(f"{path} is not valid JSON: {error}") from None
+    return found["grid"]["grid"], found["timescale"]
+
+
 def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder):
     kit, cell, corner = Kit(kit_name), cells.cell(cell_name), Corner.parse(corner_name)
     work = folder / "work" / name
-    action = {"constraint": constraint_job, "delay": delay_job, "capacitance": capacitance_job}[kind]
     started = time.time()
-    result = action(kit, cell, corner, *arguments, work)
+    if kind == "grid":
+        result = grids.grid_job(kit, cell, corner, work)
+    elif kind == "timescale":
+        result = timescale_job(kit, cell, corner, work)
+    else:
+        grid, timescale = prepared(folder, cell, corner)
+        if kind == "constraint":
+            result = constraint_job(kit, cell, corner, *arguments, work, grid, timescale)
+        elif kind == "delay":
+            result = delay_job(kit, cell, corner, *arguments, work, grid, timescale)
+        else:
+            result = capacitance_job(kit, cell, corner, *arguments, work, timescale)
     result |= {"job": name, "wall_s": round(time.time() - started, 3)}
     target = folder / "jobs" / f"{name}.json"
     temporary = target.with_suffix(".json.tmp")
@@ -268,41 +339,50 @@ def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder):
     return name
 
 
+def _run(todo, jobs):
+    """Run the jobs, jobs at a time; the error texts of those that failed."""
+    def guarded(*args):
+        try:
+            return _one(*args), None
+        except UgrolError as error:
+            return args[3], str(error)
+
+    if not todo:
+        return []
+    return [f"{name}: {error}" for name, error in Parallel(n_jobs=jobs, backend="loky")(
+        delayed(guarded)(*args) for args in todo) if error]
+
+
 def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_sc_hd", only=None):
-    """Run every missing job of the cells at the corners; then write the run's Liberty. Returns the run folder."""
-    folder = run_folder(run_id)
-    (folder / "jobs").mkdir(parents=True, exist_ok=True)
+    """Run every missing job of the cells at the corners, the grid and timescale of each first. Returns the run
+    folder; the Liberty is written by assemble.write_libraries."""
     kit = Kit(kit_name)
     chosen = [cells.cell(name) for name in cell_names]
     corners = [Corner.parse(name) for name in corner_names]
+    kit.header()
+    folder = run_folder(run_id)
+    (folder / "jobs").mkdir(parents=True, exist_ok=True)
     for cell in chosen:
         netlist.netlist(cell.name)  # extract once, before the workers start
-    todo = []
+    stages = ([], [])
     for cell in chosen:
         for corner in corners:
             for name, kind, arguments in jobs_of(cell, corner):
-                if only and kind not in only:
+                if only and kind not in only and kind not in FIRST:
                     continue
                 if not (folder / "jobs" / f"{name}.json").is_file():
-                    todo.append((kit_name, cell.name, corner.name, name, kind, arguments, folder))
+                    stages[kind not in FIRST].append((kit_name, cell.name, corner.name, name, kind, arguments, folder))
     write_manifest(folder, kit, chosen, corners, jobs)
-    if todo:
-        errors = []
-
-        def guarded(*args):
-            try:
-                return _one(*args), None
-            except UgrolError as error:
-                return args[3], str(error)
-
-        for name, error in Parallel(n_jobs=jobs, backend="loky")(delayed(guarded)(*args) for args in todo):
-            if error:
-                errors.append(f"{name}: {error}")
-        if errors:
-            raise UgrolError(f"{len(errors)} of {len(todo)} jobs failed; finished jobs are kept in {folder / 'jobs'}:\n"
-                             + "\n".join(errors))
-    from . import assemble
-    assemble.write_libraries(folder, kit, chosen, corners)
+    errors = _run(stages[0], jobs)
+    failed = {tuple(error.split(":", 1)[0].split(".")[:2]) for error in errors}
+    ready = [args for args in stages[1] if (args[1], args[2]) not in failed]
+    errors += _run(ready, jobs)
+    skipped = len(stages[1]) - len(ready)
+    if errors:
+        total = len(stages[0]) + len(stages[1])
+        raise UgrolError(f"{len(errors)} of {total} jobs failed"
+                         + (f" and {skipped} were not started, for want of their grid or timescale" if skipped else "")
+                         + f"; finished jobs are kept in {folder / 'jobs'}:\n" + "\n".join(errors))
     return folder
 
 
@@ -314,9 +394,7 @@ def write_manifest(folder, kit, chosen, corners, jobs):
 
     commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "src", "decks"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    files = {str(netlist.models_path()): digest(netlist.models_path())}
-    for corner in corners:
-        files[str(kit.liberty_path(_kit_corner(corner)))] = digest(kit.liberty_path(_kit_corner(corner)))
+    files = {str(netlist.models_path()): digest(netlist.models_path()), str(kit.header().path): digest(kit.header().path)}
     for cell in chosen:
         path = netlist.netlist(cell.name)[0]
         files[str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)] = digest(path)
@@ -324,9 +402,11 @@ def write_manifest(folder, kit, chosen, corners, jobs):
         "commit": commit or "none", "uncommitted_changes": bool(dirty), "ngspice": ngspice.version(),
         "python": platform.python_version(), "kit_files": files,
         "cells": [cell.name for cell in chosen], "corners": [corner.name for corner in corners],
-        "grid": {cell.name: _grid(kit, cell, corners[0]) for cell in chosen},
+        "kit_grid": {cell.name: grids.kit_grid(kit, cell) for cell in chosen},
         "search": {"nsweep": NSWEEP, "cap": CAP, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "quick_s": QUICK,
-                   "tmax_share": TMAX_SHARE, "violation_delay_degrade_pct": DEGRADE_PCT, "options": ngspice.OPTIONS},
+                   "tmax_share": TMAX_SHARE, "delay_tmax_share": DELAY_TMAX_SHARE, "violation_delay_degrade_pct": DEGRADE_PCT, "options": ngspice.OPTIONS,
+                   "phases": PHASES, "doublings": DOUBLINGS, "kper": KPER, "settle_share": SETTLE_SHARE,
+                   "settle_doublings": SETTLE_DOUBLINGS, "cap_windows": CAP_WINDOWS},
         "seeds": "none: release 0.1 runs are deterministic (no mismatch)",
         "command": " ".join(shlex.quote(word) for word in sys.argv), "jobs": jobs,
     }

@@ -16,12 +16,13 @@ def main(argv=None):
     one.add_argument("--cell", action="append", required=True, help="cell, by full or short name (repeatable)")
     one.add_argument("--corner", action="append", required=True, help="corner, e.g. tt_025C_1v80 (repeatable)")
     one.add_argument("-j", "--jobs", type=int, default=1, help="parallel jobs (one ngspice thread each)")
+    one.add_argument("--kit", default="sky130_fd_sc_hd", help="kit under $PDK_ROOT/sky130A/libs.ref")
     one = sub.add_parser("verify", help="proof 1: re-simulate every written constraint just inside and outside")
     one.add_argument("--run", required=True)
     one.add_argument("-j", "--jobs", type=int, default=1)
-    one = sub.add_parser("report", help="docs/anchors.md: every constraint entry against the kit")
+    one = sub.add_parser("report", help="doc/anchors.md: every constraint entry against the kit")
     one.add_argument("--run", action="append", required=True, help="run id (repeatable; corners are gathered)")
-    one.add_argument("--out", default="docs/anchors.md")
+    one.add_argument("--out", default="doc/anchors.md")
     args = parser.parse_args(argv)
     try:
         if args.command == "extract":
@@ -30,10 +31,18 @@ def main(argv=None):
             for name in args.cells:
                 print(netlist.extract(cells.cell(name).name))
         elif args.command == "characterise":
-            from .characterise import characterise
+            from . import cells
+            from .assemble import write_libraries
+            from .characterise import characterise, run_folder
+            from .corner import Corner
+            from .kit import Kit
 
-            folder = characterise(args.run, args.cell, args.corner, jobs=args.jobs)
-            for path in sorted((folder / "lib").glob("*.lib")):
+            run_folder(args.run)
+            kit = Kit(args.kit)
+            chosen = [cells.cell(name) for name in args.cell]
+            corners = [Corner.parse(name) for name in args.corner]
+            folder = characterise(args.run, args.cell, args.corner, jobs=args.jobs, kit_name=args.kit)
+            for path in write_libraries(folder, kit, chosen, corners):
                 print(path)
         elif args.command == "verify":
             from .characterise import run_folder

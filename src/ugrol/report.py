@@ -1,4 +1,4 @@
-"""docs/anchors.md: every constraint entry at the kit's typical corners, both definitions against the kit.
+"""doc/anchors.md: every constraint entry at the kit's typical corners, both definitions against the kit.
 
 Read from the runs' job JSONs (the search's own results) and the kit's Liberty. The error of an entry is
 |ours - kit| / |kit|, the form of signoff's kit_median_error figure; the medians are over every entry of

@@ -309,3 +309,79 @@ def worst(values):
         raise UgrolError(f"side states without a value: {', '.join(map(str, bad))}")
     state = max(values, key=lambda name: values[name])
     return state, values[state]
+
+
+# ---- the timescale search (decks/timescale.sp)
+
+_SCALE = re.compile(rf"SCALE (\d+) window=({NUMBER}) v2=({NUMBER}) v3=({NUMBER}) vend=({NUMBER}) "
+                    rf"rise=({NUMBER}|ABSENT|absent) fall=({NUMBER}|ABSENT|absent) end=({NUMBER}) settled=([01])$")
+_SCALE_ABORTED = re.compile(rf"SCALE (\d+) window=({NUMBER}) ABORTED$")
+_TIMESCALE = re.compile(rf"TIMESCALE rise=({NUMBER}) fall=({NUMBER}) window=({NUMBER}) doublings=(\d+)$")
+SETTLE_SHARE = 0.1  # settled: within 10 % of the supply of the rail
+
+
+def check_timescale(text, vdd, window_ps, doublings):
+    """The relaxed clock-to-output delay from a timescale deck's log, every trial judged again.
+
+    The window starts at window_ps and doubles until a trial settles; a log whose last allowed window did not
+    settle, or one that goes on after a settled trial, fails. Returns times in ps.
+    """
+    trials, found, failed, done = [], None, None, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if _ERROR.search(line) and not _MEASURE_FAILED.match(line):
+            raise UgrolError(f"ngspice reported an error: {line[:200]}")
+        word = line.split(" ", 1)[0] if line else ""
+        if word == "SCALE":
+            if _SCALE_ABORTED.match(line):
+                raise UgrolError(f"the transient stopped early: {line[:200]}")
+            match = _SCALE.match(line)
+            if not match:
+                raise UgrolError(f"garbled timescale line: {line[:200]}")
+            g = match.groups()
+            rise, fall = (None if x.upper() == "ABSENT" else float(x) for x in (g[5], g[6]))
+            trials.append({"n": int(g[0]), "window_ps": float(g[1]), "v2": float(g[2]), "v3": float(g[3]),
+                           "vend": float(g[4]), "rise_ps": rise, "fall_ps": fall, "settled": int(g[8]), "line": line})
+        elif word == "TIMESCALE":
+            match = _TIMESCALE.match(line)
+            if not match or found is not None:
+                raise UgrolError(f"{'garbled' if not match else 'repeated'} timescale line: {line[:200]}")
+            found = (float(match.group(1)), float(match.group(2)), float(match.group(3)), int(match.group(4)))
+        elif word == "FAILED":
+            failed = line
+        elif line == "DONE":
+            done = True
+    if not trials:
+        raise UgrolError("the timescale log holds no trial")
+    limit = SETTLE_SHARE * vdd
+    settled_at = None
+    for k, trial in enumerate(trials):
+        if trial["n"] != k or not _close(trial["window_ps"], window_ps * 2 ** k):
+            raise UgrolError(f"timescale trial {k}: window {trial['window_ps']} ps, expected {window_ps * 2 ** k:.6g} ps")
+        if k > doublings:
+            raise UgrolError(f"timescale trial {k} goes past the count of {doublings} doublings")
+        settled = (trial["v2"] < limit and trial["v3"] > vdd - limit and trial["vend"] < limit
+                   and trial["rise_ps"] is not None and trial["fall_ps"] is not None)
+        if int(settled) != trial["settled"]:
+            raise UgrolError(f"the deck's verdict settled={trial['settled']} contradicts the printed levels: {trial['line'][:200]}")
+        if settled:
+            settled_at = k
+            break
+    if settled_at is None:
+        raise UgrolError(f"the output did not settle within {doublings} doublings of a {window_ps:g} ps window "
+                         f"(last window {trials[-1]['window_ps']:g} ps: {trials[-1]['line'][:160]})"
+                         + (f"; the deck says: {failed}" if failed else ""))
+    if settled_at != len(trials) - 1:
+        raise UgrolError(f"the timescale search went on after trial {settled_at} settled")
+    last = trials[settled_at]
+    if found is None:
+        raise UgrolError("the TIMESCALE line is missing")
+    if not (_close(found[0], last["rise_ps"]) and _close(found[1], last["fall_ps"]) and _close(found[2], last["window_ps"])
+            and found[3] == settled_at):
+        raise UgrolError(f"the TIMESCALE line {found} disagrees with the settled trial: {last['line'][:160]}")
+    if not done:
+        raise UgrolError("the timescale log has no DONE line: the deck stopped before its end")
+    if not (last["rise_ps"] > 0 and last["fall_ps"] > 0):
+        raise UgrolError(f"timescale delays not positive: {last['line'][:160]}")
+    return {"rise_ps": last["rise_ps"], "fall_ps": last["fall_ps"], "window_ps": last["window_ps"],
+            "doublings": settled_at, "trials": [{k: v for k, v in t.items() if k != "line"} for t in trials]}

@@ -460,9 +460,20 @@ def tables_of(lib_path, definition):
     return found
 
 
+def written_delay(lib_path, cell_name):
+    """The library's own relaxed clock-to-output delay (s): the greater of cell_rise and cell_fall at its first
+    index point. It starts the deck's relaxed trials, which measure the reference delay themselves."""
+    result = read_library(lib_path).get(cell_name)
+    found = [arc[form]["values"][0][0] for arc in (result or {}).get("delays", [])
+             for form in ("cell_rise", "cell_fall") if arc.get(form)]
+    if not found or not all(value > 0 for value in found):
+        raise UgrolError(f"{lib_path}: {cell_name} has no positive cell_rise or cell_fall to start the relaxed trials from")
+    return max(found)
+
+
 def deck_fields(table, kit):
     """The fields of decks/verify.sp for one table."""
-    from .characterise import QUICK, TMAX_SHARE, light_load, refguess  # the search's stimulus settings, not its judge
+    from .characterise import PHASES, QUICK, TMAX_SHARE, light_load  # the search's stimulus settings, not its judge
 
     cell = cells.cell(table.cell)
     arc = next(a for a in cell.constraints if a.timing_type == table.timing_type and a.pin == table.pin)
@@ -477,12 +488,12 @@ def deck_fields(table, kit):
         "related_name": arc.related_pin, "corner": corner.name, "definition": c.definition,
         "models": netlist.models_path(), "section": corner.process, "netlist": path, "temp": corner.temp,
         "options": ngspice.OPTIONS, "vdd": corner.vdd, "instance": netlist.instance(cell.name, ports),
-        "output": arc.output.lower(), "load": light_load(kit, cell, corner),
+        "output": arc.output.lower(), "load": light_load(kit, cell),
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "mode": 1 if c.kind == "setup" else 2,
         "vold": corner.vdd - vnew, "vnew": vnew, "vth": c.vth, "vin": edges.pin_share * corner.vdd,
-        "pin_share": edges.pin_share, "rampk": edges.rampk, "quick": QUICK, "refguess": refguess(corner),
-        "tmax_share": TMAX_SHARE, "tolabs": c.tolabs_ps * 1e-12, "tolrel": c.tolrel, "margin": c.margin,
-        "sgn": c.sense,
+        "pin_share": edges.pin_share, "rampk": edges.rampk, "quick": QUICK,
+        "refguess": written_delay(table.path, cell.name), "tmax_share": TMAX_SHARE, "tolabs": c.tolabs_ps * 1e-12,
+        "tolrel": c.tolrel, "margin": c.margin, "sgn": c.sense, **PHASES,
         "index_1": " ".join(f"{x:.10g}" for x in table.index_1),
         "index_2": " ".join(f"{x:.10g}" for x in table.index_2),
         "values": " ".join(f"({x:.10g})" for x in flat),

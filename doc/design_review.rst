@@ -1,0 +1,277 @@
+Design review: what shows each finding handled
+==============================================
+
+Every finding against ugrol's design stands in the table below. A row gives the case that fails
+without the fix, how bad that failure is, what we changed (or why nothing is changed yet) and the test
+or run that shows the fix at work. The findings come from the design review of the architecture (O for
+ordinary operation, L for limits and errors, B for budgets), the second review of the plan (R2-1 to
+R2-4), the review of the changes after the first landing (C1 to C6) and the faults that the first
+landing's own runs showed (S1 to S3). Where a part is not built yet, the row names the entry of
+``signoff/pending`` that holds it until it is built.
+
+Severity is high when the fault writes a wrong number or lets a check pass silently, medium when it
+fails a job or leaves a check unable to run, and low when it costs only time or touches only the
+report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 24 8 22 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - O1
+     - The written constraint and Liberty's meaning differ.
+     - On dfxtp_1 at tt 25 C 1.8 V with 10 ps slews the capture boundary is about 40 ps, where CLK to Q
+       is far above the 272 ps of the kit's table, and 10 % pushout needs about 72 ps. STA that uses the goal value
+       with the CLK to Q table is optimistic.
+     - high
+     - Fixed. Every corner gets two libraries, goal in the main one and pushout in a sibling.
+     - Each library's header comment says which definition it holds and names the pushout library
+       (``*_pushout.lib``) as the one consistent with the CLK to Q tables (``CONSTRAINT_COMMENT`` in
+       ``src/ugrol/characterise.py``). ``doc/anchors.md`` gives both values and the CLK to Q pushout at
+       the goal value for every entry.
+   * - O2
+     - Holding arcs have no output edge on a passing trial.
+     - On dfrtp_4 removal_rising, the DE arcs of edfxtp_1, the GATE arcs of dlclkp_1 and dlxtp_1
+       setup_falling a pass leaves the output unchanged, so a CLK to Q measure finds nothing and the
+       job fails.
+     - medium
+     - Fixed for dfxtp_1, which has no holding arc. The other cells are not built yet.
+     - On dfxtp_1 setup and hold are both judged on a switching Q (R2-1). The arcs that hold (removal,
+       DE, SCE, GATE and the latch) wait in ``signoff/pending`` with their cells (``open:cell:*``).
+   * - O3, L2
+     - recovery_rising and removal_rising have no fall_constraint.
+     - RESET_B falling clears Q at every offset, so the sweep finds no change. A written
+       fall_constraint would make OpenSTA check an edge the cell lacks.
+     - medium
+     - Not built yet, because the RESET_B arcs come with sky130_fd_sc_hd__dfrtp_4.
+     - ``cells.py`` lists the constrained edges of every arc (``ConstraintArc.edges``) and the writer
+       writes only those. The RESET_B arcs wait in ``open:cell:sky130_fd_sc_hd__dfrtp_4``.
+   * - O4
+     - Header values copied from the 25 C, 1.80 V kit file into other corners.
+     - tt_100C_0v85 gets nom_temperature 25, voltage_map VPWR 1.8 and default_operating_conditions
+       tt_025C_1v80. signoff liberty fails and OpenSTA warns.
+     - high
+     - Fixed. Units, thresholds, derate and the driver waveform come from the kit. nom_voltage,
+       nom_temperature, voltage_map and the operating conditions come from the corner.
+     - ``tests/test_liberty.py`` writes a tt_100C_0v85 library and reads back nom_temperature 100,
+       nom_voltage 0.85, voltage_map VPWR 0.85 and default_operating_conditions tt_100C_0v85. signoff
+       liberty judges the committed tt_100C_1v80 sample.
+   * - O5, L4a
+     - The planted late-settle fault moves no written value.
+     - The band of offsets that settle after the sample time is under 1 ps wide, below every proof's
+       resolution. A verify.py that imports the search's judge would run the patched code too.
+     - high
+     - Fixed. The fault is caught by a command of its own on recorded trial lines, and verify.py
+       judges with its own code.
+     - ``tests/test_search.py::test_late_settle_recorded_trials_are_fails`` judges two recorded goal
+       trials (``tests/cases/late_settle_trials.txt``, run dev2) whose Q crosses the threshold 0.6 ps
+       and 52.3 ps after the sample time. The ``[[fault]]`` late_settle_accepted in
+       ``signoff/ugrol.toml`` plants ``tests/faults/late_settle_accepted.patch`` and runs that test.
+       verify.py has its own judge and does not import the one in search.py.
+   * - L1
+     - A failing trial has no delay to print.
+     - Below about 40 ps of setup on dfxtp_1, Q never crosses 50 %, the delay .measure fails and the
+       rule that a missing line fails the job fails every job. A transient aborted at a metastable
+       offset leaves a stale value.
+     - medium
+     - Fixed. Every .measure has a sentinel set before it, and each value prints as a number, ABSENT
+       (the trial fails) or ABORTED (the job fails).
+     - ``decks/constraint.sp`` sets the sentinels and prints ABSENT or ABORTED. The tests are
+       ``test_absent_crossing_fails_both``, ``test_a_pass_with_no_crossing_fails_the_job``,
+       ``test_aborted_trial_fails_the_job`` and ``test_failed_measure_is_not_an_error`` in
+       ``tests/test_search.py``.
+   * - L3
+     - The floor is a grid point with under 10 mV of margin.
+     - A floor found at one generous offset with slow edges. The 3 x 3 searches, verify.py's trials
+       and signoff's ramp differ and drop the cell from its own last corner.
+     - medium
+     - Not built yet, because the supply sweep and its floors are not built. The rule has since
+       changed (R2-2), so the floor will come from functional capture alone.
+     - ``open:sweep:supply`` carries the rule. Every failed job above the floor, and every part that a
+       proof leaves out there, is to be listed there by name.
+   * - L4b, B5
+     - The mismatch-dropped fault cannot fail a check.
+     - The 200-sample reference run and the ring's transistor Monte Carlo share one deck template,
+       so 0 against 0 passes. VPS yields of 0 or N give an infinite probit, and a crash is no catch.
+     - high
+     - Not built yet. It belongs to release 0.2.
+     - ``open:fault:mismatch_dropped`` and ``open:montecarlo:mismatch``.
+   * - L5
+     - One signoff configuration cannot cover corners whose cells differ.
+     - At a near-threshold corner where dlclkp_1 works and dfrtp_4 does not, signoff judges every
+       listed cell at every corner.
+     - medium
+     - Handled for now. One configuration for each set of cells below comes with the supply sweep.
+     - ``signoff/ugrol.toml`` holds the two 1.80 V typical corners, where the one built cell works.
+       The further configurations wait in ``open:sweep:supply``.
+   * - L6
+     - The worst side state of a negative constraint.
+     - With holds of -0.52 ns and -0.13 ns, picking the larger magnitude writes the optimistic one.
+     - high
+     - Fixed. A constraint's worst value is its greatest, sign included.
+     - ``search.worst`` picks the greatest value, sign included.
+       ``tests/test_search.py::test_worst_side_state_is_the_greatest_sign_included`` tries -0.52 ns
+       and -0.13 ns in both orders, and mixed signs in both orders. dfxtp_1 has one side state.
+   * - B1
+     - The CI slice does not fit 60 min on 2 cores.
+     - Rebuilding both anchors for six cells takes about 486 searches x 2 corners x 18 s, or 147 min
+       on 2 cores.
+     - low
+     - Fixed. CI rebuilds dfxtp_1 at tt_025C_1v80 only, with one deck per 3 x 3 table.
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` took 12 min on
+       2026-12-19. The tests took 2 min, the slice and proof 1 about 7 min and both signoff
+       configurations the rest.
+   * - B2
+     - The 15 % sigma gate fails by chance.
+     - With 200 samples against 200 a raw sigma has a relative standard error of 7 %, so each sigma
+       misses 15 % with about 3 % probability, and there are thousands of sigmas.
+     - medium
+     - Not built yet. It belongs to release 0.2.
+     - ``open:lvf:sigma`` and ``open:ring:oscillator``.
+   * - B3
+     - Proof 2 on grid points repeats deterministic runs.
+     - A fresh search with the same deck returns the same number, so the proof cannot miss there.
+       On 12 points per table it costs 2.8 times the characterisation.
+     - high
+     - Not built yet, because proof 2 is not built. It is to run only between grid points and in the
+       last interval.
+     - ``open:proof:direct-runs``. Proof 1 already runs one deck per table (``src/ugrol/verify.py``).
+   * - B4
+     - Monte Carlo at every supply in CI breaks the limit.
+     - 14 supplies x 50 samples x (8 s load + 147 transients) take 46 to 89 min on 2 cores.
+     - low
+     - Not built yet. It belongs to release 0.2.
+     - ``open:montecarlo:mismatch``.
+   * - O6
+     - min_pulse_width was missing.
+     - The kit has it on CLK, GATE and RESET_B, signoff arcs simulates pulse width, and $width had no
+       source.
+     - medium
+     - Not built yet.
+     - ``open:arc:min_pulse_width``.
+   * - R2-1
+     - Flop hold tested with Q standing still leaves the pushout library without hold pushout.
+     - When a hold trial on dfxtp_1 starts with Q already at the value at stake, a pass leaves Q where
+       it was, and there is no launch for the pushout definition to judge.
+     - high
+     - Fixed. Hold on dfxtp_1 starts with Q opposite the value at stake, so a pass is a switching Q and
+       both definitions judge its launch.
+     - ``decks/constraint.sp`` (mode 2). At tt_025C_1v80 with 10 ps slews, hold fall_constraint is
+       -74.3 ps (goal) and -33.2 ps (pushout) in run dev2.
+   * - R2-2
+     - Any failed job or proof raises the cell's floor, so a miss becomes "outside the range".
+     - A job that fails at a supply where the cell still captures lifts the floor above that supply,
+       and the miss is then reported as a corner outside the cell's range.
+     - high
+     - Not built yet, because the supply sweep is not built.
+     - ``open:sweep:supply`` carries the rule. The floor comes from functional capture alone, and
+       every miss above it is listed.
+   * - R2-3
+     - The latch setup criterion measures the D to Q delay instead of the setup time.
+     - A search on dlxtp_1 setup_falling that times D to Q writes that delay in place of the setup
+       time.
+     - high
+     - Not built yet, because dlxtp_1 is not built.
+     - ``open:cell:sky130_fd_sc_hd__dlxtp_1`` carries the rule (latch setup is judged as a capturing
+       arc).
+   * - R2-4
+     - The ring proof passes a predicted period distribution that has no spread.
+     - The gates on the median and the 5 % and 95 % quantiles are 10 % wide, so a prediction with no
+       spread meets them whenever the ring's own spread is smaller than that.
+     - high
+     - Not built yet, because the ring is not built.
+     - ``open:ring:oscillator`` carries the rule (the predicted period's sigma is gated against
+       transistor-level Monte Carlo).
+   * - C1
+     - Proof 2 never tests the fast half of a table.
+     - On the grid 10, 500, 1500 ps the last and the widest interval are both 500 to 1500 ps, so
+       every proof point lies in the slow half and the miss at (250 ps, 250 ps) is never looked at.
+     - high
+     - Not built yet. Proof 2's points (one in every grid cell at 0.35 and 0.65 of its intervals, a
+       second in the last cell, never a refinement centre) come with proof 2.
+     - ``open:proof:direct-runs``.
+   * - C2
+     - Below 1.80 V no table is refined or checked between points, and a miss at a floor never
+       clears.
+     - dfxtp_1 at tt_060C_1v20 is neither a sample nor a floor, so its tables go out unchecked. At a
+       floor the scaled grid drifts from the bend, the table is left out and its pending row never
+       clears.
+     - high
+     - Partly fixed. The grid below 1.80 V is now scaled by the reference inverter. Refinement and
+       proof 2 at every written corner are not built yet.
+     - ``tests/test_grids.py`` for the scaled grid. The rest waits in ``open:proof:direct-runs``.
+   * - C3
+     - The speed target is below the plan's own cost floor, and the sweep is larger than stated.
+     - 486 searches x 33 trials x 0.1 s is 27 CPU-min before model loads, against a 20 CPU-min
+       target. 1.80 V to 1.00 V alone is 63 corners, and at the real cost the sweep needs over 60
+       two-core sessions.
+     - low
+     - Not built yet. The budget is now set from sessions, but the benchmark command and the cost
+       levers are not built.
+     - Listed in ``signoff/pending`` as ``open:budget:benchmark``.
+   * - C4
+     - CI no longer fits 60 min after refinement.
+     - dfxtp_1 and dfrtp_4 with refined grids, proofs 1, 2 and 4 and the doubling test need 92 to
+       117 CPU-min of simulation, or 46 to 58 min on two cores before signoff and pytest.
+     - low
+     - Fixed. The CI slice is budgeted in entries, and the time of ``.ci/run`` on two cores is
+       measured at each landing that changes the slice.
+     - Measured for this landing. See the closing note of the landing.
+   * - C5
+     - The floor rule puts missed accuracy gates on the pending list.
+     - A kit-median goal of 27 % at tt_100C_1v80 listed as a failed signoff check makes signoff OPEN
+       and CI pass. A proof 4 miss has no part to leave out.
+     - high
+     - Fixed. Only parts left out are listed, never a proof or a goal, and a missed locked goal fails
+       CI. The unbuilt proof 2 is still listed (``open:proof:direct-runs``) until it is built.
+     - The grep guard in ``.ci/run`` rejects a pending row that names a goal or the reference check.
+   * - C6
+     - The floor has no bound, so it is not defined.
+     - With 20 us clock phases dfxtp_1 at 25 C stores both values down to 0.45 V (CLK to Q 12 to
+       14 us). A floor set by "still captures" alone moves with the simulated window and drags the
+       sweep to 0.45 V.
+     - high
+     - Partly fixed. Capture is bounded by the timescale search's count of 12 doublings
+       (``DOUBLINGS`` in ``src/ugrol/characterise.py``) from the cell's 1.80 V, 25 C delay
+       (``delay_1v80`` in ``src/ugrol/cells.py``). The floor search itself is not built.
+     - ``tests/test_timescale.py::test_never_settling_window_fails_the_job`` for the count. The floor
+       search waits in ``open:sweep:supply``.
+   * - S1
+     - The stimulus of the first landing was not relaxed.
+     - At tt_025C_1v80 the dfxtp_1 hold_rising rise_constraint at (10 ps, 10 ps) was -27.21 ps in the
+       committed table of run r1, where an independent deck gives -34.41 ps.
+       ``decks/constraint.sp`` let the clock fall about 480 ps (1.5 x (reference + both ramps))
+       before the capturing edge.
+     - high
+     - Fixed by relaxed priming. The lead before the priming edge, the clock's high and low phases and
+       the time that data holds the value at stake are multiples of the entry's measured window.
+       Doubling any one of them is shown to move no written value by more than the search tolerance.
+       The value after the fix is in the samples of run r2.
+     - ``tests/test_relaxed.py::test_doubling_a_phase_moves_nothing`` at 1.80 V and 0.90 V, on one
+       entry of every arc, the (10 ps, 10 ps) hold entry among them.
+   * - S2
+     - The deck's windows scaled as (1.8 / VDD)^2.
+     - At tt_025C_0v90, 3 of 7 jobs of dfxtp_1 failed ("the relaxed trial did not capture", "the
+       output did not cross a threshold"). The relaxed CLK to Q there is about 6.8 ns, 25 times its
+       1.80 V value, where the rule assumed 4 times.
+     - high
+     - Fixed by a measured timescale. A timescale job per cell and corner (``decks/timescale.sp``)
+       finds the relaxed clock-to-output delay with a window that doubles from the cell's 1.80 V,
+       25 C delay until the output settles, at most 12 doublings. Every window, phase and sweep span
+       follows from it.
+     - ``tests/test_timescale.py::test_never_settling_window_fails_the_job`` and
+       ``::test_settling_on_the_last_doubling_passes``, and run r2 at tt_025C_0v90.
+   * - S3
+     - Corners without a kit Liberty file.
+     - ``ugrol characterise --corner tt_040C_1v80`` ended in a Python traceback (FileNotFoundError
+       for ``sky130_fd_sc_hd__tt_040C_1v80.lib``).
+     - medium
+     - Fixed. Header facts come from the kit's tt_025C_1v80 file and corner facts from the corner.
+       Below 1.80 V the grid is scaled by the slew of a reference inverter
+       (sky130_fd_sc_hd__inv_2). A missing kit file is a one-line error.
+     - ``tests/test_corners.py`` and ``tests/test_grids.py::test_scaled_grid_by_hand``.

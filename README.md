@@ -39,5 +39,6 @@ Setup and hold are both measured on a switching Q: Q starts opposite the value a
 
 ## Layout
 
-See docs/: anchors.md (every constraint entry against the kit, with its run), design-review.md (each finding
-of the design review and what shows it handled). samples/README.md names the run behind the committed Liberty.
+The documents are in doc/: anchors.md (every constraint entry against the kit, with its run) and
+design_review.rst (each finding of the design review, its failing case and what shows it handled).
+samples/README.md names the run behind the committed Liberty.

@@ -14,6 +14,6 @@ Each file here is copied unchanged from `runs/r1/lib/`, written by run r1 of ugr
 | tt_100C_1v80/ugrol_sky130_fd_sc_hd__tt_100C_1v80_pushout.lib | tt, 100 C, 1.80 V | pushout |
 
 Cell: sky130_fd_sc_hd__dfxtp_1, extracted netlist (`signoff extract`, parasitics "c"). Proof 1 on run r1
-(`verify.json`): 144 entries (4 libraries x 4 tables x 9 entries), 0 misses. docs/anchors.md compares every
+(`verify.json`): 144 entries (4 libraries x 4 tables x 9 entries), 0 misses. doc/anchors.md compares every
 constraint entry with the kit. signoff/ugrol.toml signs off these files; CI rebuilds the tt_025C_1v80 pair
 (`make ci-slice`, run ci) and `[[rebuilt]]` compares it with the files here.
