@@ -274,4 +274,4 @@ report.
      - Fixed. Header facts come from the kit's tt_025C_1v80 file and corner facts from the corner.
        Below 1.80 V the grid is scaled by the slew of a reference inverter
        (sky130_fd_sc_hd__inv_2). A missing kit file is a one-line error.
-     - ``tests/test_corners.py`` and ``tests/test_grids.py::test_scaled_grid_by_hand``.
+     - ``tests/test_corners.py`` and ``tests/test_grids.py::test_scaled_grid_at_0v90``.

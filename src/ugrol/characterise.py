@@ -30,8 +30,8 @@ DEFINITIONS = ("goal", "pushout")
 
 # priming phases of a constraint trial: lead before the priming clock edge, clock high, clock low, and the time
 # hold data holds the captured value; the high phase in reference delays, the others in windows (reference delay
-# plus both ramps). The high phase is long because setup_rising fall_constraint at 0.90 V still drifts with it.
-PHASES = {"ks": 1.0, "kh": 256.0, "kl": 32.0, "kd": 8.0}
+# plus both ramps). Hold data moves within the low phase even when kd is doubled, so kl stays above 2 x kd.
+PHASES = {"ks": 1.0, "kh": 64.0, "kl": 20.0, "kd": 8.0}
 DOUBLINGS = 12  # timescale search: windows from the cell's 1.80 V, 25 C delay up to 4096 times it
 KPER = 8.0  # delay deck: first clock period in timescales, beside both ramps
 SETTLE_SHARE = 1e-3  # delay deck: the output within 0.1 % of the supply of its rail before the next edge

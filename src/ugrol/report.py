@@ -36,6 +36,10 @@ def _error(ours, theirs):
     return abs(ours - theirs) / max(abs(theirs), 1e-15)
 
 
+def _shown(value, form, unit=""):
+    return "n/a" if math.isnan(value) else f"{value:{form}}{unit}"
+
+
 def corner_section(folder, corner_name, kit):
     jobs = [job for job in _jobs(folder) if job["corner"] == corner_name]
     if not jobs:
@@ -46,8 +50,17 @@ def corner_section(folder, corner_name, kit):
              f"{manifest['ngspice']}; command `{manifest['command']}`).", ""]
     errors = {"goal": [], "pushout": []}
     summary = []
+    shipped = kit.has_corner(corner_name)
     for cell_name in sorted({job["cell"] for job in jobs}):
-        kit_tables = kit.cell_tables(corner_name, cell_name)
+        kit_tables = kit.cell_tables(corner_name, cell_name) if shipped else {"constraints": []}
+        for job in jobs:
+            if job["cell"] == cell_name and job["kind"] == "timescale":
+                lines += [f"Timescale of {cell_name}: relaxed CLK to Q {job['rise_ps']:.1f} ps (Q rising) and "
+                          f"{job['fall_ps']:.1f} ps (Q falling), settled in a {job['window_ps']:.1f} ps window after "
+                          f"{job['doublings']} doublings.", ""]
+            if job["cell"] == cell_name and job["kind"] == "grid":
+                lines += [f"Grid of {cell_name}: the kit's index values x {job['ratio']:.4g} (reference inverter slew "
+                          f"ratio to 1.80 V).", ""]
         for job in sorted((j for j in jobs if j["cell"] == cell_name and j["kind"] == "constraint"),
                           key=lambda j: (j["timing_type"], j["edge"])):
             theirs = _kit_table(kit_tables, job["timing_type"], job["pin"], job["edge"])
@@ -70,16 +83,19 @@ def corner_section(folder, corner_name, kit):
                     floor = math.ceil(math.log2(entry["goal_bracket_ps"] / entry["tol_ps"]))
                     pushed = 100 * (entry["goal_q_ps"] / entry["ref_ps"] - 1)
                     lines.append(
-                        f"| {a * 1e12:.4g} | {b * 1e12:.4g} | {goal * 1e12:.2f} | {pushout * 1e12:.2f} | {kit_value * 1e12:.2f} "
-                        f"| {100 * eg:.1f} % | {100 * ep:.1f} % | {entry['goal_q_ps']:.1f} | {entry['ref_ps']:.1f} | {pushed:+.0f} % "
+                        f"| {a * 1e12:.4g} | {b * 1e12:.4g} | {goal * 1e12:.2f} | {pushout * 1e12:.2f} | {_shown(kit_value * 1e12, '.2f')} "
+                        f"| {_shown(100 * eg, '.1f', ' %')} | {_shown(100 * ep, '.1f', ' %')} | {entry['goal_q_ps']:.1f} | {entry['ref_ps']:.1f} | {pushed:+.0f} % "
                         f"| {entry['goal_trials']} / {entry['pushout_trials']} / {entry['trials']} | {floor} + {len(entry['sweep'])} + 2 |")
             lines += ["", f"CPU time of this table's deck: {job['cpu_s']:.0f} s.", ""]
             summary.append((title, job["cpu_s"]))
     medians = {key: 100 * float(np.median(values)) if values else math.nan for key, values in errors.items()}
-    head = [f"Median error against the kit over {len(errors['goal'])} constraint entries: goal (main library) "
-            f"{medians['goal']:.1f} %, pushout (sibling library) {medians['pushout']:.1f} %. The locked goal "
-            f"kit_median_error_{corner_name}_constraints_pct is at most 25 on the main library; signoff computes "
-            f"its own figure from the committed samples.", ""]
+    if shipped:
+        head = [f"Median error against the kit over {len(errors['goal'])} constraint entries: goal (main library) "
+                f"{medians['goal']:.1f} %, pushout (sibling library) {medians['pushout']:.1f} %. The locked goal "
+                f"kit_median_error_{corner_name}_constraints_pct is at most 25 on the main library; signoff computes "
+                f"its own figure from the committed samples.", ""]
+    else:
+        head = [f"The kit ships no Liberty at {corner_name}, so these entries have no kit value to compare with.", ""]
     return lines[:4] + head + lines[4:], medians
 
 
@@ -104,7 +120,8 @@ def anchors(run_ids, out):
             "trials counts the bisection trials of each definition and all trials of the entry (two references, the",
             "coarse sweep and both bisections); floor is ceil(log2(sweep step / tolerance)) + sweep points + references.", "",
             "| corner | median error, goal | median error, pushout |", "|---|---:|---:|"]
-    text += [f"| {name} | {m['goal']:.1f} % | {m['pushout']:.1f} % |" for name, m in medians.items()]
+    text += [f"| {name} | {_shown(m['goal'], '.1f', ' %')} | {_shown(m['pushout'], '.1f', ' %')} |"
+             for name, m in medians.items()]
     text += [""] + sections
     path = ROOT / out if not Path(out).is_absolute() else Path(out)
     path.parent.mkdir(parents=True, exist_ok=True)
