@@ -95,7 +95,8 @@ while j lt length(loads) - 1
     let m_r3 = r3
     meas tran v2 find v(${output}) at=m_r2
     meas tran v3 find v(${output}) at=m_r3
-    meas tran ve find v(${output}) at=tend
+    let m_ae = tend - tmax / 100
+    meas tran ve find v(${output}) at=m_ae
     meas tran ck2 when v(${related})=$&vin rise=2
     meas tran ck3 when v(${related})=$&vin rise=3
     meas tran qr when v(${output})=$&vth rise=1 td=$&ck2

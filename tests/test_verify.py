@@ -206,3 +206,27 @@ def test_one_table_end_to_end(tmp_path):
     report = json.loads((tmp_path / "miss" / "verify.json").read_text())
     assert report["entries"] == 2 and len(report["misses"]) == 2
     assert (tmp_path / "miss" / "verify" / f"{LIBRARY}.{DFXTP_1}.D_setup_rising_rise_constraint" / "verify.log").is_file()
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_written_delay_is_the_greater_edge(tmp_path, swap):
+    kit = Kit()
+    result = json.loads((CASES / "dfxtp_1_result.json").read_text())
+    arc = result["delays"][0]
+    if swap:
+        arc["cell_rise"], arc["cell_fall"] = arc["cell_fall"], arc["cell_rise"]
+    rise, fall = arc["cell_rise"]["values"][0][0], arc["cell_fall"]["values"][0][0]
+    assert rise != fall
+    path = write_library(tmp_path / f"{LIBRARY}.lib", kit.header(CORNER), Corner.parse(CORNER), [result], "goal",
+                         kit.area, "Test library.")
+    assert verify.written_delay(path, DFXTP_1) == pytest.approx(max(rise, fall), rel=1e-9)
+
+
+def test_written_delay_needs_a_delay_table(tmp_path):
+    kit = Kit()
+    result = json.loads((CASES / "dfxtp_1_result.json").read_text())
+    result["delays"] = []
+    path = write_library(tmp_path / f"{LIBRARY}.lib", kit.header(CORNER), Corner.parse(CORNER), [result], "goal",
+                         kit.area, "Test library without delay tables.")
+    with pytest.raises(UgrolError, match="no positive cell_rise or cell_fall"):
+        verify.written_delay(path, DFXTP_1)

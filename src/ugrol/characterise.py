@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import platform
 import re
 import shlex
@@ -70,7 +69,7 @@ def timescale_job(kit, cell, corner, work):
     fields |= {"related": arc.related_pin.lower(), "output": arc.pin.lower(), "data": data.lower(),
                "load": light_load(kit, cell), "vth": edges.vth_share * corner.vdd, "window": cell.delay_1v80,
                "doublings": DOUBLINGS}
-    text, cpu = _timed(lambda: ngspice.run(ngspice.fill("timescale.sp", **fields), work, "timescale"))
+    text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("timescale.sp", **fields), work, "timescale"))
     try:
         found = search.check_timescale(text, corner.vdd, cell.delay_1v80 * 1e12, DOUBLINGS)
     except UgrolError as error:
@@ -121,7 +120,7 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
     criteria = search.Criteria(vth=vth, sense=1 if capture else -1, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
                                tolabs=TOL_ABS_PS, tolrel=TOL_REL, nsweep=NSWEEP, cap=CAP)
     name = f"{arc.pin}_{arc.timing_type}_{edge}"
-    text, cpu = _timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
+    text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
     try:
         found = search.check_table(text, criteria, shape)
     except UgrolError as error:
@@ -173,7 +172,7 @@ def delay_job(kit, cell, corner, arc, work, grid, timescale, kper=KPER):
         "index_1": _series(index_1), "index_2": _series(index_2), "tmax_share": DELAY_TMAX_SHARE,
     }
     name = f"{arc.related_pin}_{arc.pin}_{arc.timing_type}"
-    text, cpu = _timed(lambda: ngspice.run(ngspice.fill("delay.sp", **fields), work, name))
+    text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("delay.sp", **fields), work, name))
     try:
         tables, periods = parse_delay(text, len(index_1), len(index_2))
     except UgrolError as error:
@@ -249,7 +248,7 @@ def capacitance_job(kit, cell, corner, pin, work, timescale):
         "others": others, "r1": r1, "r1e": r1 + ramp, "f1": f1, "f1e": f1 + ramp, "w1": r1 + window,
         "w2": f1 + window, "tstop": f1 + window + 0.4 * scale, "tmax": DELAY_TMAX_SHARE * scale,
     }
-    text, cpu = _timed(lambda: ngspice.run(ngspice.fill("capacitance.sp", **fields), work, f"{pin}_capacitance"))
+    text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("capacitance.sp", **fields), work, f"{pin}_capacitance"))
     return {"kind": "capacitance", "cell": cell.name, "corner": corner.name, "pin": pin, **parse_capacitance(text),
             "timescale_s": scale, "cpu_s": cpu}
 
@@ -273,14 +272,6 @@ def parse_capacitance(text):
     if not all(0 < value < 1e-12 for value in found.values()):
         raise UgrolError(f"capacitance out of range (0 to 1 pF): {found}")
     return found
-
-
-def _timed(action):
-    """(result, CPU seconds of the child processes it ran)."""
-    before = os.times()
-    result = action()
-    after = os.times()
-    return result, (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 # ---- jobs and the run folder

@@ -3,9 +3,9 @@
 import math
 import re
 
-from . import UgrolError, characterise, netlist, ngspice, search, stimulus
+from . import UgrolError, netlist, ngspice, search, stimulus
+from .kit import HEADER_CORNER as KIT_CORNER
 
-KIT_CORNER = "tt_025C_1v80"
 REFERENCE = "sky130_fd_sc_hd__inv_2"
 VREF = 1.8  # V, the supply of the kit's own indices
 LOAD = 5e-15  # F on every stage output, besides the next stage's input
@@ -121,7 +121,7 @@ def grid_job(kit, cell, corner, work):
         "settle": SETTLE, "steps": STEPS, "lower_share": edges.lower_share, "upper_share": edges.upper_share,
         "derate": edges.derate,
     }
-    text, cpu = characterise._timed(lambda: ngspice.run(ngspice.fill("reference_slew.sp", **fields), work, "reference_slew"))
+    text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("reference_slew.sp", **fields), work, "reference_slew"))
     try:
         slews = parse_reference_slew(text)
         factor = ratio(slews, corner.vdd)

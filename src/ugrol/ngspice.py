@@ -65,3 +65,11 @@ def run(deck_text, folder, name):
         tail = "\n".join(text.splitlines()[-5:])
         raise UgrolError(f"ngspice exited {done.returncode} on {deck}; log {log} ends:\n{tail}")
     return text
+
+
+def timed(action):
+    """(result, CPU seconds of the child processes it ran)."""
+    before = os.times()
+    result = action()
+    after = os.times()
+    return result, (after.children_user - before.children_user) + (after.children_system - before.children_system)

@@ -3,8 +3,8 @@
 ugrol makes timing models of sky130_fd_sc_hd sequential cells from its own ngspice runs, for supplies and
 temperatures that no shipped corner covers. Release 0.1 builds constraint and delay tables by the bisection
 setup/hold search of the paper on DFF setup and hold time for synchronizer design (section III). Today it
-characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 and tt_100C_1v80; signoff/pending lists what is not
-built yet.
+characterises sky130_fd_sc_hd__dfxtp_1 at any corner named in the kit's form (tt_040C_0v90, tt_000C_1v80), and
+commits samples at tt_025C_1v80, tt_100C_1v80 and tt_025C_0v90; signoff/pending lists what is not built yet.
 
 ## Two commands
 
@@ -18,6 +18,22 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
 `lib/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib` (goal definition), `..._pushout.lib` (pushout definition),
 `jobs/*.json` (every search, entry by entry), `work/` (decks and logs), `manifest.json`, `verify.json`.
 A rerun skips finished jobs.
+
+## Other corners
+
+Any corner of the form PROCESS_TTTC_VvFF can be asked for, whether or not the kit ships Liberty there:
+
+    .venv/bin/ugrol characterise --run t --cell dfxtp_1 --corner tt_040C_0v90 -j 8
+    .venv/bin/ugrol verify --run t -j 8
+
+The header (units, thresholds, slew_derate_from_library, the driver waveform) always comes from the kit's
+tt_025C_1v80 file, and nom_voltage, nom_temperature, voltage_map and operating_conditions from the corner.
+Two jobs run first for each cell and corner. The grid job keeps the kit's index values at 1.80 V and, below
+it, scales every transition index by the slew of a sky130_fd_sc_hd__inv_2 chain there over its slew at
+1.80 V (decks/reference_slew.sp). The timescale job finds the relaxed clock-to-output delay with a window that
+starts at the cell's 1.80 V delay and doubles until the output settles, at most 12 times
+(decks/timescale.sp). Every window, priming phase and sweep span of the other decks follows from that delay,
+so a cell that does not settle within the count fails its jobs with the sweep of windows printed.
 
 ## Tools the project needs
 
