@@ -150,28 +150,60 @@ while e lt length(ei) - 1
     let tmax = ${tmax_share} * ref
     destroy all
     tran $&tmax $&tstop 0 $&tmax
-    * ---- measurements, each after its sentinel; m_ vectors live in the transient's plot
+    * ---- measurements from the saved vectors, each after its sentinel; m_ names live in the transient's plot.
+    * meas would round each time to seven significant digits, a tenth of a ps at some hundred ns, so every
+    * crossing and level is interpolated here between the two time points around it.
     let m_end = -1
     let m_ck = -1
     let m_q = -1
     let m_dc = -1
     let m_v0 = -1000
     let m_vs = -1000
-    let m_end = time[length(time) - 1]
-    let m_c1 = c1
-    meas tran m_ck when v(${related})=$&vin rise=2
-    meas tran m_v0 find v(${output}) at=m_c1
-    if sgn gt 0
-      meas tran m_q when v(${output})=$&vth rise=last td=m_c1
-    else
-      meas tran m_q when v(${output})=$&vth fall=last td=m_c1
+    let m_n = length(time)
+    let m_end = time[m_n - 1]
+    let m_ta = time[0,m_n-2]
+    let m_tb = time[1,m_n-1]
+    let m_dt = m_tb - m_ta
+    let m_a = v(${related})[0,m_n-2]
+    let m_b = v(${related})[1,m_n-1]
+    let m_x = m_ta + (vin - m_a) / (m_b - m_a + (m_b eq m_a)) * m_dt
+    let m_hit = (m_a lt vin) & (m_b ge vin) & (m_ta ge tf1)
+    let m_ck = vecmin(m_hit * m_x + (1 - m_hit) * 1e3)
+    if m_ck gt tstop
+      let m_ck = -1
     end
-    meas tran m_dc when v(${pin})=$&vin cross=last
+    let m_a = v(${pin})[0,m_n-2]
+    let m_b = v(${pin})[1,m_n-1]
+    let m_x = m_ta + (vin - m_a) / (m_b - m_a + (m_b eq m_a)) * m_dt
+    let m_hit = ((m_a lt vin) & (m_b ge vin)) | ((m_a gt vin) & (m_b le vin))
+    let m_dc = vecmax(m_hit * m_x)
+    if m_dc le 0
+      let m_dc = -1
+    end
+    let m_a = v(${output})[0,m_n-2]
+    let m_b = v(${output})[1,m_n-1]
+    let m_x = m_ta + (vth - m_a) / (m_b - m_a + (m_b eq m_a)) * m_dt
+    if sgn gt 0
+      let m_hit = (m_a lt vth) & (m_b ge vth) & (m_x ge c1)
+    else
+      let m_hit = (m_a gt vth) & (m_b le vth) & (m_x ge c1)
+    end
+    let m_q = vecmax(m_hit * m_x)
+    if m_q le 0
+      let m_q = -1
+    end
+    let m_in = (m_ta le c1) & (m_tb gt c1)
+    if mean(m_in) gt 0
+      let m_v0 = mean(m_in * (m_a + (c1 - m_ta) / m_dt * (m_b - m_a))) * length(m_in)
+    end
     let m_samp = tc2 + 2 * ref
     if m_ck gt 0
       let m_samp = m_ck + 2 * ref
     end
-    meas tran m_vs find v(${output}) at=m_samp
+    let m_in = (m_ta le m_samp) & (m_tb gt m_samp)
+    if mean(m_in) gt 0
+      let m_vs = mean(m_in * (m_a + (m_samp - m_ta) / m_dt * (m_b - m_a))) * length(m_in)
+    end
     * ---- values relative to the measured clock crossing, taken before the plot is destroyed
     * ($&x keeps six significant digits: an absolute time of some ns would lose its sub-ps part)
     let m_ok = (m_end ge tstop * 0.9999) & (m_ck gt 0) & (m_vs gt -999) & (m_dc gt 0) & (m_v0 gt -999)
