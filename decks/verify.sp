@@ -160,8 +160,10 @@ while j lt nj
     * a whole number of ps prints exactly in the tran line below
     let tstop = ceil(tstop * 1e12) * 1e-12
     let tmax = tmaxk * ref
+    * the transient runs one largest step past its stop time: near a us ngspice may end some ps short of it
+    let trun = tstop + tmax
     destroy all
-    tran $&tmax $&tstop 0 $&tmax
+    tran $&tmax $&trun 0 $&tmax
     * ---- measurements from the saved vectors, each after its sentinel; m_ names live in the transient's plot.
     * meas would round each time to seven significant digits, a tenth of a ps at some hundred ns, so every
     * crossing and level is interpolated here between the two time points around it.
@@ -187,7 +189,7 @@ while j lt nj
     let m_a = v(${pin})[0,m_n-2]
     let m_b = v(${pin})[1,m_n-1]
     let m_x = m_ta + (vin - m_a) / (m_b - m_a + (m_b eq m_a)) * m_dt
-    let m_hit = ((m_a lt vin) & (m_b ge vin)) | ((m_a gt vin) & (m_b le vin))
+    let m_hit = (((m_a lt vin) & (m_b ge vin)) | ((m_a gt vin) & (m_b le vin))) & (m_x le tstop)
     let m_dc = vecmax(m_hit * m_x)
     if m_dc le 0
       let m_dc = -1
@@ -196,9 +198,9 @@ while j lt nj
     let m_b = v(${output})[1,m_n-1]
     let m_x = m_ta + (vth - m_a) / (m_b - m_a + (m_b eq m_a)) * m_dt
     if sgn gt 0
-      let m_hit = (m_a lt vth) & (m_b ge vth) & (m_x ge c1)
+      let m_hit = (m_a lt vth) & (m_b ge vth) & (m_x ge c1) & (m_x le tstop)
     else
-      let m_hit = (m_a gt vth) & (m_b le vth) & (m_x ge c1)
+      let m_hit = (m_a gt vth) & (m_b le vth) & (m_x ge c1) & (m_x le tstop)
     end
     let m_q = vecmax(m_hit * m_x)
     if m_q le 0

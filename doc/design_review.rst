@@ -5,8 +5,8 @@ Every finding against ugrol's design stands in the table below. A row gives the 
 without the fix, how bad that failure is, what we changed (or why nothing is changed yet) and the test
 or run that shows the fix at work. The findings come from the design review of the architecture (O for
 ordinary operation, L for limits and errors, B for budgets), the second review of the plan (R2-1 to
-R2-4), the review of the changes after the first landing (C1 to C6) and the faults that the first
-landing's own runs showed (S1 to S3). Where a part is not built yet, the row names the entry of
+R2-4), the review of the changes after the first landing (C1 to C6) and the faults that our own runs
+showed, of the first landing and since (S1 to S4). Where a part is not built yet, the row names the entry of
 ``signoff/pending`` that holds it until it is built.
 
 Severity is high when the fault writes a wrong number or lets a check pass silently, medium when it
@@ -248,12 +248,18 @@ report.
        ``decks/constraint.sp`` let the clock fall about 480 ps (1.5 x (reference + both ramps))
        before the capturing edge.
      - high
-     - Fixed by relaxed priming. The lead before the priming edge, the clock's high and low phases and
-       the time that data holds the value at stake are multiples of the entry's measured window.
-       Doubling any one of them is shown to move no written value by more than the search tolerance.
-       The value after the fix is in the samples of run r2.
-     - ``tests/test_relaxed.py::test_doubling_a_phase_moves_nothing`` at 1.80 V and 0.90 V, on one
-       entry of every arc, the (10 ps, 10 ps) hold entry among them.
+     - Fixed by relaxed priming, except two values at 0.90 V that are listed. The lead before the
+       priming edge (1 window), the clock's high phase (64 reference delays), its low phase (20
+       windows) and the time that hold data holds the value at stake (8 windows) follow from the
+       entry's measured reference delay; a window is that delay plus both ramps. Doubling any one of
+       them moves no value by more than the search tolerance, but for setup_rising fall_constraint
+       and the CLK to Q fall_transition at tt_025C_0v90, which keep drifting by 0.1 to 0.2 % for
+       every doubling (a slow settling inside the cell near threshold). Both stand on
+       ``signoff/pending`` (``open:relaxed:...``). Run r2 writes -34.17 ps at the failing entry.
+     - ``tests/test_relaxed.py::test_doubling_a_phase_moves_nothing`` and
+       ``::test_doubling_the_clock_period_moves_no_delay`` at 1.80 V and 0.90 V, on one entry of
+       every arc, the (10 ps, 10 ps) hold entry among them; the two drifting values are its listed
+       misses.
    * - S2
      - The deck's windows scaled as (1.8 / VDD)^2.
      - At tt_025C_0v90, 3 of 7 jobs of dfxtp_1 failed ("the relaxed trial did not capture", "the
@@ -275,3 +281,13 @@ report.
        Below 1.80 V the grid is scaled by the slew of a reference inverter
        (sky130_fd_sc_hd__inv_2). A missing kit file is a one-line error.
      - ``tests/test_corners.py`` and ``tests/test_grids.py::test_scaled_grid_at_0v90``.
+   * - S4
+     - Crossing times lost their sub-ps part once the priming phases were relaxed.
+     - ``meas`` keeps a result to seven significant digits, 0.01 ps at 100 ns but 0.1 ps past it and
+       1 ps past 1 us. With the relaxed phases the edge under test lies at 30 ns to some us, and
+       proof 1 of a first run r2 found 132 of 216 entries without a verdict (the clock crossing
+       0.047 ps from its programmed time, the data offset 0.02 ps from the one asked for).
+     - medium
+     - Fixed. ``decks/constraint.sp`` and ``decks/verify.sp`` interpolate every crossing and level
+       from the saved vectors in double precision; the decks print the same lines as before.
+     - Proof 1 of run r2 (``ugrol verify --run r2``).
