@@ -1,23 +1,18 @@
 """Grids below 1.80 V: the reference slew log, the ratio and the scaled indices; one deck against a plain deck."""
 
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from string import Template
 from types import SimpleNamespace
 
 import pytest
 
+from plain_deck import run_plain
 from ugrol import UgrolError, cells, grids, netlist, stimulus
 from ugrol.kit import Corner
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
-_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 LOG = """SLEW vdd=1.8 rise=100 fall=80 window=400 doublings=2
 SLEW vdd=0.9 rise=560 fall=430 window=3200 doublings=5
@@ -127,32 +122,10 @@ def test_grid_at_1v80_runs_nothing(kit, tmp_path):
 
 # ---- the deck
 
-def run_plain(deck, folder):
-    """Fill tests/cases/DECK with the models and the inverter's netlist, run it, return {measure name: value}."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+def run_inverter_deck(deck, folder):
     path, ports = netlist.netlist(grids.REFERENCE)
     assert ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), f"{path}: the plain deck's instance lines need these ports"
-    text = Template((CASES / deck).read_text()).substitute(models=netlist.models_path(), netlist=path)
-    (folder / deck).write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=env)
-    log = done.stdout + done.stderr
-    (folder / f"{deck}.log").write_text(log)
-    assert done.returncode == 0, f"ngspice exited {done.returncode} on {folder / deck}:\n{log[-800:]}"
-    block = log.split("Measurements for Transient Analysis", 1)
-    assert len(block) == 2, f"{folder / deck}: the log has no measurement block:\n{log[-800:]}"
-    found = {}
-    for line in block[1].splitlines():
-        match = _MEASURE.match(line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    wanted = [m.group(1).lower() for m in re.finditer(r"^\.meas tran (\w+)", text, re.M)]
-    missing = [name for name in wanted if name not in found]
-    assert not missing, f"{folder / deck}: measures failed or missing: {missing}\n{block[1][:2000]}"
-    return found
+    return run_plain(deck, folder, path)
 
 
 @pytest.mark.ngspice
@@ -160,7 +133,7 @@ def test_grid_at_0v90_against_trig_targ(kit, tmp_path):
     edges = stimulus.edges(kit.header())
     assert (edges.lower_share, edges.upper_share, edges.derate) == (0.2, 0.8, 1.0), "the plain deck's thresholds"
     with ThreadPoolExecutor(max_workers=1) as pool:
-        plain = pool.submit(run_plain, "reference_slew_second.sp", tmp_path / "plain")
+        plain = pool.submit(run_inverter_deck, "reference_slew_second.sp", tmp_path / "plain")
         found = grids.grid_job(kit, cells.cell(CELL), Corner.parse("tt_025C_0v90"), tmp_path / "ugrol")
         second = plain.result()
 

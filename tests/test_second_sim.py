@@ -6,16 +6,12 @@ so each job fills its deck and parses its log as it does for the full table. The
 ngspice -b and read back through their .meas lines only. A missing ngspice, PDK_ROOT or netlist fails the test.
 """
 
-import os
-import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from string import Template
 
 import pytest
 
+import plain_deck
 from ugrol import characterise, cells, netlist
 from ugrol.kit import Corner, Kit
 
@@ -25,36 +21,10 @@ CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
 VDD = 1.8  # V
-# ngbehavior=hsa for the kit's device models; ng_nomodcheck skips ngspice's model parameter check.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
-_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 
 def run_plain(deck, folder, **fields):
-    """Fill tests/cases/DECK (models, netlist and FIELDS), run it in FOLDER, return {measure name: value}."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    path, _ = netlist.netlist(CELL)
-    text = Template((CASES / deck).read_text()).substitute(models=netlist.models_path(), netlist=path, **fields)
-    (folder / deck).write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=env)
-    log = done.stdout + done.stderr
-    (folder / f"{deck}.log").write_text(log)
-    assert done.returncode == 0, f"ngspice exited {done.returncode} on {folder / deck}:\n{log[-800:]}"
-    block = log.split("Measurements for Transient Analysis", 1)
-    assert len(block) == 2, f"{folder / deck}: the log has no measurement block:\n{log[-800:]}"
-    found = {}
-    for line in block[1].splitlines():
-        match = _MEASURE.match(line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    wanted = [m.group(1).lower() for m in re.finditer(r"^\.meas tran (\w+)", text, re.M)]
-    missing = [name for name in wanted if name not in found]
-    assert not missing, f"{folder / deck}: measures failed or missing: {missing}\n{block[1][:2000]}"
-    return found
+    return plain_deck.run_plain(deck, folder, netlist.netlist(CELL)[0], **fields)
 
 
 @pytest.fixture(scope="module")
