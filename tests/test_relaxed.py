@@ -58,6 +58,12 @@ def _delay(corner_name, kper, grid, timescale, folder):
     return (corner_name, kper), job
 
 
+def _capacitance(corner_name, pin, windows, timescale, folder):
+    kit, cell, corner = Kit(), cells.cell(CELL), Corner.parse(corner_name)
+    job = characterise.capacitance_job(kit, cell, corner, pin, folder, timescale, windows=windows)
+    return (corner_name, pin, windows), job
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Every deck of the test, run side by side on the processors this process may use."""
@@ -74,6 +80,10 @@ def runs(tmp_path_factory):
                                                   folder / name / f"{arc.timing_type}_{edge}"))
         for kper in (characterise.KPER, 2 * characterise.KPER):
             tasks.append(delayed(_delay)(name, kper, grid, timescale, folder / name / f"delay_{kper:g}"))
+        for pin in cell.inputs:
+            for windows in (characterise.CAP_WINDOWS, 2 * characterise.CAP_WINDOWS):
+                tasks.append(delayed(_capacitance)(name, pin, windows, timescale,
+                                                   folder / name / f"{pin}_capacitance_{windows:g}"))
     return dict(Parallel(n_jobs=workers, prefer="threads")(tasks))
 
 
@@ -130,3 +140,14 @@ def test_the_hold_entry_at_10ps_is_among_them(runs):
     job = runs["tt_025C_1v80", "hold_rising", "rise"]
     assert job["entries"]["0,0"]["related_s"] == pytest.approx(10e-12)
     assert job["entries"]["0,0"]["constrained_s"] == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+def test_doubling_the_charge_window_moves_no_capacitance(runs, corner, pin):
+    standing = runs[corner, pin, characterise.CAP_WINDOWS]
+    longer = runs[corner, pin, 2 * characterise.CAP_WINDOWS]
+    moved = [f"{key} {standing[key] * 1e15:.4f} fF -> {longer[key] * 1e15:.4f} fF"
+             for key in ("rise_capacitance", "fall_capacitance")
+             if abs(longer[key] - standing[key]) > characterise.TOL_REL * standing[key]]
+    assert not moved, f"{CELL} pin {pin} at {corner}, integration window doubled:\n" + "\n".join(moved)

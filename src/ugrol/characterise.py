@@ -233,13 +233,13 @@ def parse_delay(text, rows, columns):
     return tables, [[periods[i, j] for j in range(columns)] for i in range(rows)]
 
 
-def capacitance_job(kit, cell, corner, pin, work, timescale):
+def capacitance_job(kit, cell, corner, pin, work, timescale, windows=CAP_WINDOWS):
     """rise_capacitance and fall_capacitance of one input pin, by charge over swing."""
     edges, fields = _common(kit, cell, corner)
     load = light_load(kit, cell)
     ramp = QUICK * edges.rampk
     scale = timescale["delay_s"]
-    window = CAP_WINDOWS * scale
+    window = windows * scale
     r1 = 2 * scale
     f1 = r1 + window + scale
     others = "\n".join(f"v{other.lower()} {other.lower()} 0 0" for other in cell.inputs if other != pin)
@@ -250,7 +250,7 @@ def capacitance_job(kit, cell, corner, pin, work, timescale):
     }
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("capacitance.sp", **fields), work, f"{pin}_capacitance"))
     return {"kind": "capacitance", "cell": cell.name, "corner": corner.name, "pin": pin, **parse_capacitance(text),
-            "timescale_s": scale, "cpu_s": cpu}
+            "timescale_s": scale, "windows": windows, "cpu_s": cpu}
 
 
 def parse_capacitance(text):
