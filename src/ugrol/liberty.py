@@ -201,15 +201,18 @@ def parse_header_text(text, source):
     return group
 
 
-def read_header(path):
-    """The Header of a Liberty file (kit or ours), read through liberty-parser from the header text only."""
+def _read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except OSError as exc:
         raise UgrolError(f"{path}: cannot read the Liberty file: {exc.strerror or exc}") from None
-    group = parse_header_text(text, path)
-    return header_from_group(group, path)
+
+
+def read_header(path):
+    """The Header of a Liberty file (kit or ours), read through liberty-parser from the header text only."""
+    path, text = _read_text(path)
+    return header_from_group(parse_header_text(text, path), path)
 
 
 def header_from_group(group, path):
@@ -405,11 +408,7 @@ def cell_from_group(group, time_scale, cap_scale, templates, source):
 def _parse_file(path):
     from liberty.parser import parse_liberty
 
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise UgrolError(f"{path}: cannot read the Liberty file: {exc.strerror or exc}") from None
+    path, text = _read_text(path)
     try:
         group = parse_liberty(text)
     except Exception as exc:
