@@ -1,11 +1,11 @@
-"""The timescale search's rule on a recorded log (tests/cases/timescale_0v90.txt) and edits of it."""
+"""The timescale search's rule on a recorded log (tests/cases/timescale_0v90.txt) and edits of it; entry lists."""
 
 import re
 from pathlib import Path
 
 import pytest
 
-from ugrol import UgrolError, search
+from ugrol import UgrolError, characterise, search
 
 # Recorded from decks/timescale.sp: sky130_fd_sc_hd__dfxtp_1, tt_025C_0v90, the window starting at 271.2 ps.
 LOG = (Path(__file__).parent / "cases" / "timescale_0v90.txt").read_text()
@@ -22,6 +22,14 @@ def test_recorded_log_settles_on_the_sixth_doubling():
     assert found["doublings"] == 6
     assert found["rise_ps"] == pytest.approx(6679.65) and found["fall_ps"] == pytest.approx(6850.41)
     assert found["window_ps"] == pytest.approx(START * 64)
+
+
+def test_the_slower_edge_sets_the_timescale_in_both_orders():
+    assert search.check_timescale(LOG, VDD, START, 12)["delay_ps"] == pytest.approx(6850.41)
+    swapped = LOG.replace("rise=6679.65 fall=6850.41", "rise=6850.41 fall=6679.65")
+    assert swapped.count("rise=6850.41 fall=6679.65") == 2
+    found = search.check_timescale(swapped, VDD, START, 12)
+    assert found["rise_ps"] == pytest.approx(6850.41) and found["delay_ps"] == pytest.approx(6850.41)
 
 
 def test_settling_on_the_last_doubling_passes():
@@ -74,3 +82,32 @@ def test_settle_level_just_past_each_side():
 def test_broken_timescale_logs_fail(edit, match):
     with pytest.raises(UgrolError, match=match):
         search.check_timescale(edit(LOG), VDD, START, 12)
+
+
+# ---- the entry list of a constraint deck
+
+def entry(i, j, **change):
+    return (i, j, 10e-12, 10e-12, dict(characterise.PHASES, **change))
+
+
+def test_hold_data_may_move_as_late_as_the_clock_falls():
+    kl = characterise.PHASES["kl"]
+    assert characterise.check_entries([entry(0, 0, kd=kl)]) == (1, 1)
+    with pytest.raises(UgrolError, match="kd must be at most kl"):
+        characterise.check_entries([entry(0, 0, kd=kl + 0.01)])
+
+
+@pytest.mark.parametrize("entries,match", [
+    ([], "no constraint entry"),
+    ([entry(0, 0), entry(0, 0)], "do not fill a table once"),
+    ([entry(0, 0), entry(1, 1)], "do not fill a table once"),
+    ([entry(0, 0, kh=0.0)], "not positive"),
+    ([(0, 0, 10e-12, 10e-12, {"ks": 1.0, "kh": 64.0, "kl": 20.0})], "not positive multiples"),
+])
+def test_broken_entry_lists_fail(entries, match):
+    with pytest.raises(UgrolError, match=match):
+        characterise.check_entries(entries)
+
+
+def test_a_table_of_entries_fills_rows_and_columns():
+    assert characterise.check_entries([entry(i, j) for i in range(3) for j in range(2)]) == (3, 2)

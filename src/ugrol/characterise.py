@@ -75,13 +75,28 @@ def timescale_job(kit, cell, corner, work):
     except UgrolError as error:
         raise UgrolError(f"{cell.name} {corner.name} timescale: {error}") from None
     return {"kind": "timescale", "cell": cell.name, "corner": corner.name, **found,
-            "delay_s": max(found["rise_ps"], found["fall_ps"]) * 1e-12, "cpu_s": cpu}
+            "delay_s": found["delay_ps"] * 1e-12, "cpu_s": cpu}
 
 
 def table_entries(grid, phases=None):
     """[(i, j, related_pin_transition, constrained_pin_transition, phases)] of a whole constraint table."""
     index_1, index_2 = grid["constraint"]
     return [(i, j, index_1[i], index_2[j], dict(phases or PHASES)) for i in range(len(index_1)) for j in range(len(index_2))]
+
+
+def check_entries(entries):
+    """The (rows, columns) that a list of entries fills once; UgrolError for a gap, a repeat or bad phases."""
+    if not entries:
+        raise UgrolError("no constraint entry to search")
+    for _, _, _, _, phases in entries:
+        if set(phases) != set(PHASES) or min(phases.values()) <= 0:
+            raise UgrolError(f"phases {phases} are not positive multiples of {', '.join(PHASES)}")
+        if phases["kd"] > phases["kl"]:
+            raise UgrolError(f"phases {phases}: hold data would move while the clock is high (kd must be at most kl)")
+    shape = (max(e[0] for e in entries) + 1, max(e[1] for e in entries) + 1)
+    if len({(e[0], e[1]) for e in entries}) != len(entries) or len(entries) != shape[0] * shape[1]:
+        raise UgrolError(f"entries {[(e[0], e[1]) for e in entries]} do not fill a table once")
+    return shape
 
 
 def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None):
@@ -92,17 +107,10 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
     """
     if arc.kind not in ("setup", "hold"):
         raise UgrolError(f"{cell.name} {arc.timing_type}: the constraint deck takes setup and hold arcs only")
-    edges, fields = _common(kit, cell, corner)
     index_1, index_2 = grid["constraint"]
     entries = table_entries(grid) if entries is None else entries
-    for _, _, _, _, phases in entries:
-        if set(phases) != set(PHASES) or min(phases.values()) <= 0:
-            raise UgrolError(f"phases {phases} are not positive multiples of {', '.join(PHASES)}")
-        if phases["kd"] > phases["kl"]:
-            raise UgrolError(f"phases {phases}: hold data would move while the clock is high (kd must be at most kl)")
-    shape = (max(e[0] for e in entries) + 1, max(e[1] for e in entries) + 1)
-    if len({(e[0], e[1]) for e in entries}) != len(entries) or len(entries) != shape[0] * shape[1]:
-        raise UgrolError(f"entries {[(e[0], e[1]) for e in entries]} do not fill a table once")
+    shape = check_entries(entries)
+    edges, fields = _common(kit, cell, corner)
     capture = arc.capture[edge]
     vnew = corner.vdd if capture else 0.0
     vth = edges.vth_share * corner.vdd
@@ -134,7 +142,9 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
         "deck": str((Path(work) / f"{name}.sp").relative_to(ROOT)) if Path(work).is_relative_to(ROOT) else str(work),
     }
     entries_json = {f"{i},{j}": value for (i, j), value in found.items()}
-    if shape == (len(index_1), len(index_2)) and all((e[2], e[3]) == (index_1[e[0]], index_2[e[1]]) for e in entries):
+    whole = shape == (len(index_1), len(index_2)) and all(
+        (e[2], e[3]) == (index_1[e[0]], index_2[e[1]]) and e[4] == PHASES for e in entries)
+    if whole:
         tables = {definition: [[found[i, j][definition + "_ps"] * 1e-12 for j in range(len(index_2))]
                                for i in range(len(index_1))] for definition in DEFINITIONS}
         states = {"-": {"tables": tables, "entries": entries_json}}

@@ -324,7 +324,7 @@ def check_timescale(text, vdd, window_ps, doublings):
     """The relaxed clock-to-output delay from a timescale deck's log, every trial judged again.
 
     The window starts at window_ps and doubles until a trial settles; a log whose last allowed window did not
-    settle, or one that goes on after a settled trial, fails. Returns times in ps.
+    settle, or one that goes on after a settled trial, fails. Returns times in ps; delay_ps is the slower edge.
     """
     trials, found, failed, done = [], None, None, False
     for raw in text.splitlines():
@@ -383,5 +383,6 @@ def check_timescale(text, vdd, window_ps, doublings):
         raise UgrolError("the timescale log has no DONE line: the deck stopped before its end")
     if not (last["rise_ps"] > 0 and last["fall_ps"] > 0):
         raise UgrolError(f"timescale delays not positive: {last['line'][:160]}")
-    return {"rise_ps": last["rise_ps"], "fall_ps": last["fall_ps"], "window_ps": last["window_ps"],
-            "doublings": settled_at, "trials": [{k: v for k, v in t.items() if k != "line"} for t in trials]}
+    return {"rise_ps": last["rise_ps"], "fall_ps": last["fall_ps"], "delay_ps": max(last["rise_ps"], last["fall_ps"]),
+            "window_ps": last["window_ps"], "doublings": settled_at,
+            "trials": [{k: v for k, v in t.items() if k != "line"} for t in trials]}
