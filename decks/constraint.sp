@@ -145,7 +145,8 @@ while e lt length(ei) - 1
       alter @vdat[pwl] = pwd
     end
     let tstop = tstop + (d2 + 1e-11 - tstop) * (d2 + 1e-11 gt tstop)
-    * a whole number of ps prints exactly in the tran line
+    * a whole number of ps prints exactly in the tran line below 1 us; past it the six digits round it, which
+    * the end check (1e-4 of the stop time) allows
     let tstop = ceil(tstop * 1e12) * 1e-12
     let tmax = ${tmax_share} * ref
     destroy all

@@ -157,7 +157,7 @@ while j lt nj
       alter @vdat[pwl] = pwd
     end
     let tstop = tstop + (d2 + 1e-11 - tstop) * (d2 + 1e-11 gt tstop)
-    * a whole number of ps prints exactly in the tran line below
+    * a whole number of ps prints exactly in the tran line below 1 us; the run goes one step past it anyway
     let tstop = ceil(tstop * 1e12) * 1e-12
     let tmax = tmaxk * ref
     * the transient runs one largest step past its stop time: near a us ngspice may end some ps short of it

@@ -1,7 +1,6 @@
 """Relaxed priming: doubling any one priming phase moves no value by more than the search tolerance."""
 
 import os
-from pathlib import Path
 
 import pytest
 from joblib import Parallel, delayed

@@ -7,7 +7,6 @@ ngspice -b and read back through their .meas lines only. A missing ngspice, PDK_
 """
 
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
@@ -17,7 +16,6 @@ from ugrol.kit import Corner, Kit
 
 pytestmark = pytest.mark.ngspice
 
-CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
 VDD = 1.8  # V

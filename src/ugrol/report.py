@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import UgrolError, cells
+from . import UgrolError
 from .characterise import ROOT, run_folder
 from .kit import Corner, Kit
 
