@@ -1,6 +1,9 @@
 * ugrol constraint search: ${cell} ${timing_type} ${edge}_constraint, corner ${corner}
 * One table, entry by entry: for each (related_pin_transition, constrained_pin_transition) a relaxed reference,
 * a coarse sweep of the data-to-clock offset and two bisections (goal, pushout).
+* A guided entry sweeps fewer points around a guess of its two values: given with the entry (guide 1), or taken
+* from the previous entries of the same row in this deck (guide 2). A guided sweep without exactly one change for
+* each definition is followed by the full sweep (WIDEN).
 * Generated from decks/constraint.sp by ugrol.characterise; values are in seconds and volts.
 * mode 1 = setup (data moves to the captured value before the clock edge, offset = data leads clock);
 * mode 2 = hold (data moves to the captured value early and leaves it after the clock edge, offset = data lags clock).
@@ -49,6 +52,8 @@ let pushk = ${pushk}
 let tolabs = ${tolabs}
 let tolrel = ${tolrel}
 let sgn = ${sgn}
+let nguide = ${nguide}
+let gshare = ${gshare}
 * ---- entries: table position, slews and phase multiples; a trailing 0 keeps a one-entry list a vector
 compose ei values ${entry_i} 0
 compose ej values ${entry_j} 0
@@ -58,8 +63,20 @@ compose eks values ${entry_ks} 0
 compose ekh values ${entry_kh} 0
 compose ekl values ${entry_kl} 0
 compose ekd values ${entry_kd} 0
+compose eguide values ${entry_guide} 0
+compose egg values ${entry_gg} 0
+compose egp values ${entry_gp} 0
 let pgoal = vector(nsweep)
 let ppush = vector(nsweep)
+* ---- the results of the last two entries, for guide 2
+let r1i = -1
+let r1sd = 0
+let r1g = 0
+let r1p = 0
+let r2i = -1
+let r2sd = 0
+let r2g = 0
+let r2p = 0
 let e = 0
 while e lt length(ei) - 1
   let i = ei[e]
@@ -77,6 +94,8 @@ while e lt length(ei) - 1
   let k = 0
   let n = 0
   let last = 0
+  let rg = 0
+  let rp = 0
   * a slow clock ramp adds up to half of itself to the delay: the first relaxed trial allows for all of it
   let ref = refguess + rc
   let w = ref + rc + rd
@@ -286,22 +305,50 @@ while e lt length(ei) - 1
         echo REFERENCE $&i $&j ref=$&refps tol=$&tolps w=$&offps
         let phase = 2
         let k = 0
-        let off = -w
+        * ---- sweep: the full window, or a guided one around the guess
+        let slo = -w
+        let sstep = 2 * w / (nsweep - 1)
+        let scount = nsweep
+        let guided = 0
+        if eguide[e] eq 1
+          let gg = egg[e]
+          let gp = egp[e]
+          let guided = 1
+        end
+        if (eguide[e] eq 2) & (r1i eq i)
+          let gg = r1g
+          let gp = r1p
+          if (r2i eq i) & (r1sd ne r2sd)
+            let gg = r1g + (r1g - r2g) * (sd - r1sd) / (r1sd - r2sd)
+            let gp = r1p + (r1p - r2p) * (sd - r1sd) / (r1sd - r2sd)
+          end
+          let guided = 1
+        end
+        if guided
+          let h = abs(gp - gg) / 2 + gshare * w
+          let slo = (gg + gp) / 2 - h
+          let sstep = 2 * h / (nguide - 1)
+          let scount = nguide
+          let slops = slo * 1e12
+          let ssteps = sstep * 1e12
+          echo GUIDE $&i $&j lo=$&slops step=$&ssteps count=$&scount
+        end
+        let off = slo
       end
     else
     if phase eq 2
       let pgoal[$&k] = goal
       let ppush[$&k] = push
       let k = k + 1
-      let off = -w + k * 2 * w / (nsweep - 1)
-      if k ge nsweep
+      let off = slo + k * sstep
+      if k ge scount
         * ---- brackets: exactly one change from fail to pass, for each definition
         let cg = 0
         let cp = 0
         let m = 1
         let glo = 0
         let plo = 0
-        while m lt nsweep
+        while m lt scount
           let mm = m - 1
           if pgoal[$&m] ne pgoal[$&mm]
             let cg = cg + 1
@@ -315,25 +362,36 @@ while e lt length(ei) - 1
         end
         let gok = (cg eq 1) & (pgoal[0] eq 0)
         let pok = (cp eq 1) & (ppush[0] eq 0)
-        let glops = (-w + glo * 2 * w / (nsweep - 1)) * 1e12
-        let plops = (-w + plo * 2 * w / (nsweep - 1)) * 1e12
-        echo SWEEP $&i $&j goal changes=$&cg at=$&glops
-        echo SWEEP $&i $&j pushout changes=$&cp at=$&plops
-        let phase = 3
-        let n = 0
-        let last = 0
-        let lo = -w + glo * 2 * w / (nsweep - 1)
-        let hi = lo + 2 * w / (nsweep - 1)
-        let off = (lo + hi) / 2
-        if gok eq 0
-          echo FAILED $&i $&j GOAL no single change from fail to pass in the sweep
-          let phase = 4
-          let lo = -w + plo * 2 * w / (nsweep - 1)
-          let hi = lo + 2 * w / (nsweep - 1)
+        let glops = (slo + glo * sstep) * 1e12
+        let plops = (slo + plo * sstep) * 1e12
+        let widen = guided & ((gok eq 0) | (pok eq 0))
+        if widen
+          echo WIDEN $&i $&j goal changes=$&cg pushout changes=$&cp
+          let slo = -w
+          let sstep = 2 * w / (nsweep - 1)
+          let scount = nsweep
+          let guided = 0
+          let k = 0
+          let off = slo
+        else
+          echo SWEEP $&i $&j goal changes=$&cg at=$&glops
+          echo SWEEP $&i $&j pushout changes=$&cp at=$&plops
+          let phase = 3
+          let n = 0
+          let last = 0
+          let lo = slo + glo * sstep
+          let hi = lo + sstep
           let off = (lo + hi) / 2
-          if pok eq 0
-            echo FAILED $&i $&j PUSHOUT no single change from fail to pass in the sweep
-            let phase = 5
+          if gok eq 0
+            echo FAILED $&i $&j GOAL no single change from fail to pass in the sweep
+            let phase = 4
+            let lo = slo + plo * sstep
+            let hi = lo + sstep
+            let off = (lo + hi) / 2
+            if pok eq 0
+              echo FAILED $&i $&j PUSHOUT no single change from fail to pass in the sweep
+              let phase = 5
+            end
           end
         end
       end
@@ -352,8 +410,10 @@ while e lt length(ei) - 1
         let hips = hi * 1e12
         if phase eq 3
           echo RESULT $&i $&j goal $&hips
+          let rg = hi
         else
           echo RESULT $&i $&j pushout $&hips
+          let rp = hi
         end
       end
       if (done eq 0) & (n ge capn)
@@ -366,8 +426,8 @@ while e lt length(ei) - 1
         let n = 0
         let last = 0
         if phase eq 4
-          let lo = -w + plo * 2 * w / (nsweep - 1)
-          let hi = lo + 2 * w / (nsweep - 1)
+          let lo = slo + plo * sstep
+          let hi = lo + sstep
           let off = (lo + hi) / 2
           if pok eq 0
             echo FAILED $&i $&j PUSHOUT no single change from fail to pass in the sweep
@@ -380,6 +440,14 @@ while e lt length(ei) - 1
     end
     end
   end
+  let r2i = r1i
+  let r2sd = r1sd
+  let r2g = r1g
+  let r2p = r1p
+  let r1i = i
+  let r1sd = sd
+  let r1g = rg
+  let r1p = rp
   let e = e + 1
 end
 echo DONE

@@ -46,9 +46,12 @@ def cell_result(folder, cell, corner, definition):
         for edge in arc.edges:
             found = next(r for r in results.values() if r["kind"] == "constraint" and r["timing_type"] == arc.timing_type
                          and r["pin"] == arc.pin and r["edge"] == edge)
+            if found.get("left_out", {}).get(definition):
+                continue
             group[f"{edge}_constraint"] = {"index_1": found["index_1"], "index_2": found["index_2"],
                                            "values": found["worst"][definition]}
-        constraints.append(group)
+        if any(f"{edge}_constraint" in group for edge in arc.edges):
+            constraints.append(group)
     delays = []
     for arc in cell.delays:
         found = next(r for r in results.values() if r["kind"] == "delay" and r["pin"] == arc.pin and r["related_pin"] == arc.related_pin)

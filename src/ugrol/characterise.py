@@ -8,18 +8,19 @@ import shlex
 import subprocess
 import sys
 import time
-from dataclasses import asdict
 from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import UgrolError, cells, grids, netlist, ngspice, search, stimulus
+from . import UgrolError, cells, grids, liberty, netlist, ngspice, search, stimulus
 from .kit import Corner, Kit
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "runs"
 QUICK = 50e-12  # s, slew of the edges that only lead up to a measurement
 NSWEEP = 24  # coarse sweep points
+NGUIDE = 8  # points of a guided sweep
+GSHARE = 0.1  # a guided sweep reaches this share of the window beyond its guesses
 CAP = 40  # bisection trials per definition
 TOL_ABS_PS, TOL_REL = 0.2, 1e-3
 TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the reference delay
@@ -99,24 +100,24 @@ def check_entries(entries):
     return shape
 
 
-def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None):
-    """One constraint table by the deck's sweeps and bisections; returns the job's result dict (SI).
+def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides=None):
+    """({(i, j): entry dict}, cpu s, deck path) of one constraint deck over a list of entries.
 
-    entries: [(i, j, related_pin_transition, constrained_pin_transition, phases)], by default the grid's table with
-    the standing phases; each i, j names where the entry's lines print.
+    guides: per entry (guide, goal guess, pushout guess) in s; guide 0 sweeps the whole window, 1 sweeps around the
+    guesses, 2 around the results of the previous entries of the same row in this deck (search.guesses).
     """
     if arc.kind not in ("setup", "hold"):
         raise UgrolError(f"{cell.name} {arc.timing_type}: the constraint deck takes setup and hold arcs only")
-    index_1, index_2 = grid["constraint"]
-    entries = table_entries(grid) if entries is None else entries
     shape = check_entries(entries)
+    guides = guides or [(0, 0.0, 0.0)] * len(entries)
+    if len(guides) != len(entries):
+        raise UgrolError(f"{len(guides)} guides for {len(entries)} entries")
     edges, fields = _common(kit, cell, corner)
     capture = arc.capture[edge]
     vnew = corner.vdd if capture else 0.0
     vth = edges.vth_share * corner.vdd
-    load = light_load(kit, cell)
     fields |= {
-        "timing_type": arc.timing_type, "edge": edge, "output": arc.output.lower(), "load": load,
+        "timing_type": arc.timing_type, "edge": edge, "output": arc.output.lower(), "load": light_load(kit, cell),
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "vold": corner.vdd - vnew, "vnew": vnew,
         "mode": 1 if arc.kind == "setup" else 2, "vth": vth, "refguess": timescale["delay_s"], "nsweep": NSWEEP,
         "cap": CAP, "pushk": 1 + DEGRADE_PCT / 100, "tolabs": TOL_ABS_PS * 1e-12, "tolrel": TOL_REL,
@@ -124,35 +125,167 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
         "entry_i": _series(e[0] for e in entries), "entry_j": _series(e[1] for e in entries),
         "entry_slewc": _series(e[2] for e in entries), "entry_slewd": _series(e[3] for e in entries),
         **{f"entry_{key}": _series(e[4][key] for e in entries) for key in PHASES},
+        # compose reads "a -b" as a - b: guesses may be negative, so each goes in parentheses
+        "entry_guide": _series(g[0] for g in guides), "entry_gg": _series((g[1] for g in guides), "({:.10g})"),
+        "entry_gp": _series((g[2] for g in guides), "({:.10g})"), "nguide": NGUIDE, "gshare": GSHARE,
     }
     criteria = search.Criteria(vth=vth, sense=1 if capture else -1, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
-                               tolabs=TOL_ABS_PS, tolrel=TOL_REL, nsweep=NSWEEP, cap=CAP)
-    name = f"{arc.pin}_{arc.timing_type}_{edge}"
+                               tolabs=TOL_ABS_PS, tolrel=TOL_REL, nsweep=NSWEEP, cap=CAP, nguide=NGUIDE, gshare=GSHARE)
+    plan = [(e[0], e[1], e[3], *g) for e, g in zip(entries, guides)]
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
     try:
-        found = search.check_table(text, criteria, shape)
+        found = search.check_table(text, criteria, shape, plan)
     except UgrolError as error:
-        raise UgrolError(f"{cell.name} {corner.name} {arc.timing_type} {edge}_constraint on {arc.pin}: {error}") from None
+        raise UgrolError(f"{cell.name} {corner.name} {arc.timing_type} {edge}_constraint on {arc.pin} ({name}): "
+                         f"{error}") from None
     for i, j, related, constrained, phases in entries:
         found[i, j] |= {"related_s": related, "constrained_s": constrained, "phases": phases}
-    out = {
+    deck = Path(work) / f"{name}.sp"
+    return found, cpu, str(deck.relative_to(ROOT)) if deck.is_relative_to(ROOT) else str(deck)
+
+
+def _key(x, y):
+    return round(x * 1e18), round(y * 1e18)  # as
+
+
+class _Table:
+    """The searches of one constraint table: every point searched once, kept by its slews."""
+
+    def __init__(self, kit, cell, corner, arc, edge, work, timescale, index):
+        self.args = (kit, cell, corner, arc, edge, work)
+        self.timescale = timescale
+        self.name = grids.table_name(arc, edge)
+        self.index_1, self.index_2 = list(index[0]), list(index[1])
+        self.known, self.decks = {}, []
+
+    def search(self, points, label, purpose, guide_index=None):
+        """Search the points not searched yet in one deck, each around the bilinear values of the table on
+        guide_index (the current index by default); before any table exists the deck guides each point from its
+        row's previous points."""
+        todo = list(dict.fromkeys((x, y) for x, y in points if _key(x, y) not in self.known))
+        if not todo:
+            return
+        if self.known:
+            index_1, index_2 = guide_index or (self.index_1, self.index_2)
+            tables = {d: {"index_1": index_1, "index_2": index_2, "values": self.values(d, index_1, index_2)}
+                      for d in DEFINITIONS}
+            guides = [(1, liberty.bilinear(tables["goal"], x, y), liberty.bilinear(tables["pushout"], x, y)) for x, y in todo]
+        else:
+            guides = [(2, 0.0, 0.0)] * len(todo)
+        if todo == self.grid_points():
+            # the whole grid, row by row, so that guide 2 follows each row
+            places = [(i, j) for i in range(len(self.index_1)) for j in range(len(self.index_2))]
+        else:
+            places = [(0, k) for k in range(len(todo))]
+        entries = [(i, j, x, y, dict(PHASES)) for (i, j), (x, y) in zip(places, todo)]
+        found, cpu, deck = _search(*self.args, f"{self.name}_{label}", entries, self.timescale, guides)
+        for place, (x, y) in zip(places, todo):
+            self.known[_key(x, y)] = found[place]
+        self.decks.append({"deck": deck, "purpose": purpose, "points": len(todo), "cpu_s": cpu})
+
+    def grid_points(self):
+        return [(x, y) for x in self.index_1 for y in self.index_2]
+
+    def values(self, definition, index_1=None, index_2=None):
+        return [[self.known[_key(x, y)][definition + "_ps"] * 1e-12 for y in index_2 or self.index_2]
+                for x in index_1 or self.index_1]
+
+    def compare(self, points, rel, absolute):
+        """Each point's direct values against the table's bilinear value: (records, [(excess, a, b)])."""
+        tables = {definition: {"index_1": self.index_1, "index_2": self.index_2, "values": self.values(definition)}
+                  for definition in DEFINITIONS}
+        records, missed = [], []
+        for a, b, x, y in points:
+            entry = self.known[_key(x, y)]
+            record = {"cell": [a, b], "related_s": x, "constrained_s": y}
+            excess = 0.0
+            for definition in DEFINITIONS:
+                direct = entry[definition + "_ps"] * 1e-12
+                written = liberty.bilinear(tables[definition], x, y)
+                error, limit, ok = grids.judge(direct, written, rel, absolute)
+                record[definition] = {"direct_s": direct, "table_s": written, "error_s": error, "limit_s": limit, "ok": ok}
+                excess = max(excess, error / limit)
+            records.append(record)
+            if excess > 1:
+                missed.append((excess, a, b))
+        return records, missed
+
+    def refine(self, rounds):
+        """Centre searches; where one misses, both axes gain the cell's midpoint and the new points are searched."""
+        if len(self.index_1) >= grids.MAX_POINTS and len(self.index_2) >= grids.MAX_POINTS:
+            # nothing can be added, so no centre is searched
+            rounds.append({"index_1": self.index_1, "index_2": self.index_2, "centres": [], "missed": 0,
+                           "grown": False, "at_count": True})
+            return
+        while True:
+            points = grids.centres(self.index_1, self.index_2)
+            self.search([(x, y) for _, _, x, y in points], f"centres{len(rounds)}", "refinement")
+            records, missed = self.compare(points, grids.REFINE_REL, grids.REFINE_ABS)
+            grown = grids.refined(self.index_1, self.index_2, missed) if missed else (self.index_1, self.index_2)
+            rounds.append({"index_1": self.index_1, "index_2": self.index_2, "centres": records,
+                           "missed": len(missed), "grown": list(grown) != [self.index_1, self.index_2]})
+            if not rounds[-1]["grown"]:
+                return
+            before = (self.index_1, self.index_2)
+            self.index_1, self.index_2 = grown
+            self.search(self.grid_points(), f"grid{len(rounds)}", "refinement", before)
+
+    def proof2(self, round_):
+        """Proof 2: fresh searches at the fixed points between grid points against the bilinear value."""
+        points = grids.proof_points(self.index_1, self.index_2)
+        self.search([(x, y) for _, _, x, y in points], f"proof{round_}", "proof 2")
+        records, _ = self.compare(points, grids.PROOF_REL, grids.PROOF_ABS)
+        worst = {}
+        for definition in DEFINITIONS:
+            top = max(records, key=lambda r: r[definition]["error_s"] / r[definition]["limit_s"])
+            worst[definition] = {"related_s": top["related_s"], "constrained_s": top["constrained_s"],
+                                 **top[definition], "ok": all(r[definition]["ok"] for r in records)}
+        return {"index_1": self.index_1, "index_2": self.index_2, "points": records, "worst": worst}
+
+
+def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None, refine=False):
+    """One constraint table by the deck's sweeps and bisections; returns the job's result dict (SI).
+
+    With entries, [(i, j, related_pin_transition, constrained_pin_transition, phases)], only those are searched
+    (one deck) and returned as they are. Otherwise the table's starting index (grid["tables"], else
+    grid["constraint"]) is searched; with refine, or where proof 2 misses, it is refined; proof 2 then judges it.
+    A definition whose table misses proof 2 after refinement is marked left out.
+    """
+    if entries is not None:
+        found, cpu, deck = _search(kit, cell, corner, arc, edge, work, grids.table_name(arc, edge), entries, timescale)
+        return {"kind": "constraint", "cell": cell.name, "corner": corner.name, "pin": arc.pin,
+                "related_pin": arc.related_pin, "timing_type": arc.timing_type, "edge": edge, "load": light_load(kit, cell),
+                "timescale_s": timescale["delay_s"], "phases": PHASES, "cpu_s": cpu, "deck": deck,
+                "entries": {f"{i},{j}": value for (i, j), value in found.items()}}
+    name = grids.table_name(arc, edge)
+    start = grid["tables"][name] if "tables" in grid else grid["constraint"]
+    table = _Table(kit, cell, corner, arc, edge, work, timescale, start)
+    source = start[2] if len(start) > 2 else "the given grid"
+    table.search(table.grid_points(), "grid", "grid")
+    rounds = []
+    if refine:
+        table.refine(rounds)
+    proofs = [table.proof2(0)]
+    if not all(proofs[-1]["worst"][d]["ok"] for d in DEFINITIONS) and not refine:
+        table.refine(rounds)
+        proofs.append(table.proof2(1))
+    index_1, index_2 = table.index_1, table.index_2
+    entries_json = {f"{i},{j}": table.known[_key(x, y)] for i, x in enumerate(index_1) for j, y in enumerate(index_2)}
+    states = {"-": {"tables": {definition: table.values(definition) for definition in DEFINITIONS}, "entries": entries_json}}
+    cpu = {purpose: sum(d["cpu_s"] for d in table.decks if d["purpose"] == purpose)
+           for purpose in ("grid", "refinement", "proof 2")}
+    return {
         "kind": "constraint", "cell": cell.name, "corner": corner.name, "pin": arc.pin, "related_pin": arc.related_pin,
-        "timing_type": arc.timing_type, "edge": edge, "index_1": index_1, "index_2": index_2, "load": load,
-        "criteria": asdict(criteria), "timescale_s": timescale["delay_s"], "phases": PHASES, "cpu_s": cpu,
-        "deck": str((Path(work) / f"{name}.sp").relative_to(ROOT)) if Path(work).is_relative_to(ROOT) else str(work),
+        "timing_type": arc.timing_type, "edge": edge, "index_1": index_1, "index_2": index_2,
+        "start": {"index_1": list(start[0]), "index_2": list(start[1]), "source": source}, "load": light_load(kit, cell),
+        "criteria": {"nsweep": NSWEEP, "cap": CAP, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "pushk": 1 + DEGRADE_PCT / 100},
+        "timescale_s": timescale["delay_s"], "phases": PHASES, "cpu_s": sum(cpu.values()), "cpu_by_purpose_s": cpu,
+        "decks": table.decks, "refinement": rounds, "refined": bool(rounds), "proof2": proofs[-1],
+        "proof2_before_refinement": proofs[0] if len(proofs) > 1 else None,
+        "left_out": {definition: not proofs[-1]["worst"][definition]["ok"] for definition in DEFINITIONS},
+        "states": states, "worst": {definition: _worst_table(states, definition, len(index_1), len(index_2))
+                                    for definition in DEFINITIONS},
     }
-    entries_json = {f"{i},{j}": value for (i, j), value in found.items()}
-    whole = shape == (len(index_1), len(index_2)) and all(
-        (e[2], e[3]) == (index_1[e[0]], index_2[e[1]]) and e[4] == PHASES for e in entries)
-    if whole:
-        tables = {definition: [[found[i, j][definition + "_ps"] * 1e-12 for j in range(len(index_2))]
-                               for i in range(len(index_1))] for definition in DEFINITIONS}
-        states = {"-": {"tables": tables, "entries": entries_json}}
-        out |= {"states": states, "worst": {definition: _worst_table(states, definition, len(index_1), len(index_2))
-                                            for definition in DEFINITIONS}}
-    else:
-        out["entries"] = entries_json
-    return out
 
 
 def _worst_table(states, definition, rows, columns):
@@ -316,7 +449,7 @@ def prepared(folder, cell, corner):
     return found["grid"]["grid"], found["timescale"]
 
 
-def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder):
+def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine=False):
     kit, cell, corner = Kit(kit_name), cells.cell(cell_name), Corner.parse(corner_name)
     work = folder / "work" / name
     started = time.time()
@@ -327,7 +460,7 @@ def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder):
     else:
         grid, timescale = prepared(folder, cell, corner)
         if kind == "constraint":
-            result = constraint_job(kit, cell, corner, *arguments, work, grid, timescale)
+            result = constraint_job(kit, cell, corner, *arguments, work, grid, timescale, refine=refine)
         elif kind == "delay":
             result = delay_job(kit, cell, corner, *arguments, work, grid, timescale)
         else:
@@ -354,9 +487,10 @@ def _run(todo, jobs):
         delayed(guarded)(*args) for args in todo) if error]
 
 
-def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_sc_hd", only=None):
+def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_sc_hd", only=None, refine=False):
     """Run every missing job of the cells at the corners, the grid and timescale of each first. Returns the run
-    folder; the Liberty is written by assemble.write_libraries."""
+    folder; the Liberty is written by assemble.write_libraries. refine: refine every constraint table's index
+    (otherwise only where proof 2 misses)."""
     kit = Kit(kit_name)
     chosen = [cells.cell(name) for name in cell_names]
     corners = [Corner.parse(name) for name in corner_names]
@@ -372,8 +506,8 @@ def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_s
                 if only and kind not in only and kind not in FIRST:
                     continue
                 if not (folder / "jobs" / f"{name}.json").is_file():
-                    stages[kind not in FIRST].append((kit_name, cell.name, corner.name, name, kind, arguments, folder))
-    write_manifest(folder, kit, chosen, corners, jobs)
+                    stages[kind not in FIRST].append((kit_name, cell.name, corner.name, name, kind, arguments, folder, refine))
+    write_manifest(folder, kit, chosen, corners, jobs, refine)
     errors = _run(stages[0], jobs)
     failed = {tuple(error.split(":", 1)[0].split(".")[:2]) for error in errors}
     ready = [args for args in stages[1] if (args[1], args[2]) not in failed]
@@ -387,7 +521,7 @@ def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_s
     return folder
 
 
-def write_manifest(folder, kit, chosen, corners, jobs):
+def write_manifest(folder, kit, chosen, corners, jobs, refine=False):
     import hashlib
 
     def digest(path):
@@ -409,6 +543,9 @@ def write_manifest(folder, kit, chosen, corners, jobs):
                    "phases": PHASES, "doublings": DOUBLINGS, "kper": KPER, "settle_share": SETTLE_SHARE,
                    "settle_doublings": SETTLE_DOUBLINGS, "cap_windows": CAP_WINDOWS},
         "seeds": "none: release 0.1 runs are deterministic (no mismatch)",
+        "refinement": {"requested": refine, "rel": grids.REFINE_REL, "abs_s": grids.REFINE_ABS,
+                       "max_points": grids.MAX_POINTS, "index": "cells.INDEX"},
+        "proof2": {"rel": grids.PROOF_REL, "abs_s": grids.PROOF_ABS, "at": grids.PROOF_AT, "last_at": grids.LAST_AT},
         "command": " ".join(shlex.quote(word) for word in sys.argv), "jobs": jobs,
     }
     (folder / "manifest.json").write_text(json.dumps(manifest, indent=1))

@@ -17,8 +17,21 @@ def main(argv=None):
     one.add_argument("--corner", action="append", required=True, help="corner, e.g. tt_025C_1v80 (repeatable)")
     one.add_argument("-j", "--jobs", type=int, default=1, help="parallel jobs (one ngspice thread each)")
     one.add_argument("--kit", default="sky130_fd_sc_hd", help="kit under $PDK_ROOT/sky130A/libs.ref")
-    one = sub.add_parser("verify", help="proof 1: re-simulate every written constraint just inside and outside")
+    one.add_argument("--refine", action="store_true",
+                     help="refine every constraint table's index (by default only where proof 2 misses)")
+    one = sub.add_parser("index", help="store a run's constraint indices in cells.py (the starting grid of each band)")
     one.add_argument("--run", required=True)
+    one.add_argument("--cell", required=True)
+    one.add_argument("--corner", action="append", required=True, help="corner whose final indices are stored")
+    one = sub.add_parser("verify", help="proofs 1, 2 and 4 on every Liberty of a run")
+    one.add_argument("--run", required=True)
+    one.add_argument("-j", "--jobs", type=int, default=1)
+    one = sub.add_parser("proofs", help="check the committed short reports of proofs 1, 2 and 4 beside each sample")
+    one.add_argument("--samples", default="samples")
+    one.add_argument("--pending", default="signoff/pending")
+    one = sub.add_parser("proof2", help="proof 2 afresh on a written library and its *_pushout.lib sibling")
+    one.add_argument("--lib", required=True, help="the main (goal) library; its _pushout sibling is read beside it")
+    one.add_argument("--run", required=True, help="run id for the decks: runs/RUN_ID/")
     one.add_argument("-j", "--jobs", type=int, default=1)
     one = sub.add_parser("report", help="doc/anchors.md: every constraint entry against the kit")
     one.add_argument("--run", action="append", required=True, help="run id (repeatable; corners are gathered)")
@@ -41,15 +54,43 @@ def main(argv=None):
             kit = Kit(args.kit)
             chosen = [cells.cell(name) for name in args.cell]
             corners = [Corner.parse(name) for name in args.corner]
-            folder = characterise(args.run, args.cell, args.corner, jobs=args.jobs, kit_name=args.kit)
+            folder = characterise(args.run, args.cell, args.corner, jobs=args.jobs, kit_name=args.kit, refine=args.refine)
             for path in write_libraries(folder, kit, chosen, corners):
                 print(path)
+        elif args.command == "index":
+            from pathlib import Path
+
+            from . import cells, grids
+            from .characterise import run_folder
+            from .corner import Corner
+
+            cell = cells.cell(args.cell)
+            bands = grids.run_indices(run_folder(args.run), cell.name, [Corner.parse(name) for name in args.corner])
+            path = Path(cells.__file__)
+            grids.write_index(path, cell.name, bands, args.run)
+            print(f"{path}: {cell.name}, bands {', '.join(sorted(bands))} from run {args.run}")
         elif args.command == "verify":
             from .characterise import run_folder
             from .verify import verify_run
 
             verify_run(run_folder(args.run), jobs=args.jobs)
-            print(f"verify: every constraint entry of run {args.run} passes inside and fails outside")
+            print(f"verify: run {args.run} passes proof 1 (every constraint entry), proof 2 (every table) and proof 4 (every path)")
+        elif args.command == "proofs":
+            from .verify import check_samples
+
+            lines, faults = check_samples(args.samples, args.pending)
+            print("\n".join(lines))
+            if faults:
+                raise UgrolError(f"{len(faults)} faults in the committed proof reports:\n" + "\n".join(faults))
+            print(f"proofs: every committed sample under {args.samples} passes proofs 1, 2 and 4")
+        elif args.command == "proof2":
+            from .verify import fresh_proof2, proof2_text
+
+            report = fresh_proof2(args.lib, args.run, jobs=args.jobs)
+            print(proof2_text(report["tables"]))
+            if not report["ok"]:
+                raise UgrolError(f"proof 2 misses on {args.lib} (runs/{args.run}/proof2.json)")
+            print(f"proof2: every constraint table of {args.lib} and its pushout sibling passes")
         elif args.command == "report":
             from .report import anchors
 

@@ -3,7 +3,7 @@
 import math
 import re
 
-from . import UgrolError, netlist, ngspice, search, stimulus
+from . import UgrolError, cells, netlist, ngspice, search, stimulus
 from .kit import HEADER_CORNER as KIT_CORNER
 
 REFERENCE = "sky130_fd_sc_hd__inv_2"
@@ -106,12 +106,32 @@ def _listed(grid):
     return {table: [list(index_1), list(index_2)] for table, (index_1, index_2) in grid.items()}
 
 
+def table_name(arc, edge):
+    return f"{arc.pin}_{arc.timing_type}_{edge}"
+
+
+def starting_tables(cell, kit_constraint, factor, vdd, stored=None):
+    """{table: ([related_pin_transition], [constrained_pin_transition], source)} at a corner: the stored band's
+    index when cells.INDEX has one for the table, else the kit's; either scaled by the slew ratio."""
+    stored = cells.INDEX if stored is None else stored
+    found = {}
+    for arc in cell.constraints:
+        for edge in arc.edges:
+            name = table_name(arc, edge)
+            band = band_index(stored, cell.name, name, vdd)
+            index_1, index_2 = (band[1], band[2]) if band else kit_constraint
+            source = f"band {band[0]} of cells.INDEX" if band else "the kit's index"
+            found[name] = ([x * factor for x in index_1], [x * factor for x in index_2], source)
+    return found
+
+
 def grid_job(kit, cell, corner, work):
     """The grid of a cell at a corner; below 1.80 V it runs decks/reference_slew.sp in the folder work."""
     base = kit_grid(kit, cell)
     if corner.vdd >= VREF - 1e-9:
+        tables = starting_tables(cell, base["constraint"], 1.0, corner.vdd)
         return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": 1.0, "slews": None,
-                "grid": _listed(base), "cpu_s": 0}
+                "grid": _listed(base) | {"tables": tables}, "cpu_s": 0}
     path, ports = netlist.netlist(REFERENCE)
     edges = stimulus.edges(kit.header(KIT_CORNER))
     fields = {
@@ -129,4 +149,232 @@ def grid_job(kit, cell, corner, work):
         raise UgrolError(f"{cell.name} {corner.name} grid: {error}") from None
     return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": factor,
             "slews": {f"{vdd:g}": list(values) for vdd, values in slews.items()},
-            "grid": _listed(scaled(base, factor)), "cpu_s": cpu}
+            "grid": _listed(scaled(base, factor)) | {"tables": starting_tables(cell, base["constraint"], factor, corner.vdd)},
+            "cpu_s": cpu}
+
+
+# ---- refinement and the points between grid points
+
+REFINE_REL, REFINE_ABS = 0.03, 1.2e-12  # a centre misses beyond max(3 %, 1.2 ps) of its direct value
+PROOF_REL, PROOF_ABS = 0.05, 2e-12  # proof 2: within max(5 %, 2 ps) of the direct value
+MAX_POINTS = 7  # an axis, at most
+PROOF_AT = ((0.35, 0.65),)  # share of each cell's two intervals
+LAST_AT = (0.65, 0.35)  # the second point in the last cell
+
+
+def _check_index(index_1, index_2):
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if len(index) < 2 or any(not math.isfinite(x) for x in index) or any(b <= a for a, b in zip(index, index[1:])):
+            raise UgrolError(f"{name} {list(index)} is not a strictly increasing list of two or more values")
+
+
+def centres(index_1, index_2):
+    """[(a, b, x, y)]: the centre of every grid cell, a and b the cell's lower index points."""
+    _check_index(index_1, index_2)
+    return [(a, b, (index_1[a] + index_1[a + 1]) / 2, (index_2[b] + index_2[b + 1]) / 2)
+            for a in range(len(index_1) - 1) for b in range(len(index_2) - 1)]
+
+
+def proof_points(index_1, index_2):
+    """[(a, b, x, y)]: one point in every grid cell at 0.35 and 0.65 of its intervals, a second in the last cell
+    at 0.65 and 0.35."""
+    _check_index(index_1, index_2)
+
+    def at(a, b, share_1, share_2):
+        return (a, b, index_1[a] + share_1 * (index_1[a + 1] - index_1[a]),
+                index_2[b] + share_2 * (index_2[b + 1] - index_2[b]))
+
+    points = [at(a, b, *PROOF_AT[0]) for a in range(len(index_1) - 1) for b in range(len(index_2) - 1)]
+    return points + [at(len(index_1) - 2, len(index_2) - 2, *LAST_AT)]
+
+
+def judge(direct, written, rel, absolute):
+    """(error, limit, agrees) of a table's value against a direct search's value, both in s."""
+    values = (direct, written, rel, absolute)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise UgrolError(f"cannot judge direct {direct!r} against the table's {written!r}: not finite numbers")
+    error = abs(written - direct)
+    limit = max(rel * abs(direct), absolute)
+    return error, limit, error <= limit
+
+
+def refined(index_1, index_2, missed):
+    """The indices after one step of refinement: the worst missed cell (a, b) whose midpoints can still be added
+    gives both axes its midpoint, an axis only while it has fewer than MAX_POINTS. missed: [(excess, a, b)],
+    excess = error / limit.
+
+    One cell a step, searched again before the next: under the count the points go where the misses are worst,
+    not to every cell that missed in the first round.
+    """
+    _check_index(index_1, index_2)
+    for _, a, b in sorted(missed, key=lambda miss: (-miss[0], miss[1], miss[2])):
+        grown = [list(index_1), list(index_2)]
+        for axis, (index, k) in enumerate(((index_1, a), (index_2, b))):
+            if len(index) < MAX_POINTS:
+                grown[axis].append((index[k] + index[k + 1]) / 2)
+        if grown != [list(index_1), list(index_2)]:
+            return sorted(grown[0]), sorted(grown[1])
+    return list(index_1), list(index_2)
+
+
+def band_index(stored, cell_name, table, vdd):
+    """(band, index_1, index_2) at the 1.80 V scale for a table from the stored indices, or None.
+
+    The band is the stored supply nearest at or above vdd; stored: {cell: {band: {table: (index_1, index_2)}}},
+    bands named like corners (1v80, 0v90)."""
+    bands = stored.get(cell_name, {})
+    supplies = sorted((float(band.replace("v", ".")), band) for band in bands)
+    above = [(supply, band) for supply, band in supplies if supply >= vdd - 1e-9 and table in bands[band]]
+    if not above:
+        return None
+    band = above[0][1]
+    index_1, index_2 = bands[band][table]
+    return band, list(index_1), list(index_2)
+
+
+def reachable(index_1, index_2, points=MAX_POINTS):
+    """Every pair of indices that refinement can reach from (index_1, index_2): each step splits one grid cell,
+    both axes gaining its midpoint (an axis only below the count), until both axes hold the count."""
+    states = {(tuple(index_1), tuple(index_2))}
+    finals = set()
+    while states:
+        grown = set()
+        for one, two in states:
+            if len(one) >= points and len(two) >= points:
+                finals.add((one, two))
+                continue
+            for a in range(len(one) - 1):
+                for b in range(len(two) - 1):
+                    new = refined(list(one), list(two), [(1.0, a, b)])
+                    grown.add((tuple(new[0]), tuple(new[1])))
+        states = grown
+    return sorted(finals)
+
+
+def measured_points(job, factor=1.0):
+    """{(related, constrained): (goal, pushout)} in s of every point a constraint job searched: its grid, the
+    refinement's centres and proof 2's points; slews divided by factor (to the 1.80 V scale)."""
+    found = {}
+    for entry in job["states"]["-"]["entries"].values():
+        found[entry["related_s"] / factor, entry["constrained_s"] / factor] = (entry["goal_ps"] * 1e-12,
+                                                                               entry["pushout_ps"] * 1e-12)
+    for record in [c for round_ in job["refinement"] for c in round_["centres"]] + job["proof2"]["points"]:
+        found[record["related_s"] / factor, record["constrained_s"] / factor] = (record["goal"]["direct_s"],
+                                                                                 record["pushout"]["direct_s"])
+    return found
+
+
+def predicted_worst(fits, candidates):
+    """For each candidate (index_1, index_2): the worst proof 2 error over limit that the fitted surfaces predict,
+    over every fit and both definitions. fits: [callable([(x, y)]) -> (goal, pushout) arrays in s]."""
+    import numpy as np
+
+    lattice = sorted({(x, y) for one, two in candidates for x in one for y in two})
+    proof = sorted({(x, y) for one, two in candidates for _, _, x, y in proof_points(one, two)})
+    worst = np.zeros(len(candidates))
+    for fit in fits:
+        at_lattice = dict(zip(lattice, zip(*fit(lattice))))
+        at_proof = dict(zip(proof, zip(*fit(proof))))
+        for k, (one, two) in enumerate(candidates):
+            for d in range(2):
+                table = {"index_1": one, "index_2": two, "values": [[at_lattice[x, y][d] for y in two] for x in one]}
+                for _, _, x, y in proof_points(one, two):
+                    direct = at_proof[x, y][d]
+                    error = abs(_bilinear(table, x, y) - direct)
+                    worst[k] = max(worst[k], error / max(PROOF_REL * abs(direct), PROOF_ABS))
+    return worst
+
+
+def _bilinear(table, x, y):
+    from .liberty import bilinear
+
+    return bilinear(table, x, y)
+
+
+def surface(points):
+    """A thin-plate spline through measured points over the logarithms of both slews; returns
+    callable([(x, y)]) -> (goal array, pushout array) in s."""
+    import numpy as np
+    from scipy.interpolate import RBFInterpolator
+
+    if len(points) < 6:
+        raise UgrolError(f"{len(points)} measured points are too few to fit a surface")
+    at = np.log(np.array(list(points.keys())) * 1e12)
+    values = np.array(list(points.values())) * 1e12
+    fits = [RBFInterpolator(at, values[:, d], kernel="thin_plate_spline") for d in range(2)]
+
+    def fit(where):
+        where = np.log(np.array(where) * 1e12)
+        return tuple(f(where) * 1e-12 for f in fits)
+
+    return fit
+
+
+def run_indices(folder, cell_name, corners):
+    """{band: {table: (index_1, index_2, predicted)}} at the 1.80 V scale from a refinement run.
+
+    For each constraint table, every pair of indices the refinement rule can reach from the job's starting index
+    is scored by the proof 2 error that thin-plate fits of the points each corner searched predict at that pair's
+    proof points; the pair with the least worst error over the corners of the band is kept. The greedy order of the
+    job's own refinement spends the count on the cells that miss first and is not kept: it is the way the points
+    are gathered.
+    """
+    import json
+
+    jobs = {}
+    for corner in corners:
+        paths = sorted((folder / "jobs").glob(f"{cell_name}.{corner.name}.*.json"))
+        grid = [path for path in paths if path.name.endswith(".grid.json")]
+        if not grid:
+            raise UgrolError(f"{folder.name}: no grid job of {cell_name} at {corner.name}")
+        factor = json.loads(grid[0].read_text())["ratio"]
+        band = f"{corner.vdd:.2f}".replace(".", "v")
+        tables = [json.loads(path.read_text()) for path in paths]
+        tables = [job for job in tables if job.get("kind") == "constraint" and "proof2" in job]
+        if not tables:
+            raise UgrolError(f"{folder.name}: no constraint table of {cell_name} at {corner.name}")
+        for job in tables:
+            name = f"{job['pin']}_{job['timing_type']}_{job['edge']}"
+            start = (tuple(x / factor for x in job["start"]["index_1"]), tuple(y / factor for y in job["start"]["index_2"]))
+            jobs.setdefault(band, {}).setdefault(name, []).append((start, measured_points(job, factor)))
+    out = {}
+    for band, tables in jobs.items():
+        for name, found in sorted(tables.items()):
+            starts = {start for start, _ in found}
+            if len(starts) != 1:
+                raise UgrolError(f"{name} in band {band}: the corners started from different indices {sorted(starts)}")
+            candidates = reachable(*starts.pop())
+            worst = predicted_worst([surface(points) for _, points in found], candidates)
+            k = int(worst.argmin())
+            out.setdefault(band, {})[name] = (list(candidates[k][0]), list(candidates[k][1]), float(worst[k]))
+    return out
+
+
+def write_index(cells_path, cell_name, bands, run_id):
+    """Replace cells.py's generated INDEX block with the stored indices of one cell (others kept)."""
+    text = cells_path.read_text()
+    begin, end = "# BEGIN INDEX\n", "# END INDEX\n"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise UgrolError(f"{cells_path}: the INDEX block markers are missing or repeated")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    stored = {name: dict(value) for name, value in cells.INDEX.items()}
+    stored[cell_name] = {band: {name: (list(value[0]), list(value[1])) for name, value in sorted(tables.items())}
+                         for band, tables in sorted(bands.items())}
+    predicted = {(band, name): value[2] for band, tables in bands.items() for name, value in tables.items()
+                 if len(value) > 2}
+    lines = [f"# run {run_id}: `ugrol index --run {run_id} --cell {cell_name}`", "INDEX = {"]
+    for cell, by_band in sorted(stored.items()):
+        lines.append(f"    {cell!r}: {{")
+        for band, tables in sorted(by_band.items()):
+            lines.append(f"        {band!r}: {{")
+            for name, (index_1, index_2) in sorted(tables.items()):
+                if (band, name) in predicted and cell == cell_name:
+                    lines.append(f"            # predicted proof 2 worst {predicted[band, name]:.2f} of its limit")
+                lines.append(f"            {name!r}: (")
+                lines.append(f"                [{', '.join(f'{x:.6g}' for x in index_1)}],")
+                lines.append(f"                [{', '.join(f'{y:.6g}' for y in index_2)}]),")
+            lines.append("        },")
+        lines.append("    },")
+    lines.append("}")
+    cells_path.write_text(head + begin + "\n".join(lines) + "\n" + end + tail)

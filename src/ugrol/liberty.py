@@ -757,3 +757,26 @@ def write_library(path, header, corner, cells, definition, area_of, comment):
             pass
         raise
     return path
+
+
+def library_corner(path, definition):
+    """(library name, Corner) from the library group's name; its suffix must agree with the definition."""
+    name = read_library_info(path)["library"]
+    if not name.startswith(LIBRARY_PREFIX):
+        raise UgrolError(f"{path}: library {name!r} is not named {LIBRARY_PREFIX}CORNER[_pushout]")
+    rest = name[len(LIBRARY_PREFIX):]
+    found = "pushout" if rest.endswith("_pushout") else "goal"
+    if found != definition:
+        raise UgrolError(f"{path}: library {name!r} holds the {found} definition, not {definition}")
+    return name, Corner.parse(rest.removesuffix("_pushout"))
+
+
+def written_delay(lib_path, cell_name):
+    """The library's own relaxed clock-to-output delay (s): the greater of cell_rise and cell_fall at its first
+    index point. It starts the deck's relaxed trials, which measure the reference delay themselves."""
+    result = read_library(lib_path).get(cell_name)
+    found = [arc[form]["values"][0][0] for arc in (result or {}).get("delays", [])
+             for form in ("cell_rise", "cell_fall") if arc.get(form)]
+    if not found or not all(value > 0 for value in found):
+        raise UgrolError(f"{lib_path}: {cell_name} has no positive cell_rise or cell_fall to start the relaxed trials from")
+    return max(found)

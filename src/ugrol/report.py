@@ -36,6 +36,39 @@ def _error(ours, theirs):
     return abs(ours - theirs) / max(abs(theirs), 1e-15)
 
 
+def _kit_value(theirs, related, constrained):
+    """The kit's value at one of its own index points, NaN elsewhere (a refined grid's added points)."""
+    if not theirs:
+        return math.nan
+    for i, x in enumerate(theirs["index_1"]):
+        for j, y in enumerate(theirs["index_2"]):
+            if abs(x - related) <= 1e-6 * x and abs(y - constrained) <= 1e-6 * y:
+                return theirs["values"][i][j]
+    return math.nan
+
+
+def _table_note(job):
+    """The table's index, its refinement and proof 2, and the CPU each took."""
+    if "decks" not in job:
+        return f"CPU time of this table's deck: {job['cpu_s']:.0f} s."
+    cpu = job["cpu_by_purpose_s"]
+    rounds = job["refinement"]
+    text = (f"Index {len(job['index_1'])} x {len(job['index_2'])}, starting from {job['start']['source']} "
+            f"({len(job['start']['index_1'])} x {len(job['start']['index_2'])}). ")
+    if rounds:
+        text += (f"Refinement ran {len(rounds)} rounds of centre searches ({sum(len(r['centres']) for r in rounds)} centres, "
+                 f"{sum(r['missed'] for r in rounds)} missed 3 % or 1.2 ps) at {cpu['refinement']:.0f} CPU-s. ")
+    else:
+        text += "No refinement ran. "
+    for definition in ("goal", "pushout"):
+        worst = job["proof2"]["worst"][definition]
+        text += (f"Proof 2, {definition}: worst {worst['error_s'] * 1e12:.2f} ps against {worst['limit_s'] * 1e12:.2f} ps "
+                 f"at ({worst['related_s'] * 1e12:.4g} ps, {worst['constrained_s'] * 1e12:.4g} ps), "
+                 f"{'pass' if worst['ok'] else 'miss: left out of the library'}. ")
+    return text + (f"CPU: grid {cpu['grid']:.0f} s, refinement {cpu['refinement']:.0f} s, proof 2 {cpu['proof 2']:.0f} s "
+                   f"over {len(job['decks'])} decks.")
+
+
 def _shown(value, form, unit=""):
     return "n/a" if math.isnan(value) else f"{value:{form}}{unit}"
 
@@ -74,9 +107,10 @@ def corner_section(folder, corner_name, kit):
                 for j, b in enumerate(job["index_2"]):
                     entry = state["entries"][f"{i},{j}"]
                     goal, pushout = job["worst"]["goal"][i][j], job["worst"]["pushout"][i][j]
-                    kit_value = theirs["values"][i][j] if theirs else math.nan
-                    eg, ep = (_error(goal, kit_value), _error(pushout, kit_value)) if theirs else (math.nan, math.nan)
-                    if theirs:
+                    kit_value = _kit_value(theirs, a, b)
+                    known = not math.isnan(kit_value)
+                    eg, ep = (_error(goal, kit_value), _error(pushout, kit_value)) if known else (math.nan, math.nan)
+                    if known:
                         errors["goal"].append(eg)
                         errors["pushout"].append(ep)
                     # Bisection floor: halvings from the sweep step to the tolerance, plus the sweep and two references.
@@ -86,7 +120,7 @@ def corner_section(folder, corner_name, kit):
                         f"| {a * 1e12:.4g} | {b * 1e12:.4g} | {goal * 1e12:.2f} | {pushout * 1e12:.2f} | {_shown(kit_value * 1e12, '.2f')} "
                         f"| {_shown(100 * eg, '.1f', ' %')} | {_shown(100 * ep, '.1f', ' %')} | {entry['goal_q_ps']:.1f} | {entry['ref_ps']:.1f} | {pushed:+.0f} % "
                         f"| {entry['goal_trials']} / {entry['pushout_trials']} / {entry['trials']} | {floor} + {len(entry['sweep'])} + 2 |")
-            lines += ["", f"CPU time of this table's deck: {job['cpu_s']:.0f} s.", ""]
+            lines += ["", _table_note(job), ""]
             summary.append((title, job["cpu_s"]))
     medians = {key: 100 * float(np.median(values)) if values else math.nan for key, values in errors.items()}
     if shipped:

@@ -9,11 +9,15 @@ Line grammar (times in ps relative to the related pin's measured threshold cross
     TRIAL i j PHASE n off=X ck=X dat=X v0=X q=X|ABSENT samp=X vs=X gm=X ref=X pm=X|ABSENT end=X goal=0|1 push=0|1
     TRIAL i j PHASE n off=X ABORTED
     REFERENCE i j ref=X tol=X w=X
+    GUIDE i j lo=X step=X count=N
+    WIDEN i j goal changes=N pushout changes=N
     SWEEP i j goal|pushout changes=N at=X
     RESULT i j goal|pushout X
     FAILED i j PHASE words
     DONE
 v0 is the output's level as the clock edge starts; it must lie opposite the captured value.
+A guided entry sweeps nguide points over its two guessed values plus gshare x w either side (GUIDE); when that
+sweep lacks exactly one change for a definition, the full sweep follows it (WIDEN) and gives the brackets.
 """
 
 import math
@@ -36,7 +40,9 @@ _REFERENCE = re.compile(rf"REFERENCE (\d+) (\d+) ref=({NUMBER}) tol=({NUMBER}) w
 _SWEEP = re.compile(rf"SWEEP (\d+) (\d+) (goal|pushout) changes=(\d+) at=({NUMBER})$")
 _RESULT = re.compile(rf"RESULT (\d+) (\d+) (goal|pushout) ({NUMBER})$")
 _FAILED = re.compile(r"FAILED (\d+) (\d+) (\w+) (.+)$")
-KEYWORDS = ("TRIAL", "REFERENCE", "SWEEP", "RESULT", "FAILED", "DONE")
+_GUIDE = re.compile(rf"GUIDE (\d+) (\d+) lo=({NUMBER}) step=({NUMBER}) count=(\d+)$")
+_WIDEN = re.compile(r"WIDEN (\d+) (\d+) goal changes=(\d+) pushout changes=(\d+)$")
+KEYWORDS = ("TRIAL", "REFERENCE", "GUIDE", "WIDEN", "SWEEP", "RESULT", "FAILED", "DONE")
 # ngspice lines that make a log worthless. A failed .measure is expected: its sentinel stands and prints ABSENT.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|invalid", re.I)
 _MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+\w+\s+(when|find)\(|meas tran \w+ .* failed!)", re.I)
@@ -70,6 +76,8 @@ class Log:
     trials: list = field(default_factory=list)
     references: dict = field(default_factory=dict)  # (i, j) -> (ref, tol, w) in ps
     sweeps: dict = field(default_factory=dict)  # (i, j, definition) -> (changes, at)
+    guides: dict = field(default_factory=dict)  # (i, j) -> (lo, step, count)
+    widened: set = field(default_factory=set)  # (i, j)
     results: dict = field(default_factory=dict)  # (i, j, definition) -> ps
     failures: list = field(default_factory=list)  # (i, j, phase, text)
     done: bool = False
@@ -87,6 +95,8 @@ class Criteria:
     tolrel: float = 1e-3
     nsweep: int = 24
     cap: int = 40  # bisection trials per definition, a count
+    nguide: int = 8  # points of a guided sweep
+    gshare: float = 0.1  # a guided sweep's reach beyond the guesses, in windows
 
 
 def parse(text):
@@ -120,6 +130,17 @@ def parse(text):
                 raise UgrolError(f"garbled reference line: {line[:200]}")
             i, j, ref, tol, w = match.groups()
             log.references[int(i), int(j)] = (float(ref), float(tol), float(w))
+        elif word == "GUIDE":
+            match = _GUIDE.match(line)
+            if not match or (int(match.group(1)), int(match.group(2))) in log.guides:
+                raise UgrolError(f"garbled or repeated guide line: {line[:200]}")
+            i, j, lo, step, count = match.groups()
+            log.guides[int(i), int(j)] = (float(lo), float(step), int(count))
+        elif word == "WIDEN":
+            match = _WIDEN.match(line)
+            if not match or (int(match.group(1)), int(match.group(2))) in log.widened:
+                raise UgrolError(f"garbled or repeated widen line: {line[:200]}")
+            log.widened.add((int(match.group(1)), int(match.group(2))))
         elif word == "SWEEP":
             match = _SWEEP.match(line)
             if not match:
@@ -192,8 +213,17 @@ def _sweep_text(sweep):
                      f"goal {g:d} pushout {p:d}" for t, g, p in sweep)
 
 
-def check_entry(log, i, j, criteria):
-    """The search of one table entry, rebuilt from its lines. Returns a dict of results in ps; fails loudly."""
+def guided_window(guess, w, criteria):
+    """(lo, step) in ps of a guided sweep around guess = (goal, pushout) in ps, w the entry's window."""
+    goal, pushout = guess
+    half = abs(pushout - goal) / 2 + criteria.gshare * w
+    return (goal + pushout) / 2 - half, 2 * half / (criteria.nguide - 1)
+
+
+def check_entry(log, i, j, criteria, guess=None):
+    """The search of one table entry, rebuilt from its lines. Returns a dict of results in ps; fails loudly.
+
+    guess: (goal, pushout) in ps when the deck was to guide this entry's sweep, else None."""
     where = f"entry ({i}, {j})"
     trials = [t for t in log.trials if (t.i, t.j) == (i, j)]
     if not trials:
@@ -218,16 +248,42 @@ def check_entry(log, i, j, criteria):
     if not _close(tol, want_tol, 1e-3):
         raise UgrolError(f"{where}: tolerance {tol} ps, expected max({criteria.tolabs}, {criteria.tolrel} x {ref}) = {want_tol}")
     sweep = by_phase["SWEEP"]
-    if len(sweep) != criteria.nsweep:
-        raise UgrolError(f"{where}: {len(sweep)} sweep trials, expected {criteria.nsweep}")
-    step = 2 * w / (criteria.nsweep - 1)
-    judged = []
-    for k, t in enumerate(sweep):
-        if t.n != 0 or not _close(t.off, -w + k * step, 1.0):
-            raise UgrolError(f"{where}: sweep trial {k} at {t.off} ps, expected {-w + k * step:.4f} ps")
-        judged.append((t, *_rejudge(t, criteria)))
+    segments = [(-w, 2 * w / (criteria.nsweep - 1), criteria.nsweep)]
+    printed = log.guides.get((i, j))
+    widened = (i, j) in log.widened
+    if guess is None and (printed or widened):
+        raise UgrolError(f"{where}: the deck guided a sweep that had no guess")
+    if guess is not None:
+        if printed is None:
+            raise UgrolError(f"{where}: the GUIDE line is missing")
+        lo, step = guided_window(guess, w, criteria)
+        slack = 2e-4 * (abs(guess[0]) + abs(guess[1]) + w) + 0.01
+        if abs(printed[0] - lo) > slack or abs(printed[1] - step) > slack or printed[2] != criteria.nguide:
+            raise UgrolError(f"{where}: GUIDE lo={printed[0]} step={printed[1]} count={printed[2]}, expected lo={lo:.4f} "
+                             f"step={step:.4f} count={criteria.nguide} from the guesses {guess} ps")
+        segments = [printed] + (segments if widened else [])
+    if len(sweep) != sum(count for _, _, count in segments):
+        raise UgrolError(f"{where}: {len(sweep)} sweep trials, expected {' + '.join(str(c) for _, _, c in segments)}")
+    judged, parts, first = [], [], 0
+    for lo, step, count in segments:
+        part = []
+        for k, t in enumerate(sweep[first:first + count]):
+            if t.n != 0 or not _close(t.off, lo + k * step, max(abs(lo), w)):
+                raise UgrolError(f"{where}: sweep trial {first + k} at {t.off} ps, expected {lo + k * step:.4f} ps")
+            part.append((t, *_rejudge(t, criteria)))
+        parts.append(part)
+        judged += part
+        first += count
+    if widened:
+        single = [sum(1 for k in range(1, len(parts[0])) if parts[0][k][1 + d] != parts[0][k - 1][1 + d]) == 1
+                  and not parts[0][0][1 + d] for d in range(len(DEFINITIONS))]
+        if all(single):
+            raise UgrolError(f"{where}: the deck widened a guided sweep that had one change for each definition:\n"
+                             f"{_sweep_text(parts[0])}")
+    step = segments[-1][1]
     out = {"ref_ps": ref, "tol_ps": tol, "window_ps": w, "sweep": [[t.off, t.q, t.vs, int(g), int(p)] for t, g, p in judged],
-           "trials": len(trials)}
+           "trials": len(trials), "guided": guess is not None, "widened": widened}
+    judged = parts[-1]
     for d, definition in enumerate(DEFINITIONS):
         phase = definition.upper()
         passes = [row[1 + d] for row in judged]
@@ -241,7 +297,7 @@ def check_entry(log, i, j, criteria):
         if len(changes) != 1 or passes[0]:
             raise UgrolError(f"{where}: the {definition} sweep has {len(changes)} changes"
                              f"{' and passes at its lowest offset' if passes[0] else ''}; no bound is taken:\n{_sweep_text(judged)}")
-        lo, hi = sweep[changes[0] - 1].off, sweep[changes[0]].off
+        lo, hi = judged[changes[0] - 1][0].off, judged[changes[0]][0].off
         steps = by_phase[phase]
         if not steps:
             raise UgrolError(f"{where}: no {definition} bisection trial")
@@ -280,15 +336,43 @@ def check_entry(log, i, j, criteria):
     return out
 
 
-def check_table(text, criteria, shape=(3, 3)):
-    """Every entry of one table from a deck's log: {(i, j): entry dict}. The first fault fails the whole table."""
+def guesses(plan, log):
+    """{(i, j): (goal, pushout) in ps or None}: what the deck was to guide each entry's sweep with.
+
+    plan: [(i, j, constrained_pin_transition in s, guide, goal guess in s, pushout guess in s)] in deck order. Guide
+    1 gives the guesses; guide 2 takes them from the previous entries of the same row i, extrapolated along the
+    constrained_pin_transition when the two before it are in that row."""
+    found, rows = {}, []
+    for i, j, sd, guide, goal, pushout in plan:
+        guess = None
+        if guide == 1:
+            guess = (goal * 1e12, pushout * 1e12)
+        elif guide == 2 and rows and rows[-1][0] == i:
+            _, sd1, g1, p1 = rows[-1]
+            guess = (g1, p1) if None not in (g1, p1) else None
+            if guess and len(rows) > 1 and rows[-2][0] == i and rows[-2][1] != sd1 and None not in rows[-2]:
+                _, sd2, g2, p2 = rows[-2]
+                share = (sd - sd1) / (sd1 - sd2)
+                guess = (g1 + (g1 - g2) * share, p1 + (p1 - p2) * share)
+        elif guide not in (0, 1, 2):
+            raise UgrolError(f"entry ({i}, {j}): guide {guide} is not 0, 1 or 2")
+        found[i, j] = guess
+        results = (log.results.get((i, j, "goal")), log.results.get((i, j, "pushout")))
+        rows.append((i, sd, *results))
+    return found
+
+
+def check_table(text, criteria, shape=(3, 3), plan=None):
+    """Every entry of one table from a deck's log: {(i, j): entry dict}. The first fault fails the whole table.
+    plan: the entries in deck order with their guides (see guesses); none guided without it."""
     log = parse(text)
     if log.failures:
         i, j, phase, words = log.failures[0]
         sweep = [t for t in log.trials if (t.i, t.j, t.phase) == (i, j, "SWEEP")]
         judged = [(t, *judge(t, criteria)) for t in sweep if not t.aborted]
         raise UgrolError(f"entry ({i}, {j}) {phase}: {words}" + (f"; sweep:\n{_sweep_text(judged)}" if judged else ""))
-    entries = {(i, j): check_entry(log, i, j, criteria) for i in range(shape[0]) for j in range(shape[1])}
+    guessed = guesses(plan, log) if plan else {}
+    entries = {(i, j): check_entry(log, i, j, criteria, guessed.get((i, j))) for i in range(shape[0]) for j in range(shape[1])}
     extra = {(t.i, t.j) for t in log.trials} - set(entries)
     if extra:
         raise UgrolError(f"trial lines for entries outside the table: {sorted(extra)}")

@@ -41,7 +41,7 @@ from pathlib import Path
 
 from . import UgrolError, cells, ngspice, netlist, stimulus
 from .kit import Corner, Kit, read_header
-from .liberty import LIBRARY_PREFIX, read_library, read_library_info
+from .liberty import LIBRARY_PREFIX, library_corner, read_library, read_library_info, written_delay
 
 DEFINITIONS = ("goal", "pushout")
 TABLES = ("rise_constraint", "fall_constraint")
@@ -411,18 +411,6 @@ def check_table(text, table, deck_fault=None):
 # Tables of a written Liberty
 
 
-def library_corner(path, definition):
-    """(library name, Corner) from the library group's name; its suffix must agree with the definition."""
-    name = read_library_info(path)["library"]
-    if not name.startswith(LIBRARY_PREFIX):
-        raise UgrolError(f"{path}: library {name!r} is not named {LIBRARY_PREFIX}CORNER[_pushout]")
-    rest = name[len(LIBRARY_PREFIX):]
-    found = "pushout" if rest.endswith("_pushout") else "goal"
-    if found != definition:
-        raise UgrolError(f"{path}: library {name!r} holds the {found} definition, not {definition}")
-    return name, Corner.parse(rest.removesuffix("_pushout"))
-
-
 def tables_of(lib_path, definition):
     """Every constraint table of a written Liberty as Table records."""
     if definition not in DEFINITIONS:
@@ -458,17 +446,6 @@ def tables_of(lib_path, definition):
     if not found:
         raise UgrolError(f"{lib_path}: the library holds no constraint table")
     return found
-
-
-def written_delay(lib_path, cell_name):
-    """The library's own relaxed clock-to-output delay (s): the greater of cell_rise and cell_fall at its first
-    index point. It starts the deck's relaxed trials, which measure the reference delay themselves."""
-    result = read_library(lib_path).get(cell_name)
-    found = [arc[form]["values"][0][0] for arc in (result or {}).get("delays", [])
-             for form in ("cell_rise", "cell_fall") if arc.get(form)]
-    if not found or not all(value > 0 for value in found):
-        raise UgrolError(f"{lib_path}: {cell_name} has no positive cell_rise or cell_fall to start the relaxed trials from")
-    return max(found)
 
 
 def deck_fields(table, kit):
@@ -569,9 +546,293 @@ def verify_run(run_folder, jobs=1):
                                     "misses": len(misses)})
         report["libraries"].append(entry)
     report["misses"] = [str(miss) for miss in all_misses]
+    proof2, faults = [], []
+    for _, _, tables in plan:
+        for table in tables:
+            try:
+                proof2.append(proof2_from_jobs(folder, table))
+            except UgrolError as error:
+                faults.append(str(error))
+    report["proof2"] = proof2
+    report["left_out"] = left_out(folder)
+    report["proof4"], fours = [], proof4_all([(lib, definition) for lib, definition, _ in plan], folder / "proof4", jobs)
+    for lib, outcome in fours:
+        if isinstance(outcome, str):
+            faults.append(f"{lib.name}: proof 4 could not run: {outcome}")
+        else:
+            report["proof4"] += [{"library": outcome["library"], "corner": outcome["corner"],
+                                  "definition": outcome["definition"], **path} for path in outcome["paths"]]
     report["wall_s"] = round(time.time() - started, 3)
     (folder / "verify.json").write_text(json.dumps(report, indent=1, default=float))
-    if all_misses:
-        raise UgrolError(f"verify: {len(all_misses)} of {report['entries']} entries miss (report {folder / 'verify.json'}):\n"
-                         + "\n".join(str(miss) for miss in all_misses))
+    write_short_reports(folder, report)
+    missed = [record for record in proof2 if not record["ok"]]
+    paths_missed = [record for record in report["proof4"] if not record["ok"]]
+    if all_misses or missed or faults or paths_missed:
+        raise UgrolError(f"verify: {len(all_misses)} of {report['entries']} entries miss proof 1, {len(missed)} of "
+                         f"{len(proof2)} tables miss proof 2, {len(paths_missed)} of {len(report['proof4'])} paths miss "
+                         f"proof 4, {len(faults)} parts could not be judged "
+                         f"(report {folder / 'verify.json'}):\n" + "\n".join(str(miss) for miss in all_misses)
+                         + ("\n" + proof2_text(missed) if missed else "")
+                         + "".join(f"\n{r['library']} {r['path']} path: setup period {r['setup_error_pct']:+.2f} %, "
+                                   f"hold skew {r['hold_error_pct']:+.2f} % (limit 10 %)" for r in paths_missed)
+                         + "".join("\n" + fault for fault in faults))
     return report
+
+
+def proof4_all(libraries, folder, jobs):
+    """[(lib, proof 4 record or the error text)] of every (lib, definition); each library's two paths run side by
+    side, libraries jobs // 2 at a time."""
+    from joblib import Parallel, delayed
+
+    from . import paths
+
+    def one(lib, definition):
+        try:
+            return lib, paths.proof4(lib, definition, folder, jobs=min(2, jobs))
+        except UgrolError as error:
+            return lib, str(error)
+
+    return Parallel(n_jobs=max(1, jobs // 2), prefer="threads")(delayed(one)(lib, d) for lib, d in libraries)
+
+
+def write_short_reports(folder, report):
+    """runs/RUN_ID/proofs/CORNER.json: the short report of each corner that a sample commits beside its Liberty."""
+    manifest = json.loads((folder / "manifest.json").read_text()) if (folder / "manifest.json").is_file() else {}
+    corners = sorted({library["corner"] for library in report["libraries"]})
+    (folder / "proofs").mkdir(exist_ok=True)
+    for corner in corners:
+        short = {
+            "generated_by": "ugrol verify (src/ugrol/verify.py)", "run": report["run"],
+            "commit": manifest.get("commit", "unknown"), "ngspice": report["ngspice"], "corner": corner,
+            "proof1": [{"library": library["library"], "definition": library["definition"],
+                        "tables": len(library["tables"]), "entries": sum(len(t["entries"]) for t in library["tables"]),
+                        "misses": sum(t["misses"] for t in library["tables"])}
+                       for library in report["libraries"] if library["corner"] == corner],
+            "proof2": [record for record in report["proof2"] if record["corner"] == corner],
+            "left_out": [record for record in report["left_out"] if record["corner"] == corner],
+            "proof4": [{key: record[key] for key in ("library", "definition", "path", "clock_slew_s", "load_f", "sta",
+                                                     "edges", "setup_error_pct", "hold_error_pct", "ok", "cpu_s")}
+                       | {"spice": {key: record["spice"][key] for key in ("setup_period_s", "hold_skew_s")}}
+                       for record in report["proof4"] if record["corner"] == corner],
+        }
+        (folder / "proofs" / f"{corner}.json").write_text(json.dumps(short, indent=1, default=float))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Proof 2: direct searches between grid points against the written table
+
+
+def proof2_judge(table, points):
+    """Proof 2 of one written table: each point's direct value against the table's bilinear value as read from the
+    Liberty. points: [(related_pin_transition, constrained_pin_transition, direct value)] in s. Returns the record
+    with the worst point (greatest error over its limit)."""
+    from . import grids
+    from .liberty import bilinear
+
+    if not points:
+        raise UgrolError(f"{table.name}: proof 2 has no direct point")
+    want = grids.proof_points(table.index_1, table.index_2)
+    got = sorted((round(x * 1e18), round(y * 1e18)) for x, y, _ in points)
+    if got != sorted((round(x * 1e18), round(y * 1e18)) for _, _, x, y in want):
+        raise UgrolError(f"{table.name}: the direct points are not proof 2's points of the written index "
+                         f"({len(points)} given, {len(want)} expected)")
+    written = {"index_1": table.index_1, "index_2": table.index_2, "values": table.values}
+    records = []
+    for x, y, direct in points:
+        value = bilinear(written, x, y)
+        error, limit, ok = grids.judge(direct, value, grids.PROOF_REL, grids.PROOF_ABS)
+        records.append({"related_ps": x * 1e12, "constrained_ps": y * 1e12, "direct_ps": direct * 1e12,
+                        "table_ps": value * 1e12, "error_ps": error * 1e12, "limit_ps": limit * 1e12, "ok": ok})
+    worst = max(records, key=lambda record: record["error_ps"] / record["limit_ps"])
+    return {"table": table.name, "cell": table.cell, "timing_type": table.timing_type, "constraint": table.table,
+            "corner": table.corner, "definition": table.criteria.definition, "points": len(records),
+            "rows": len(table.index_1), "columns": len(table.index_2), "worst": worst,
+            "ok": all(record["ok"] for record in records)}
+
+
+def _job_of(folder, table):
+    edge = table.table.split("_")[0]
+    path = Path(folder) / "jobs" / f"{table.cell}.{table.corner}.{table.pin}_{table.timing_type}_{edge}.json"
+    if not path.is_file():
+        raise UgrolError(f"{path}: the job of {table.name} is missing; proof 2 reads its direct points")
+    return json.loads(path.read_text())
+
+
+def proof2_from_jobs(folder, table):
+    """Proof 2 of a written table from the direct searches its characterisation ran."""
+    job = _job_of(folder, table)
+    proof = job.get("proof2")
+    if not proof or not proof.get("points"):
+        raise UgrolError(f"{table.name}: its job holds no proof 2 points")
+    definition = table.criteria.definition
+    points = [(p["related_s"], p["constrained_s"], p[definition]["direct_s"]) for p in proof["points"]]
+    return proof2_judge(table, points)
+
+
+def left_out(folder):
+    """[record] of every table a run's jobs left out of the written library, with its proof 2 error."""
+    found = []
+    for path in sorted((Path(folder) / "jobs").glob("*.json")):
+        job = json.loads(path.read_text())
+        if job.get("kind") != "constraint" or "left_out" not in job:
+            continue
+        for definition, out in job["left_out"].items():
+            if out:
+                worst = job["proof2"]["worst"][definition]
+                found.append({"cell": job["cell"], "corner": job["corner"], "timing_type": job["timing_type"],
+                              "constraint": f"{job['edge']}_constraint", "definition": definition,
+                              "error_ps": worst["error_s"] * 1e12, "limit_ps": worst["limit_s"] * 1e12,
+                              "related_ps": worst["related_s"] * 1e12, "constrained_ps": worst["constrained_s"] * 1e12,
+                              "rows": len(job["index_1"]), "columns": len(job["index_2"])})
+    return found
+
+
+def pending_key(record):
+    """The signoff/pending row name of a table left out."""
+    suffix = "_pushout" if record["definition"] == "pushout" else ""
+    return f"open:table{suffix}:{record['cell']}/{record['corner']}/{record['timing_type']}/{record['constraint']}"
+
+
+def fresh_proof2(lib_path, run_id, jobs=1):
+    """Proof 2 afresh on a written library and its *_pushout.lib sibling: new searches at the proof points of every
+    constraint table, judged against both. Writes runs/RUN_ID/proof2.json; raises UgrolError on any miss."""
+    from joblib import Parallel, delayed
+
+    from . import characterise, grids
+    from .liberty import bilinear
+
+    lib_path = Path(lib_path)
+    pushout_path = lib_path.with_name(lib_path.stem + "_pushout.lib")
+    if not pushout_path.is_file():
+        raise UgrolError(f"{pushout_path}: the pushout sibling of {lib_path.name} is missing")
+    goal_tables, pushout_tables = tables_of(lib_path, "goal"), tables_of(pushout_path, "pushout")
+    pairs = {}
+    for table in goal_tables + pushout_tables:
+        pairs.setdefault((table.cell, table.pin, table.timing_type, table.table), []).append(table)
+    folder = characterise.run_folder(run_id)
+    kit = Kit()
+    corner = Corner.parse(goal_tables[0].corner)
+    started = time.time()
+    timescales = {}
+    for cell_name in sorted({table.cell for table in goal_tables}):
+        cell = cells.cell(cell_name)
+        timescales[cell_name] = characterise.timescale_job(kit, cell, corner, folder / "work" / f"{cell_name}.timescale")
+
+    def one(key, tables):
+        cell = cells.cell(key[0])
+        arc = next(a for a in cell.constraints if (a.pin, a.timing_type) == key[1:3])
+        first = tables[0]
+        if any((t.index_1, t.index_2) != (first.index_1, first.index_2) for t in tables):
+            raise UgrolError(f"{first.name}: the goal and pushout tables have different indices")
+        points = grids.proof_points(first.index_1, first.index_2)
+        entries = [(0, k, x, y, dict(characterise.PHASES)) for k, (_, _, x, y) in enumerate(points)]
+        # each sweep is guided by the written values; a guess too far off only costs the full sweep
+        written = {t.criteria.definition: {"index_1": t.index_1, "index_2": t.index_2, "values": t.values} for t in tables}
+        if set(written) != {"goal", "pushout"}:
+            raise UgrolError(f"{first.name}: the goal or the pushout table is missing")
+        guides = [(1, bilinear(written["goal"], x, y), bilinear(written["pushout"], x, y)) for _, _, x, y in points]
+        found, cpu, _ = characterise._search(kit, cell, corner, arc, key[3].split("_")[0], folder / "work" / first.name,
+                                              f"{first.name}_proof2", entries, timescales[key[0]], guides)
+        out = []
+        for table in tables:
+            definition = table.criteria.definition
+            direct = [(x, y, found[0, k][definition + "_ps"] * 1e-12) for k, (_, _, x, y) in enumerate(points)]
+            out.append(proof2_judge(table, direct) | {"cpu_s": cpu})
+        return out
+
+    done = Parallel(n_jobs=jobs, backend="loky")(delayed(one)(key, tables) for key, tables in sorted(pairs.items()))
+    records = [record for group in done for record in group]
+    report = {"libraries": [str(lib_path), str(pushout_path)], "corner": corner.name, "tables": records,
+              "wall_s": round(time.time() - started, 3), "ok": all(record["ok"] for record in records)}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "proof2.json").write_text(json.dumps(report, indent=1, default=float))
+    return report
+
+
+def proof2_text(records):
+    lines = []
+    for record in records:
+        worst = record["worst"]
+        lines.append(f"{record['table']} ({record['rows']} x {record['columns']}, {record['points']} points): worst "
+                     f"{worst['error_ps']:.2f} ps against {worst['limit_ps']:.2f} ps at ({worst['related_ps']:.4g} ps, "
+                     f"{worst['constrained_ps']:.4g} ps), direct {worst['direct_ps']:.2f} ps, table "
+                     f"{worst['table_ps']:.2f} ps: {'pass' if record['ok'] else 'MISS'}")
+    return "\n".join(lines)
+
+
+def check_samples(samples, pending):
+    """The committed short reports: every sample folder's proofs.json must show proofs 1, 2 and 4 passing on every
+    table of its Liberty, and every table it left out must stand on the pending list. Returns (lines, faults)."""
+    samples, pending = Path(samples), Path(pending)
+    if not pending.is_file():
+        raise UgrolError(f"{pending}: the pending list is missing")
+    rows = {line.split()[0] for line in pending.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    lines, faults = [], [f"{pending}: row {row} names an accuracy gate, which never stands on the pending list"
+                         for row in sorted(rows) if gate_row(row)]
+    folders = sorted({lib.parent for lib in samples.glob("*/*.lib")})
+    if not folders:
+        faults.append(f"{samples}: no committed sample")
+    for sample in folders:
+        path = sample / "proofs.json"
+        if not path.is_file():
+            faults.append(f"{path}: the short report is missing")
+            continue
+        try:
+            short = json.loads(path.read_text())
+            found = _check_short(sample, short, rows)
+        except (UgrolError, KeyError, TypeError, ValueError) as error:
+            faults.append(f"{path}: {type(error).__name__ if not isinstance(error, UgrolError) else ''} {error}".strip())
+            continue
+        lines += found[0]
+        faults += [f"{path}: {fault}" for fault in found[1]]
+    return lines, faults
+
+
+def gate_row(row):
+    """True for a pending row that names a proof, a goal or the kit reference (an accuracy gate)."""
+    return any(re.fullmatch(r"(proof|goal|reference)\w*", part, re.I) for part in re.split(r"[:/]", row))
+
+
+def _check_short(sample, short, rows):
+    lines, faults = [], []
+    corner = sample.name
+    if short["corner"] != corner:
+        faults.append(f"the report is of corner {short['corner']}, not {corner}")
+    proof1 = {record["library"]: record for record in short["proof1"]}
+    proof2 = {(record["table"]): record for record in short["proof2"]}
+    proof4 = {}
+    for record in short.get("proof4", []):
+        proof4.setdefault(record["library"], []).append(record)
+    for lib in sorted(sample.glob("*.lib")):
+        definition = "pushout" if lib.stem.endswith("_pushout") else "goal"
+        tables = tables_of(lib, definition)
+        name = tables[0].library
+        one = proof1.get(name)
+        entries = sum(len(t.index_1) * len(t.index_2) for t in tables)
+        if one is None:
+            faults.append(f"{name}: no proof 1 record")
+        elif one["misses"] or one["tables"] != len(tables) or one["entries"] != entries:
+            faults.append(f"{name}: proof 1 shows {one['misses']} misses over {one['tables']} tables and "
+                          f"{one['entries']} entries; the Liberty holds {len(tables)} tables and {entries} entries")
+        else:
+            lines.append(f"{name}: proof 1, {entries} entries of {len(tables)} tables, no miss (run {short['run']})")
+        for table in tables:
+            record = proof2.get(table.name)
+            if record is None:
+                faults.append(f"{table.name}: no proof 2 record")
+            elif not record["ok"] or (record["rows"], record["columns"]) != (len(table.index_1), len(table.index_2)):
+                faults.append(f"{table.name}: proof 2 misses or was run on another index: {proof2_text([record])}")
+        lines += [proof2_text([proof2[t.name]]) for t in tables if t.name in proof2]
+        paths = proof4.get(name, [])
+        if len(paths) < 2:
+            faults.append(f"{name}: proof 4 has {len(paths)} path records, two are needed")
+        for record in paths:
+            if not record["ok"]:
+                faults.append(f"{name}: proof 4 misses on path {record.get('path')}: {record}")
+        lines += [f"{name}: proof 4 path {record.get('path')}: {'pass' if record['ok'] else 'MISS'}" for record in paths]
+    for record in short["left_out"]:
+        key = pending_key(record)
+        if key not in rows:
+            faults.append(f"{key}: left out ({record['error_ps']:.2f} ps against {record['limit_ps']:.2f} ps) but not "
+                          "on the pending list")
+    return lines, faults

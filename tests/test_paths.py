@@ -1,0 +1,226 @@
+"""Proof 4 (ugrol.paths): the 10 % judge, the worst data edge, recorded logs, OpenSTA's sums, and one library end to end."""
+
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from ugrol import UgrolError, paths
+from ugrol.liberty import bilinear
+
+CASES = Path(__file__).parent / "cases"
+SAMPLE = Path(__file__).parents[1] / "samples" / "tt_025C_1v80" / "ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib"
+PS = 1e-12
+# the fields that filled the recorded deck (tt_025C_1v80, goal, unloaded path)
+RECORDED = {"definition": "goal", "push": 0, "vdd": 1.8, "vth": 0.9, "vin": 0.9, "load": 0.0, "light": 5e-16,
+            "slew": 1e-11, "cap": 40, "quick": 5e-11, "rampk": 1 / 0.6, "kd": 8.0}
+
+
+# ---- the judge just past 10 % and just inside
+
+
+@pytest.mark.parametrize("sta, ok", [(439.999 * PS, True), (440.001 * PS, False), (360.001 * PS, True),
+                                     (359.999 * PS, False), (400.0 * PS, True)])
+def test_agreement_at_ten_percent(sta, ok):
+    error, agreed = paths.agree(sta, 400.0 * PS)
+    assert agreed is ok, error
+
+
+def test_agreement_on_a_negative_skew():
+    assert paths.agree(-108.9 * PS, -100.0 * PS)[1] and not paths.agree(-110.1 * PS, -100.0 * PS)[1]
+
+
+# ---- one trial at the output threshold and at the pushout limit
+
+REF = 272.292  # ps
+
+
+def trial(mode, edge, vs, q=300.0):
+    criteria = paths.Criteria("pushout", mode, edge, 1.8, 0.9)
+    old = 0.0 if edge == "rise" else 1.8
+    return paths.Trial(mode, edge, "BISECT", 1, 400.0, lk=0.0, ck=400.0, n0=old, dl=281.3,
+                       v0=0.0 if criteria.sense > 0 else 1.8, q=q, samp=2 * REF, vs=vs,
+                       gm=criteria.sense * (vs - 0.9), pm=1.1 * REF - q, end=700.0, stop=700.0), criteria
+
+
+@pytest.mark.parametrize("mode, edge, vs, passed", [
+    ("setup", "rise", 0.900001, True), ("setup", "rise", 0.899999, False),
+    ("hold", "rise", 0.899999, True), ("hold", "rise", 0.900001, False),
+])
+def test_goal_at_the_output_threshold(mode, edge, vs, passed):
+    one, criteria = trial(mode, edge, vs)
+    assert paths.judge(one, replace(criteria, definition="goal"), REF)[0] is passed
+
+
+@pytest.mark.parametrize("q, passed", [(299.520, True), (299.522, False)])  # 1.10 x 272.292 ps = 299.5212 ps
+def test_pushout_at_1_10_x_the_reference_delay(q, passed):
+    one, criteria = trial("setup", "fall", 0.0001, q)
+    assert paths.judge(one, criteria, REF)[0] is passed
+
+
+def test_a_trial_without_a_launch_has_no_verdict():
+    one, criteria = trial("setup", "rise", 1.79)
+    with pytest.raises(UgrolError, match="dl not measured"):
+        paths.judge(replace(one, dl=None), criteria, REF)
+
+
+# ---- the worst data edge: the largest period, the smallest skew
+
+
+@pytest.mark.parametrize("rise, fall", [(336.5, 399.0), (399.0, 336.5)])
+def test_worst_edge_in_both_orders(rise, fall):
+    found = {("setup", "rise"): {"x_ps": rise}, ("setup", "fall"): {"x_ps": fall},
+             ("hold", "rise"): {"x_ps": rise - 7}, ("hold", "fall"): {"x_ps": fall - 7}}
+    assert paths.figures(found) == (399.0, 329.5)
+
+
+# ---- recorded OpenSTA output
+
+
+def test_sta_figures_parse():
+    text = "\n".join(["TIMED setup_period_rise_ns=0.330363", "TIMED hold_skew_rise_ns=0.322977",
+                      "TIMED setup_period_fall_ns=0.400085", "TIMED hold_skew_fall_ns=0.376249",
+                      "TIMED setup_period_ns=0.400085", "TIMED hold_skew_ns=0.322977"])
+    found = paths.parse_sta(text)
+    assert found["setup_period"] == pytest.approx(400.085 * PS, abs=1e-18)
+    assert found["hold_skew"] == pytest.approx(322.977 * PS, abs=1e-18)
+    with pytest.raises(UgrolError, match="twice"):
+        paths.parse_sta(text + "\nTIMED hold_skew_ns=0.322977")
+    with pytest.raises(UgrolError, match="garbled"):
+        paths.parse_sta(text.replace("hold_skew_ns=0.322977", "hold_skew_ns=0.32x"))
+    with pytest.raises(UgrolError, match="not the worst"):
+        paths.parse_sta(text.replace("setup_period_ns=0.400085", "setup_period_ns=0.330363"))
+
+
+@pytest.mark.parametrize("case, message", [("timed_path_sta_black_box.txt", "Warning 198"),
+                                           ("timed_path_sta_reports_only.txt", "printed no setup_period")])
+def test_sta_run_without_figures_fails(case, message):
+    with pytest.raises(UgrolError, match=message):
+        paths.parse_sta((CASES / case).read_text())
+
+
+# ---- recorded deck logs
+
+
+def test_recorded_deck_gives_its_figures():
+    found = paths.judge_path((CASES / "timed_path_unloaded.txt").read_text(), RECORDED)
+    period, skew = paths.figures(found)
+    assert period == found["setup", "fall"]["x_ps"] and skew == found["hold", "rise"]["x_ps"]
+    for entry in found.values():
+        assert entry["trials"] <= 3 + RECORDED["cap"] and entry["ref_ps"] > 0
+
+
+def test_deck_log_without_figures_fails():
+    with pytest.raises(UgrolError, match="without a result"):
+        paths.judge_path((CASES / "timed_path_stopped.txt").read_text(), RECORDED)
+
+
+@pytest.mark.parametrize("change, message", [("result", "RESULT line is missing"), ("garble", "garbled line"),
+                                             ("verdict", "contradicts"), ("definition", "push 0")])
+def test_faulty_deck_lines_fail(change, message):
+    text = (CASES / "timed_path_unloaded.txt").read_text()
+    lines = text.splitlines()
+    if change == "result":
+        lines = [line for line in lines if " RESULT " not in line]
+    elif change == "garble":
+        k = next(k for k, line in enumerate(lines) if " BISECT n=3 " in line)
+        lines[k] = lines[k].replace(" gm=", " gm=x")
+    elif change == "verdict":
+        k = next(k for k, line in enumerate(lines) if " BISECT n=3 " in line)
+        lines[k] = lines[k].replace("pass=1", "pass=0") if "pass=1" in lines[k] else lines[k].replace("pass=0", "pass=1")
+    with pytest.raises(UgrolError, match=message):
+        paths.judge_path("\n".join(lines), RECORDED | ({"push": 1, "definition": "pushout"} if change == "definition" else {}))
+
+
+def test_trial_cap_just_inside_and_just_past():
+    text = (CASES / "timed_path_unloaded.txt").read_text()
+    steps = max(sum(f"PATH {mode} {edge} BISECT " in line for line in text.splitlines())
+                for mode in paths.MODES for edge in paths.EDGES)
+    expected = {"push": 0, "vdd": 1.8, "vth": 0.9, "vin": 0.9, "load": 0.0, "light": 5e-16, "slew_ps": 10.0, "cap": 40}
+    ramps_ps = (10 + 50) / 0.6
+    paths.check_deck(text, "goal", 1.8, 0.9, expected, ramps_ps, 8.0, steps)
+    with pytest.raises(UgrolError, match="over the cap"):
+        paths.check_deck(text, "goal", 1.8, 0.9, expected, ramps_ps, 8.0, steps - 1)
+
+
+def test_a_failed_search_fails():
+    text = (CASES / "timed_path_unloaded.txt").read_text() + "\nPATH hold fall FAILED the bracket end passes: it must fail\n"
+    with pytest.raises(UgrolError, match="hold fall: the deck says the bracket end passes"):
+        paths.judge_path(text, RECORDED)
+
+
+# ---- OpenSTA's figures are the table sums
+
+
+def _table(cell, timing_type, form):
+    return next(group[form] for group in cell["constraints"] + cell["delays"] if group["timing_type"] == timing_type)
+
+
+@pytest.mark.parametrize("loaded", [False, True])
+def test_sta_period_and_skew_are_the_table_sums(tmp_path, loaded):
+    clock_slew, largest, cell = paths.path_settings(SAMPLE)
+    load = largest if loaded else 0.0
+    sta, _ = paths.run_sta(SAMPLE, clock_slew, load, tmp_path)
+    for edge in ("rise", "fall"):
+        q_load = cell["pins"]["D"][f"{edge}_capacitance"] + load
+        delay = bilinear(_table(cell, "rising_edge", f"cell_{edge}"), clock_slew, q_load)
+        q_slew = bilinear(_table(cell, "rising_edge", f"{edge}_transition"), clock_slew, q_load)
+        setup = bilinear(_table(cell, "setup_rising", f"{edge}_constraint"), clock_slew, q_slew)
+        hold = bilinear(_table(cell, "hold_rising", f"{edge}_constraint"), clock_slew, q_slew)
+        assert sta[f"setup_period_{edge}"] == pytest.approx(delay + setup, abs=0.01 * PS)
+        assert sta[f"hold_skew_{edge}"] == pytest.approx(delay - hold, abs=0.01 * PS)
+
+
+# ---- one library end to end
+
+
+@pytest.mark.ngspice
+def test_proof4_on_the_tt_025C_1v80_sample(tmp_path):
+    record = paths.proof4(SAMPLE, "goal", tmp_path, jobs=2)
+    summary = json.dumps(record["paths"], indent=1)
+    assert [path["path"] for path in record["paths"]] == ["unloaded", "loaded"]
+    for path in record["paths"]:
+        assert path["setup_ok"] and path["hold_ok"], summary
+
+
+# ---- a table left out of the library: OpenSTA has no check for that data edge
+
+STA_LEFT_OUT = """TIMED setup_period_rise_ns=0.330363
+TIMED hold_skew_rise_ns=0.322977
+TIMED setup_period_fall_ns=none
+TIMED hold_skew_fall_ns=0.376249
+TIMED setup_period_ns=0.330363
+TIMED hold_skew_ns=0.322977
+"""
+
+
+def left_out_library(tmp_path):
+    """The committed sample with setup_rising fall_constraint taken out."""
+    text = SAMPLE.read_text()
+    start = text.index("fall_constraint", text.index("timing_type : setup_rising"))
+    end = text.index("}", start)
+    path = tmp_path / SAMPLE.name
+    path.write_text(text[:start] + text[end + 1:])
+    return path
+
+
+def test_an_edge_without_a_check_is_compared_on_the_other_edges(tmp_path):
+    sta = paths.parse_sta(STA_LEFT_OUT)
+    assert sta["setup_period_fall"] is None and sta["setup_period"] == pytest.approx(330.363 * PS)
+    edges = paths.written_edges(left_out_library(tmp_path), sta)
+    assert edges == {"setup": ["rise"], "hold": ["rise", "fall"]}
+    found = {(mode, edge): {"x_ps": value} for (mode, edge), value in
+             {("setup", "rise"): 330.0, ("setup", "fall"): 400.0, ("hold", "rise"): 320.0, ("hold", "fall"): 376.0}.items()}
+    assert paths.figures(found, edges) == (330.0, 320.0)
+    assert paths.figures(found) == (400.0, 320.0)
+
+
+def test_a_missing_check_where_the_table_is_written_fails():
+    with pytest.raises(UgrolError, match="OpenSTA timed"):
+        paths.written_edges(SAMPLE, paths.parse_sta(STA_LEFT_OUT))
+
+
+def test_a_worst_that_disagrees_with_its_edges_fails():
+    with pytest.raises(UgrolError):
+        paths.parse_sta(STA_LEFT_OUT.replace("setup_period_ns=0.330363", "setup_period_ns=none"))

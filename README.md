@@ -35,6 +35,31 @@ starts at the cell's 1.80 V delay and doubles until the output settles, at most 
 (decks/timescale.sp). Every window, priming phase and sweep span of the other decks follows from that delay,
 so a cell that does not settle within the count fails its jobs with the sweep of windows printed.
 
+## Grids and proofs
+
+Each constraint table starts from the index stored for its band of supply in `src/ugrol/cells.py` (`INDEX`,
+generated), times the corner's slew ratio; a table with no stored index starts from the kit's. The stored index
+is made at the two anchor corners by refinement and then written into cells.py:
+
+    .venv/bin/ugrol characterise --run R --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --refine -j 8
+    .venv/bin/ugrol index --run R --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80
+
+Refinement searches the centre of every grid cell afresh. Where the table's bilinear value there misses the
+direct value by more than 3 % or 1.2 ps (whichever is larger), both axes gain that cell's midpoint and the new
+points are searched, up to seven points an axis.
+
+Proof 2 runs inside every constraint job. One point in every grid cell at 0.35 and 0.65 of its two intervals,
+and a second in the last cell at 0.65 and 0.35, are searched afresh in the job's own deck, and each must agree
+with the table's bilinear value within 5 % or 2 ps. Where a table misses, the job refines it and tries proof 2
+again at the new points; a table that still misses is left out of the written library and must stand on
+signoff/pending as `open:table:CELL/CORNER/TIMING_TYPE/TABLE` (`open:table_pushout:...` for the pushout library).
+
+`ugrol verify --run R` runs proof 1 (every written entry re-simulated just inside and just outside), judges proof 2
+against the written Liberty, runs proof 4 (two-flop paths timed by OpenSTA against ngspice, within 10 %) and writes
+`runs/R/verify.json` and a short report per corner, `runs/R/proofs/CORNER.json`, which each sample commits as
+`proofs.json`. `ugrol proofs` checks those committed reports, and `ugrol proof2 --lib LIB --run R` repeats proof 2
+afresh on a written library.
+
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command: `signoff run signoff/ugrol.toml` judges the committed samples of
