@@ -1,6 +1,6 @@
-"""Proof 4 (ugrol.paths): the 10 % judge, the worst data edge, recorded logs, OpenSTA's sums, and one library end to end."""
+"""Proof 4 (ugrol.paths): the 10 % judge, the worst data edge, recorded logs and OpenSTA's sums. The run end to end is
+CI's `ugrol verify --run ci` on the rebuilt tt_025C_1v80 libraries."""
 
-import json
 from dataclasses import replace
 from pathlib import Path
 
@@ -173,15 +173,6 @@ def test_sta_period_and_skew_are_the_table_sums(tmp_path, loaded):
 
 
 # ---- one library end to end
-
-
-@pytest.mark.ngspice
-def test_proof4_on_the_tt_025C_1v80_sample(tmp_path):
-    record = paths.proof4(SAMPLE, "goal", tmp_path, jobs=2)
-    summary = json.dumps(record["paths"], indent=1)
-    assert [path["path"] for path in record["paths"]] == ["unloaded", "loaded"]
-    for path in record["paths"]:
-        assert path["setup_ok"] and path["hold_ok"], summary
 
 
 # ---- a table left out of the library: OpenSTA has no check for that data edge

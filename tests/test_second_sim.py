@@ -1,7 +1,7 @@
 """Second simulations: figures that ugrol writes, each against a plain deck of tests/cases/ at one point.
 
 Cell sky130_fd_sc_hd__dfxtp_1, corner tt_025C_1v80, the extracted netlist of netlist.netlist. ugrol's side runs
-through its own job functions (timescale_job, then capacitance_job, delay_job, constraint_job on a one-point grid),
+through its own job functions (timescale_job, then capacitance_job, delay_job, constraint_job on one entry),
 so each job fills its deck and parses its log as it does for the full table. The plain decks are run here with
 ngspice -b and read back through their .meas lines only. A missing ngspice, PDK_ROOT or netlist fails the test.
 """
@@ -102,17 +102,29 @@ def test_clk_to_q_against_trig_targ(tmp_path, timescale):
 
 # ---- 3. setup_rising rise_constraint at related_pin_transition 10 ps, constrained_pin_transition 10 ps
 
-def test_setup_rise_constraint_against_a_1ps_sweep(tmp_path, timescale):
+SLEWS = (10e-12, 10e-12)  # s, related_pin_transition and constrained_pin_transition
+
+
+def setup_search(edge, work, timescale):
+    """The search's entry dict at the one point, through the job function as a table's deck runs it."""
     kit, cell, corner = setting()
-    grid = {"constraint": ([10e-12], [10e-12])}
     arc = next(arc for arc in cell.constraints if arc.timing_type == "setup_rising")
-    # The relaxed reference does not depend on the search: it runs while the search runs.
-    job, relaxed = alongside(lambda: characterise.constraint_job(kit, cell, corner, arc, "rise", tmp_path / "ugrol",
-                                                                 grid, timescale),
-                             "second_setup_reference.sp", tmp_path / "reference")
-    entry = job["states"]["-"]["entries"]["0,0"]
+    entries = [(0, 0, *SLEWS, dict(characterise.PHASES))]
+    job = characterise.constraint_job(kit, cell, corner, arc, edge, work, None, timescale, entries)
+    return job["entries"]["0,0"]
+
+
+@pytest.fixture(scope="module")
+def setup_rise(tmp_path_factory, timescale):
+    """The setup_rising rise_constraint search at the one point, shared by tests 3 and 4."""
+    return setup_search("rise", tmp_path_factory.mktemp("setup_rise"), timescale)
+
+
+def test_setup_rise_constraint_against_a_1ps_sweep(tmp_path, setup_rise):
+    entry = setup_rise
+    relaxed = run_plain("second_setup_reference.sp", tmp_path / "reference")
     value_ps = entry["goal_ps"]
-    assert job["worst"]["goal"] == [[value_ps * 1e-12]], job["worst"]
+    assert (entry["related_s"], entry["constrained_s"]) == SLEWS
 
     assert relaxed["q_before"] < 0.1 * VDD and relaxed["q_after"] > 0.9 * VDD, relaxed
     ref_ps = relaxed["clk_to_q"] * 1e12
@@ -142,3 +154,49 @@ def test_setup_rise_constraint_against_a_1ps_sweep(tmp_path, timescale):
         f"{CELL} setup_rising rise_constraint at 10 ps, 10 ps: search {value_ps:.3f} ps "
         f"(tolerance {entry['tol_ps']:.3f} ps), first passing offset of the 1 ps sweep {first_pass_ps:.3f} ps; "
         f"relaxed CLK to Q {ref_ps:.3f} ps\n{table}")
+
+
+# ---- 4. CLK to Q at goal: the same setup_rising rise_constraint point
+
+def test_clk_to_q_at_goal_against_a_plain_deck(tmp_path, setup_rise, timescale):
+    entry = setup_rise
+    goal_ps, figure_ps, ref_ps = entry["goal_ps"], entry["goal_q_ps"], entry["ref_ps"]
+    # Q only has to be past 0.9 V at CLK + 2 x ref, and the last passing trial lies within tol_ps of the first
+    # failing one, where Q is pushed out close to that limit.
+    assert 1.5 * ref_ps <= figure_ps <= 2.0 * ref_ps, entry
+
+    # The plain runs reuse the search's reference delay, window and phase multiples, so the priming matches the
+    # goal trial. The swapped-edge figure comes from the fall_constraint search, run beside them.
+    priming = {"ref_ps": f"{ref_ps:.4f}", "window_ps": f"{entry['window_ps']:.4f}",
+               **{key: f"{entry['phases'][key]:g}" for key in ("ks", "kh", "kl")}}
+    step_ps = 0.05
+    offsets = {"goal": goal_ps, "early": goal_ps + step_ps, "late": goal_ps - step_ps}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        falling = pool.submit(setup_search, "fall", tmp_path / "setup_fall", timescale)
+        futures = {name: pool.submit(run_plain, "second_clk_to_q_at_goal.sp", tmp_path / name,
+                                     off_ps=f"{offset:.4f}", **priming) for name, offset in offsets.items()}
+        plain = {name: future.result() for name, future in futures.items()}
+        fall_entry = falling.result()
+
+    delay = {}
+    for name, offset in offsets.items():
+        run = plain[name]
+        assert run["offset"] * 1e12 == pytest.approx(offset, abs=0.005), (name, run)
+        assert run["q_before"] < 0.1 * VDD, f"{name}: Q is not 0 V before the capturing CLK edge: {run}"
+        assert run["clk_to_q"] == pytest.approx(run["clk_to_q_last"], abs=1e-15), f"{name}: Q crosses 0.9 V more than once"
+        delay[name] = run["clk_to_q"] * 1e12
+    assert delay["early"] < delay["goal"] < delay["late"], delay
+    slope = (delay["late"] - delay["early"]) / (2 * step_ps)  # ps per ps of offset
+
+    # The search steps up to one reference delay and the plain deck 1 ps, which moves the capture a little in
+    # offset. We allow 0.05 ps of it, well inside the search's own tol_ps, and turn that into delay through the
+    # slope (about 445 ps per ps here, so a tolerance of about 22 ps).
+    tolerance = slope * step_ps  # ps
+    second = delay["goal"]
+    where = (f"{CELL} setup_rising rise_constraint at 10 ps, 10 ps: goal {goal_ps:.4f} ps, CLK to Q at goal "
+             f"{figure_ps:.3f} ps, plain deck {second:.3f} ps (at {goal_ps + step_ps:.4f} ps {delay['early']:.3f} ps, "
+             f"at {goal_ps - step_ps:.4f} ps {delay['late']:.3f} ps, slope {slope:.1f} ps per ps), tolerance "
+             f"{tolerance:.2f} ps; reference {ref_ps:.3f} ps")
+    assert abs(figure_ps - second) <= tolerance, where
+    for wrong, label in ((2 * figure_ps, "twice"), (figure_ps / 2, "half"), (fall_entry["goal_q_ps"], "Q falling")):
+        assert abs(wrong - second) > tolerance, f"{label} ({wrong:.3f} ps) lies within the tolerance: {where}"

@@ -55,7 +55,9 @@ def _table_note(job):
     rounds = job["refinement"]
     text = (f"Index {len(job['index_1'])} x {len(job['index_2'])}, starting from {job['start']['source']} "
             f"({len(job['start']['index_1'])} x {len(job['start']['index_2'])}). ")
-    if rounds:
+    if rounds and rounds[0].get("at_count"):
+        text += "Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. "
+    elif rounds:
         text += (f"Refinement ran {len(rounds)} rounds of centre searches ({sum(len(r['centres']) for r in rounds)} centres, "
                  f"{sum(r['missed'] for r in rounds)} missed 3 % or 1.2 ps) at {cpu['refinement']:.0f} CPU-s. ")
     else:
@@ -149,7 +151,8 @@ def anchors(run_ids, out):
             "Each entry is the search of the paper's section III on the extracted netlist (decks/constraint.sp):",
             "goal = the output past output_threshold_pct at the clock edge + 2 x the reference delay (main library);",
             "pushout = the output crossing no later than 1.10 x the reference delay (the *_pushout.lib library).",
-            "The error is |ours - kit| / |kit| per entry. CLK to Q at goal is the clock-to-output delay of the last passing",
+            "The error is |ours - kit| / |kit| per entry, at the kit's own index points (n/a at the points that refinement",
+            "added). CLK to Q at goal is the clock-to-output delay of the last passing",
             "goal trial, and pushout at goal is its excess over the reference delay (the relaxed clock-to-output delay).",
             "trials counts the bisection trials of each definition and all trials of the entry (two references, the",
             "coarse sweep and both bisections); floor is ceil(log2(sweep step / tolerance)) + sweep points + references.", "",
