@@ -454,7 +454,7 @@ def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine
     work = folder / "work" / name
     started = time.time()
     if kind == "grid":
-        result = grids.grid_job(kit, cell, corner, work)
+        result = grids.grid_job(kit, cell, corner, work, fresh=refine)
     elif kind == "timescale":
         result = timescale_job(kit, cell, corner, work)
     else:
@@ -489,8 +489,8 @@ def _run(todo, jobs):
 
 def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_sc_hd", only=None, refine=False):
     """Run every missing job of the cells at the corners, the grid and timescale of each first. Returns the run
-    folder; the Liberty is written by assemble.write_libraries. refine: refine every constraint table's index
-    (otherwise only where proof 2 misses)."""
+    folder; the Liberty is written by assemble.write_libraries. refine: start every constraint table from the
+    kit's index and refine it (otherwise tables start from cells.INDEX and are refined only where proof 2 misses)."""
     kit = Kit(kit_name)
     chosen = [cells.cell(name) for name in cell_names]
     corners = [Corner.parse(name) for name in corner_names]
@@ -506,7 +506,8 @@ def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_s
                 if only and kind not in only and kind not in FIRST:
                     continue
                 if not (folder / "jobs" / f"{name}.json").is_file():
-                    stages[kind not in FIRST].append((kit_name, cell.name, corner.name, name, kind, arguments, folder, refine))
+                    stages[kind not in FIRST].append((kit_name, cell.name, corner.name, name, kind, arguments, folder,
+                                                      refine))
     write_manifest(folder, kit, chosen, corners, jobs, refine)
     errors = _run(stages[0], jobs)
     failed = {tuple(error.split(":", 1)[0].split(".")[:2]) for error in errors}

@@ -18,7 +18,8 @@ def main(argv=None):
     one.add_argument("-j", "--jobs", type=int, default=1, help="parallel jobs (one ngspice thread each)")
     one.add_argument("--kit", default="sky130_fd_sc_hd", help="kit under $PDK_ROOT/sky130A/libs.ref")
     one.add_argument("--refine", action="store_true",
-                     help="refine every constraint table's index (by default only where proof 2 misses)")
+                     help="start every constraint table from the kit's index and refine it (to make a band's index "
+                          "for `ugrol index`); by default tables start from cells.INDEX and are refined where proof 2 misses")
     one = sub.add_parser("index", help="store a run's constraint indices in cells.py (the starting grid of each band)")
     one.add_argument("--run", required=True)
     one.add_argument("--cell", required=True)

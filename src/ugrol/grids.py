@@ -125,11 +125,13 @@ def starting_tables(cell, kit_constraint, factor, vdd, stored=None):
     return found
 
 
-def grid_job(kit, cell, corner, work):
-    """The grid of a cell at a corner; below 1.80 V it runs decks/reference_slew.sp in the folder work."""
+def grid_job(kit, cell, corner, work, fresh=False):
+    """The grid of a cell at a corner; below 1.80 V it runs decks/reference_slew.sp in the folder work. fresh: every
+    constraint table starts from the kit's index (a refinement run that makes a band's index), not cells.INDEX."""
     base = kit_grid(kit, cell)
+    stored = {} if fresh else None
     if corner.vdd >= VREF - 1e-9:
-        tables = starting_tables(cell, base["constraint"], 1.0, corner.vdd)
+        tables = starting_tables(cell, base["constraint"], 1.0, corner.vdd, stored)
         return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": 1.0, "slews": None,
                 "grid": _listed(base) | {"tables": tables}, "cpu_s": 0}
     path, ports = netlist.netlist(REFERENCE)
@@ -149,7 +151,7 @@ def grid_job(kit, cell, corner, work):
         raise UgrolError(f"{cell.name} {corner.name} grid: {error}") from None
     return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": factor,
             "slews": {f"{vdd:g}": list(values) for vdd, values in slews.items()},
-            "grid": _listed(scaled(base, factor)) | {"tables": starting_tables(cell, base["constraint"], factor, corner.vdd)},
+            "grid": _listed(scaled(base, factor)) | {"tables": starting_tables(cell, base["constraint"], factor, corner.vdd, stored)},
             "cpu_s": cpu}
 
 
