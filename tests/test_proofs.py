@@ -165,13 +165,38 @@ def test_a_proof1_miss_and_a_proof4_miss_fail(samples):
     assert any("proof 1" in fault for fault in faults) and any("proof 4" in fault for fault in faults)
 
 
-def test_a_left_out_table_must_stand_on_pending(samples):
+def leave_out(samples):
+    """Take hold_rising fall_constraint out of the sample's pushout library and record it as left out."""
+    lib = samples[0] / SAMPLE.name / "ugrol_sky130_fd_sc_hd__tt_025C_1v80_pushout.lib"
+    text = lib.read_text()
+    start = text.index("fall_constraint", text.index("timing_type : hold_rising"))
+    lib.write_text(text[:start] + text[text.index("}", start) + 1:])
     record = {"cell": "sky130_fd_sc_hd__dfxtp_1", "corner": SAMPLE.name, "timing_type": "hold_rising",
               "constraint": "fall_constraint", "definition": "pushout", "error_ps": 3.1, "limit_ps": 2.0}
-    faults = edit(samples, lambda short: short["left_out"].append(record))
-    assert any("not on the pending list" in fault for fault in faults)
+    short = short_report(samples[0] / SAMPLE.name) | {"left_out": [record]}
+    (samples[0] / SAMPLE.name / "proofs.json").write_text(json.dumps(short))
+    return record
+
+
+def test_a_left_out_table_must_stand_on_pending(samples):
+    record = leave_out(samples)
+    faults = verify.check_samples(*samples)[1]
+    assert len(faults) == 1 and "not on the pending list" in faults[0], faults
     samples[1].write_text(samples[1].read_text() + verify.pending_key(record) + "  left out\n")
     assert not verify.check_samples(*samples)[1]
+
+
+def test_a_table_neither_written_nor_left_out_fails(samples):
+    leave_out(samples)
+    edit(samples, lambda short: short["left_out"].clear())
+    assert any("neither written nor listed as left out" in fault for fault in verify.check_samples(*samples)[1])
+
+
+def test_a_written_table_listed_as_left_out_fails(samples):
+    record = {"cell": "sky130_fd_sc_hd__dfxtp_1", "corner": SAMPLE.name, "timing_type": "setup_rising",
+              "constraint": "rise_constraint", "definition": "goal", "error_ps": 3.1, "limit_ps": 2.0}
+    faults = edit(samples, lambda short: short["left_out"].append(record))
+    assert any("written and also listed as left out" in fault for fault in faults)
 
 
 def test_a_gate_on_pending_fails(samples):

@@ -198,7 +198,7 @@ def test_one_table_end_to_end(tmp_path):
     one_table_library(tmp_path / "miss", 30e-12)
     one_table_library(tmp_path / "miss", 150e-12, "pushout")
     with pytest.raises(UgrolError) as raised:
-        verify.verify_run(tmp_path / "miss", jobs=2)
+        verify.verify_run(tmp_path / "miss", jobs=2, proof4=False)
     message = str(raised.value)
     assert "2 of 2 entries miss" in message
     assert "goal" in message and "written 30 ps: inside fails: it must pass" in message

@@ -411,8 +411,9 @@ def check_table(text, table, deck_fault=None):
 # Tables of a written Liberty
 
 
-def tables_of(lib_path, definition):
-    """Every constraint table of a written Liberty as Table records."""
+def tables_of(lib_path, definition, allow_empty=False):
+    """Every constraint table of a written Liberty as Table records. allow_empty: a library whose every table was
+    left out gives an empty list (the caller accounts for each table) rather than an error."""
     if definition not in DEFINITIONS:
         raise UgrolError(f"definition {definition!r} is not one of {', '.join(DEFINITIONS)}")
     lib_path = Path(lib_path)
@@ -443,7 +444,7 @@ def tables_of(lib_path, definition):
                 found.append(Table(name, str(lib_path), cell_name, arc.pin, arc.related_pin, arc.timing_type, table,
                                    corner.name, criteria, tuple(t["index_1"]), tuple(t["index_2"]),
                                    tuple(tuple(row) for row in t["values"])))
-    if not found:
+    if not found and not allow_empty:
         raise UgrolError(f"{lib_path}: the library holds no constraint table")
     return found
 
@@ -512,9 +513,10 @@ def verify_library(run_folder, lib_path, definition, jobs=1):
     return [miss for misses, _, _, _ in done for miss in misses]
 
 
-def verify_run(run_folder, jobs=1):
-    """Verify every Liberty of a run (RUN_FOLDER/lib/*.lib), write RUN_FOLDER/verify.json, and raise UgrolError
-    listing every miss. Returns the report dict when there is none. RUN_FOLDER may also be a bare run id (runs/ID)."""
+def verify_run(run_folder, jobs=1, proof4=True):
+    """Proofs 1, 2 and 4 on every Liberty of a run (RUN_FOLDER/lib/*.lib): write RUN_FOLDER/verify.json and the
+    short reports, and raise UgrolError listing every miss. Returns the report dict when there is none. RUN_FOLDER
+    may also be a bare run id (runs/ID). proof4=False leaves proof 4 out (a test of proof 1 alone)."""
     folder = Path(run_folder)
     if not folder.is_dir() and "/" not in str(run_folder):
         from .characterise import run_folder as folder_of
@@ -526,7 +528,7 @@ def verify_run(run_folder, jobs=1):
     plan = []
     for lib in libs:
         definition = "pushout" if lib.stem.endswith("_pushout") else "goal"
-        plan.append((lib, definition, tables_of(lib, definition)))
+        plan.append((lib, definition, tables_of(lib, definition, allow_empty=True)))
     started = time.time()
     done = iter(_run_tables([t for _, _, tables in plan for t in tables], folder / "verify", jobs))
     report = {"run": folder.name, "ngspice": ngspice.version(), "jobs": jobs,
@@ -534,12 +536,13 @@ def verify_run(run_folder, jobs=1):
               "libraries": [], "entries": 0, "misses": []}
     all_misses = []
     for lib, definition, tables in plan:
-        entry = {"path": str(lib.relative_to(folder)), "definition": definition, "tables": []}
+        name, corner = library_corner(lib, definition)
+        entry = {"path": str(lib.relative_to(folder)), "definition": definition, "library": name,
+                 "corner": corner.name, "tables": []}
         for table in tables:
             misses, records, seconds, work = next(done)
             all_misses += misses
             report["entries"] += len(records)
-            entry["library"], entry["corner"] = table.library, table.corner
             entry["tables"].append({"cell": table.cell, "pin": table.pin, "related_pin": table.related_pin,
                                     "timing_type": table.timing_type, "table": table.table, "wall_s": seconds,
                                     "deck": str(Path(work).relative_to(folder)), "entries": records,
@@ -555,7 +558,10 @@ def verify_run(run_folder, jobs=1):
                 faults.append(str(error))
     report["proof2"] = proof2
     report["left_out"] = left_out(folder)
-    report["proof4"], fours = [], proof4_all([(lib, definition) for lib, definition, _ in plan], folder / "proof4", jobs)
+    for lib, definition, tables in plan:
+        faults += [f"{lib.name}: {fault}" for fault in accounted(lib, definition, tables, report["left_out"])]
+    libraries = [(lib, definition) for lib, definition, _ in plan] if proof4 else []
+    report["proof4"], fours = [], proof4_all(libraries, folder / "proof4", jobs)
     for lib, outcome in fours:
         if isinstance(outcome, str):
             faults.append(f"{lib.name}: proof 4 could not run: {outcome}")
@@ -573,10 +579,14 @@ def verify_run(run_folder, jobs=1):
                          f"proof 4, {len(faults)} parts could not be judged "
                          f"(report {folder / 'verify.json'}):\n" + "\n".join(str(miss) for miss in all_misses)
                          + ("\n" + proof2_text(missed) if missed else "")
-                         + "".join(f"\n{r['library']} {r['path']} path: setup period {r['setup_error_pct']:+.2f} %, "
-                                   f"hold skew {r['hold_error_pct']:+.2f} % (limit 10 %)" for r in paths_missed)
+                         + "".join(f"\n{r['library']} {r['path']} path: setup period {_pct(r['setup_error_pct'])}, "
+                                   f"hold skew {_pct(r['hold_error_pct'])} (limit 10 %)" for r in paths_missed)
                          + "".join("\n" + fault for fault in faults))
     return report
+
+
+def _pct(value):
+    return "not compared (no table written)" if value is None else f"{value:+.2f} %"
 
 
 def proof4_all(libraries, folder, jobs):
@@ -788,6 +798,24 @@ def check_samples(samples, pending):
     return lines, faults
 
 
+def accounted(lib_path, definition, tables, left):
+    """Faults for every catalogue table of the library's cells that is neither written nor left out, or both."""
+    _, corner = library_corner(lib_path, definition)
+    written = {(t.cell, t.timing_type, t.table) for t in tables}
+    out = {(r["cell"], r["timing_type"], r["constraint"]) for r in left
+           if r["definition"] == definition and r["corner"] == corner.name}
+    faults = []
+    for cell_name in read_library(lib_path):
+        for arc in cells.cell(cell_name).constraints:
+            for edge in arc.edges:
+                key = (cell_name, arc.timing_type, f"{edge}_constraint")
+                if key in written and key in out:
+                    faults.append(f"{' '.join(key)} is written and also listed as left out")
+                elif key not in written and key not in out:
+                    faults.append(f"{' '.join(key)} is neither written nor listed as left out")
+    return faults
+
+
 def gate_row(row):
     """True for a pending row that names a proof, a goal or the kit reference (an accuracy gate)."""
     return any(re.fullmatch(r"(proof|goal|reference)\w*", part, re.I) for part in re.split(r"[:/]", row))
@@ -805,8 +833,9 @@ def _check_short(sample, short, rows):
         proof4.setdefault(record["library"], []).append(record)
     for lib in sorted(sample.glob("*.lib")):
         definition = "pushout" if lib.stem.endswith("_pushout") else "goal"
-        tables = tables_of(lib, definition)
-        name = tables[0].library
+        tables = tables_of(lib, definition, allow_empty=True)
+        name = library_corner(lib, definition)[0]
+        faults += [f"{name}: {fault}" for fault in accounted(lib, definition, tables, short["left_out"])]
         one = proof1.get(name)
         entries = sum(len(t.index_1) * len(t.index_2) for t in tables)
         if one is None:
