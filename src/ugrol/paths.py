@@ -425,11 +425,13 @@ def _table(result, timing_type, form):
 
 
 def path_settings(lib_path):
-    """(clock slew s, largest load index F, cell result) of the written library's CLK to Q and setup tables."""
+    """(clock slew s, largest load index F, cell result) from the written library's CLK to Q tables: the first
+    input_net_transition point and the largest total_output_net_capacitance point. The constraint tables are not
+    asked, as a table left out of the library would leave no index to read."""
     result = read_library(lib_path).get(CELL)
     if result is None:
         raise UgrolError(f"{lib_path}: the library holds no {CELL}")
-    clock_slew = _table(result, "setup_rising", "rise_constraint")["index_1"][0]
+    clock_slew = _table(result, "rising_edge", "cell_rise")["index_1"][0]
     loads = [value for form in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
              for value in _table(result, "rising_edge", form)["index_2"]]
     if not clock_slew > 0 or not loads:
@@ -520,7 +522,7 @@ def proof4(lib_path, definition, work, jobs=1):
     for label, loaded in PATHS:
         load = largest if loaded else 0.0
         plans.append((label, load, deck_fields(lib_path, definition, corner, load, kit), work / label))
-    runs = Parallel(n_jobs=jobs, backend="loky")(delayed(run_path)(lib_path, clock_slew, load, fields, folder)
+    runs = Parallel(n_jobs=jobs, prefer="threads")(delayed(run_path)(lib_path, clock_slew, load, fields, folder)
                                                  for _, load, fields, folder in plans)
     record = {"library": name, "definition": definition, "corner": corner.name, "cell": CELL,
               "liberty": str(lib_path), "ngspice": ngspice.version(), "agree_rel": AGREE_REL, "paths": []}

@@ -641,9 +641,10 @@ def proof2_judge(table, points):
 
     if not points:
         raise UgrolError(f"{table.name}: proof 2 has no direct point")
-    want = grids.proof_points(table.index_1, table.index_2)
-    got = sorted((round(x * 1e18), round(y * 1e18)) for x, y, _ in points)
-    if got != sorted((round(x * 1e18), round(y * 1e18)) for _, _, x, y in want):
+    want = sorted((x, y) for _, _, x, y in grids.proof_points(table.index_1, table.index_2))
+    got = sorted((x, y) for x, y, _ in points)
+    # the written index keeps the digits that Liberty prints, so the points agree to 1e-6, not exactly
+    if len(got) != len(want) or any(abs(a - c) > 1e-6 * c or abs(b - d) > 1e-6 * d for (a, b), (c, d) in zip(got, want)):
         raise UgrolError(f"{table.name}: the direct points are not proof 2's points of the written index "
                          f"({len(points)} given, {len(want)} expected)")
     written = {"index_1": table.index_1, "index_2": table.index_2, "values": table.values}
@@ -715,16 +716,19 @@ def fresh_proof2(lib_path, run_id, jobs=1):
     pushout_path = lib_path.with_name(lib_path.stem + "_pushout.lib")
     if not pushout_path.is_file():
         raise UgrolError(f"{pushout_path}: the pushout sibling of {lib_path.name} is missing")
-    goal_tables, pushout_tables = tables_of(lib_path, "goal"), tables_of(pushout_path, "pushout")
+    goal_tables = tables_of(lib_path, "goal", allow_empty=True)
+    pushout_tables = tables_of(pushout_path, "pushout", allow_empty=True)
+    if not goal_tables + pushout_tables:
+        raise UgrolError(f"{lib_path} and its pushout sibling hold no constraint table: proof 2 has nothing to judge")
     pairs = {}
     for table in goal_tables + pushout_tables:
         pairs.setdefault((table.cell, table.pin, table.timing_type, table.table), []).append(table)
     folder = characterise.run_folder(run_id)
     kit = Kit()
-    corner = Corner.parse(goal_tables[0].corner)
+    corner = Corner.parse((goal_tables + pushout_tables)[0].corner)
     started = time.time()
     timescales = {}
-    for cell_name in sorted({table.cell for table in goal_tables}):
+    for cell_name in sorted({table.cell for table in goal_tables + pushout_tables}):
         cell = cells.cell(cell_name)
         timescales[cell_name] = characterise.timescale_job(kit, cell, corner, folder / "work" / f"{cell_name}.timescale")
 
@@ -738,9 +742,9 @@ def fresh_proof2(lib_path, run_id, jobs=1):
         entries = [(0, k, x, y, dict(characterise.PHASES)) for k, (_, _, x, y) in enumerate(points)]
         # each sweep is guided by the written values; a guess too far off only costs the full sweep
         written = {t.criteria.definition: {"index_1": t.index_1, "index_2": t.index_2, "values": t.values} for t in tables}
-        if set(written) != {"goal", "pushout"}:
-            raise UgrolError(f"{first.name}: the goal or the pushout table is missing")
-        guides = [(1, bilinear(written["goal"], x, y), bilinear(written["pushout"], x, y)) for _, _, x, y in points]
+        # a table left out of one library leaves the other's values to guide both bisections
+        goal, pushout = written.get("goal", written.get("pushout")), written.get("pushout", written.get("goal"))
+        guides = [(1, bilinear(goal, x, y), bilinear(pushout, x, y)) for _, _, x, y in points]
         found, cpu, _ = characterise._search(kit, cell, corner, arc, key[3].split("_")[0], folder / "work" / first.name,
                                               f"{first.name}_proof2", entries, timescales[key[0]], guides)
         out = []

@@ -1,11 +1,13 @@
 # Committed Liberty samples
 
-Each file here is copied unchanged from `runs/r2/lib/`, written by run r2 of ugrol at commit fdee450
-(`runs/r2/manifest.json` records the commit, the kit files and their sha256, ngspice-45, the kit's grid and
-the search settings):
+Each Liberty file here is copied unchanged from `runs/r6/lib/`, written by run r6 of ugrol at commit fbd84ce
+(`runs/r6/manifest.json` records the commit, the kit files and their sha256, ngspice-45, the kit's grid and
+the search settings). Each `proofs.json` is `runs/r6/proofs/CORNER.json`, the short report that
+`ugrol verify` wrote for that corner (proof 1 per library, proof 2 per table, proof 4 per path, and the
+tables left out).
 
-    .venv/bin/ugrol characterise --run r2 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 8
-    .venv/bin/ugrol verify --run r2 -j 8
+    .venv/bin/ugrol characterise --run r6 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 8
+    .venv/bin/ugrol verify --run r6 -j 4
 
 | file | corner | definition |
 |---|---|---|
@@ -16,10 +18,18 @@ the search settings):
 | tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib | tt, 25 C, 0.90 V | goal |
 | tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90_pushout.lib | tt, 25 C, 0.90 V | pushout |
 
-Cell: sky130_fd_sc_hd__dfxtp_1, extracted netlist (`signoff extract`, parasitics "c"). At tt_025C_0v90 the
-transition indices are the kit's times 24.28, the ratio of a sky130_fd_sc_hd__inv_2 chain's slew at 0.90 V to
-its slew at 1.80 V in run r2, so the constraint tables run from 243 ps to 36.4 ns. Proof 1 on run r2
-(`verify.json`, with decks/verify.sp of commit 5f21add): 216 entries (6 libraries x 4 tables x 9 entries),
-0 misses. doc/anchors.md compares every constraint entry at the two 1.80 V corners with the kit, which ships
-no Liberty at 0.90 V. signoff/ugrol.toml and signoff/ugrol_pushout.toml sign off these files; CI rebuilds the
+Cell: sky130_fd_sc_hd__dfxtp_1, extracted netlist (`signoff extract`, parasitics "c"). Every constraint table
+starts from the 7 x 7 index of band 1v80 in `src/ugrol/cells.py`, which `ugrol index` chose from the
+refinement run r5 at both anchors. At tt_025C_0v90 that index is multiplied by 24.28, the ratio of a
+sky130_fd_sc_hd__inv_2 chain's slew at 0.90 V to its slew at 1.80 V, so the tables there run from 243 ps to
+36.4 ns.
+
+At both anchors all four tables of each library are written and pass proofs 1, 2 and 4. At tt_025C_0v90
+only hold_rising fall_constraint of the main library passes proof 2; the other seven tables are left out and
+stand on `signoff/pending` with their errors. A refinement from the kit's grid at that corner (run r7) missed
+as well. Near zero crossings the tables at 0.90 V change by tens of ns over the grid, and the 2 ps floor of
+proof 2 does not scale with that.
+
+doc/anchors.md compares every constraint entry at the two 1.80 V corners with the kit, which ships no
+Liberty at 0.90 V. signoff/ugrol.toml and signoff/ugrol_pushout.toml sign off these files. CI rebuilds the
 tt_025C_1v80 pair (`make ci-slice`, run ci) and `[[rebuilt]]` compares it with the files here.
