@@ -219,9 +219,12 @@ report.
        target. 1.80 V to 1.00 V alone is 63 corners, and at the real cost the sweep needs over 60
        two-core sessions.
      - low
-     - Not built yet. The budget is now set from sessions, but the benchmark command and the cost
-       levers are not built.
-     - Listed in ``signoff/pending`` as ``open:budget:benchmark``.
+     - In part. One lever is built: a guided sweep of 8 points around a guess (the table's bilinear
+       value, or the row's previous entries), widened to the full 24 points when it does not show
+       exactly one change. Run r6 averaged 31 trials an entry at both anchors (168 of 196 grid
+       entries guided, 4 widened), against 41 to 50 in run r2. The benchmark command is not built.
+     - ``tests/test_guided.py`` on a recorded deck log. The benchmark waits in
+       ``signoff/pending`` as ``open:budget:benchmark``.
    * - C4
      - CI no longer fits 60 min after refinement.
      - dfxtp_1 and dfrtp_4 with refined grids, proofs 1, 2 and 4 and the doubling test need 92 to

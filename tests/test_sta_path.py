@@ -24,7 +24,14 @@ ROW = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([v^])\s+(ff\d/\w+)")
 LIBRARY = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+library (setup|hold) time")
 
 
-def paths(lib, clock_slew_ns):
+def kinds_written(cell):
+    """The checks (setup, hold) for which the library holds at least one table; a table left out of the library
+    (signoff/pending) leaves OpenSTA no check for that data edge."""
+    return {group["timing_type"].split("_")[0] for group in cell["constraints"]
+            if group.get("rise_constraint") or group.get("fall_constraint")}
+
+
+def paths(lib, clock_slew_ns, kinds=2):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
     run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(ROOT / "sta" / "two_flop.tcl")],
@@ -38,7 +45,7 @@ def paths(lib, clock_slew_ns):
         check = [match.groups() for match in map(LIBRARY.match, block.splitlines()) if match]
         assert len(check) == 1 and {"ff1/CLK", "ff1/Q", "ff2/D"} <= set(rows), block
         found.append((rows, check[0]))
-    assert len(found) == 2, out
+    assert len(found) == kinds and out.count("No paths found.") == 2 - kinds, out
     return found
 
 
@@ -54,7 +61,7 @@ def table(cell, group_key, form):
 def test_opensta_takes_our_tables_as_meant(lib, clock_slew_ns):
     cell = read_library(lib)[CELL]
     load = cell["pins"]["D"]
-    for rows, (delay, _, kind) in paths(lib, clock_slew_ns):
+    for rows, (delay, _, kind) in paths(lib, clock_slew_ns, len(kinds_written(cell))):
         clock_slew = float(rows["ff1/CLK"][0]) * 1e-9
         assert abs(clock_slew - clock_slew_ns * 1e-9) < 1e-15
         q_slew, q_delay, _, edge, _ = rows["ff1/Q"]

@@ -589,20 +589,21 @@ def _pct(value):
     return "not compared (no table written)" if value is None else f"{value:+.2f} %"
 
 
-def proof4_all(libraries, folder, jobs):
-    """[(lib, proof 4 record or the error text)] of every (lib, definition); each library's two paths run side by
-    side, libraries jobs // 2 at a time."""
-    from joblib import Parallel, delayed
-
+def _proof4_one(lib, definition, folder):
     from . import paths
 
-    def one(lib, definition):
-        try:
-            return lib, paths.proof4(lib, definition, folder, jobs=min(2, jobs))
-        except UgrolError as error:
-            return lib, str(error)
+    try:
+        return lib, paths.proof4(lib, definition, folder, jobs=1)
+    except UgrolError as error:
+        return lib, str(error)
 
-    return Parallel(n_jobs=max(1, jobs // 2), prefer="threads")(delayed(one)(lib, d) for lib, d in libraries)
+
+def proof4_all(libraries, folder, jobs):
+    """[(lib, proof 4 record or the error text)] of every (lib, definition), libraries jobs at a time. Each worker
+    is a process that runs its library's two paths one after the other, so that each deck's CPU time is its own."""
+    from joblib import Parallel, delayed
+
+    return Parallel(n_jobs=jobs, backend="loky")(delayed(_proof4_one)(lib, d, folder) for lib, d in libraries)
 
 
 def write_short_reports(folder, report):
@@ -862,7 +863,9 @@ def _check_short(sample, short, rows):
         for record in paths:
             if not record["ok"]:
                 faults.append(f"{name}: proof 4 misses on path {record.get('path')}: {record}")
-        lines += [f"{name}: proof 4 path {record.get('path')}: {'pass' if record['ok'] else 'MISS'}" for record in paths]
+        lines += [f"{name}: proof 4 path {record.get('path')}: " + ("MISS" if not record["ok"] else "pass" if any(
+                  record.get("edges", {"setup": [1]}).values()) else "nothing compared, every table left out")
+                  for record in paths]
     for record in short["left_out"]:
         key = pending_key(record)
         if key not in rows:

@@ -45,8 +45,14 @@ is made at the two anchor corners by refinement and then written into cells.py:
     .venv/bin/ugrol index --run R --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80
 
 Refinement searches the centre of every grid cell afresh. Where the table's bilinear value there misses the
-direct value by more than 3 % or 1.2 ps (whichever is larger), both axes gain that cell's midpoint and the new
-points are searched, up to seven points an axis.
+direct value by more than 3 % or 1.2 ps (whichever is larger), both axes gain the midpoint of the worst such
+cell and the new points are searched, up to seven points an axis. That order gathers points but spends the count
+at the fast end, so `ugrol index` does not store the refined index itself. It fits a thin-plate surface to
+every point that the run searched at each corner, scores every index pair the same splitting can reach from
+the kit's 3 x 3 by the proof 2 error the fits predict, and stores the best pair. Refinement cost 589 to 727
+CPU-s a table at the anchors (run r5, beside 77 to 118 CPU-s for the 3 x 3 grid and 219 to 274 CPU-s for
+proof 2), and the stored 7 x 7 index then costs 317 to 474 CPU-s a table and 242 to 329 CPU-s for proof 2
+(run r6).
 
 Proof 2 runs inside every constraint job. One point in every grid cell at 0.35 and 0.65 of its two intervals,
 and a second in the last cell at 0.65 and 0.35, are searched afresh in the job's own deck, and each must agree

@@ -7,7 +7,7 @@ the search settings). Each `proofs.json` is `runs/r6/proofs/CORNER.json`, the sh
 tables left out).
 
     .venv/bin/ugrol characterise --run r6 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 8
-    .venv/bin/ugrol verify --run r6 -j 4
+    .venv/bin/ugrol verify --run r6 -j 6
 
 | file | corner | definition |
 |---|---|---|
