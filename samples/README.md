@@ -3,7 +3,7 @@
 Each Liberty file here is copied unchanged from `runs/r6/lib/`, written by run r6 of ugrol at commit fbd84ce
 (`runs/r6/manifest.json` records the commit, the kit files and their sha256, ngspice-45, the kit's grid and
 the search settings). Each `proofs.json` is `runs/r6/proofs/CORNER.json`, the short report that
-`ugrol verify` wrote for that corner (proof 1 per library, proof 2 per table, proof 4 per path, and the
+`ugrol verify` (source of commit 7515db2) wrote for that corner (proof 1 per library, proof 2 per table, proof 4 per path, and the
 tables left out).
 
     .venv/bin/ugrol characterise --run r6 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 8
