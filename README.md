@@ -11,7 +11,7 @@ commits samples at tt_025C_1v80, tt_100C_1v80 and tt_025C_0v90; signoff/pending 
 On a fresh clone (Python 3.11, ngspice, OpenSTA `sta`, Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`
 on the machine; each command makes `.venv` and installs the pinned packages on first use):
 
-    make main     # the main job: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 into runs/main/, then proof 1
+    make main     # the main job: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 into runs/main/, then proofs 1, 2 and 4
     make test     # the tests (.ci/run calls this)
 
 `make main JOBS=4` runs four ngspice decks at once (one thread each). Results go to `runs/main/`:
