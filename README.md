@@ -49,8 +49,8 @@ direct value by more than 3 % or 1.2 ps (whichever is larger), both axes gain th
 cell and the new points are searched, up to seven points an axis. That order gathers points but spends the count
 at the fast end, so `ugrol index` does not store the refined index itself. It fits a thin-plate surface to
 every point that the run searched at each corner, scores every index pair the same splitting can reach from
-the kit's 3 x 3 by the proof 2 error the fits predict, and stores the best pair. Refinement cost 589 to 727
-CPU-s a table at the anchors (run r5, beside 77 to 118 CPU-s for the 3 x 3 grid and 219 to 274 CPU-s for
+the kit's 3 x 3 by the proof 2 error the fits predict, and stores the best pair. Refinement cost 548 to 727
+CPU-s a table at the anchors (run r5, beside 77 to 118 CPU-s for the 3 x 3 grid and 219 to 292 CPU-s for
 proof 2), and the stored 7 x 7 index then costs 317 to 474 CPU-s a table and 242 to 329 CPU-s for proof 2
 (run r6).
 
