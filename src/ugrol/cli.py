@@ -1,4 +1,4 @@
-"""ugrol extract | characterise | verify | report"""
+"""ugrol extract | characterise | index | verify | proofs | proof2 | report"""
 
 import argparse
 import sys
