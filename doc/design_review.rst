@@ -230,9 +230,10 @@ report.
      - dfxtp_1 and dfrtp_4 with refined grids, proofs 1, 2 and 4 and the doubling test need 92 to
        117 CPU-min of simulation, or 46 to 58 min on two cores before signoff and pytest.
      - low
-     - Fixed. The CI slice is budgeted in entries, and the time of ``.ci/run`` on two cores is
-       measured at each landing that changes the slice.
-     - Measured for this landing. See the closing note of the landing.
+     - Not met at this landing. The CI slice is budgeted in entries, but with 7 x 7 tables, proofs 1,
+       2 and 4 and the doubling test ``.ci/run`` took 60 min (tests, then the slice) and 64 min 52 s
+       (both side by side) on two cores, on clean clones of commits 524b50c and f736dc7.
+     - ``taskset -c 0,1 .ci/run`` with an empty HOME, both runs green.
    * - C5
      - The floor rule puts missed accuracy gates on the pending list.
      - A kit-median goal of 27 % at tt_100C_1v80 listed as a failed signoff check makes signoff OPEN
