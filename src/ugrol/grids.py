@@ -1,10 +1,14 @@
 """Table indices at a corner: the kit's own at 1.80 V, scaled by a reference inverter's slew below it."""
 
+import json
 import math
 import re
 
+import numpy as np
+
 from . import UgrolError, cells, netlist, ngspice, search, stimulus
 from .kit import HEADER_CORNER as KIT_CORNER
+from .liberty import bilinear
 
 REFERENCE = "sky130_fd_sc_hd__inv_2"
 VREF = 1.8  # V, the supply of the kit's own indices
@@ -269,8 +273,6 @@ def measured_points(job, factor=1.0):
 def predicted_worst(fits, candidates):
     """For each candidate (index_1, index_2): the worst proof 2 error over limit that the fitted surfaces predict,
     over every fit and both definitions. fits: [callable([(x, y)]) -> (goal, pushout) arrays in s]."""
-    import numpy as np
-
     lattice = sorted({(x, y) for one, two in candidates for x in one for y in two})
     proof = sorted({(x, y) for one, two in candidates for _, _, x, y in proof_points(one, two)})
     worst = np.zeros(len(candidates))
@@ -282,22 +284,15 @@ def predicted_worst(fits, candidates):
                 table = {"index_1": one, "index_2": two, "values": [[at_lattice[x, y][d] for y in two] for x in one]}
                 for _, _, x, y in proof_points(one, two):
                     direct = at_proof[x, y][d]
-                    error = abs(_bilinear(table, x, y) - direct)
+                    error = abs(bilinear(table, x, y) - direct)
                     worst[k] = max(worst[k], error / max(PROOF_REL * abs(direct), PROOF_ABS))
     return worst
-
-
-def _bilinear(table, x, y):
-    from .liberty import bilinear
-
-    return bilinear(table, x, y)
 
 
 def surface(points):
     """A thin-plate spline through measured points over the logarithms of both slews; returns
     callable([(x, y)]) -> (goal array, pushout array) in s."""
-    import numpy as np
-    from scipy.interpolate import RBFInterpolator
+    from scipy.interpolate import RBFInterpolator  # only `ugrol index` needs scipy
 
     if len(points) < 6:
         raise UgrolError(f"{len(points)} measured points are too few to fit a surface")
@@ -321,8 +316,6 @@ def run_indices(folder, cell_name, corners):
     job's own refinement spends the count on the cells that miss first and is not kept: it is the way the points
     are gathered.
     """
-    import json
-
     jobs = {}
     for corner in corners:
         paths = sorted((folder / "jobs").glob(f"{cell_name}.{corner.name}.*.json"))

@@ -39,9 +39,11 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import UgrolError, cells, ngspice, netlist, stimulus
+from joblib import Parallel, delayed
+
+from . import UgrolError, cells, grids, ngspice, netlist, paths, stimulus
 from .kit import Corner, Kit, read_header
-from .liberty import LIBRARY_PREFIX, library_corner, read_library, read_library_info, written_delay
+from .liberty import LIBRARY_PREFIX, bilinear, library_corner, read_library, read_library_info, written_delay
 
 DEFINITIONS = ("goal", "pushout")
 TABLES = ("rise_constraint", "fall_constraint")
@@ -493,8 +495,6 @@ def _run_table(table, fields, folder):
 
 def _run_tables(tables, folder, jobs):
     """Every table's deck, one folder each under FOLDER, jobs at a time; results in the order of tables."""
-    from joblib import Parallel, delayed
-
     Path(folder).mkdir(parents=True, exist_ok=True)
     kit = Kit()
     fields = [deck_fields(table, kit) for table in tables]  # extracts each netlist once, before the workers start
@@ -590,8 +590,6 @@ def _pct(value):
 
 
 def _proof4_one(lib, definition, folder):
-    from . import paths
-
     try:
         return lib, paths.proof4(lib, definition, folder, jobs=1)
     except UgrolError as error:
@@ -601,8 +599,6 @@ def _proof4_one(lib, definition, folder):
 def proof4_all(libraries, folder, jobs):
     """[(lib, proof 4 record or the error text)] of every (lib, definition), libraries jobs at a time. Each worker
     is a process that runs its library's two paths one after the other, so that each deck's CPU time is its own."""
-    from joblib import Parallel, delayed
-
     return Parallel(n_jobs=jobs, backend="loky")(delayed(_proof4_one)(lib, d, folder) for lib, d in libraries)
 
 
@@ -637,9 +633,6 @@ def proof2_judge(table, points):
     """Proof 2 of one written table: each point's direct value against the table's bilinear value as read from the
     Liberty. points: [(related_pin_transition, constrained_pin_transition, direct value)] in s. Returns the record
     with the worst point (greatest error over its limit)."""
-    from . import grids
-    from .liberty import bilinear
-
     if not points:
         raise UgrolError(f"{table.name}: proof 2 has no direct point")
     want = sorted((x, y) for _, _, x, y in grids.proof_points(table.index_1, table.index_2))
@@ -708,10 +701,7 @@ def pending_key(record):
 def fresh_proof2(lib_path, run_id, jobs=1):
     """Proof 2 afresh on a written library and its *_pushout.lib sibling: new searches at the proof points of every
     constraint table, judged against both. Writes runs/RUN_ID/proof2.json; raises UgrolError on any miss."""
-    from joblib import Parallel, delayed
-
-    from . import characterise, grids
-    from .liberty import bilinear
+    from . import characterise
 
     lib_path = Path(lib_path)
     pushout_path = lib_path.with_name(lib_path.stem + "_pushout.lib")
