@@ -3,7 +3,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 JOBS ?= 2
 
-.PHONY: main test ci-slice ci-verify ci-proof2
+.PHONY: main test ci-slice
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11), "ugrol needs Python 3.11, found " + sys.version'
@@ -21,13 +21,8 @@ test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
 
 # The CI slice: the same rebuild into runs/ci/ (proof 2 inside it, then proofs 1, 2 and 4 on what it wrote), which
-# signoff's [[rebuilt]] compares with samples/, and beside that proof 2 afresh on the committed near-threshold sample.
+# signoff's [[rebuilt]] compares with samples/; then proof 2 afresh on the committed near-threshold sample.
 ci-slice: $(VENV)/installed
 	$(VENV)/bin/ugrol characterise --run ci --cell dfxtp_1 --corner tt_025C_1v80 -j $(JOBS)
-	$(MAKE) -j 2 ci-verify ci-proof2
-
-ci-verify:
 	$(VENV)/bin/ugrol verify --run ci -j $(JOBS)
-
-ci-proof2:
 	$(VENV)/bin/ugrol proof2 --lib samples/tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib --run ci_0v90 -j $(JOBS)

@@ -232,7 +232,8 @@ report.
      - low
      - Not met at this landing. The CI slice is budgeted in entries, but with 7 x 7 tables, proofs 1,
        2 and 4 and the doubling test ``.ci/run`` took 60 min (tests, then the slice) and 64 min 52 s
-       (both side by side) on two cores, on clean clones of commits 524b50c and f736dc7.
+       (both side by side) on two cores, on clean clones of commits 524b50c and f736dc7. main runs
+       them one after the other again, the form of 524b50c.
      - ``taskset -c 0,1 .ci/run`` with an empty HOME, both runs green.
    * - C5
      - The floor rule puts missed accuracy gates on the pending list.
