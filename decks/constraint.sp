@@ -2,8 +2,12 @@
 * One table, entry by entry: for each (related_pin_transition, constrained_pin_transition) a relaxed reference,
 * a coarse sweep of the data-to-clock offset and two bisections (goal, pushout).
 * A guided entry sweeps fewer points around a guess of its two values: given with the entry (guide 1), or taken
-* from the previous entries of the same row in this deck (guide 2). A guided sweep without exactly one change for
-* each definition is followed by the full sweep (WIDEN).
+* from the entries of this deck that are its neighbours in the table (guide 2): with the entries to its left, above
+* and above-left found, their parallelogram; else the row's previous entries, extrapolated along
+* constrained_pin_transition; else, first in its row, the column's previous entries, extrapolated along
+* related_pin_transition. A given or parallelogram guess is near: its sweep reaches gnear of the window beyond the
+* guesses; an extrapolated one reaches gshare. A guided sweep without exactly one change for each definition is
+* followed by the full sweep (WIDEN).
 * Generated from decks/constraint.sp by ugrol.characterise; values are in seconds and volts.
 * mode 1 = setup (data moves to the captured value before the clock edge, offset = data leads clock);
 * mode 2 = hold (data moves to the captured value early and leaves it after the clock edge, offset = data lags clock).
@@ -54,6 +58,7 @@ let tolrel = ${tolrel}
 let sgn = ${sgn}
 let nguide = ${nguide}
 let gshare = ${gshare}
+let gnear = ${gnear}
 * ---- entries: table position, slews and phase multiples; a trailing 0 keeps a one-entry list a vector
 compose ei values ${entry_i} 0
 compose ej values ${entry_j} 0
@@ -68,15 +73,14 @@ compose egg values ${entry_gg} 0
 compose egp values ${entry_gp} 0
 let pgoal = vector(nsweep)
 let ppush = vector(nsweep)
-* ---- the results of the last two entries, for guide 2
-let r1i = -1
-let r1sd = 0
-let r1g = 0
-let r1p = 0
-let r2i = -1
-let r2sd = 0
-let r2g = 0
-let r2p = 0
+* ---- every entry's results by table position (i, j), for guide 2: found, goal, pushout and both slews
+let ncol = vecmax(ej) + 1
+let hsize = (vecmax(ei) + 1) * ncol
+let hv = vector(hsize) * 0
+let hg = vector(hsize) * 0
+let hp = vector(hsize) * 0
+let hsc = vector(hsize) * 0
+let hsd = vector(hsize) * 0
 let e = 0
 while e lt length(ei) - 1
   let i = ei[e]
@@ -96,6 +100,8 @@ while e lt length(ei) - 1
   let last = 0
   let rg = 0
   let rp = 0
+  let fg = 0
+  let fp = 0
   * a slow clock ramp adds up to half of itself to the delay: the first relaxed trial allows for all of it
   let ref = refguess + rc
   let w = ref + rc + rd
@@ -310,22 +316,76 @@ while e lt length(ei) - 1
         let sstep = 2 * w / (nsweep - 1)
         let scount = nsweep
         let guided = 0
+        let gw = gshare
         if eguide[e] eq 1
           let gg = egg[e]
           let gp = egp[e]
           let guided = 1
+          let gw = gnear
         end
-        if (eguide[e] eq 2) & (r1i eq i)
-          let gg = r1g
-          let gp = r1p
-          if (r2i eq i) & (r1sd ne r2sd)
-            let gg = r1g + (r1g - r2g) * (sd - r1sd) / (r1sd - r2sd)
-            let gp = r1p + (r1p - r2p) * (sd - r1sd) / (r1sd - r2sd)
+        if eguide[e] eq 2
+          * the neighbours' places: left (cl, cl2 before it), above (cu, cu2 above it), above-left (cd)
+          let c = i * ncol + j
+          let hl = 0
+          let hl2 = 0
+          let hu = 0
+          let hu2 = 0
+          let hd = 0
+          if j ge 1
+            let cl = c - 1
+            let hl = hv[$&cl]
           end
-          let guided = 1
+          if j ge 2
+            let cl2 = c - 2
+            let hl2 = hv[$&cl2]
+          end
+          if i ge 1
+            let cu = c - ncol
+            let hu = hv[$&cu]
+          end
+          if i ge 2
+            let cu2 = c - 2 * ncol
+            let hu2 = hv[$&cu2]
+          end
+          if (i ge 1) & (j ge 1)
+            let cd = c - ncol - 1
+            let hd = hv[$&cd]
+          end
+          if hl & hu & hd
+            let gg = hg[$&cl] + hg[$&cu] - hg[$&cd]
+            let gp = hp[$&cl] + hp[$&cu] - hp[$&cd]
+            let guided = 1
+            let gw = gnear
+          else
+          if hl
+            let gg = hg[$&cl]
+            let gp = hp[$&cl]
+            if hl2
+              if hsd[$&cl] ne hsd[$&cl2]
+                let share = (sd - hsd[$&cl]) / (hsd[$&cl] - hsd[$&cl2])
+                let gg = hg[$&cl] + (hg[$&cl] - hg[$&cl2]) * share
+                let gp = hp[$&cl] + (hp[$&cl] - hp[$&cl2]) * share
+              end
+            end
+            let guided = 1
+          else
+          if hu
+            let gg = hg[$&cu]
+            let gp = hp[$&cu]
+            if hu2
+              if hsc[$&cu] ne hsc[$&cu2]
+                let share = (sc - hsc[$&cu]) / (hsc[$&cu] - hsc[$&cu2])
+                let gg = hg[$&cu] + (hg[$&cu] - hg[$&cu2]) * share
+                let gp = hp[$&cu] + (hp[$&cu] - hp[$&cu2]) * share
+              end
+            end
+            let guided = 1
+          end
+          end
+          end
         end
         if guided
-          let h = abs(gp - gg) / 2 + gshare * w
+          let h = abs(gp - gg) / 2 + gw * w
           let slo = (gg + gp) / 2 - h
           let sstep = 2 * h / (nguide - 1)
           let scount = nguide
@@ -411,9 +471,11 @@ while e lt length(ei) - 1
         if phase eq 3
           echo RESULT $&i $&j goal $&hips
           let rg = hi
+          let fg = 1
         else
           echo RESULT $&i $&j pushout $&hips
           let rp = hi
+          let fp = 1
         end
       end
       if (done eq 0) & (n ge capn)
@@ -440,14 +502,12 @@ while e lt length(ei) - 1
     end
     end
   end
-  let r2i = r1i
-  let r2sd = r1sd
-  let r2g = r1g
-  let r2p = r1p
-  let r1i = i
-  let r1sd = sd
-  let r1g = rg
-  let r1p = rp
+  let c = i * ncol + j
+  let hv[$&c] = fg * fp
+  let hg[$&c] = rg
+  let hp[$&c] = rp
+  let hsc[$&c] = sc
+  let hsd[$&c] = sd
   let e = e + 1
 end
 echo DONE

@@ -19,8 +19,9 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "runs"
 QUICK = 50e-12  # s, slew of the edges that only lead up to a measurement
 NSWEEP = 24  # coarse sweep points
-NGUIDE = 8  # points of a guided sweep
-GSHARE = 0.1  # a guided sweep reaches this share of the window beyond its guesses
+NGUIDE = 5  # points of a guided sweep
+GSHARE = 0.1  # a guided sweep reaches this share of the window beyond extrapolated guesses
+GNEAR = 0.015  # and this share beyond near guesses: given (a table's bilinear value) or a parallelogram of neighbours
 CAP = 40  # bisection trials per definition
 TOL_ABS_PS, TOL_REL = 0.2, 1e-3
 TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the reference delay
@@ -104,7 +105,7 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
     """({(i, j): entry dict}, cpu s, deck path) of one constraint deck over a list of entries.
 
     guides: per entry (guide, goal guess, pushout guess) in s; guide 0 sweeps the whole window, 1 sweeps around the
-    guesses, 2 around the results of the previous entries of the same row in this deck (search.guesses).
+    guesses, 2 around the results of the entries of this deck that neighbour it in the table (search.guesses).
     """
     if arc.kind not in ("setup", "hold"):
         raise UgrolError(f"{cell.name} {arc.timing_type}: the constraint deck takes setup and hold arcs only")
@@ -128,10 +129,12 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         # compose reads "a -b" as a - b: guesses may be negative, so each goes in parentheses
         "entry_guide": _series(g[0] for g in guides), "entry_gg": _series((g[1] for g in guides), "({:.10g})"),
         "entry_gp": _series((g[2] for g in guides), "({:.10g})"), "nguide": NGUIDE, "gshare": GSHARE,
+        "gnear": GNEAR,
     }
     criteria = search.Criteria(vth=vth, sense=1 if capture else -1, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
-                               tolabs=TOL_ABS_PS, tolrel=TOL_REL, nsweep=NSWEEP, cap=CAP, nguide=NGUIDE, gshare=GSHARE)
-    plan = [(e[0], e[1], e[3], *g) for e, g in zip(entries, guides)]
+                               tolabs=TOL_ABS_PS, tolrel=TOL_REL, nsweep=NSWEEP, cap=CAP, nguide=NGUIDE, gshare=GSHARE,
+                               gnear=GNEAR)
+    plan = [(e[0], e[1], e[2], e[3], *g) for e, g in zip(entries, guides)]
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
     try:
         found = search.check_table(text, criteria, shape, plan)
@@ -173,7 +176,7 @@ class _Table:
         else:
             guides = [(2, 0.0, 0.0)] * len(todo)
         if todo == self.grid_points():
-            # the whole grid, row by row, so that guide 2 follows each row
+            # the whole grid, row by row, so that guide 2 finds each entry's neighbours above and to its left
             places = [(i, j) for i in range(len(self.index_1)) for j in range(len(self.index_2))]
         else:
             places = [(0, k) for k in range(len(todo))]
@@ -243,16 +246,17 @@ class _Table:
         return {"index_1": self.index_1, "index_2": self.index_2, "points": records, "worst": worst}
 
 
-def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None, refine=False):
+def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None, refine=False, guides=None):
     """One constraint table by the deck's sweeps and bisections; returns the job's result dict (SI).
 
     With entries, [(i, j, related_pin_transition, constrained_pin_transition, phases)], only those are searched
-    (one deck) and returned as they are. Otherwise the table's starting index (grid["tables"], else
+    (one deck, each guided as guides says: see _search) and returned as they are. Otherwise the table's starting index (grid["tables"], else
     grid["constraint"]) is searched; with refine, or where proof 2 misses, it is refined; proof 2 then judges it.
     A definition whose table misses proof 2 after refinement is marked left out.
     """
     if entries is not None:
-        found, cpu, deck = _search(kit, cell, corner, arc, edge, work, grids.table_name(arc, edge), entries, timescale)
+        found, cpu, deck = _search(kit, cell, corner, arc, edge, work, grids.table_name(arc, edge), entries, timescale,
+                                   guides)
         return {"kind": "constraint", "cell": cell.name, "corner": corner.name, "pin": arc.pin,
                 "related_pin": arc.related_pin, "timing_type": arc.timing_type, "edge": edge, "load": light_load(kit, cell),
                 "timescale_s": timescale["delay_s"], "phases": PHASES, "cpu_s": cpu, "deck": deck,
@@ -539,7 +543,7 @@ def write_manifest(folder, kit, chosen, corners, jobs, refine=False):
         "python": platform.python_version(), "kit_files": files,
         "cells": [cell.name for cell in chosen], "corners": [corner.name for corner in corners],
         "kit_grid": {cell.name: grids.kit_grid(kit, cell) for cell in chosen},
-        "search": {"nsweep": NSWEEP, "cap": CAP, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "quick_s": QUICK,
+        "search": {"nsweep": NSWEEP, "nguide": NGUIDE, "gshare": GSHARE, "gnear": GNEAR, "cap": CAP, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "quick_s": QUICK,
                    "tmax_share": TMAX_SHARE, "delay_tmax_share": DELAY_TMAX_SHARE, "violation_delay_degrade_pct": DEGRADE_PCT, "options": ngspice.OPTIONS,
                    "phases": PHASES, "doublings": DOUBLINGS, "kper": KPER, "settle_share": SETTLE_SHARE,
                    "settle_doublings": SETTLE_DOUBLINGS, "cap_windows": CAP_WINDOWS},

@@ -95,8 +95,9 @@ class Criteria:
     tolrel: float = 1e-3
     nsweep: int = 24
     cap: int = 40  # bisection trials per definition, a count
-    nguide: int = 8  # points of a guided sweep
-    gshare: float = 0.1  # a guided sweep's reach beyond the guesses, in windows
+    nguide: int = 5  # points of a guided sweep
+    gshare: float = 0.1  # a guided sweep's reach beyond extrapolated guesses, in windows
+    gnear: float = 0.015  # its reach beyond near guesses (given, or a parallelogram of found neighbours), in windows
 
 
 def parse(text):
@@ -214,16 +215,17 @@ def _sweep_text(sweep):
 
 
 def guided_window(guess, w, criteria):
-    """(lo, step) in ps of a guided sweep around guess = (goal, pushout) in ps, w the entry's window."""
-    goal, pushout = guess
-    half = abs(pushout - goal) / 2 + criteria.gshare * w
+    """(lo, step) in ps of a guided sweep around guess = (goal, pushout, near) in ps, w the entry's window; a near
+    guess reaches gnear of the window beyond the guesses, an extrapolated one gshare."""
+    goal, pushout, near = guess
+    half = abs(pushout - goal) / 2 + (criteria.gnear if near else criteria.gshare) * w
     return (goal + pushout) / 2 - half, 2 * half / (criteria.nguide - 1)
 
 
 def check_entry(log, i, j, criteria, guess=None):
     """The search of one table entry, rebuilt from its lines. Returns a dict of results in ps; fails loudly.
 
-    guess: (goal, pushout) in ps when the deck was to guide this entry's sweep, else None."""
+    guess: (goal, pushout, near) in ps when the deck was to guide this entry's sweep, else None."""
     where = f"entry ({i}, {j})"
     trials = [t for t in log.trials if (t.i, t.j) == (i, j)]
     if not trials:
@@ -337,28 +339,36 @@ def check_entry(log, i, j, criteria, guess=None):
 
 
 def guesses(plan, log):
-    """{(i, j): (goal, pushout) in ps or None}: what the deck was to guide each entry's sweep with.
+    """{(i, j): (goal, pushout, near) in ps, or None}: what the deck was to guide each entry's sweep with.
 
-    plan: [(i, j, constrained_pin_transition in s, guide, goal guess in s, pushout guess in s)] in deck order. Guide
-    1 gives the guesses; guide 2 takes them from the previous entries of the same row i, extrapolated along the
-    constrained_pin_transition when the two before it are in that row."""
-    found, rows = {}, []
-    for i, j, sd, guide, goal, pushout in plan:
+    plan: [(i, j, related_pin_transition in s, constrained_pin_transition in s, guide, goal guess in s, pushout guess
+    in s)] in deck order. Guide 1 gives the guesses (near). Guide 2 takes them from the entries before it in the deck
+    that neighbour it in the table, each found for both definitions: with (i, j - 1), (i - 1, j) and (i - 1, j - 1)
+    found, their parallelogram (near); else (i, j - 1), extrapolated along the constrained_pin_transition through
+    (i, j - 2) when that is found; else (i - 1, j), extrapolated along the related_pin_transition through (i - 2, j)
+    when that is found; else none."""
+    found, known = {}, {}
+    for i, j, sc, sd, guide, goal, pushout in plan:
         guess = None
         if guide == 1:
-            guess = (goal * 1e12, pushout * 1e12)
-        elif guide == 2 and rows and rows[-1][0] == i:
-            _, sd1, g1, p1 = rows[-1]
-            guess = (g1, p1) if None not in (g1, p1) else None
-            if guess and len(rows) > 1 and rows[-2][0] == i and rows[-2][1] != sd1 and None not in rows[-2]:
-                _, sd2, g2, p2 = rows[-2]
-                share = (sd - sd1) / (sd1 - sd2)
-                guess = (g1 + (g1 - g2) * share, p1 + (p1 - p2) * share)
-        elif guide not in (0, 1, 2):
+            guess = (goal * 1e12, pushout * 1e12, True)
+        elif guide == 2:
+            left, up, diagonal = known.get((i, j - 1)), known.get((i - 1, j)), known.get((i - 1, j - 1))
+            if left and up and diagonal:
+                guess = tuple(left[k] + up[k] - diagonal[k] for k in (2, 3)) + (True,)
+            elif left or up:
+                one, two, axis = (left, known.get((i, j - 2)), 1) if left else (up, known.get((i - 2, j)), 0)
+                at = (sc, sd)[axis]
+                guess = (one[2], one[3], False)
+                if two and one[axis] != two[axis]:
+                    share = (at - one[axis]) / (one[axis] - two[axis])
+                    guess = tuple(one[k] + (one[k] - two[k]) * share for k in (2, 3)) + (False,)
+        elif guide != 0:
             raise UgrolError(f"entry ({i}, {j}): guide {guide} is not 0, 1 or 2")
         found[i, j] = guess
         results = (log.results.get((i, j, "goal")), log.results.get((i, j, "pushout")))
-        rows.append((i, sd, *results))
+        if None not in results:
+            known[i, j] = (sc, sd, *results)
     return found
 
 
