@@ -12,8 +12,10 @@ import pytest
 from ugrol import netlist
 
 CASES = Path(__file__).parent / "cases"
-# ngbehavior=hsa for the kit's device models; ng_nomodcheck skips ngspice's model parameter check
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# ngbehavior=hsa for the kit's device models; ng_nomodcheck skips ngspice's model parameter check; one thread a run
+# (ngspice's own num_threads: without it each run starts two OpenMP threads, and runs side by side on two cores
+# wait on each other's threads)
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 _MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 
