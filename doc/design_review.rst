@@ -196,7 +196,7 @@ report.
        a second in the last cell at 0.65 and 0.35 (``grids.proof_points``), so no point lies on a
        refinement centre. Every constraint job runs it on its own table.
      - ``tests/test_refine.py::test_proof_points_lie_off_the_grid_and_off_the_centres``. Proof 2 of
-       run r6 on the 7 x 7 tables at all three sample corners (worst error per table in each sample's
+       run r9 on the 7 x 7 tables at all three sample corners (worst error per table in each sample's
        ``proofs.json`` and in ``doc/anchors.md``).
    * - C2
      - Below 1.80 V no table is refined or checked between points, and a miss at a floor never
@@ -211,7 +211,7 @@ report.
        ``cells.INDEX`` (band 1v80 from run r5) and scaled by the slew ratio below 1.80 V. The floor
        search is not built.
      - ``tests/test_refine.py`` (a proof 2 miss starts refinement, a table that still misses is left
-       out) and ``tests/test_proofs.py`` (a left-out table must stand on the pending list). Run r6 at
+       out) and ``tests/test_proofs.py`` (a left-out table must stand on the pending list). Run r9 at
        tt_025C_0v90. The floor waits in ``open:sweep:supply``.
    * - C3
      - The speed target is below the plan's own cost floor, and the sweep is larger than stated.
@@ -219,10 +219,14 @@ report.
        target. 1.80 V to 1.00 V alone is 63 corners, and at the real cost the sweep needs over 60
        two-core sessions.
      - low
-     - In part. One lever is built: a guided sweep of 8 points around a guess (the table's bilinear
-       value, or the row's previous entries), widened to the full 24 points when it does not show
-       exactly one change. Run r6 averaged 31 trials an entry at both anchors (168 of 196 grid
-       entries guided, 4 widened), against 41 to 50 in run r2. The benchmark command is not built.
+     - In part. One lever is built: a guided sweep of 5 points around a guess, widened to the full
+       24 points when it does not show exactly one change. The guess is the table's bilinear value,
+       or in a table's own deck the parallelogram of the found neighbours (left, upper, upper-left),
+       else the row's or column's previous entries extrapolated; near guesses (bilinear,
+       parallelogram) reach 0.015 of the window beyond them, extrapolated ones 0.1. At both anchors
+       run r9 averaged 23.3 trials a grid entry (384 of 392 guided, 4 widened) and 21.6 a proof 2
+       point, against 30.9 and 27.7 in run r6 (8 points, the row's previous entries, 0.1 of the
+       window) and 41 to 50 in run r2. The benchmark command is not built.
      - ``tests/test_guided.py`` on a recorded deck log. The benchmark waits in
        ``signoff/pending`` as ``open:budget:benchmark``.
    * - C4
@@ -326,5 +330,5 @@ report.
        both anchors, and stores the pair with the least predicted proof 2 error. The pair is made by
        the rule's own steps (split a cell, both axes gain its midpoint, seven points an axis), but
        the path to it is not checked to split only cells whose centre missed.
-     - Run r6 on that index: proof 2 passes on all eight tables at both anchors. The predicted worst
+     - Runs r6 and r9 on that index: proof 2 passes on all eight tables at both anchors. The predicted worst
        error per table is written beside it in ``cells.INDEX``.

@@ -163,8 +163,8 @@ class _Table:
 
     def search(self, points, label, purpose, guide_index=None):
         """Search the points not searched yet in one deck, each around the bilinear values of the table on
-        guide_index (the current index by default); before any table exists the deck guides each point from its
-        row's previous points."""
+        guide_index (the current index by default); before any table exists the deck guides each point from the
+        points before it that neighbour it in the table."""
         todo = list(dict.fromkeys((x, y) for x, y in points if _key(x, y) not in self.known))
         if not todo:
             return
@@ -250,8 +250,8 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
     """One constraint table by the deck's sweeps and bisections; returns the job's result dict (SI).
 
     With entries, [(i, j, related_pin_transition, constrained_pin_transition, phases)], only those are searched
-    (one deck, each guided as guides says: see _search) and returned as they are. Otherwise the table's starting index (grid["tables"], else
-    grid["constraint"]) is searched; with refine, or where proof 2 misses, it is refined; proof 2 then judges it.
+    (one deck, each guided as guides says: see _search) and returned as they are. Otherwise the table's starting
+    index (grid["tables"], else grid["constraint"]) is searched; with refine, or where proof 2 misses, it is refined; proof 2 then judges it.
     A definition whose table misses proof 2 after refinement is marked left out.
     """
     if entries is not None:

@@ -16,8 +16,9 @@ Line grammar (times in ps relative to the related pin's measured threshold cross
     FAILED i j PHASE words
     DONE
 v0 is the output's level as the clock edge starts; it must lie opposite the captured value.
-A guided entry sweeps nguide points over its two guessed values plus gshare x w either side (GUIDE); when that
-sweep lacks exactly one change for a definition, the full sweep follows it (WIDEN) and gives the brackets.
+A guided entry sweeps nguide points over its two guessed values plus gnear x w (a near guess: given, or the
+parallelogram of found neighbours) or gshare x w (an extrapolated guess) either side (GUIDE); when that sweep
+lacks exactly one change for a definition, the full sweep follows it (WIDEN) and gives the brackets.
 """
 
 import math

@@ -51,14 +51,23 @@ at the fast end, so `ugrol index` does not store the refined index itself. It fi
 every point that the run searched at each corner, scores every index pair the same splitting can reach from
 the kit's 3 x 3 by the proof 2 error the fits predict, and stores the best pair. Refinement cost 548 to 727
 CPU-s a table at the anchors (run r5, beside 77 to 118 CPU-s for the 3 x 3 grid and 219 to 292 CPU-s for
-proof 2), and the stored 7 x 7 index then costs 317 to 474 CPU-s a table and 242 to 329 CPU-s for proof 2
-(run r6).
+proof 2), and the stored 7 x 7 index then costs 213 to 342 CPU-s a table and 173 to 232 CPU-s for proof 2
+(run r9).
 
 Proof 2 runs inside every constraint job. One point in every grid cell at 0.35 and 0.65 of its two intervals,
 and a second in the last cell at 0.65 and 0.35, are searched afresh in the job's own deck, and each must agree
 with the table's bilinear value within 5 % or 2 ps. Where a table misses, the job refines it and tries proof 2
 again at the new points; a table that still misses is left out of the written library and must stand on
 signoff/pending as `open:table:CELL/CORNER/TIMING_TYPE/TABLE` (`open:table_pushout:...` for the pushout library).
+
+Most entries start from a guess of their two values and sweep five points around it before the bisections;
+a sweep that does not show exactly one change from fail to pass for each definition is followed by the full
+24-point sweep. In a table's own deck each entry is guided by the entries already found beside it: the
+parallelogram of its left, upper and upper-left neighbours, else its row's or its column's previous entries
+extrapolated. At the other points (centres, proof 2) the guess is the table's bilinear value. A parallelogram
+or bilinear guess is swept 0.015 of the entry's window beyond it, an extrapolated one 0.1. At both anchors run
+r9 took 23.3 trials a grid entry (4 of 392 widened) and 21.6 a proof 2 point, against 30.9 and 27.7 in run r6
+with the earlier rule (eight points, the row's previous entries only, 0.1 of the window for every guess).
 
 `ugrol verify --run R` runs proof 1 (every written entry re-simulated just inside and just outside), judges proof 2
 against the written Liberty, runs proof 4 (two-flop paths timed by OpenSTA against ngspice, within 10 %) and writes

@@ -1,13 +1,13 @@
 # Committed Liberty samples
 
-Each Liberty file here is copied unchanged from `runs/r6/lib/`, written by run r6 of ugrol at commit fbd84ce
-(`runs/r6/manifest.json` records the commit, the kit files and their sha256, ngspice-45, the kit's grid and
-the search settings). Each `proofs.json` is `runs/r6/proofs/CORNER.json`, the short report that
-`ugrol verify` (source of commit 7515db2) wrote for that corner (proof 1 per library, proof 2 per table, proof 4 per path, and the
-tables left out).
+Each Liberty file here is copied unchanged from `runs/r9/lib/`, written by run r9 of ugrol at commit 252c0c9
+(`runs/r9/manifest.json` records the commit, the kit files and their sha256, ngspice-45, the kit's grid and
+the search settings). Each `proofs.json` is `runs/r9/proofs/CORNER.json`, the short report that
+`ugrol verify` (same commit) wrote for that corner (proof 1 per library, proof 2 per table, proof 4 per path, and
+the tables left out).
 
-    .venv/bin/ugrol characterise --run r6 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 8
-    .venv/bin/ugrol verify --run r6 -j 6
+    .venv/bin/ugrol characterise --run r9 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 6
+    .venv/bin/ugrol verify --run r9 -j 6
 
 | file | corner | definition |
 |---|---|---|
@@ -26,8 +26,8 @@ sky130_fd_sc_hd__inv_2 chain's slew at 0.90 V to its slew at 1.80 V, so the tabl
 
 At both anchors all four tables of each library are written and pass proofs 1, 2 and 4. At tt_025C_0v90
 only hold_rising fall_constraint of the main library passes proof 2; the other seven tables are left out and
-stand on `signoff/pending` with their errors. A refinement from the kit's grid at that corner (run r7) missed
-as well. Near zero crossings the tables at 0.90 V change by tens of ns over the grid, and the 2 ps floor of
+stand on `signoff/pending` with their errors (the same tables as in the earlier run r6 on the same index). A
+refinement from the kit's grid at that corner (run r7) missed as well. Near zero crossings the tables at 0.90 V change by tens of ns over the grid, and the 2 ps floor of
 proof 2 does not scale with that.
 
 doc/anchors.md compares every constraint entry at the two 1.80 V corners with the kit, which ships no
