@@ -88,6 +88,59 @@ def test_a_table_that_misses_at_seven_points_is_left_out(monkeypatch):
     assert worst["error_s"] > worst["limit_s"] and not worst["ok"]
 
 
+def job_alone(monkeypatch, shift_ps):
+    """A table whose pushout misses proof 2 at every count (a step too steep for any grid) and whose goal is a
+    plane; a goal search guided by the goal values alone lands shift_ps above the plane (search noise)."""
+    steep = lambda x, y: 400 * PS * math.exp(-x / (5 * PS))  # noqa: E731
+    calls = []
+
+    def run(kit, cell, corner, arc, edge, work, name, entries, timescale, guides=None):
+        calls.append(name)
+        guides = guides or [(0, 0.0, 0.0)] * len(entries)
+        found = {}
+        for (i, j, x, y, _), (guide, goal, pushout) in zip(entries, guides):
+            alone = guide == 1 and goal == pushout
+            found[i, j] = {"goal_ps": (PLANE(x, y) + alone * shift_ps * PS) / PS,
+                           "pushout_ps": (PLANE(x, y) + 10 * PS + steep(x, y)) / PS}
+        return found, 1.0, f"{name}.sp"
+
+    monkeypatch.setattr(characterise, "_search", run)
+    monkeypatch.setattr(characterise, "light_load", lambda kit, cell: 0.5e-15)
+    cell = type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})()
+    grid = {"tables": {"D_hold_rising_fall": (INDEX, INDEX, "test")}}
+    corner = type("Corner", (), {"name": "tt_025C_1v80"})()
+    found = characterise.constraint_job(None, cell, corner, Arc(), "fall", "work", grid, {"delay_s": 300 * PS},
+                                        refine=True)
+    return found, calls
+
+
+def test_a_kept_table_is_judged_by_the_search_its_own_library_reproduces(monkeypatch):
+    # the plane passes with both guides; guided by its own values alone it lands 1.5 ps off, inside 2 ps
+    found, calls = job_alone(monkeypatch, 1.5)
+    assert found["left_out"] == {"goal": False, "pushout": True}
+    assert calls[-1].endswith("_goal")
+    alone = found["proof2_alone"]
+    assert alone["definition"] == "goal" and alone["worst_guided_by_both"]["error_s"] < 1e-15
+    assert found["proof2"]["worst"]["goal"]["error_s"] == pytest.approx(1.5 * PS)
+    assert all(p["goal"]["error_s"] == pytest.approx(1.5 * PS) for p in found["proof2"]["points"])
+
+
+def test_a_kept_table_that_misses_alone_is_left_out(monkeypatch):
+    # 2.5 ps off the plane where the limit is 2 ps (the values lie near -30 ps, 5 % of them is 1.5 ps)
+    found, _ = job_alone(monkeypatch, 2.5)
+    assert found["left_out"] == {"goal": True, "pushout": True}
+    assert not found["proof2"]["worst"]["goal"]["ok"]
+    assert found["proof2"]["worst"]["goal"]["error_s"] == pytest.approx(2.5 * PS)
+
+
+def test_no_search_alone_when_both_tables_are_kept_or_both_left_out(monkeypatch):
+    found, calls = job(monkeypatch, PLANE, INDEX, refine=True)
+    assert found["proof2_alone"] is None and not any(name.endswith(("_goal", "_pushout")) for name, _ in calls)
+    steep = lambda x, y: -30 * PS - 400 * PS * math.exp(-x / (5 * PS))  # noqa: E731
+    found, calls = job(monkeypatch, steep, INDEX, refine=True)
+    assert found["proof2_alone"] is None and found["left_out"] == {"goal": True, "pushout": True}
+
+
 # ---- the points
 
 def test_proof_points_lie_off_the_grid_and_off_the_centres():

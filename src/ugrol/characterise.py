@@ -233,6 +233,24 @@ class _Table:
             self.index_1, self.index_2 = grown
             self.search(self.grid_points(), f"grid{len(rounds)}", "refinement", before)
 
+    def proof2_alone(self, definition, round_):
+        """Proof 2 of one definition's table searched afresh with both guesses taken from that table alone, as a
+        written library whose sibling table is left out guides it (verify.fresh_proof2): [record] in the order of
+        grids.proof_points. Never served from the searches already made."""
+        points = grids.proof_points(self.index_1, self.index_2)
+        table = {"index_1": self.index_1, "index_2": self.index_2, "values": self.values(definition)}
+        entries = [(0, k, x, y, dict(PHASES)) for k, (_, _, x, y) in enumerate(points)]
+        guides = [(1, liberty.bilinear(table, x, y), liberty.bilinear(table, x, y)) for _, _, x, y in points]
+        found, cpu, deck = _search(*self.args, f"{self.name}_proof{round_}_{definition}", entries, self.timescale, guides)
+        self.decks.append({"deck": deck, "purpose": "proof 2", "points": len(points), "cpu_s": cpu})
+        records = []
+        for k, (_, _, x, y) in enumerate(points):
+            direct = found[0, k][definition + "_ps"] * 1e-12
+            written = liberty.bilinear(table, x, y)
+            error, limit, ok = grids.judge(direct, written, grids.PROOF_REL, grids.PROOF_ABS)
+            records.append({"direct_s": direct, "table_s": written, "error_s": error, "limit_s": limit, "ok": ok})
+        return records
+
     def proof2(self, round_):
         """Proof 2: fresh searches at the fixed points between grid points against the bilinear value."""
         points = grids.proof_points(self.index_1, self.index_2)
@@ -273,6 +291,21 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
     if not all(proofs[-1]["worst"][d]["ok"] for d in DEFINITIONS) and not refine:
         table.refine(rounds)
         proofs.append(table.proof2(1))
+    proof, alone = proofs[-1], None
+    left = {definition: not proof["worst"][definition]["ok"] for definition in DEFINITIONS}
+    if sum(left.values()) == 1:
+        # One definition's table is left out. The written one's proof 2 of record is then the search that its own
+        # library reproduces, guided by its values alone (as verify.fresh_proof2 guides it); the search guided by both
+        # tables is kept beside it. Where the two differ, they differ within the search tolerance.
+        kept = next(definition for definition in DEFINITIONS if not left[definition])
+        records = table.proof2_alone(kept, len(proofs))
+        points = [dict(point) | {kept: record} for point, record in zip(proof["points"], records)]
+        top = max(points, key=lambda point: point[kept]["error_s"] / point[kept]["limit_s"])
+        worst = {"related_s": top["related_s"], "constrained_s": top["constrained_s"], **top[kept],
+                 "ok": all(point[kept]["ok"] for point in points)}
+        alone = {"definition": kept, "worst_guided_by_both": proof["worst"][kept], "worst": worst}
+        proof = proof | {"points": points, "worst": proof["worst"] | {kept: worst}}
+        left[kept] = not worst["ok"]
     index_1, index_2 = table.index_1, table.index_2
     entries_json = {f"{i},{j}": table.known[_key(x, y)] for i, x in enumerate(index_1) for j, y in enumerate(index_2)}
     states = {"-": {"tables": {definition: table.values(definition) for definition in DEFINITIONS}, "entries": entries_json}}
@@ -284,9 +317,9 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
         "start": {"index_1": list(start[0]), "index_2": list(start[1]), "source": source}, "load": light_load(kit, cell),
         "criteria": {"nsweep": NSWEEP, "cap": CAP, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "pushk": 1 + DEGRADE_PCT / 100},
         "timescale_s": timescale["delay_s"], "phases": PHASES, "cpu_s": sum(cpu.values()), "cpu_by_purpose_s": cpu,
-        "decks": table.decks, "refinement": rounds, "refined": bool(rounds), "proof2": proofs[-1],
-        "proof2_before_refinement": proofs[0] if len(proofs) > 1 else None,
-        "left_out": {definition: not proofs[-1]["worst"][definition]["ok"] for definition in DEFINITIONS},
+        "decks": table.decks, "refinement": rounds, "refined": bool(rounds), "proof2": proof,
+        "proof2_before_refinement": proofs[0] if len(proofs) > 1 else None, "proof2_alone": alone,
+        "left_out": left,
         "states": states, "worst": {definition: _worst_table(states, definition, len(index_1), len(index_2))
                                     for definition in DEFINITIONS},
     }
