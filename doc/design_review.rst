@@ -196,7 +196,7 @@ report.
        a second in the last cell at 0.65 and 0.35 (``grids.proof_points``), so no point lies on a
        refinement centre. Every constraint job runs it on its own table.
      - ``tests/test_refine.py::test_proof_points_lie_off_the_grid_and_off_the_centres``. Proof 2 of
-       run r9 on the 7 x 7 tables at all three sample corners (worst error per table in each sample's
+       run r10 on the 7 x 7 tables at all three sample corners (worst error per table in each sample's
        ``proofs.json`` and in ``doc/anchors.md``).
    * - C2
      - Below 1.80 V no table is refined or checked between points, and a miss at a floor never
@@ -211,7 +211,7 @@ report.
        ``cells.INDEX`` (band 1v80 from run r5) and scaled by the slew ratio below 1.80 V. The floor
        search is not built.
      - ``tests/test_refine.py`` (a proof 2 miss starts refinement, a table that still misses is left
-       out) and ``tests/test_proofs.py`` (a left-out table must stand on the pending list). Run r9 at
+       out) and ``tests/test_proofs.py`` (a left-out table must stand on the pending list). Run r10 at
        tt_025C_0v90. The floor waits in ``open:sweep:supply``.
    * - C3
      - The speed target is below the plan's own cost floor, and the sweep is larger than stated.
@@ -330,5 +330,23 @@ report.
        both anchors, and stores the pair with the least predicted proof 2 error. The pair is made by
        the rule's own steps (split a cell, both axes gain its midpoint, seven points an axis), but
        the path to it is not checked to split only cells whose centre missed.
-     - Runs r6 and r9 on that index: proof 2 passes on all eight tables at both anchors. The predicted worst
+     - Runs r6, r9 and r10 on that index: proof 2 passes on all eight tables at both anchors. The predicted worst
        error per table is written beside it in ``cells.INDEX``.
+   * - S7
+     - Two searches of one proof 2 point can give verdicts either side of the limit.
+     - A search's value lies within its tolerance, max(0.2 ps, 0.1 % of the reference delay), of the
+       boundary, so a measured error carries up to that much of the search itself. At tt_025C_0v90
+       the tolerance is 6.9 ps. There, hold_rising fall_constraint of the goal library at
+       (8273.1 ps, 4109.2 ps) gave 62.21 ps against 66.37 ps, guided by both tables (run r9). The
+       same point, guided by the written goal table alone, gave 69.04 ps against 66.03 ps (the
+       fresh proof 2 of CI on commit 37769d2). The pushout table was left out, so each point's
+       narrow window missed the pushout boundary and widened to the full sweep.
+     - high
+     - In part. Where one definition's table is left out, the kept one is judged by the search that
+       its written library reproduces: guided by its own values alone, as the fresh proof 2 guides
+       it (``characterise._Table.proof2_alone``). A miss there leaves it out too. Run r10 leaves the
+       table out, so tt_025C_0v90 writes no constraint table. Where both tables are kept, CI's
+       rebuild repeats the same decks and the same values. An error within one tolerance of the
+       limit is still judged by the one search that was made.
+     - ``tests/test_refine.py::test_a_kept_table_is_judged_by_the_search_its_own_library_reproduces``
+       and ``test_a_kept_table_that_misses_alone_is_left_out``; run r10 at tt_025C_0v90.

@@ -59,6 +59,8 @@ and a second in the last cell at 0.65 and 0.35, are searched afresh in the job's
 with the table's bilinear value within 5 % or 2 ps. Where a table misses, the job refines it and tries proof 2
 again at the new points; a table that still misses is left out of the written library and must stand on
 signoff/pending as `open:table:CELL/CORNER/TIMING_TYPE/TABLE` (`open:table_pushout:...` for the pushout library).
+Where one definition's table is left out, the other's proof 2 of record is a second search of the points guided
+by its own values alone, as its written library reproduces it (`ugrol proof2`); a miss there leaves it out too.
 
 Most entries start from a guess of their two values and sweep five points around it before the bisections;
 a sweep that does not show exactly one change from fail to pass for each definition is followed by the full

@@ -18,7 +18,7 @@ coarse sweep and both bisections); floor is ceil(log2(sweep step / tolerance)) +
 
 ## tt_025C_0v90
 
-Run `r9` (commit 252c0c97e033; ngspice-45; command `.venv/bin/ugrol characterise --run r9 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 6`).
+Run `r10` (commit 72685eaf1999; ngspice-45; command `.venv/bin/ugrol characterise --run r10 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 8`).
 
 The kit ships no Liberty at tt_025C_0v90, so these entries have no kit value to compare with.
 
@@ -80,7 +80,7 @@ Timescale of sky130_fd_sc_hd__dfxtp_1: relaxed CLK to Q 6679.6 ps (Q rising) and
 | 3.642e+04 | 2.428e+04 | -1964.78 | -0.03 | n/a | n/a | n/a | 52433.5 | 26379.7 | +99 % | 7 / 6 / 20 | 6 + 5 + 2 |
 | 3.642e+04 | 3.642e+04 | -10188.30 | -7896.31 | n/a | n/a | n/a | 50198.0 | 26379.6 | +90 % | 7 / 9 / 23 | 7 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. Proof 2, goal: worst 62.21 ps against 66.37 ps at (8273 ps, 4109 ps), pass. Proof 2, pushout: worst 18.81 ps against 2.66 ps at (1.426e+04 ps, 1.013e+04 ps), miss: left out of the library. CPU: grid 273 s, refinement 0 s, proof 2 179 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. Proof 2, goal: worst 69.04 ps against 66.03 ps at (8273 ps, 4109 ps), miss: left out of the library. Proof 2, pushout: worst 18.81 ps against 2.66 ps at (1.426e+04 ps, 1.013e+04 ps), miss: left out of the library. CPU: grid 290 s, refinement 0 s, proof 2 602 s over 3 decks.
 
 ### sky130_fd_sc_hd__dfxtp_1 D hold_rising rise_constraint (related_pin CLK)
 
@@ -136,7 +136,7 @@ Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and
 | 3.642e+04 | 2.428e+04 | 633.58 | 1563.28 | n/a | n/a | n/a | 52310.2 | 26336.7 | +99 % | 6 / 6 / 19 | 6 + 5 + 2 |
 | 3.642e+04 | 3.642e+04 | -4338.38 | -3190.01 | n/a | n/a | n/a | 51851.4 | 26336.8 | +97 % | 6 / 7 / 20 | 6 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. Proof 2, goal: worst 27.40 ps against 16.20 ps at (8273 ps, 5150 ps), miss: left out of the library. Proof 2, pushout: worst 41.19 ps against 40.17 ps at (3.429e+04 ps, 2.853e+04 ps), miss: left out of the library. CPU: grid 253 s, refinement 0 s, proof 2 177 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. Proof 2, goal: worst 27.40 ps against 16.20 ps at (8273 ps, 5150 ps), miss: left out of the library. Proof 2, pushout: worst 41.19 ps against 40.17 ps at (3.429e+04 ps, 2.853e+04 ps), miss: left out of the library. CPU: grid 295 s, refinement 0 s, proof 2 186 s over 2 decks.
 
 ### sky130_fd_sc_hd__dfxtp_1 D setup_rising fall_constraint (related_pin CLK)
 
@@ -192,7 +192,7 @@ Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and
 | 3.642e+04 | 2.428e+04 | 2935.23 | 3465.27 | n/a | n/a | n/a | 52479.1 | 26337.2 | +99 % | 8 / 6 / 21 | 6 + 5 + 2 |
 | 3.642e+04 | 3.642e+04 | 11095.50 | 11598.30 | n/a | n/a | n/a | 52057.3 | 26337.7 | +98 % | 6 / 6 / 19 | 6 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. Proof 2, goal: worst 49.82 ps against 29.00 ps at (1.426e+04 ps, 4109 ps), miss: left out of the library. Proof 2, pushout: worst 31.72 ps against 2.00 ps at (2.033e+04 ps, 8645 ps), miss: left out of the library. CPU: grid 224 s, refinement 0 s, proof 2 161 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. Proof 2, goal: worst 49.82 ps against 29.00 ps at (1.426e+04 ps, 4109 ps), miss: left out of the library. Proof 2, pushout: worst 31.72 ps against 2.00 ps at (2.033e+04 ps, 8645 ps), miss: left out of the library. CPU: grid 246 s, refinement 0 s, proof 2 158 s over 2 decks.
 
 ### sky130_fd_sc_hd__dfxtp_1 D setup_rising rise_constraint (related_pin CLK)
 
@@ -248,11 +248,11 @@ Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and
 | 3.642e+04 | 2.428e+04 | 931.97 | 1354.28 | n/a | n/a | n/a | 51734.3 | 26375.7 | +96 % | 7 / 6 / 20 | 6 + 5 + 2 |
 | 3.642e+04 | 3.642e+04 | 6286.26 | 6778.83 | n/a | n/a | n/a | 52520.4 | 26372.8 | +99 % | 7 / 6 / 20 | 6 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. Proof 2, goal: worst 9.44 ps against 2.24 ps at (4258 ps, 2176 ps), miss: left out of the library. Proof 2, pushout: worst 56.19 ps against 37.93 ps at (8273 ps, 5150 ps), miss: left out of the library. CPU: grid 212 s, refinement 0 s, proof 2 146 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. Proof 2, goal: worst 9.44 ps against 2.24 ps at (4258 ps, 2176 ps), miss: left out of the library. Proof 2, pushout: worst 56.19 ps against 37.93 ps at (8273 ps, 5150 ps), miss: left out of the library. CPU: grid 223 s, refinement 0 s, proof 2 156 s over 2 decks.
 
 ## tt_025C_1v80
 
-Run `r9` (commit 252c0c97e033; ngspice-45; command `.venv/bin/ugrol characterise --run r9 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 6`).
+Run `r10` (commit 72685eaf1999; ngspice-45; command `.venv/bin/ugrol characterise --run r10 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 8`).
 
 Median error against the kit over 36 constraint entries: goal (main library) 18.5 %, pushout (sibling library) 11.2 %. The locked goal kit_median_error_tt_025C_1v80_constraints_pct is at most 25 on the main library; signoff computes its own figure from the committed samples.
 
@@ -314,7 +314,7 @@ Timescale of sky130_fd_sc_hd__dfxtp_1: relaxed CLK to Q 286.0 ps (Q rising) and 
 | 1500 | 1000 | -281.91 | -234.25 | n/a | n/a | n/a | 878.3 | 494.0 | +78 % | 8 / 7 / 22 | 7 + 5 + 2 |
 | 1500 | 1500 | -421.89 | -365.08 | -334.91 | 26.0 % | 9.0 % | 804.4 | 494.0 | +63 % | 7 / 8 / 22 | 7 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 2.40 ps against 3.24 ps at (340.8 ps, 169.2 ps), pass. Proof 2, pushout: worst 1.11 ps against 2.00 ps at (1175 ps, 334.6 ps), pass. CPU: grid 342 s, refinement 0 s, proof 2 232 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 2.40 ps against 3.24 ps at (340.8 ps, 169.2 ps), pass. Proof 2, pushout: worst 1.11 ps against 2.00 ps at (1175 ps, 334.6 ps), pass. CPU: grid 400 s, refinement 0 s, proof 2 250 s over 2 decks.
 
 ### sky130_fd_sc_hd__dfxtp_1 D hold_rising rise_constraint (related_pin CLK)
 
@@ -370,7 +370,7 @@ Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. 
 | 1500 | 1000 | -92.23 | -89.58 | n/a | n/a | n/a | 742.3 | 499.0 | +49 % | 8 / 7 / 22 | 7 + 5 + 2 |
 | 1500 | 1500 | -102.22 | -99.11 | -89.55 | 14.1 % | 10.7 % | 711.1 | 499.0 | +42 % | 8 / 7 / 22 | 7 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.59 ps against 2.00 ps at (1088 ps, 89.63 ps), pass. Proof 2, pushout: worst 1.64 ps against 2.42 ps at (1088 ps, 414.2 ps), pass. CPU: grid 300 s, refinement 0 s, proof 2 222 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.59 ps against 2.00 ps at (1088 ps, 89.63 ps), pass. Proof 2, pushout: worst 1.64 ps against 2.42 ps at (1088 ps, 414.2 ps), pass. CPU: grid 377 s, refinement 0 s, proof 2 231 s over 2 decks.
 
 ### sky130_fd_sc_hd__dfxtp_1 D setup_rising fall_constraint (related_pin CLK)
 
@@ -426,7 +426,7 @@ Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. 
 | 1500 | 1000 | 315.30 | 329.11 | n/a | n/a | n/a | 886.8 | 499.0 | +78 % | 7 / 7 / 21 | 7 + 5 + 2 |
 | 1500 | 1500 | 461.37 | 476.16 | 403.61 | 14.3 % | 18.0 % | 759.1 | 499.1 | +52 % | 7 / 7 / 21 | 7 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.52 ps against 2.00 ps at (1175 ps, 169.2 ps), pass. Proof 2, pushout: worst 1.77 ps against 2.00 ps at (1175 ps, 169.2 ps), pass. CPU: grid 254 s, refinement 0 s, proof 2 199 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.52 ps against 2.00 ps at (1175 ps, 169.2 ps), pass. Proof 2, pushout: worst 1.77 ps against 2.00 ps at (1175 ps, 169.2 ps), pass. CPU: grid 340 s, refinement 0 s, proof 2 189 s over 2 decks.
 
 ### sky130_fd_sc_hd__dfxtp_1 D setup_rising rise_constraint (related_pin CLK)
 
@@ -482,11 +482,11 @@ Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. 
 | 1500 | 1000 | 98.77 | 120.30 | n/a | n/a | n/a | 823.2 | 494.0 | +67 % | 7 / 7 / 21 | 7 + 5 + 2 |
 | 1500 | 1500 | 110.61 | 135.50 | 110.64 | 0.0 % | 22.5 % | 763.1 | 494.0 | +54 % | 7 / 10 / 24 | 7 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.14 ps against 2.00 ps at (837.5 ps, 89.63 ps), pass. Proof 2, pushout: worst 1.15 ps against 2.00 ps at (837.5 ps, 89.63 ps), pass. CPU: grid 266 s, refinement 0 s, proof 2 191 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.14 ps against 2.00 ps at (837.5 ps, 89.63 ps), pass. Proof 2, pushout: worst 1.15 ps against 2.00 ps at (837.5 ps, 89.63 ps), pass. CPU: grid 342 s, refinement 0 s, proof 2 205 s over 2 decks.
 
 ## tt_100C_1v80
 
-Run `r9` (commit 252c0c97e033; ngspice-45; command `.venv/bin/ugrol characterise --run r9 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 6`).
+Run `r10` (commit 72685eaf1999; ngspice-45; command `.venv/bin/ugrol characterise --run r10 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 8`).
 
 Median error against the kit over 36 constraint entries: goal (main library) 19.2 %, pushout (sibling library) 14.9 %. The locked goal kit_median_error_tt_100C_1v80_constraints_pct is at most 25 on the main library; signoff computes its own figure from the committed samples.
 
@@ -548,7 +548,7 @@ Timescale of sky130_fd_sc_hd__dfxtp_1: relaxed CLK to Q 284.3 ps (Q rising) and 
 | 1500 | 1000 | -232.05 | -187.52 | n/a | n/a | n/a | 790.4 | 476.1 | +66 % | 9 / 8 / 24 | 7 + 5 + 2 |
 | 1500 | 1500 | -344.94 | -293.25 | -260.45 | 32.4 % | 12.6 % | 728.2 | 476.1 | +53 % | 7 / 7 / 21 | 7 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.83 ps against 2.74 ps at (340.8 ps, 169.2 ps), pass. Proof 2, pushout: worst 1.35 ps against 2.34 ps at (1175 ps, 417.3 ps), pass. CPU: grid 266 s, refinement 0 s, proof 2 197 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.83 ps against 2.74 ps at (340.8 ps, 169.2 ps), pass. Proof 2, pushout: worst 1.35 ps against 2.34 ps at (1175 ps, 417.3 ps), pass. CPU: grid 372 s, refinement 0 s, proof 2 213 s over 2 decks.
 
 ### sky130_fd_sc_hd__dfxtp_1 D hold_rising rise_constraint (related_pin CLK)
 
@@ -604,7 +604,7 @@ Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. 
 | 1500 | 1000 | -80.55 | -78.70 | n/a | n/a | n/a | 653.9 | 478.9 | +37 % | 7 / 9 / 23 | 7 + 5 + 2 |
 | 1500 | 1500 | -85.09 | -82.97 | -74.90 | 13.6 % | 10.8 % | 614.4 | 478.9 | +28 % | 7 / 8 / 22 | 7 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.39 ps against 2.00 ps at (1338 ps, 89.63 ps), pass. Proof 2, pushout: worst 1.73 ps against 2.36 ps at (1088 ps, 414.2 ps), pass. CPU: grid 270 s, refinement 0 s, proof 2 206 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.39 ps against 2.00 ps at (1338 ps, 89.63 ps), pass. Proof 2, pushout: worst 1.73 ps against 2.36 ps at (1088 ps, 414.2 ps), pass. CPU: grid 372 s, refinement 0 s, proof 2 224 s over 2 decks.
 
 ### sky130_fd_sc_hd__dfxtp_1 D setup_rising fall_constraint (related_pin CLK)
 
@@ -660,7 +660,7 @@ Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. 
 | 1500 | 1000 | 264.25 | 276.05 | n/a | n/a | n/a | 693.7 | 478.9 | +45 % | 7 / 7 / 21 | 7 + 5 + 2 |
 | 1500 | 1500 | 381.80 | 394.23 | 323.04 | 18.2 % | 22.0 % | 715.3 | 478.9 | +49 % | 7 / 7 / 21 | 7 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 2.28 ps against 4.05 ps at (340.8 ps, 169.2 ps), pass. Proof 2, pushout: worst 1.11 ps against 2.00 ps at (1175 ps, 169.2 ps), pass. CPU: grid 268 s, refinement 0 s, proof 2 189 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 2.28 ps against 4.05 ps at (340.8 ps, 169.2 ps), pass. Proof 2, pushout: worst 1.11 ps against 2.00 ps at (1175 ps, 169.2 ps), pass. CPU: grid 344 s, refinement 0 s, proof 2 193 s over 2 decks.
 
 ### sky130_fd_sc_hd__dfxtp_1 D setup_rising rise_constraint (related_pin CLK)
 
@@ -716,5 +716,5 @@ Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. 
 | 1500 | 1000 | 87.34 | 104.42 | n/a | n/a | n/a | 756.4 | 476.0 | +59 % | 10 / 8 / 25 | 7 + 5 + 2 |
 | 1500 | 1500 | 93.31 | 113.54 | 93.55 | 0.3 % | 21.4 % | 717.8 | 476.0 | +51 % | 8 / 8 / 23 | 7 + 5 + 2 |
 
-Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.18 ps against 2.00 ps at (837.5 ps, 89.63 ps), pass. Proof 2, pushout: worst 1.17 ps against 2.00 ps at (837.5 ps, 89.63 ps), pass. CPU: grid 213 s, refinement 0 s, proof 2 173 s over 2 decks.
+Index 7 x 7, starting from band 1v80 of cells.INDEX (7 x 7). No refinement ran. Proof 2, goal: worst 1.18 ps against 2.00 ps at (837.5 ps, 89.63 ps), pass. Proof 2, pushout: worst 1.17 ps against 2.00 ps at (837.5 ps, 89.63 ps), pass. CPU: grid 289 s, refinement 0 s, proof 2 189 s over 2 decks.
 
