@@ -234,11 +234,14 @@ report.
      - dfxtp_1 and dfrtp_4 with refined grids, proofs 1, 2 and 4 and the doubling test need 92 to
        117 CPU-min of simulation, or 46 to 58 min on two cores before signoff and pytest.
      - low
-     - Not met at this landing. The CI slice is budgeted in entries, but with 7 x 7 tables, proofs 1,
-       2 and 4 and the doubling test ``.ci/run`` took 60 min (tests, then the slice) and 64 min 52 s
-       (both side by side) on two cores, on clean clones of commits 524b50c and f736dc7. main runs
-       them one after the other again, the form of 524b50c.
-     - ``taskset -c 0,1 .ci/run`` with an empty HOME, both runs green.
+     - Met for dfxtp_1. Two changes brought the time down. Guided sweeps with parallelogram guesses
+       take 23 trials a grid entry against 31 (row C3). The plain decks of the second simulations
+       now run on one thread: two OpenMP threads a run had made their tests take 249 s and 57 s on
+       two cores, against 26 s and 27 s. ``.ci/run`` took 38 min 7 s on two cores on a clean clone of
+       0aae1f6: tests 8 min 35 s (run r11 used four other cores for their first 8 min), slice done
+       at 37 min 29 s, signoff done at 38 min 7 s. Earlier runs took 60 min (524b50c) and
+       64 min 52 s (f736dc7). dfrtp_4's recovery and removal tables are not in the slice yet.
+     - ``taskset -c 0,1 .ci/run`` with an empty HOME, green; the time of each stage is printed.
    * - C5
      - The floor rule puts missed accuracy gates on the pending list.
      - A kit-median goal of 27 % at tt_100C_1v80 listed as a failed signoff check makes signoff OPEN

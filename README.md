@@ -14,6 +14,11 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
     make main     # the main job: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 into runs/main/, then proofs 1, 2 and 4
     make test     # the tests (.ci/run calls this)
 
+`.ci/run` installs what it uses, runs `make test`, rebuilds the CI slice (`make ci-slice`: dfxtp_1 at
+tt_025C_1v80 with proofs 1, 2 and 4), checks the committed samples' proof reports (`ugrol proofs`) and runs
+both signoff configurations. On a clean clone of 0aae1f6 it took 38 min 7 s on two cores (`taskset -c 0,1`,
+empty HOME).
+
 `make main JOBS=4` runs four ngspice decks at once (one thread each). Results go to `runs/main/`:
 `lib/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib` (goal definition), `..._pushout.lib` (pushout definition),
 `jobs/*.json` (every search, entry by entry), `work/` (decks and logs), `manifest.json`, `verify.json`.
