@@ -30,14 +30,18 @@ def fake_search(surface):
 
 def job(monkeypatch, surface, index, refine):
     run, calls = fake_search(surface)
+    return run_job(monkeypatch, run, index, refine), calls
+
+
+def run_job(monkeypatch, run, index, refine):
+    """constraint_job on one hold_rising fall_constraint table, with run standing in for characterise._search."""
     monkeypatch.setattr(characterise, "_search", run)
     monkeypatch.setattr(characterise, "light_load", lambda kit, cell: 0.5e-15)
     cell = type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})()
     grid = {"tables": {"D_hold_rising_fall": (index, index, "test")}}
     corner = type("Corner", (), {"name": "tt_025C_1v80"})()
-    found = characterise.constraint_job(None, cell, corner, Arc(), "fall", "work", grid, {"delay_s": 300 * PS},
-                                        refine=refine)
-    return found, calls
+    return characterise.constraint_job(None, cell, corner, Arc(), "fall", "work", grid, {"delay_s": 300 * PS},
+                                       refine=refine)
 
 
 PLANE = lambda x, y: -30 * PS + 0.02 * x - 0.05 * y  # noqa: E731, bilinear everywhere
@@ -104,14 +108,7 @@ def job_alone(monkeypatch, shift_ps):
                            "pushout_ps": (PLANE(x, y) + 10 * PS + steep(x, y)) / PS}
         return found, 1.0, f"{name}.sp"
 
-    monkeypatch.setattr(characterise, "_search", run)
-    monkeypatch.setattr(characterise, "light_load", lambda kit, cell: 0.5e-15)
-    cell = type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})()
-    grid = {"tables": {"D_hold_rising_fall": (INDEX, INDEX, "test")}}
-    corner = type("Corner", (), {"name": "tt_025C_1v80"})()
-    found = characterise.constraint_job(None, cell, corner, Arc(), "fall", "work", grid, {"delay_s": 300 * PS},
-                                        refine=True)
-    return found, calls
+    return run_job(monkeypatch, run, INDEX, refine=True), calls
 
 
 def test_a_kept_table_is_judged_by_the_search_its_own_library_reproduces(monkeypatch):

@@ -256,25 +256,27 @@ class _Table:
         points = grids.proof_points(self.index_1, self.index_2)
         self.search([(x, y) for _, _, x, y in points], f"proof{round_}", "proof 2")
         records, _ = self.compare(points, grids.PROOF_REL, grids.PROOF_ABS)
-        worst = {}
-        for definition in DEFINITIONS:
-            top = max(records, key=lambda r: r[definition]["error_s"] / r[definition]["limit_s"])
-            worst[definition] = {"related_s": top["related_s"], "constrained_s": top["constrained_s"],
-                                 **top[definition], "ok": all(r[definition]["ok"] for r in records)}
+        worst = {definition: _worst_record(records, definition) for definition in DEFINITIONS}
         return {"index_1": self.index_1, "index_2": self.index_2, "points": records, "worst": worst}
 
 
-def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None, refine=False, guides=None):
+def _worst_record(records, definition):
+    """The proof 2 record of one definition with the greatest error over limit, with the table's verdict (all ok)."""
+    top = max(records, key=lambda record: record[definition]["error_s"] / record[definition]["limit_s"])
+    return {"related_s": top["related_s"], "constrained_s": top["constrained_s"], **top[definition],
+            "ok": all(record[definition]["ok"] for record in records)}
+
+
+def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None, refine=False):
     """One constraint table by the deck's sweeps and bisections; returns the job's result dict (SI).
 
     With entries, [(i, j, related_pin_transition, constrained_pin_transition, phases)], only those are searched
-    (one deck, each guided as guides says: see _search) and returned as they are. Otherwise the table's starting
-    index (grid["tables"], else grid["constraint"]) is searched; with refine, or where proof 2 misses, it is refined; proof 2 then judges it.
+    (one deck) and returned as they are. Otherwise the table's starting index (grid["tables"], else
+    grid["constraint"]) is searched; with refine, or where proof 2 misses, it is refined; proof 2 then judges it.
     A definition whose table misses proof 2 after refinement is marked left out.
     """
     if entries is not None:
-        found, cpu, deck = _search(kit, cell, corner, arc, edge, work, grids.table_name(arc, edge), entries, timescale,
-                                   guides)
+        found, cpu, deck = _search(kit, cell, corner, arc, edge, work, grids.table_name(arc, edge), entries, timescale)
         return {"kind": "constraint", "cell": cell.name, "corner": corner.name, "pin": arc.pin,
                 "related_pin": arc.related_pin, "timing_type": arc.timing_type, "edge": edge, "load": light_load(kit, cell),
                 "timescale_s": timescale["delay_s"], "phases": PHASES, "cpu_s": cpu, "deck": deck,
@@ -300,9 +302,7 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
         kept = next(definition for definition in DEFINITIONS if not left[definition])
         records = table.proof2_alone(kept, len(proofs))
         points = [dict(point) | {kept: record} for point, record in zip(proof["points"], records)]
-        top = max(points, key=lambda point: point[kept]["error_s"] / point[kept]["limit_s"])
-        worst = {"related_s": top["related_s"], "constrained_s": top["constrained_s"], **top[kept],
-                 "ok": all(point[kept]["ok"] for point in points)}
+        worst = _worst_record(points, kept)
         alone = {"definition": kept, "worst_guided_by_both": proof["worst"][kept], "worst": worst}
         proof = proof | {"points": points, "worst": proof["worst"] | {kept: worst}}
         left[kept] = not worst["ok"]
