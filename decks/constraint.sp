@@ -51,10 +51,11 @@ let rampk = ${rampk}
 let quick = ${quick}
 let refguess = ${refguess}
 let nsweep = ${nsweep}
-let capn = ${cap}
+let capmargin = ${capmargin}
 let pushk = ${pushk}
 let tolabs = ${tolabs}
 let tolrel = ${tolrel}
+let tolmax = ${tolmax}
 let sgn = ${sgn}
 let nguide = ${nguide}
 let gshare = ${gshare}
@@ -306,6 +307,9 @@ while e lt length(ei) - 1
         if tol lt tolabs
           let tol = tolabs
         end
+        if tol gt tolmax
+          let tol = tolmax
+        end
         let tolps = tol * 1e12
         let refps = ref * 1e12
         echo REFERENCE $&i $&j ref=$&refps tol=$&tolps w=$&offps
@@ -436,6 +440,12 @@ while e lt length(ei) - 1
         else
           echo SWEEP $&i $&j goal changes=$&cg at=$&glops
           echo SWEEP $&i $&j pushout changes=$&cp at=$&plops
+          * trial cap: the trials that halve the bracket under the tolerance, and a margin
+          let capn = floor(ln(sstep / tol) / ln(2)) + 1
+          if capn lt 0
+            let capn = 0
+          end
+          let capn = capn + capmargin
           let phase = 3
           let n = 0
           let last = 0

@@ -1,7 +1,7 @@
 * ugrol verify: ${cell} ${timing_type} ${table} on ${pin_name} to ${related_name}, corner ${corner}, ${definition} definition
 * Each entry of one written constraint table is simulated again at value + d (inside) and value - d (outside),
-* d = margin x max(tolabs, tolrel x reference delay), margin 2. Two relaxed trials come first; the second one's
-* clock-to-output delay is the reference delay of the entry.
+* d = margin x tol, margin 2, tol = tolrel x reference delay held between tolabs and tolmax. Two relaxed trials
+* come first; the second one's clock-to-output delay is the reference delay of the entry.
 * The deck prints measured values only; ugrol.verify judges every trial from the printed lines.
 * Generated from decks/verify.sp by ugrol.verify; values are in seconds and volts, printed times in ps.
 * mode 1 = setup: data moves to the captured value before the second clock edge; offset = data leads clock.
@@ -57,6 +57,7 @@ let refguess = ${refguess}
 let tmaxk = ${tmax_share}
 let tolabs = ${tolabs}
 let tolrel = ${tolrel}
+let tolmax = ${tolmax}
 let margin = ${margin}
 let sgn = ${sgn}
 let load = ${load}
@@ -329,6 +330,9 @@ while j lt nj
           let tol = tolrel * ref
           if tol lt tolabs
             let tol = tolabs
+          end
+          if tol gt tolmax
+            let tol = tolmax
           end
           let d = margin * tol
           let refps = ref * 1e12

@@ -117,6 +117,7 @@ def test_grid_at_1v80_runs_nothing(kit, tmp_path):
     base = grids.kit_grid(kit, cells.cell(CELL))
     assert found["ratio"] == 1.0 and found["slews"] is None and found["cpu_s"] == 0
     tables = found["grid"].pop("tables")
+    assert found["grid"].pop("band") == {"band": "1v80", "points": 7, "tops_s": [], "lowest_top_s": None}
     assert found["grid"] == {table: [list(index_1), list(index_2)] for table, (index_1, index_2) in base.items()}
     assert set(tables) == {"D_setup_rising_rise", "D_setup_rising_fall", "D_hold_rising_rise", "D_hold_rising_fall"}
     assert not (tmp_path / "work").exists()

@@ -5,7 +5,8 @@ project on sky130_fd_sc_hd__dfxtp_1 hold_rising fall_constraint, tt_025C_1v80, t
 every entry, five points a guided sweep). Entry (0, 0) has no neighbour and sweeps the whole window; (0, 1) and
 (1, 0) are guided by one neighbour, (0, 2) and (2, 0) by two extrapolated along their axis, and the four others by
 the parallelogram of the entries to their left, above and above-left. Entry (0, 1) found no single change and was
-widened to the full sweep.
+widened to the full sweep. The log was recorded before the search tolerance was held under 0.4 ps, so the test's
+criteria carry the tolerance of that time (no ceiling below 1 ps).
 """
 
 from pathlib import Path
@@ -15,7 +16,8 @@ import pytest
 from ugrol import UgrolError, search
 
 LOG = (Path(__file__).parent / "cases" / "guided_hold_fall_grid.txt").read_text()
-CRITERIA = search.Criteria(vth=0.9, sense=1, pushk=1.1, vdd=1.8, tolabs=0.2, tolrel=1e-3, nsweep=24, cap=40,
+CRITERIA = search.Criteria(vth=0.9, sense=1, pushk=1.1, vdd=1.8, tolabs=0.2, tolrel=1e-3, tolmax=1.0, nsweep=24,
+                           capmargin=8,
                            nguide=5, gshare=0.1, gnear=0.015)
 INDEX = (10e-12, 500e-12, 1500e-12)
 PLAN = [(i, j, INDEX[i], INDEX[j], 2, 0.0, 0.0) for i in range(3) for j in range(3)]

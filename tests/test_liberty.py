@@ -60,6 +60,18 @@ def test_round_trip(tmp_path, header, kit, result):
     assert info["areas"][DFXTP_1] == pytest.approx(20.0192)
 
 
+def test_round_trip_with_range_limits(tmp_path, header, kit, result):
+    limited = copy.deepcopy(result)
+    limited["pins"]["CLK"]["max_transition"] = 1.5e-9
+    limited["pins"]["D"]["max_transition"] = 1.25e-9
+    limited["pins"]["Q"]["max_capacitance"] = 0.0123456789e-12
+    path = write(tmp_path / "goal.lib", header, kit, [limited])
+    text = path.read_text()
+    assert "max_transition : 1.5;" in text and "max_transition : 1.25;" in text
+    assert "max_capacitance : 0.0123456789;" in text
+    assert_close(read_library(path)[DFXTP_1], limited)
+
+
 def test_header_values_come_from_the_corner(tmp_path, header, kit, result):
     # Finding: the kit file is 25 C 1.80 V; nom_* and the voltage_map must follow the corner, never the kit file.
     path = write(tmp_path / "hot.lib", header, kit, [result], corner="tt_100C_0v85", definition="pushout")

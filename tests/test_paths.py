@@ -172,6 +172,67 @@ def test_sta_period_and_skew_are_the_table_sums(tmp_path, loaded):
         assert sta[f"hold_skew_{edge}"] == pytest.approx(delay - hold, abs=0.01 * PS)
 
 
+# ---- the loaded path's extra load
+
+PF = 1e-12
+FF = 1e-15
+
+
+def limited_library(tmp_path, max_capacitance_pf):
+    """The committed sample with a max_capacitance on Q."""
+    text = SAMPLE.read_text()
+    function = '      function : "IQ";\n'
+    assert text.count(function) == 1
+    path = tmp_path / SAMPLE.name
+    path.write_text(text.replace(function, function + f"      max_capacitance : {max_capacitance_pf};\n"))
+    return path
+
+
+def test_loaded_path_without_max_capacitance_takes_the_largest_load_index():
+    assert paths.path_settings(SAMPLE)[1] == pytest.approx(0.162058 * PF, rel=1e-12, abs=0)
+
+
+def test_loaded_path_fills_max_capacitance(tmp_path):
+    # D: rise_capacitance 0.00182841 pF, fall_capacitance 0.0018297 pF; 0.02 - 0.0018297 = 0.0181703 pF
+    clock_slew, extra, cell = paths.path_settings(limited_library(tmp_path, 0.02))
+    assert cell["pins"]["Q"]["max_capacitance"] == pytest.approx(0.02 * PF, rel=1e-12, abs=0)
+    assert extra == pytest.approx(0.0181703 * PF, rel=1e-9, abs=0)
+    assert clock_slew == pytest.approx(10 * PS, rel=1e-12, abs=0)
+
+
+def test_max_capacitance_within_the_pin_fails(tmp_path):
+    with pytest.raises(UgrolError, match=r"tt_025C_1v80\.lib: .*Q max_capacitance 1\.8297e-15 F leaves no extra load"):
+        paths.path_settings(limited_library(tmp_path, 0.0018297))
+
+
+def pins(limit, rise, fall):
+    return {"pins": {"Q": {"direction": "output", "max_capacitance": limit},
+                     "D": {"direction": "input", "rise_capacitance": rise, "fall_capacitance": fall}}}
+
+
+@pytest.mark.parametrize("rise, fall", [(1.8297 * FF, 1.82841 * FF), (1.82841 * FF, 1.8297 * FF)])
+def test_the_greater_pin_capacitance_counts_in_both_orders(rise, fall):
+    # 20 fF - 1.8297 fF = 18.1703 fF
+    assert paths.loaded_load(pins(20 * FF, rise, fall), 162 * FF) == pytest.approx(18.1703 * FF, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("limit, extra", [(1.8298 * FF, 0.0001 * FF), (1.8297 * FF, None), (1.8296 * FF, None)])
+def test_extra_load_just_inside_and_just_past_zero(limit, extra):
+    cell = pins(limit, 1.82841 * FF, 1.8297 * FF)
+    if extra is None:
+        with pytest.raises(UgrolError, match="leaves no extra load"):
+            paths.loaded_load(cell, 162 * FF)
+    else:
+        assert paths.loaded_load(cell, 162 * FF) == pytest.approx(extra, rel=1e-6, abs=0)
+
+
+def test_extra_load_without_both_pin_capacitances_fails():
+    cell = pins(20 * FF, 1.82841 * FF, 1.8297 * FF)
+    del cell["pins"]["D"]["fall_capacitance"]
+    with pytest.raises(UgrolError, match="pin D needs rise_capacitance and fall_capacitance"):
+        paths.loaded_load(cell, 162 * FF)
+
+
 # ---- one library end to end
 
 

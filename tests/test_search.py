@@ -1,5 +1,6 @@
 """The search's judge, parser and stop rule, on recorded and edited deck lines (no ngspice)."""
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -91,7 +92,37 @@ def test_recorded_entry_passes_every_check():
     found = entries[0, 0]
     assert 30 < found["goal_ps"] < 50 and 60 < found["pushout_ps"] < 85
     assert found["goal_q_ps"] > found["ref_ps"]
-    assert found["goal_trials"] <= RISE.cap
+    assert found["goal_trials"] <= search.trial_cap(found["goal_bracket_ps"], found["tol_ps"], RISE.capmargin)
+
+
+def test_tolerance_is_held_between_its_limits():
+    # 0.1 % of 190 ps is 0.19 ps, just under the floor; of 410 ps, 0.41 ps, just over the ceiling
+    assert search.tolerance(190.0) == 0.2
+    assert search.tolerance(410.0) == 0.4
+    assert search.tolerance(300.0) == pytest.approx(0.3)
+    assert search.tolerance(6850.0) == 0.4
+    with pytest.raises(UgrolError):
+        search.tolerance(0.0)
+
+
+def test_trial_cap_at_a_bracket_that_needs_exactly_the_cap_and_one_more():
+    # an 8 ps bracket halves to 0.25 ps after five trials, which is not under 0.25 ps: six are needed
+    assert search.trial_cap(8.0, 0.25, 0) == 6
+    assert search.trial_cap(7.99, 0.25, 0) == 5
+    assert search.trial_cap(8.0, 0.25, 8) == 14
+    assert search.trial_cap(0.2, 0.25, 8) == 8
+    with pytest.raises(UgrolError):
+        search.trial_cap(8.0, 0.0, 8)
+
+
+def test_recorded_entry_at_exactly_its_cap_passes_and_one_trial_over_fails():
+    found = search.check_table(entry_text(), RISE, (1, 1))[0, 0]
+    trials = max(found["goal_trials"], found["pushout_trials"])
+    needed = search.trial_cap(found["goal_bracket_ps"], found["tol_ps"], 0)
+    exact = dataclasses.replace(RISE, capmargin=trials - needed)
+    search.check_table(entry_text(), exact, (1, 1))
+    with pytest.raises(UgrolError, match="over the cap"):
+        search.check_table(entry_text(), dataclasses.replace(RISE, capmargin=trials - needed - 1), (1, 1))
 
 
 def test_aborted_trial_fails_the_job():

@@ -22,8 +22,8 @@ NSWEEP = 24  # coarse sweep points
 NGUIDE = 5  # points of a guided sweep
 GSHARE = 0.1  # a guided sweep reaches this share of the window beyond extrapolated guesses
 GNEAR = 0.015  # and this share beyond near guesses: given (a table's bilinear value) or a parallelogram of neighbours
-CAP = 40  # bisection trials per definition
-TOL_ABS_PS, TOL_REL = 0.2, 1e-3
+CAP_MARGIN = 8  # bisection trials a definition past those that halve the sweep's bracket under the tolerance
+TOL_ABS_PS, TOL_REL, TOL_MAX_PS = 0.2, 1e-3, 0.4  # search tolerance: 0.1 % of the reference delay, 0.2 to 0.4 ps
 TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the reference delay
 DELAY_TMAX_SHARE = 0.02  # delay and capacitance decks: largest time step, as a share of the timescale
 DEGRADE_PCT = 10.0  # the kit's violation_delay_degrade_pct
@@ -121,7 +121,8 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         "timing_type": arc.timing_type, "edge": edge, "output": arc.output.lower(), "load": light_load(kit, cell),
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "vold": corner.vdd - vnew, "vnew": vnew,
         "mode": 1 if arc.kind == "setup" else 2, "vth": vth, "refguess": timescale["delay_s"], "nsweep": NSWEEP,
-        "cap": CAP, "pushk": 1 + DEGRADE_PCT / 100, "tolabs": TOL_ABS_PS * 1e-12, "tolrel": TOL_REL,
+        "capmargin": CAP_MARGIN, "pushk": 1 + DEGRADE_PCT / 100, "tolabs": TOL_ABS_PS * 1e-12, "tolrel": TOL_REL,
+        "tolmax": TOL_MAX_PS * 1e-12,
         "sgn": 1 if capture else -1, "tmax_share": TMAX_SHARE,
         "entry_i": _series(e[0] for e in entries), "entry_j": _series(e[1] for e in entries),
         "entry_slewc": _series(e[2] for e in entries), "entry_slewd": _series(e[3] for e in entries),
@@ -132,7 +133,8 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         "gnear": GNEAR,
     }
     criteria = search.Criteria(vth=vth, sense=1 if capture else -1, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
-                               tolabs=TOL_ABS_PS, tolrel=TOL_REL, nsweep=NSWEEP, cap=CAP, nguide=NGUIDE, gshare=GSHARE,
+                               tolabs=TOL_ABS_PS, tolrel=TOL_REL, tolmax=TOL_MAX_PS, nsweep=NSWEEP,
+                               capmargin=CAP_MARGIN, nguide=NGUIDE, gshare=GSHARE,
                                gnear=GNEAR)
     plan = [(e[0], e[1], e[2], e[3], *g) for e, g in zip(entries, guides)]
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
@@ -154,11 +156,14 @@ def _key(x, y):
 class _Table:
     """The searches of one constraint table: every point searched once, kept by its slews."""
 
-    def __init__(self, kit, cell, corner, arc, edge, work, timescale, index):
+    def __init__(self, kit, cell, corner, arc, edge, work, timescale, index, band=None, split=1):
         self.args = (kit, cell, corner, arc, edge, work)
         self.timescale = timescale
         self.name = grids.table_name(arc, edge)
         self.index_1, self.index_2 = list(index[0]), list(index[1])
+        band = band or {"points": grids.MAX_POINTS, "tops_s": []}
+        self.points, self.tops = band["points"], list(band["tops_s"])
+        self.split = split
         self.known, self.decks = {}, []
 
     def search(self, points, label, purpose, guide_index=None):
@@ -175,16 +180,36 @@ class _Table:
             guides = [(1, liberty.bilinear(tables["goal"], x, y), liberty.bilinear(tables["pushout"], x, y)) for x, y in todo]
         else:
             guides = [(2, 0.0, 0.0)] * len(todo)
-        if todo == self.grid_points():
+        whole = todo == self.grid_points()
+        if whole:
             # the whole grid, row by row, so that guide 2 finds each entry's neighbours above and to its left
             places = [(i, j) for i in range(len(self.index_1)) for j in range(len(self.index_2))]
         else:
             places = [(0, k) for k in range(len(todo))]
         entries = [(i, j, x, y, dict(PHASES)) for (i, j), (x, y) in zip(places, todo)]
-        found, cpu, deck = _search(*self.args, f"{self.name}_{label}", entries, self.timescale, guides)
+        parts = 1 if whole or guides[0][0] == 2 else max(1, min(self.split, len(todo) // 4))
+        if parts == 1:
+            found, cpu, deck = _search(*self.args, f"{self.name}_{label}", entries, self.timescale, guides)
+            decks = [deck]
+        else:
+            # guided points need no neighbour, so their decks run side by side; the CPU is the whole group's,
+            # because the threads' child processes share one account
+            shares = [list(range(len(todo)))[k::parts] for k in range(parts)]
+
+            def one(k, share):
+                part = [(0, n, *entries[m][2:]) for n, m in enumerate(share)]
+                return _search(*self.args, f"{self.name}_{label}_{k}", part, self.timescale, [guides[m] for m in share])
+
+            done, cpu = ngspice.timed(lambda: Parallel(n_jobs=parts, prefer="threads")(
+                delayed(one)(k, share) for k, share in enumerate(shares)))
+            found, decks = {}, []
+            for share, (part, _, deck) in zip(shares, done):
+                found |= {places[m]: part[0, n] for n, m in enumerate(share)}
+                decks.append(deck)
         for place, (x, y) in zip(places, todo):
             self.known[_key(x, y)] = found[place]
-        self.decks.append({"deck": deck, "purpose": purpose, "points": len(todo), "cpu_s": cpu})
+        self.decks.append({"deck": decks[0] if len(decks) == 1 else decks, "purpose": purpose, "points": len(todo),
+                           "cpu_s": cpu})
 
     def grid_points(self):
         return [(x, y) for x in self.index_1 for y in self.index_2]
@@ -213,25 +238,32 @@ class _Table:
                 missed.append((excess, a, b))
         return records, missed
 
+    def at_count(self):
+        return len(self.index_1) >= self.points and len(self.index_2) >= self.points
+
     def refine(self, rounds):
-        """Centre searches; where one misses, both axes gain the cell's midpoint and the new points are searched."""
-        if len(self.index_1) >= grids.MAX_POINTS and len(self.index_2) >= grids.MAX_POINTS:
+        """Centre searches; where one misses, both axes gain the cell's midpoint and the new points are searched.
+        With candidate tops the cells under the lowest top are refined first, then those under the next."""
+        if self.at_count():
             # nothing can be added, so no centre is searched
             rounds.append({"index_1": self.index_1, "index_2": self.index_2, "centres": [], "missed": 0,
                            "grown": False, "at_count": True})
             return
-        while True:
-            points = grids.centres(self.index_1, self.index_2)
-            self.search([(x, y) for _, _, x, y in points], f"centres{len(rounds)}", "refinement")
-            records, missed = self.compare(points, grids.REFINE_REL, grids.REFINE_ABS)
-            grown = grids.refined(self.index_1, self.index_2, missed) if missed else (self.index_1, self.index_2)
-            rounds.append({"index_1": self.index_1, "index_2": self.index_2, "centres": records,
-                           "missed": len(missed), "grown": list(grown) != [self.index_1, self.index_2]})
-            if not rounds[-1]["grown"]:
-                return
-            before = (self.index_1, self.index_2)
-            self.index_1, self.index_2 = grown
-            self.search(self.grid_points(), f"grid{len(rounds)}", "refinement", before)
+        for top in sorted(self.tops) or [None]:
+            while not self.at_count():
+                points = [point for point in grids.centres(self.index_1, self.index_2)
+                          if top is None or max(self.index_1[point[0] + 1], self.index_2[point[1] + 1]) <= top * (1 + 1e-9)]
+                self.search([(x, y) for _, _, x, y in points], f"centres{len(rounds)}", "refinement")
+                records, missed = self.compare(points, grids.REFINE_REL, grids.REFINE_ABS)
+                grown = (grids.refined(self.index_1, self.index_2, missed, self.points) if missed
+                         else (self.index_1, self.index_2))
+                rounds.append({"index_1": self.index_1, "index_2": self.index_2, "centres": records, "top_s": top,
+                               "missed": len(missed), "grown": list(grown) != [self.index_1, self.index_2]})
+                if not rounds[-1]["grown"]:
+                    break
+                before = (self.index_1, self.index_2)
+                self.index_1, self.index_2 = grown
+                self.search(self.grid_points(), f"grid{len(rounds)}", "refinement", before)
 
     def proof2_alone(self, definition, round_):
         """Proof 2 of one definition's table searched afresh with both guesses taken from that table alone, as a
@@ -252,12 +284,34 @@ class _Table:
         return records
 
     def proof2(self, round_):
-        """Proof 2: fresh searches at the fixed points between grid points against the bilinear value."""
+        """Proof 2: fresh searches at the fixed points between grid points against the bilinear value; with
+        candidate tops, also at the last cell's second point of the table cut at each top."""
         points = grids.proof_points(self.index_1, self.index_2)
-        self.search([(x, y) for _, _, x, y in points], f"proof{round_}", "proof 2")
+        extra = grids.range_points(self.index_1, self.index_2, self.tops)
+        self.search([(x, y) for _, _, x, y in points] + extra, f"proof{round_}", "proof 2")
         records, _ = self.compare(points, grids.PROOF_REL, grids.PROOF_ABS)
         worst = {definition: _worst_record(records, definition) for definition in DEFINITIONS}
         return {"index_1": self.index_1, "index_2": self.index_2, "points": records, "worst": worst}
+
+    def direct(self, definition):
+        """callable(x, y) -> the searched value in s of one definition at a point already searched."""
+        def value(x, y):
+            key = _key(x, y)
+            if key not in self.known:
+                raise UgrolError(f"{self.name}: no search at ({x * 1e12:.4g} ps, {y * 1e12:.4g} ps)")
+            return self.known[key][definition + "_ps"] * 1e-12
+        return value
+
+    def ranges(self):
+        """{definition: {top: (verdict, worst record)}} of the table cut at each candidate top (s, as a str key)."""
+        out = {}
+        for definition in DEFINITIONS:
+            written = {"index_1": self.index_1, "index_2": self.index_2, "values": self.values(definition)}
+            out[definition] = {}
+            for top in self.tops:
+                verdict, worst = grids.top_verdict(self.index_1, self.index_2, top, self.direct(definition), written)
+                out[definition][f"{top:.6e}"] = {"top_s": top, "verdict": verdict, "worst": worst}
+        return out
 
 
 def _worst_record(records, definition):
@@ -267,7 +321,7 @@ def _worst_record(records, definition):
             "ok": all(record[definition]["ok"] for record in records)}
 
 
-def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None, refine=False):
+def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None, refine=False, split=1):
     """One constraint table by the deck's sweeps and bisections; returns the job's result dict (SI).
 
     With entries, [(i, j, related_pin_transition, constrained_pin_transition, phases)], only those are searched
@@ -283,7 +337,7 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
                 "entries": {f"{i},{j}": value for (i, j), value in found.items()}}
     name = grids.table_name(arc, edge)
     start = grid["tables"][name] if "tables" in grid else grid["constraint"]
-    table = _Table(kit, cell, corner, arc, edge, work, timescale, start)
+    table = _Table(kit, cell, corner, arc, edge, work, timescale, start, grid.get("band"), split)
     source = start[2] if len(start) > 2 else "the given grid"
     table.search(table.grid_points(), "grid", "grid")
     rounds = []
@@ -295,7 +349,11 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
         proofs.append(table.proof2(1))
     proof, alone = proofs[-1], None
     left = {definition: not proof["worst"][definition]["ok"] for definition in DEFINITIONS}
-    if sum(left.values()) == 1:
+    ranges = table.ranges() if table.tops else None
+    if ranges:
+        # the cell's range job decides what is left out, from every table's verdicts at each candidate top
+        left = {definition: None for definition in DEFINITIONS}
+    elif sum(left.values()) == 1:
         # One definition's table is left out. The written one's proof 2 of record is then the search that its own
         # library reproduces, guided by its values alone (as verify.fresh_proof2 guides it); the search guided by both
         # tables is kept beside it. Where the two differ, they differ within the search tolerance.
@@ -315,11 +373,12 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
         "kind": "constraint", "cell": cell.name, "corner": corner.name, "pin": arc.pin, "related_pin": arc.related_pin,
         "timing_type": arc.timing_type, "edge": edge, "index_1": index_1, "index_2": index_2,
         "start": {"index_1": list(start[0]), "index_2": list(start[1]), "source": source}, "load": light_load(kit, cell),
-        "criteria": {"nsweep": NSWEEP, "cap": CAP, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "pushk": 1 + DEGRADE_PCT / 100},
+        "criteria": {"nsweep": NSWEEP, "cap_margin": CAP_MARGIN, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL,
+                     "tol_max_ps": TOL_MAX_PS, "pushk": 1 + DEGRADE_PCT / 100},
         "timescale_s": timescale["delay_s"], "phases": PHASES, "cpu_s": sum(cpu.values()), "cpu_by_purpose_s": cpu,
         "decks": table.decks, "refinement": rounds, "refined": bool(rounds), "proof2": proof,
         "proof2_before_refinement": proofs[0] if len(proofs) > 1 else None, "proof2_alone": alone,
-        "left_out": left,
+        "left_out": left, "band": grid.get("band"), "ranges": ranges,
         "states": states, "worst": {definition: _worst_table(states, definition, len(index_1), len(index_2))
                                     for definition in DEFINITIONS},
     }
@@ -362,6 +421,118 @@ def delay_job(kit, cell, corner, arc, work, grid, timescale, kper=KPER):
         "timing_type": arc.timing_type, "timing_sense": arc.timing_sense, "index_1": index_1, "index_2": index_2,
         "tables": tables, "periods_s": periods, "timescale_s": timescale["delay_s"], "kper": kper, "cpu_s": cpu,
     }
+
+
+def range_job(kit, cell, corner, folder, work, grid, timescale):
+    """The range of a cell at a corner whose band has candidate tops, for each definition: the top (the first
+    candidate, highest first, at which every remaining table proves), the tables left out, max_capacitance on
+    each output, and the delay tables over the range (input_net_transition up to the top, load up to
+    max_capacitance), searched afresh."""
+    band = grid.get("band") or {}
+    tops = list(band.get("tops_s") or [])
+    if not tops:
+        raise UgrolError(f"{cell.name} {corner.name}: band {band.get('band')} has no candidate tops, so no range")
+    jobs = {}
+    for name, kind, arguments in jobs_of(cell, corner):
+        if kind in ("constraint", "delay"):
+            path = folder / "jobs" / f"{name}.json"
+            if not path.is_file():
+                raise UgrolError(f"{cell.name} {corner.name}: job {name} has not finished; the range needs it")
+            jobs[name] = (kind, arguments, json.loads(path.read_text()))
+    constraints = {grids.table_name(*arguments): job for kind, arguments, job in jobs.values() if kind == "constraint"}
+    for name, job in constraints.items():
+        if not job.get("ranges"):
+            raise UgrolError(f"{cell.name} {corner.name} {name}: the job holds no verdicts at the candidate tops")
+
+    # choose each definition's top from the tables' verdicts
+    out = {}
+    for definition in DEFINITIONS:
+        verdicts = {name: {record["top_s"]: record["verdict"] for record in job["ranges"][definition].values()}
+                    for name, job in constraints.items()}
+        verdicts = {name: {top: by_top[_nearest(by_top, top)] for top in tops} for name, by_top in verdicts.items()}
+        top, left = grids.choose_range(verdicts, tops)
+        out[definition] = {"top_s": top, "verdicts": {name: [verdicts[name][t] for t in tops] for name in verdicts},
+                           "left_out": {}, "kept": {}}
+        for name, job in constraints.items():
+            by_top = job["ranges"][definition]
+            at = left.get(name, top)
+            record = by_top[_nearest({r["top_s"]: k for k, r in by_top.items()}, at, value=True)]
+            arc_fields = {key: job[key] for key in ("pin", "timing_type", "edge")}
+            if name in left:
+                out[definition]["left_out"][name] = {"top_s": at, "reason": "range", "worst": record["worst"], **arc_fields}
+            else:
+                out[definition]["kept"][name] = {"index": grids.cut(job["index_1"], job["index_2"], top),
+                                                 "proof2": record["worst"], "guided_by": "both"}
+
+    # a table kept in one library alone is judged again as that library reproduces it: guided by its own values
+    cpu = 0.0
+    for definition in DEFINITIONS:
+        other = DEFINITIONS[1 - DEFINITIONS.index(definition)]
+        for name, kept in list(out[definition]["kept"].items()):
+            if name in out[other]["kept"]:
+                continue
+            arc, edge = next(arguments for kind, arguments, _ in jobs.values()
+                             if kind == "constraint" and grids.table_name(*arguments) == name)
+            job = constraints[name]
+            index_1, index_2 = kept["index"]
+            values = [row[:len(index_2)] for row in job["worst"][definition][:len(index_1)]]
+            record, spent = _proof2_alone(kit, cell, corner, arc, edge, work, timescale, definition,
+                                          {"index_1": index_1, "index_2": index_2, "values": values})
+            cpu += spent
+            kept |= {"proof2_guided_by_both": kept["proof2"], "proof2": record, "guided_by": definition}
+            if not all(point["ok"] for point in record["points"]):
+                out[definition]["left_out"][name] = {"top_s": out[definition]["top_s"], "reason": "alone",
+                                                     "worst": record, **{key: job[key] for key in ("pin", "timing_type", "edge")}}
+                del out[definition]["kept"][name]
+
+    # max_capacitance and the delay tables over each range
+    delays = {}
+    for kind, arguments, job in jobs.values():
+        if kind != "delay":
+            continue
+        arc = arguments[0]
+        for definition in DEFINITIONS:
+            top = out[definition]["top_s"]
+            group = {form: {"index_1": job["index_1"], "index_2": job["index_2"], "values": job["tables"][form]}
+                     for form in FORMS} | {"timing_type": arc.timing_type, "pin": arc.pin, "related_pin": arc.related_pin}
+            load = liberty.max_capacitance(group, top)
+            index_1 = [x for x in job["index_1"] if x < top * (1 - 1e-9)] + [top]
+            index_2 = [c for c in job["index_2"] if c < load * (1 - 1e-9)] + [load]
+            key = (round(top, 18), round(load, 21))
+            if key not in delays:
+                delays[key] = delay_job(kit, cell, corner, arc, work / f"delay_{len(delays)}", {"delay": (index_1, index_2)},
+                                        timescale)
+                cpu += delays[key]["cpu_s"]
+            out[definition].setdefault("max_capacitance_f", {})[arc.pin] = load
+            out[definition].setdefault("delays", []).append(delays[key])
+    return {"kind": "range", "cell": cell.name, "corner": corner.name, "band": band, "tops_s": tops,
+            "definitions": out, "cpu_s": cpu}
+
+
+def _nearest(by_top, top, value=False):
+    """The key of by_top ({top in s: ...}) equal to top within 1e-6 of it, or with value its value."""
+    for candidate in by_top:
+        if abs(candidate - top) <= 1e-6 * top:
+            return by_top[candidate] if value else candidate
+    raise UgrolError(f"no verdict at the top {top * 1e12:.4g} ps")
+
+
+def _proof2_alone(kit, cell, corner, arc, edge, work, timescale, definition, table):
+    """Proof 2 of one written table searched afresh, both guesses from its own values: (record, CPU s)."""
+    points = grids.proof_points(table["index_1"], table["index_2"])
+    entries = [(0, k, x, y, dict(PHASES)) for k, (_, _, x, y) in enumerate(points)]
+    guides = [(1, liberty.bilinear(table, x, y), liberty.bilinear(table, x, y)) for _, _, x, y in points]
+    name = f"{grids.table_name(arc, edge)}_alone_{definition}"
+    found, cpu, deck = _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides)
+    records = []
+    for k, (_, _, x, y) in enumerate(points):
+        direct = found[0, k][definition + "_ps"] * 1e-12
+        written = liberty.bilinear(table, x, y)
+        error, limit, ok = grids.judge(direct, written, grids.PROOF_REL, grids.PROOF_ABS)
+        records.append({"related_s": x, "constrained_s": y, "direct_s": direct, "table_s": written, "error_s": error,
+                        "limit_s": limit, "ok": ok})
+    worst = max(records, key=lambda record: record["error_s"] / record["limit_s"])
+    return dict(worst, rows=len(table["index_1"]), columns=len(table["index_2"]), points=records, deck=deck), cpu
 
 
 FORMS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -466,10 +637,13 @@ def jobs_of(cell, corner):
         found.append((f"{cell.name}.{corner.name}.{arc.related_pin}_{arc.pin}_{arc.timing_type}", "delay", (arc,)))
     for pin in cell.inputs:
         found.append((f"{cell.name}.{corner.name}.{pin}_capacitance", "capacitance", (pin,)))
+    if cells.BANDS[cells.band_of(corner.vdd)]["tops"]:
+        found.append((f"{cell.name}.{corner.name}.range", "range", ()))
     return found
 
 
 FIRST = ("grid", "timescale")
+LAST = ("range",)
 
 
 def prepared(folder, cell, corner):
@@ -486,7 +660,7 @@ def prepared(folder, cell, corner):
     return found["grid"]["grid"], found["timescale"]
 
 
-def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine=False):
+def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine=False, split=1):
     kit, cell, corner = Kit(kit_name), cells.cell(cell_name), Corner.parse(corner_name)
     work = folder / "work" / name
     started = time.time()
@@ -497,9 +671,11 @@ def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine
     else:
         grid, timescale = prepared(folder, cell, corner)
         if kind == "constraint":
-            result = constraint_job(kit, cell, corner, *arguments, work, grid, timescale, refine=refine)
+            result = constraint_job(kit, cell, corner, *arguments, work, grid, timescale, refine=refine, split=split)
         elif kind == "delay":
             result = delay_job(kit, cell, corner, *arguments, work, grid, timescale)
+        elif kind == "range":
+            result = range_job(kit, cell, corner, folder, work, grid, timescale)
         else:
             result = capacitance_job(kit, cell, corner, *arguments, work, timescale)
     result |= {"job": name, "wall_s": round(time.time() - started, 3)}
@@ -524,7 +700,8 @@ def _run(todo, jobs):
         delayed(guarded)(*args) for args in todo) if error]
 
 
-def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_sc_hd", only=None, refine=False):
+def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_sc_hd", only=None, refine=False,
+                 split=1):
     """Run every missing job of the cells at the corners, the grid and timescale of each first. Returns the run
     folder; the Liberty is written by assemble.write_libraries. refine: start every constraint table from the
     kit's index and refine it (otherwise tables start from cells.INDEX and are refined only where proof 2 misses)."""
@@ -536,25 +713,26 @@ def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_s
     (folder / "jobs").mkdir(parents=True, exist_ok=True)
     for cell in chosen:
         netlist.netlist(cell.name)  # extract once, before the workers start
-    stages = ([], [])
+    stages = ([], [], [])
     for cell in chosen:
         for corner in corners:
             for name, kind, arguments in jobs_of(cell, corner):
                 if only and kind not in only and kind not in FIRST:
                     continue
                 if not (folder / "jobs" / f"{name}.json").is_file():
-                    stages[kind not in FIRST].append((kit_name, cell.name, corner.name, name, kind, arguments, folder,
-                                                      refine))
+                    stage = 0 if kind in FIRST else 2 if kind in LAST else 1
+                    stages[stage].append((kit_name, cell.name, corner.name, name, kind, arguments, folder, refine, split))
     write_manifest(folder, kit, chosen, corners, jobs, refine)
-    errors = _run(stages[0], jobs)
-    failed = {tuple(error.split(":", 1)[0].split(".")[:2]) for error in errors}
-    ready = [args for args in stages[1] if (args[1], args[2]) not in failed]
-    errors += _run(ready, jobs)
-    skipped = len(stages[1]) - len(ready)
+    errors, skipped = [], 0
+    for stage in stages:
+        failed = {tuple(error.split(":", 1)[0].split(".")[:2]) for error in errors}
+        ready = [args for args in stage if (args[1], args[2]) not in failed]
+        skipped += len(stage) - len(ready)
+        errors += _run(ready, jobs)
     if errors:
-        total = len(stages[0]) + len(stages[1])
+        total = sum(len(stage) for stage in stages)
         raise UgrolError(f"{len(errors)} of {total} jobs failed"
-                         + (f" and {skipped} were not started, for want of their grid or timescale" if skipped else "")
+                         + (f" and {skipped} were not started, for want of the jobs before them" if skipped else "")
                          + f"; finished jobs are kept in {folder / 'jobs'}:\n" + "\n".join(errors))
     return folder
 
@@ -576,7 +754,8 @@ def write_manifest(folder, kit, chosen, corners, jobs, refine=False):
         "python": platform.python_version(), "kit_files": files,
         "cells": [cell.name for cell in chosen], "corners": [corner.name for corner in corners],
         "kit_grid": {cell.name: grids.kit_grid(kit, cell) for cell in chosen},
-        "search": {"nsweep": NSWEEP, "nguide": NGUIDE, "gshare": GSHARE, "gnear": GNEAR, "cap": CAP, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "quick_s": QUICK,
+        "search": {"nsweep": NSWEEP, "nguide": NGUIDE, "gshare": GSHARE, "gnear": GNEAR, "cap_margin": CAP_MARGIN, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL,
+                   "tol_max_ps": TOL_MAX_PS, "quick_s": QUICK,
                    "tmax_share": TMAX_SHARE, "delay_tmax_share": DELAY_TMAX_SHARE, "violation_delay_degrade_pct": DEGRADE_PCT, "options": ngspice.OPTIONS,
                    "phases": PHASES, "doublings": DOUBLINGS, "kper": KPER, "settle_share": SETTLE_SHARE,
                    "settle_doublings": SETTLE_DOUBLINGS, "cap_windows": CAP_WINDOWS},

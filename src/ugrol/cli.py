@@ -1,4 +1,4 @@
-"""ugrol extract | characterise | index | verify | proofs | proof2 | report"""
+"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history"""
 
 import argparse
 import sys
@@ -17,6 +17,8 @@ def main(argv=None):
     one.add_argument("--corner", action="append", required=True, help="corner, e.g. tt_025C_1v80 (repeatable)")
     one.add_argument("-j", "--jobs", type=int, default=1, help="parallel jobs (one ngspice thread each)")
     one.add_argument("--kit", default="sky130_fd_sc_hd", help="kit under $PDK_ROOT/sky130A/libs.ref")
+    one.add_argument("--split", type=int, default=1,
+                     help="decks a table's guided searches (centres, proof 2) may run side by side (default 1)")
     one.add_argument("--refine", action="store_true",
                      help="start every constraint table from the kit's index and refine it (to make a band's index "
                           "for `ugrol index`); by default tables start from cells.INDEX and are refined where proof 2 misses")
@@ -34,9 +36,16 @@ def main(argv=None):
     one.add_argument("--lib", required=True, help="the main (goal) library; its _pushout sibling is read beside it")
     one.add_argument("--run", required=True, help="run id for the decks: runs/RUN_ID/")
     one.add_argument("-j", "--jobs", type=int, default=1)
+    one.add_argument("--block", type=int, metavar="N",
+                     help="search only the proof points between the last N index points of each axis of every table")
     one = sub.add_parser("report", help="doc/anchors.md: every constraint entry against the kit")
     one.add_argument("--run", action="append", required=True, help="run id (repeatable; corners are gathered)")
     one.add_argument("--out", default="doc/anchors.md")
+    one = sub.add_parser("history", help="shift of every constraint table's first entry per doubling of the clock high phase")
+    one.add_argument("--run", required=True, help="run id: the result goes to runs/RUN_ID/history/")
+    one.add_argument("--cell", required=True)
+    one.add_argument("--corner", required=True)
+    one.add_argument("-j", "--jobs", type=int, default=1, help="parallel tables (one ngspice thread each)")
     args = parser.parse_args(argv)
     try:
         if args.command == "extract":
@@ -55,7 +64,8 @@ def main(argv=None):
             kit = Kit(args.kit)
             chosen = [cells.cell(name) for name in args.cell]
             corners = [Corner.parse(name) for name in args.corner]
-            folder = characterise(args.run, args.cell, args.corner, jobs=args.jobs, kit_name=args.kit, refine=args.refine)
+            folder = characterise(args.run, args.cell, args.corner, jobs=args.jobs, kit_name=args.kit, refine=args.refine,
+                                   split=args.split)
             for path in write_libraries(folder, kit, chosen, corners):
                 print(path)
         elif args.command == "index":
@@ -68,7 +78,8 @@ def main(argv=None):
             cell = cells.cell(args.cell)
             bands = grids.run_indices(run_folder(args.run), cell.name, [Corner.parse(name) for name in args.corner])
             path = Path(cells.__file__)
-            grids.write_index(path, cell.name, bands, args.run)
+            command = f"ugrol index --run {args.run} --cell {cell.name} " + " ".join(f"--corner {c}" for c in args.corner)
+            grids.write_index(path, cell.name, bands, args.run, command)
             print(f"{path}: {cell.name}, bands {', '.join(sorted(bands))} from run {args.run}")
         elif args.command == "verify":
             from .characterise import run_folder
@@ -87,15 +98,22 @@ def main(argv=None):
         elif args.command == "proof2":
             from .verify import fresh_proof2, proof2_text
 
-            report = fresh_proof2(args.lib, args.run, jobs=args.jobs)
+            report = fresh_proof2(args.lib, args.run, jobs=args.jobs, block=args.block)
             print(proof2_text(report["tables"]))
             if not report["ok"]:
                 raise UgrolError(f"proof 2 misses on {args.lib} (runs/{args.run}/proof2.json)")
-            print(f"proof2: every constraint table of {args.lib} and its pushout sibling passes")
+            where = "" if args.block is None else f"the last {args.block} x {args.block} block of "
+            print(f"proof2: {where}every constraint table of {args.lib} and its pushout sibling passes")
         elif args.command == "report":
             from .report import anchors
 
             print(anchors(args.run, args.out))
+        elif args.command == "history":
+            from .history import history, text
+
+            path, result = history(args.run, args.cell, args.corner, jobs=args.jobs)
+            print(text(result))
+            print(path)
     except UgrolError as error:
         print(f"ugrol: {error}", file=sys.stderr)
         return 1

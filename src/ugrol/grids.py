@@ -114,17 +114,27 @@ def table_name(arc, edge):
     return f"{arc.pin}_{arc.timing_type}_{edge}"
 
 
+def with_tops(index, tops):
+    """The index with every candidate top added as a point (1.80 V scale)."""
+    return sorted({round(x, 18) for x in index} | {round(t, 18) for t in tops})
+
+
 def starting_tables(cell, kit_constraint, factor, vdd, stored=None):
-    """{table: ([related_pin_transition], [constrained_pin_transition], source)} at a corner: the stored band's
-    index when cells.INDEX has one for the table, else the kit's; either scaled by the slew ratio."""
+    """{table: ([related_pin_transition], [constrained_pin_transition], source)} at a corner: the stored index of
+    the corner's band when cells.INDEX has one for the table, else the kit's with the band's candidate tops added;
+    either scaled by the slew ratio."""
     stored = cells.INDEX if stored is None else stored
+    tops = cells.BANDS[cells.band_of(vdd)]["tops"]
     found = {}
     for arc in cell.constraints:
         for edge in arc.edges:
             name = table_name(arc, edge)
             band = band_index(stored, cell.name, name, vdd)
-            index_1, index_2 = (band[1], band[2]) if band else kit_constraint
-            source = f"band {band[0]} of cells.INDEX" if band else "the kit's index"
+            if band:
+                index_1, index_2, source = band[1], band[2], f"band {band[0]} of cells.INDEX"
+            else:
+                index_1, index_2 = (with_tops(index, tops) for index in kit_constraint)
+                source = "the kit's index" + (" with the band's candidate tops" if tops else "")
             found[name] = ([x * factor for x in index_1], [x * factor for x in index_2], source)
     return found
 
@@ -137,7 +147,7 @@ def grid_job(kit, cell, corner, work, fresh=False):
     if corner.vdd >= VREF - 1e-9:
         tables = starting_tables(cell, base["constraint"], 1.0, corner.vdd, stored)
         return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": 1.0, "slews": None,
-                "grid": _listed(base) | {"tables": tables}, "cpu_s": 0}
+                "grid": _listed(base) | {"tables": tables, "band": band_facts(corner.vdd, 1.0, None)}, "cpu_s": 0}
     path, ports = netlist.netlist(REFERENCE)
     edges = stimulus.edges(kit.header(KIT_CORNER))
     fields = {
@@ -153,17 +163,37 @@ def grid_job(kit, cell, corner, work, fresh=False):
         factor = ratio(slews, corner.vdd)
     except UgrolError as error:
         raise UgrolError(f"{cell.name} {corner.name} grid: {error}") from None
+    stage = sum(next(value for key, value in slews.items() if abs(key - corner.vdd) < 1e-9)) / 2
     return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": factor,
             "slews": {f"{vdd:g}": list(values) for vdd, values in slews.items()},
-            "grid": _listed(scaled(base, factor)) | {"tables": starting_tables(cell, base["constraint"], factor, corner.vdd, stored)},
+            "grid": _listed(scaled(base, factor)) | {"tables": starting_tables(cell, base["constraint"], factor, corner.vdd, stored),
+                                                     "band": band_facts(corner.vdd, factor, stage)},
             "cpu_s": cpu}
+
+
+LOWEST_TOP = 4  # reference inverter stage slews: the lowest top a range may have
+
+
+def band_facts(vdd, factor, stage):
+    """{band, points, tops_s}: the corner's band, its count of index points an axis, and its candidate tops at the
+    corner (s, highest first), those under LOWEST_TOP stage slews of the reference inverter (stage, s) left out."""
+    band = cells.band_of(vdd)
+    tops = [top * factor for top in cells.BANDS[band]["tops"]]
+    if tops and stage is None:
+        raise UgrolError(f"band {band} has candidate tops, but no reference stage slew was measured at {vdd} V")
+    allowed = [top for top in tops if top >= LOWEST_TOP * stage] if tops else []
+    if tops and not allowed:
+        raise UgrolError(f"no candidate top of band {band} ({', '.join(f'{t * 1e12:.0f}' for t in tops)} ps) is at "
+                         f"least {LOWEST_TOP} reference stage slews ({LOWEST_TOP * stage * 1e12:.0f} ps)")
+    return {"band": band, "points": cells.BANDS[band]["points"], "tops_s": allowed,
+            "lowest_top_s": LOWEST_TOP * stage if stage else None}
 
 
 # ---- refinement and the points between grid points
 
 REFINE_REL, REFINE_ABS = 0.03, 1.2e-12  # a centre misses beyond max(3 %, 1.2 ps) of its direct value
 PROOF_REL, PROOF_ABS = 0.05, 2e-12  # proof 2: within max(5 %, 2 ps) of the direct value
-MAX_POINTS = 7  # an axis, at most
+MAX_POINTS = 7  # an axis, at most, in band 1v80 (cells.BANDS holds each band's count)
 PROOF_AT = ((0.35, 0.65),)  # share of each cell's two intervals
 LAST_AT = (0.65, 0.35)  # the second point in the last cell
 
@@ -204,9 +234,85 @@ def judge(direct, written, rel, absolute):
     return error, limit, error <= limit
 
 
-def refined(index_1, index_2, missed):
+# ---- the range: a table cut at a candidate top
+
+def top_place(index, top):
+    """The position of top among the index points; a top that is not a point of the index is an error."""
+    for k, x in enumerate(index):
+        if abs(x - top) <= 1e-6 * top:
+            return k
+    raise UgrolError(f"top {top * 1e12:.4g} ps is not a point of the index {[round(x * 1e12, 3) for x in index]} ps")
+
+
+def cut(index_1, index_2, top):
+    """Both indices up to and including top."""
+    return list(index_1[:top_place(index_1, top) + 1]), list(index_2[:top_place(index_2, top) + 1])
+
+
+def range_points(index_1, index_2, tops):
+    """[(x, y)]: the proof 2 points of the table cut at each top that proof_points of the whole table lacks (the
+    second point of each cut table's last cell)."""
+    whole = {(round(x, 18), round(y, 18)) for _, _, x, y in proof_points(index_1, index_2)}
+    extra = []
+    for top in tops:
+        one, two = cut(index_1, index_2, top)
+        if len(one) < 2 or len(two) < 2:
+            continue
+        for _, _, x, y in proof_points(one, two):
+            if (round(x, 18), round(y, 18)) not in whole and (x, y) not in extra:
+                extra.append((x, y))
+    return extra
+
+
+def top_verdict(index_1, index_2, top, direct, written):
+    """Proof 2 of one definition's table cut at top: (verdict, worst record). direct(x, y) -> the searched value
+    in s at a proof point, written: the whole table {index_1, index_2, values}. verdict is "pass", "last" (a miss in
+    a cell of the cut table's last interval on either axis) or "interior" (misses, none of them there)."""
+    one, two = cut(index_1, index_2, top)
+    if len(one) < 2 or len(two) < 2:
+        raise UgrolError(f"a table cut at {top * 1e12:.4g} ps keeps fewer than two points an axis")
+    rows, columns = len(one), len(two)
+    table = {"index_1": one, "index_2": two, "values": [row[:columns] for row in written["values"][:rows]]}
+    records, last = [], False
+    for a, b, x, y in proof_points(one, two):
+        value = direct(x, y)
+        error, limit, ok = judge(value, bilinear(table, x, y), PROOF_REL, PROOF_ABS)
+        records.append({"related_s": x, "constrained_s": y, "direct_s": value, "table_s": bilinear(table, x, y),
+                        "error_s": error, "limit_s": limit, "ok": ok})
+        if not ok and (a == rows - 2 or b == columns - 2):
+            last = True
+    worst = max(records, key=lambda record: record["error_s"] / record["limit_s"])
+    missed = not all(record["ok"] for record in records)
+    return ("last" if last else "interior") if missed else "pass", dict(worst, rows=rows, columns=columns,
+                                                                       points=records)
+
+
+def choose_range(verdicts, tops):
+    """(top, {table: top at which it was left out}) of one cell's tables for one definition.
+
+    verdicts: {table: {top: verdict}} with every top of tops (highest first). A table that misses at the lowest top
+    is left out first. Then the tops are tried highest first: a miss in the last interval of any remaining table
+    lowers the top; where none does, a table that misses only inside is left out and the top is kept."""
+    if not tops:
+        raise UgrolError("no candidate top to choose a range from")
+    for table, by_top in verdicts.items():
+        missing = [top for top in tops if top not in by_top]
+        if missing or any(v not in ("pass", "last", "interior") for v in by_top.values()):
+            raise UgrolError(f"{table}: no verdict, or an unknown one, at tops {missing or sorted(by_top.items())}")
+    lowest = tops[-1]
+    left = {table: lowest for table, by_top in verdicts.items() if by_top[lowest] != "pass"}
+    for top in tops[:-1]:
+        remaining = {table: by_top[top] for table, by_top in verdicts.items() if table not in left}
+        if any(verdict == "last" for verdict in remaining.values()):
+            continue
+        left |= {table: top for table, verdict in remaining.items() if verdict == "interior"}
+        return top, left
+    return lowest, left
+
+
+def refined(index_1, index_2, missed, points=MAX_POINTS):
     """The indices after one step of refinement: the worst missed cell (a, b) whose midpoints can still be added
-    gives both axes its midpoint, an axis only while it has fewer than MAX_POINTS. missed: [(excess, a, b)],
+    gives both axes its midpoint, an axis only while it has fewer than points. missed: [(excess, a, b)],
     excess = error / limit.
 
     One cell a step, searched again before the next: under the count the points go where the misses are worst,
@@ -216,7 +322,7 @@ def refined(index_1, index_2, missed):
     for _, a, b in sorted(missed, key=lambda miss: (-miss[0], miss[1], miss[2])):
         grown = [list(index_1), list(index_2)]
         for axis, (index, k) in enumerate(((index_1, a), (index_2, b))):
-            if len(index) < MAX_POINTS:
+            if len(index) < points:
                 grown[axis].append((index[k] + index[k + 1]) / 2)
         if grown != [list(index_1), list(index_2)]:
             return sorted(grown[0]), sorted(grown[1])
@@ -224,18 +330,13 @@ def refined(index_1, index_2, missed):
 
 
 def band_index(stored, cell_name, table, vdd):
-    """(band, index_1, index_2) at the 1.80 V scale for a table from the stored indices, or None.
-
-    The band is the stored supply nearest at or above vdd; stored: {cell: {band: {table: (index_1, index_2)}}},
-    bands named like corners (1v80, 0v90)."""
-    bands = stored.get(cell_name, {})
-    supplies = sorted((float(band.replace("v", ".")), band) for band in bands)
-    above = [(supply, band) for supply, band in supplies if supply >= vdd - 1e-9 and table in bands[band]]
-    if not above:
+    """(band, index_1, index_2) at the 1.80 V scale for a table from the stored indices, or None when the corner's
+    band (cells.band_of) stores none for it. stored: {cell: {band: {table: (index_1, index_2)}}}."""
+    band = cells.band_of(vdd)
+    found = stored.get(cell_name, {}).get(band, {}).get(table)
+    if found is None:
         return None
-    band = above[0][1]
-    index_1, index_2 = bands[band][table]
-    return band, list(index_1), list(index_2)
+    return band, list(found[0]), list(found[1])
 
 
 def reachable(index_1, index_2, points=MAX_POINTS):
@@ -251,7 +352,7 @@ def reachable(index_1, index_2, points=MAX_POINTS):
                 continue
             for a in range(len(one) - 1):
                 for b in range(len(two) - 1):
-                    new = refined(list(one), list(two), [(1.0, a, b)])
+                    new = refined(list(one), list(two), [(1.0, a, b)], points)
                     grown.add((tuple(new[0]), tuple(new[1])))
         states = grown
     return sorted(finals)
@@ -323,7 +424,7 @@ def run_indices(folder, cell_name, corners):
         if not grid:
             raise UgrolError(f"{folder.name}: no grid job of {cell_name} at {corner.name}")
         factor = json.loads(grid[0].read_text())["ratio"]
-        band = f"{corner.vdd:.2f}".replace(".", "v")
+        band = cells.band_of(corner.vdd)
         tables = [json.loads(path.read_text()) for path in paths]
         tables = [job for job in tables if job.get("kind") == "constraint" and "proof2" in job]
         if not tables:
@@ -331,45 +432,87 @@ def run_indices(folder, cell_name, corners):
         for job in tables:
             name = f"{job['pin']}_{job['timing_type']}_{job['edge']}"
             start = (tuple(x / factor for x in job["start"]["index_1"]), tuple(y / factor for y in job["start"]["index_2"]))
-            jobs.setdefault(band, {}).setdefault(name, []).append((start, measured_points(job, factor)))
+            final = ([x / factor for x in job["index_1"]], [y / factor for y in job["index_2"]])
+            jobs.setdefault(band, {}).setdefault(name, []).append((start, measured_points(job, factor), final))
     out = {}
     for band, tables in jobs.items():
+        if cells.BANDS[band]["tops"]:
+            # A band with candidate tops stores the index its refinement reached. Its count is too large for
+            # reachable() to list every pair, and refinement there went from the lowest top upwards.
+            for name, found in sorted(tables.items()):
+                if len(found) != 1:
+                    raise UgrolError(f"{name} in band {band}: refined at {len(found)} corners, the band has one anchor")
+                out.setdefault(band, {})[name] = found[0][2]
+            continue
         for name, found in sorted(tables.items()):
-            starts = {start for start, _ in found}
+            starts = {start for start, _, _ in found}
             if len(starts) != 1:
                 raise UgrolError(f"{name} in band {band}: the corners started from different indices {sorted(starts)}")
             candidates = reachable(*starts.pop())
-            worst = predicted_worst([surface(points) for _, points in found], candidates)
+            worst = predicted_worst([surface(points) for _, points, _ in found], candidates)
             k = int(worst.argmin())
             out.setdefault(band, {})[name] = (list(candidates[k][0]), list(candidates[k][1]), float(worst[k]))
     return out
 
 
-def write_index(cells_path, cell_name, bands, run_id):
-    """Replace cells.py's generated INDEX block with the stored indices of one cell (others kept)."""
+def write_index(cells_path, cell_name, bands, run_id, command=None):
+    """Replace the stored indices of one cell's bands in cells.py's generated INDEX block; every other band keeps
+    its lines as they stand, with the comment that names its run."""
     text = cells_path.read_text()
     begin, end = "# BEGIN INDEX\n", "# END INDEX\n"
     if text.count(begin) != 1 or text.count(end) != 1:
         raise UgrolError(f"{cells_path}: the INDEX block markers are missing or repeated")
     head, rest = text.split(begin)
-    _, tail = rest.split(end)
+    block, tail = rest.split(end)
+    kept, cell, band = {}, None, None
+    for line in block.splitlines():
+        found = re.fullmatch(r"    '(\w+)': \{", line)
+        if found:
+            cell = found.group(1)
+            continue
+        found = re.fullmatch(r"        # band (\w+): .*", line) or re.fullmatch(r"        '(\w+)': \{", line)
+        if found and cell:
+            band = found.group(1)
+        if cell and band and line.startswith("        "):
+            kept.setdefault((cell, band), []).append(line)
+        if line == "        },":
+            band = None
     stored = {name: dict(value) for name, value in cells.INDEX.items()}
-    stored[cell_name] = {band: {name: (list(value[0]), list(value[1])) for name, value in sorted(tables.items())}
-                         for band, tables in sorted(bands.items())}
-    predicted = {(band, name): value[2] for band, tables in bands.items() for name, value in tables.items()
-                 if len(value) > 2}
-    lines = [f"# run {run_id}: `ugrol index --run {run_id} --cell {cell_name}`", "INDEX = {"]
+    stored.setdefault(cell_name, {})
+    for band in bands:
+        stored[cell_name][band] = bands[band]
+    command = command or f"ugrol index --run {run_id} --cell {cell_name}"
+    lines = ["INDEX = {"]
     for cell, by_band in sorted(stored.items()):
         lines.append(f"    {cell!r}: {{")
         for band, tables in sorted(by_band.items()):
+            if cell != cell_name or band not in bands:
+                if (cell, band) not in kept:
+                    raise UgrolError(f"{cells_path}: the lines of {cell} band {band} could not be found to keep")
+                lines += kept[cell, band]
+                continue
+            lines.append(f"        # band {band}: run {run_id}, `{command}`")
             lines.append(f"        {band!r}: {{")
-            for name, (index_1, index_2) in sorted(tables.items()):
-                if (band, name) in predicted and cell == cell_name:
-                    lines.append(f"            # predicted proof 2 worst {predicted[band, name]:.2f} of its limit")
+            for name, value in sorted(tables.items()):
+                if len(value) > 2:
+                    lines.append(f"            # predicted proof 2 worst {value[2]:.2f} of its limit")
                 lines.append(f"            {name!r}: (")
-                lines.append(f"                [{', '.join(f'{x:.6g}' for x in index_1)}],")
-                lines.append(f"                [{', '.join(f'{y:.6g}' for y in index_2)}]),")
+                lines.append(f"                [{', '.join(f'{x:.6g}' for x in value[0])}],")
+                lines.append(f"                [{', '.join(f'{y:.6g}' for y in value[1])}]),")
             lines.append("        },")
         lines.append("    },")
     lines.append("}")
     cells_path.write_text(head + begin + "\n".join(lines) + "\n" + end + tail)
+
+
+def block_points(index_1, index_2, size=3):
+    """[(a, b, x, y)]: proof_points restricted to the grid cells between the last size points of each axis, the
+    last cell's second point included."""
+    if isinstance(size, bool) or not isinstance(size, int) or size < 2:
+        raise UgrolError(f"block size {size!r} is not a whole number of two or more index points")
+    _check_index(index_1, index_2)
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if len(index) < size:
+            raise UgrolError(f"{name} has {len(index)} points, fewer than the {size} x {size} block needs")
+    first_1, first_2 = len(index_1) - size, len(index_2) - size
+    return [point for point in proof_points(index_1, index_2) if point[0] >= first_1 and point[1] >= first_2]

@@ -1,7 +1,8 @@
 """Liberty writing and reading of ugrol cell results, and Liberty-style table interpolation.
 
 A Cell result is the JSON-serialisable dict that assemble.cell_result builds, in SI units (s, F):
-{"cell", "pins": {pin: {direction, clock, rise_capacitance, fall_capacitance | function}}, "ff",
+{"cell", "pins": {pin: {direction, clock, rise_capacitance, fall_capacitance, max_transition | function,
+max_capacitance}}, "ff",
 "constraints": [{pin, related_pin, timing_type, rise_constraint / fall_constraint: {index_1, index_2, values}}],
 "delays": [{pin, related_pin, timing_type, timing_sense, cell_rise, cell_fall, rise_transition,
 fall_transition}]}; tests/cases/dfxtp_1_result.json is one. The writer converts to
@@ -65,6 +66,51 @@ def bilinear(table, x, y):
         + ta * (1 - tb) * v[a1, b0]
         + ta * tb * v[a1, b1]
     )
+
+
+def max_capacitance(delay, top_s):
+    """The load (F) at which the output transition of one delay group reaches top_s.
+
+    At each total_output_net_capacitance point the output transition is the greater of rise_transition and
+    fall_transition over the input_net_transition points at or below top_s. The load is interpolated linearly
+    between the two points around the crossing. A transition still below top_s at the last point gives the last
+    point, as we never extrapolate.
+    """
+    where = "max_capacitance"
+    if isinstance(delay, dict) and all(delay.get(key) for key in ("timing_type", "pin", "related_pin")):
+        where += f" of {delay['timing_type']} {delay['related_pin']} to {delay['pin']}"
+    if isinstance(top_s, bool) or not isinstance(top_s, (int, float)) or not math.isfinite(top_s) or top_s <= 0:
+        raise UgrolError(f"{where}: the top slew {top_s!r} s is not a positive finite time")
+    if not isinstance(delay, dict):
+        raise UgrolError(f"{where}: the delay group {delay!r:.80} is not a dict of tables")
+
+    tables = []
+    for form in ("rise_transition", "fall_transition"):
+        if delay.get(form) is None:
+            raise UgrolError(f"{where}: the {form} table is missing")
+        tables.append(_check_table(delay[form], f"{where} {form}"))
+    (slews, loads, rise), (fall_slews, fall_loads, fall) = tables
+    if not (np.array_equal(slews, fall_slews) and np.array_equal(loads, fall_loads)):
+        raise UgrolError(f"{where}: rise_transition and fall_transition have different indices")
+    allowed = slews <= top_s
+    if not allowed[0]:
+        raise UgrolError(f"{where}: the first input_net_transition point {slews[0]:g} s lies above the top slew "
+                         f"{top_s:g} s")
+
+    worst = np.maximum(rise[allowed], fall[allowed]).max(axis=0)
+    drops = np.flatnonzero(np.diff(worst) < 0)
+    if drops.size:
+        k = int(drops[0])
+        raise UgrolError(f"{where}: the output transition falls from {worst[k]:g} s to {worst[k + 1]:g} s as the load "
+                         f"grows from {loads[k]:g} F to {loads[k + 1]:g} F")
+    if worst[0] > top_s:
+        raise UgrolError(f"{where}: no load in range, the output transition is {worst[0]:g} s at the first load "
+                         f"{loads[0]:g} F, above the top slew {top_s:g} s")
+    k = int(np.flatnonzero(worst <= top_s)[-1])
+    if k == len(loads) - 1:
+        return float(loads[-1])
+    share = (top_s - worst[k]) / (worst[k + 1] - worst[k])
+    return float(loads[k] + share * (loads[k + 1] - loads[k]))
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -367,6 +413,9 @@ def cell_from_group(group, time_scale, cap_scale, templates, source):
                     entry[key] = float(pg[key]) * cap_scale
             if pg.get("function") is not None:
                 entry["function"] = _text(pg["function"])
+            for key, scale in (("max_transition", time_scale), ("max_capacitance", cap_scale)):
+                if pg.get(key) is not None:
+                    entry[key] = float(pg[key]) * scale
             pins[pin] = entry
             for t in pg.get_groups("timing"):
                 timing_type = _text(t["timing_type"]) if t.get("timing_type") is not None else "combinational"
@@ -626,6 +675,15 @@ def _write_cell(w, cell, header, area, templates):
         if p.get("function"):
             need_pins(p["function"], f"pin {pin} function", extra=ff_names)
             w.attr("function", _q(p["function"]))
+        for key, scale, unit in (("max_transition", ts, "s"), ("max_capacitance", cs, "F")):
+            if key not in p:
+                continue
+            value = p[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise UgrolError(f"{where}: {key} {value!r} {unit} is not a positive finite number")
+            if key == "max_capacitance" and direction == "input":
+                raise UgrolError(f"{where}: max_capacitance is given on an input")
+            w.attr(key, _num(value / scale, f"{where} {key}"))
         w.attr("related_power_pin", _q("VPWR"))
         w.attr("related_ground_pin", _q("VGND"))
         for kind, arc in by_pin[pin]:

@@ -23,6 +23,7 @@ AGREE_REL = 0.10
 PUSHK = 1.10  # 1 + violation_delay_degrade_pct (10) / 100
 TOL_ABS_PS = 0.2
 TOL_REL = 1e-3
+CAP = 40  # bisection trials of one path search, a count
 PRINT_REL = 1e-5  # ngspice prints $&x with six significant digits
 OFFSET_PS = 0.02  # ps, allowed gap between a measured clock crossing and its programmed time
 MODES = ("setup", "hold")
@@ -425,9 +426,9 @@ def _table(result, timing_type, form):
 
 
 def path_settings(lib_path):
-    """(clock slew s, largest load index F, cell result) from the written library's CLK to Q tables: the first
-    input_net_transition point and the largest total_output_net_capacitance point. The constraint tables are not
-    asked, as a table left out of the library would leave no index to read."""
+    """(clock slew s, the loaded path's extra load F, cell result) from the written library: the first
+    input_net_transition point of the CLK to Q tables, and the extra load of loaded_load. The constraint tables
+    are not asked, as a table left out of the library would leave no index to read."""
     result = read_library(lib_path).get(CELL)
     if result is None:
         raise UgrolError(f"{lib_path}: the library holds no {CELL}")
@@ -436,7 +437,33 @@ def path_settings(lib_path):
              for value in _table(result, "rising_edge", form)["index_2"]]
     if not clock_slew > 0 or not loads:
         raise UgrolError(f"{lib_path}: {CELL} has no positive related_pin_transition or no load index")
-    return clock_slew, max(loads), result
+    try:
+        return clock_slew, loaded_load(result, max(loads)), result
+    except UgrolError as error:
+        raise UgrolError(f"{lib_path}: {error}") from None
+
+
+def loaded_load(result, largest):
+    """The extra load (F) on ff1/Q in the loaded path.
+
+    Where Q has a max_capacitance, the extra load and ff2's D pin together make up exactly that load, so the slew
+    at ff2/D stays inside max_transition. The pin counts as the greater of its rise_capacitance and
+    fall_capacitance. Without max_capacitance the extra load is largest, the largest load index of the CLK to Q
+    tables.
+    """
+    limit = result["pins"].get("Q", {}).get("max_capacitance")
+    if limit is None:
+        return largest
+    pin = result["pins"].get("D", {})
+    caps = [pin[key] for key in ("rise_capacitance", "fall_capacitance") if key in pin]
+    if len(caps) != 2:
+        raise UgrolError(f"{CELL}: pin D needs rise_capacitance and fall_capacitance to load Q up to its "
+                         f"max_capacitance")
+    load = limit - max(caps)
+    if not load > 0:
+        raise UgrolError(f"{CELL}: Q max_capacitance {limit:g} F leaves no extra load beside pin D "
+                         f"({max(caps):g} F)")
+    return load
 
 
 def launch_guess(result, clock_slew, load):
@@ -465,7 +492,7 @@ def instances(ports):
 
 def deck_fields(lib_path, definition, corner, load, kit):
     """The fields of decks/timed_path.sp for one path of one written Liberty."""
-    from .characterise import CAP, PHASES, QUICK, TMAX_SHARE, light_load
+    from .characterise import PHASES, QUICK, TMAX_SHARE, light_load
 
     header = read_header(lib_path)
     edges = stimulus.edges(header)
@@ -515,12 +542,12 @@ def proof4(lib_path, definition, work, jobs=1):
 
     lib_path = Path(lib_path).resolve()
     name, corner = library_corner(lib_path, definition)
-    clock_slew, largest, _ = path_settings(lib_path)
+    clock_slew, extra, _ = path_settings(lib_path)
     kit = Kit()
     work = Path(work) / name
     plans = []
     for label, loaded in PATHS:
-        load = largest if loaded else 0.0
+        load = extra if loaded else 0.0
         plans.append((label, load, deck_fields(lib_path, definition, corner, load, kit), work / label))
     runs = Parallel(n_jobs=jobs, prefer="threads")(delayed(run_path)(lib_path, clock_slew, load, fields, folder)
                                                  for _, load, fields, folder in plans)
@@ -553,3 +580,70 @@ def proof4(lib_path, definition, work, jobs=1):
     work.mkdir(parents=True, exist_ok=True)
     (work.parent / f"{name}_proof4.json").write_text(json.dumps(record, indent=1))
     return record
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# OpenSTA's range checks
+
+RANGE_SCRIPT = ROOT / "sta" / "range_check.tcl"
+RANGE_UNITS = {"slew": ("ns", 1e-9), "capacitance": ("pf", 1e-12)}
+_RANGE = re.compile(rf"RANGE (slew|capacitance) pin=(\S+) value_(ns|pf)=({search.NUMBER}) "
+                    rf"limit_(ns|pf)=({search.NUMBER})$")
+_RANGE_DONE = re.compile(r"RANGE DONE violations=(\d+)$")
+
+
+def parse_range(text):
+    """[{kind, pin, value, limit}] in s (slew) or F (capacitance) from the lines of sta/range_check.tcl. An error or
+    warning, a garbled or repeated line, a value inside its limit, or a DONE line missing or counting otherwise fails."""
+    found = []
+    done = None
+    for raw in text.splitlines():
+        line = raw.strip()
+        if re.search(r"\b(error|warning)\b", line, re.I):
+            raise UgrolError(f"OpenSTA: {line[:200]}")
+        if not line.startswith("RANGE"):
+            continue
+        if done is not None:
+            raise UgrolError(f"OpenSTA printed a range line after RANGE DONE: {line[:200]}")
+        if match := _RANGE_DONE.match(line):
+            done = int(match.group(1))
+            continue
+        match = _RANGE.match(line)
+        unit, scale = RANGE_UNITS[match.group(1)] if match else (None, None)
+        if not match or match.group(3, 5) != (unit, unit):
+            raise UgrolError(f"garbled OpenSTA range line: {line[:200]}")
+        kind, pin = match.group(1, 2)
+        value, limit = float(match.group(4)) * scale, float(match.group(6)) * scale
+        if any((entry["kind"], entry["pin"]) == (kind, pin) for entry in found):
+            raise UgrolError(f"OpenSTA printed the {kind} at {pin} twice")
+        if not value > limit:
+            raise UgrolError(f"OpenSTA flags the {kind} at {pin}, but {value:g} lies inside its limit {limit:g}")
+        found.append({"kind": kind, "pin": pin, "value": value, "limit": limit})
+    if done is None:
+        raise UgrolError("OpenSTA printed no RANGE DONE line: the range check stopped before its end")
+    if done != len(found):
+        raise UgrolError(f"OpenSTA counts {done} range violations but printed {len(found)}")
+    return found
+
+
+def range_violations(lib_path, clock_slew_s, load_f, folder):
+    """The slews past max_transition (CLK and D) and loads past max_capacitance (Q) on the two-flop path, as
+    parse_range gives them, with clock_slew_s at clk and load_f on n1. A library without those limits fails, as
+    nothing would be checked. OpenSTA's output is kept in FOLDER/range_check.log."""
+    sta = shutil.which("sta")
+    if not sta:
+        raise UgrolError("OpenSTA (sta) is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, UGROL_LIBERTY=str(lib_path), UGROL_NETLIST=str(NETLIST),
+               UGROL_CLOCK_SLEW=f"{clock_slew_s * 1e9:.12g}", UGROL_LOAD=f"{load_f * 1e12:.12g}")
+    try:
+        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(RANGE_SCRIPT)], env=env, cwd=folder,
+                              capture_output=True, text=True, timeout=120)
+    except subprocess.TimeoutExpired:
+        raise UgrolError(f"OpenSTA ran over 120 s on {RANGE_SCRIPT.name} with {lib_path}") from None
+    text = done.stdout + done.stderr
+    (folder / "range_check.log").write_text(text)
+    if done.returncode != 0:
+        raise UgrolError(f"OpenSTA exited {done.returncode} on {RANGE_SCRIPT.name}: {text.strip()[-300:]}")
+    return parse_range(text)

@@ -94,11 +94,26 @@ class Criteria:
     vdd: float
     tolabs: float = 0.2  # ps
     tolrel: float = 1e-3
+    tolmax: float = 0.4  # ps
     nsweep: int = 24
-    cap: int = 40  # bisection trials per definition, a count
+    capmargin: int = 8  # bisection trials allowed past those that halve the bracket under the tolerance
     nguide: int = 5  # points of a guided sweep
     gshare: float = 0.1  # a guided sweep's reach beyond extrapolated guesses, in windows
     gnear: float = 0.015  # its reach beyond near guesses (given, or a parallelogram of found neighbours), in windows
+
+
+def tolerance(ref_ps, tolabs=0.2, tolrel=1e-3, tolmax=0.4):
+    """The search tolerance in ps: tolrel of the reference delay, held between tolabs and tolmax."""
+    if not (math.isfinite(ref_ps) and ref_ps > 0):
+        raise UgrolError(f"reference delay {ref_ps!r} ps is not a positive number")
+    return min(max(tolabs, tolrel * ref_ps), tolmax)
+
+
+def trial_cap(bracket_ps, tol_ps, margin):
+    """Bisection trials allowed for one definition: those that halve the bracket under the tolerance, plus margin."""
+    if not (math.isfinite(bracket_ps) and bracket_ps > 0 and math.isfinite(tol_ps) and tol_ps > 0):
+        raise UgrolError(f"bracket {bracket_ps!r} ps and tolerance {tol_ps!r} ps must be positive numbers")
+    return max(0, math.floor(math.log2(bracket_ps / tol_ps)) + 1) + margin
 
 
 def parse(text):
@@ -247,9 +262,10 @@ def check_entry(log, i, j, criteria, guess=None):
     ref, tol, w = log.references[i, j]
     if not _close(ref, ref_trial.q) or not _close(w, ref_trial.off):
         raise UgrolError(f"{where}: REFERENCE ref={ref} w={w} disagrees with the REF trial (q={ref_trial.q}, off={ref_trial.off})")
-    want_tol = max(criteria.tolabs, criteria.tolrel * ref)
+    want_tol = tolerance(ref, criteria.tolabs, criteria.tolrel, criteria.tolmax)
     if not _close(tol, want_tol, 1e-3):
-        raise UgrolError(f"{where}: tolerance {tol} ps, expected max({criteria.tolabs}, {criteria.tolrel} x {ref}) = {want_tol}")
+        raise UgrolError(f"{where}: tolerance {tol} ps, expected {criteria.tolrel} x {ref} held between "
+                         f"{criteria.tolabs} and {criteria.tolmax} = {want_tol}")
     sweep = by_phase["SWEEP"]
     segments = [(-w, 2 * w / (criteria.nsweep - 1), criteria.nsweep)]
     printed = log.guides.get((i, j))
@@ -304,8 +320,10 @@ def check_entry(log, i, j, criteria, guess=None):
         steps = by_phase[phase]
         if not steps:
             raise UgrolError(f"{where}: no {definition} bisection trial")
-        if len(steps) > criteria.cap:
-            raise UgrolError(f"{where}: {len(steps)} {definition} bisection trials, over the cap of {criteria.cap}")
+        cap = trial_cap(step, tol, criteria.capmargin)
+        if len(steps) > cap:
+            raise UgrolError(f"{where}: {len(steps)} {definition} bisection trials, over the cap of {cap} "
+                             f"(bracket {step:g} ps, tolerance {tol:g} ps)")
         last = None
         resolution = max(0.02, PRINT_REL * max(abs(lo), abs(hi)))
         for n, t in enumerate(steps, 1):

@@ -5,7 +5,7 @@ definition, the sibling *_pushout.lib the pushout definition). For each constrai
 timing_type, rise_constraint or fall_constraint) one deck, decks/verify.sp, simulates every entry again:
 two relaxed trials (data at a generous offset) give the entry's reference delay, then one trial at value + d
 (inside: it must pass) and one at value - d (outside: it must fail), with d = 2 x tol and
-tol = max(0.2 ps, 0.1 % of the reference delay). Larger offsets are safer for setup and for hold.
+tol = 0.1 % of the reference delay held between 0.2 ps and 0.4 ps. Larger offsets are safer for setup and for hold.
 
 The deck prints measured values only. This module judges every trial from the printed line, with its own
 code: it does not use the search's judge (ugrol.search) and does not read the search's job files.
@@ -49,6 +49,7 @@ DEFINITIONS = ("goal", "pushout")
 TABLES = ("rise_constraint", "fall_constraint")
 TOL_ABS_PS = 0.2  # ps, least search tolerance
 TOL_REL = 1e-3  # search tolerance as a share of the reference delay
+TOL_MAX_PS = 0.4  # ps, greatest search tolerance
 MARGIN = 2.0  # d = MARGIN x tol
 PUSHK = 1.10  # 1 + violation_delay_degrade_pct (10) / 100
 PRINT_REL = 1e-5  # ngspice prints $&x with six significant digits
@@ -87,6 +88,7 @@ class Criteria:
     pushk: float = PUSHK
     tolabs_ps: float = TOL_ABS_PS
     tolrel: float = TOL_REL
+    tolmax_ps: float = TOL_MAX_PS
     margin: float = MARGIN
 
     def __post_init__(self):
@@ -98,7 +100,7 @@ class Criteria:
             raise UgrolError(f"sense {self.sense!r} is not +1 or -1")
 
     def tol_ps(self, ref_ps):
-        return max(self.tolabs_ps, self.tolrel * ref_ps)
+        return min(max(self.tolabs_ps, self.tolrel * ref_ps), self.tolmax_ps)
 
     def d_ps(self, ref_ps):
         return self.margin * self.tol_ps(ref_ps)
@@ -473,7 +475,7 @@ def deck_fields(table, kit):
         "vold": corner.vdd - vnew, "vnew": vnew, "vth": c.vth, "vin": edges.pin_share * corner.vdd,
         "pin_share": edges.pin_share, "rampk": edges.rampk, "quick": QUICK,
         "refguess": written_delay(table.path, cell.name), "tmax_share": TMAX_SHARE, "tolabs": c.tolabs_ps * 1e-12,
-        "tolrel": c.tolrel, "margin": c.margin, "sgn": c.sense, **PHASES,
+        "tolrel": c.tolrel, "tolmax": c.tolmax_ps * 1e-12, "margin": c.margin, "sgn": c.sense, **PHASES,
         "index_1": " ".join(f"{x:.10g}" for x in table.index_1),
         "index_2": " ".join(f"{x:.10g}" for x in table.index_2),
         "values": " ".join(f"({x:.10g})" for x in flat),
@@ -532,7 +534,7 @@ def verify_run(run_folder, jobs=1, proof4=True):
     started = time.time()
     done = iter(_run_tables([t for _, _, tables in plan for t in tables], folder / "verify", jobs))
     report = {"run": folder.name, "ngspice": ngspice.version(), "jobs": jobs,
-              "method": {"tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "d": f"{MARGIN:g} x tol", "pushk": PUSHK},
+              "method": {"tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL, "tol_max_ps": TOL_MAX_PS, "d": f"{MARGIN:g} x tol", "pushk": PUSHK},
               "libraries": [], "entries": 0, "misses": []}
     all_misses = []
     for lib, definition, tables in plan:
@@ -629,17 +631,23 @@ def write_short_reports(folder, report):
 # Proof 2: direct searches between grid points against the written table
 
 
-def proof2_judge(table, points):
+def proof2_judge(table, points, block=None):
     """Proof 2 of one written table: each point's direct value against the table's bilinear value as read from the
     Liberty. points: [(related_pin_transition, constrained_pin_transition, direct value)] in s. Returns the record
-    with the worst point (greatest error over its limit)."""
+    with the worst point (greatest error over its limit). block: the points are those of the table's last
+    block x block index points (grids.block_points), and the record names the block."""
     if not points:
         raise UgrolError(f"{table.name}: proof 2 has no direct point")
-    want = sorted((x, y) for _, _, x, y in grids.proof_points(table.index_1, table.index_2))
+    if block is None:
+        want, which = grids.proof_points(table.index_1, table.index_2), "proof 2's points"
+    else:
+        want = grids.block_points(table.index_1, table.index_2, block)
+        which = f"proof 2's points of the last {block} x {block} block"
+    want = sorted((x, y) for _, _, x, y in want)
     got = sorted((x, y) for x, y, _ in points)
     # the written index keeps the digits that Liberty prints, so the points agree to 1e-6, not exactly
     if len(got) != len(want) or any(abs(a - c) > 1e-6 * c or abs(b - d) > 1e-6 * d for (a, b), (c, d) in zip(got, want)):
-        raise UgrolError(f"{table.name}: the direct points are not proof 2's points of the written index "
+        raise UgrolError(f"{table.name}: the direct points are not {which} of the written index "
                          f"({len(points)} given, {len(want)} expected)")
     written = {"index_1": table.index_1, "index_2": table.index_2, "values": table.values}
     records = []
@@ -649,10 +657,11 @@ def proof2_judge(table, points):
         records.append({"related_ps": x * 1e12, "constrained_ps": y * 1e12, "direct_ps": direct * 1e12,
                         "table_ps": value * 1e12, "error_ps": error * 1e12, "limit_ps": limit * 1e12, "ok": ok})
     worst = max(records, key=lambda record: record["error_ps"] / record["limit_ps"])
-    return {"table": table.name, "cell": table.cell, "timing_type": table.timing_type, "constraint": table.table,
-            "corner": table.corner, "definition": table.criteria.definition, "points": len(records),
-            "rows": len(table.index_1), "columns": len(table.index_2), "worst": worst,
-            "ok": all(record["ok"] for record in records)}
+    judged = {"table": table.name, "cell": table.cell, "timing_type": table.timing_type, "constraint": table.table,
+              "corner": table.corner, "definition": table.criteria.definition, "points": len(records),
+              "rows": len(table.index_1), "columns": len(table.index_2), "worst": worst,
+              "ok": all(record["ok"] for record in records)}
+    return judged if block is None else judged | {"block": block}
 
 
 def _job_of(folder, table):
@@ -663,8 +672,23 @@ def _job_of(folder, table):
     return json.loads(path.read_text())
 
 
+def _range_of(folder, table):
+    path = Path(folder) / "jobs" / f"{table.cell}.{table.corner}.range.json"
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
 def proof2_from_jobs(folder, table):
-    """Proof 2 of a written table from the direct searches its characterisation ran."""
+    """Proof 2 of a written table from the direct searches its characterisation ran (at a corner with a range, the
+    searches of the table cut at its top, as the range job judged them)."""
+    scope = _range_of(folder, table)
+    if scope is not None:
+        definition = table.criteria.definition
+        name = f"{table.pin}_{table.timing_type}_{table.table.split('_')[0]}"
+        kept = scope["definitions"][definition]["kept"].get(name)
+        if kept is None:
+            raise UgrolError(f"{table.name}: written, but its range job keeps no such table")
+        points = [(p["related_s"], p["constrained_s"], p["direct_s"]) for p in kept["proof2"]["points"]]
+        return proof2_judge(table, points)
     job = _job_of(folder, table)
     proof = job.get("proof2")
     if not proof or not proof.get("points"):
@@ -679,7 +703,18 @@ def left_out(folder):
     found = []
     for path in sorted((Path(folder) / "jobs").glob("*.json")):
         job = json.loads(path.read_text())
-        if job.get("kind") != "constraint" or "left_out" not in job:
+        if job.get("kind") == "range":
+            for definition, scope in job["definitions"].items():
+                for name, out in sorted(scope["left_out"].items()):
+                    worst = out["worst"]
+                    found.append({"cell": job["cell"], "corner": job["corner"], "timing_type": out["timing_type"],
+                                  "constraint": f"{out['edge']}_constraint", "definition": definition,
+                                  "error_ps": worst["error_s"] * 1e12, "limit_ps": worst["limit_s"] * 1e12,
+                                  "related_ps": worst["related_s"] * 1e12, "constrained_ps": worst["constrained_s"] * 1e12,
+                                  "rows": worst["rows"], "columns": worst["columns"], "top_ps": out["top_s"] * 1e12,
+                                  "reason": out["reason"]})
+            continue
+        if job.get("kind") != "constraint" or "left_out" not in job or job.get("ranges"):
             continue
         for definition, out in job["left_out"].items():
             if out:
@@ -698,9 +733,10 @@ def pending_key(record):
     return f"open:table{suffix}:{record['cell']}/{record['corner']}/{record['timing_type']}/{record['constraint']}"
 
 
-def fresh_proof2(lib_path, run_id, jobs=1):
+def fresh_proof2(lib_path, run_id, jobs=1, block=None):
     """Proof 2 afresh on a written library and its *_pushout.lib sibling: new searches at the proof points of every
-    constraint table, judged against both. Writes runs/RUN_ID/proof2.json; raises UgrolError on any miss."""
+    constraint table, judged against both. Writes runs/RUN_ID/proof2.json; raises UgrolError on any miss.
+    block: only the proof points of each table's last block x block index points are searched and judged."""
     from . import characterise
 
     lib_path = Path(lib_path)
@@ -714,6 +750,15 @@ def fresh_proof2(lib_path, run_id, jobs=1):
     pairs = {}
     for table in goal_tables + pushout_tables:
         pairs.setdefault((table.cell, table.pin, table.timing_type, table.table), []).append(table)
+
+    # An index too short for the block fails here, before any timescale deck runs.
+    if block is not None:
+        for tables in pairs.values():
+            try:
+                grids.block_points(tables[0].index_1, tables[0].index_2, block)
+            except UgrolError as error:
+                raise UgrolError(f"{tables[0].name}: {error}") from None
+
     folder = characterise.run_folder(run_id)
     kit = Kit()
     corner = Corner.parse((goal_tables + pushout_tables)[0].corner)
@@ -729,7 +774,10 @@ def fresh_proof2(lib_path, run_id, jobs=1):
         first = tables[0]
         if any((t.index_1, t.index_2) != (first.index_1, first.index_2) for t in tables):
             raise UgrolError(f"{first.name}: the goal and pushout tables have different indices")
-        points = grids.proof_points(first.index_1, first.index_2)
+        if block is None:
+            points = grids.proof_points(first.index_1, first.index_2)
+        else:
+            points = grids.block_points(first.index_1, first.index_2, block)
         entries = [(0, k, x, y, dict(characterise.PHASES)) for k, (_, _, x, y) in enumerate(points)]
         # each sweep is guided by the written values; a guess too far off only costs the full sweep
         written = {t.criteria.definition: {"index_1": t.index_1, "index_2": t.index_2, "values": t.values} for t in tables}
@@ -742,13 +790,15 @@ def fresh_proof2(lib_path, run_id, jobs=1):
         for table in tables:
             definition = table.criteria.definition
             direct = [(x, y, found[0, k][definition + "_ps"] * 1e-12) for k, (_, _, x, y) in enumerate(points)]
-            out.append(proof2_judge(table, direct) | {"cpu_s": cpu})
+            out.append(proof2_judge(table, direct, block) | {"cpu_s": cpu})
         return out
 
     done = Parallel(n_jobs=jobs, backend="loky")(delayed(one)(key, tables) for key, tables in sorted(pairs.items()))
     records = [record for group in done for record in group]
     report = {"libraries": [str(lib_path), str(pushout_path)], "corner": corner.name, "tables": records,
               "wall_s": round(time.time() - started, 3), "ok": all(record["ok"] for record in records)}
+    if block is not None:
+        report["block"] = block
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "proof2.json").write_text(json.dumps(report, indent=1, default=float))
     return report
@@ -758,7 +808,8 @@ def proof2_text(records):
     lines = []
     for record in records:
         worst = record["worst"]
-        lines.append(f"{record['table']} ({record['rows']} x {record['columns']}, {record['points']} points): worst "
+        block = f", last {record['block']} x {record['block']} block" if "block" in record else ""
+        lines.append(f"{record['table']} ({record['rows']} x {record['columns']}{block}, {record['points']} points): worst "
                      f"{worst['error_ps']:.2f} ps against {worst['limit_ps']:.2f} ps at ({worst['related_ps']:.4g} ps, "
                      f"{worst['constrained_ps']:.4g} ps), direct {worst['direct_ps']:.2f} ps, table "
                      f"{worst['table_ps']:.2f} ps: {'pass' if record['ok'] else 'MISS'}")
