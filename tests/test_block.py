@@ -10,7 +10,8 @@ from ugrol.liberty import bilinear
 
 PS = 1e-12
 ROOT = Path(__file__).parents[1]
-NEAR_THRESHOLD = ROOT / "samples" / "tt_025C_0v90" / "ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib"
+# run r10's near-threshold pair, which holds no constraint table (every table was left out there)
+NEAR_THRESHOLD = ROOT / "tests" / "cases" / "r10_0v90" / "ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib"
 
 # made-up 4 x 4 table: unequal spacing, corners all differ, small values in the block's first cell and about
 # -100 ps in its last
@@ -217,10 +218,9 @@ def test_fresh_block_on_a_short_index_fails_before_any_deck(fake_run):
 
 # ---- the committed near-threshold sample
 
-def test_near_threshold_sample_without_tables_fails(capsys):
-    # the sample is being rebuilt with constraint tables; this test then needs a library that holds none
+def test_a_library_pair_without_constraint_tables_fails(capsys):
     for path, definition in ((NEAR_THRESHOLD, "goal"), (NEAR_THRESHOLD.with_name(NEAR_THRESHOLD.stem + "_pushout.lib"), "pushout")):
-        assert verify.tables_of(path, definition, allow_empty=True) == [], f"{path.name} now holds constraint tables"
+        assert verify.tables_of(path, definition, allow_empty=True) == [], f"{path.name} holds constraint tables"
     with pytest.raises(UgrolError, match="hold no constraint table"):
         verify.fresh_proof2(NEAR_THRESHOLD, "test_block_empty", jobs=1, block=3)
     assert cli.main(["proof2", "--lib", str(NEAR_THRESHOLD), "--run", "test_block_empty", "--block", "3", "-j", "2"]) == 1

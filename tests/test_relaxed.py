@@ -1,4 +1,4 @@
-"""Relaxed priming: doubling any one priming phase moves no value by more than the search tolerance."""
+"""Relaxed priming: doubling any one priming phase moves no value by more than its own bound."""
 
 import os
 
@@ -14,6 +14,8 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNERS = ("tt_025C_1v80", "tt_025C_0v90")
 DEFINITIONS = ("goal", "pushout")
 DELAY_FORMS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# Design review T1: the relaxed bound is not the search tolerance, which is now held under 0.4 ps.
+BOUND_ABS_PS, BOUND_REL = 0.2, 1e-3
 # Listed misses, each a row of signoff/pending. Near threshold a slow settling inside the cell moves these values
 # by 0.1 to 0.2 % for every doubling of the phase, and they did not settle within any length tried (up to 1024
 # windows of clock high phase, 64 timescales of clock period).
@@ -94,12 +96,13 @@ def test_doubling_a_phase_moves_nothing(runs, corner, timing_type, edge):
     arc = next(arc for arc in cells.cell(CELL).constraints if arc.timing_type == timing_type)
     names = [name for name, _ in variants(arc)]
     standing = job["entries"]["0,0"]
+    bound = max(BOUND_ABS_PS, BOUND_REL * standing["ref_ps"])
     moved, listed = [], set()
     for k, name in enumerate(names[1:], 1):
         entry = job["entries"][f"{k},0"]
         for definition in DEFINITIONS:
             shift = entry[f"{definition}_ps"] - standing[f"{definition}_ps"]
-            if abs(shift) > standing["tol_ps"]:
+            if abs(shift) > bound:
                 text = (f"{name}: {definition} {standing[f'{definition}_ps']:.3f} ps -> "
                         f"{entry[f'{definition}_ps']:.3f} ps ({shift:+.3f} ps)")
                 if (corner, timing_type, edge, name) in LISTED:
@@ -110,7 +113,7 @@ def test_doubling_a_phase_moves_nothing(runs, corner, timing_type, edge):
     stale = {key[3] for key in LISTED if key[:3] == (corner, timing_type, edge)} - listed
     where = (f"{CELL} {timing_type} {edge}_constraint at {corner}, related_pin_transition "
              f"{standing['related_s'] * 1e12:g} ps, constrained_pin_transition {standing['constrained_s'] * 1e12:g} ps, "
-             f"search tolerance {standing['tol_ps']:.3f} ps")
+             f"bound {bound:.3f} ps (search tolerance {standing['tol_ps']:.3f} ps)")
     assert not moved, where + ":\n" + "\n".join(moved)
     assert not stale, f"{where}: {', '.join(sorted(stale))} moves nothing now; take it off LISTED and signoff/pending"
 

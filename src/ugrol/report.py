@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import UgrolError
-from .characterise import ROOT, run_folder
+from . import UgrolError, history
+from .characterise import PHASES, ROOT, run_folder
 from .kit import Corner, Kit
 
 
@@ -135,11 +135,60 @@ def corner_section(folder, corner_name, kit):
     return lines[:4] + head + lines[4:], medians
 
 
+def history_section(folders, corner_names):
+    """The shift per doubling of the clock high phase at every corner of the report and every corner that the
+    runs' history folders hold; a corner without a history file gets one line."""
+    found = {}
+    for folder in folders:
+        for path in sorted((folder / "history").glob("*.json")):
+            record = history.load(path)
+            if record["run"] != folder.name:
+                raise UgrolError(f"{path}: made by run {record['run']}, found in run {folder.name}")
+            found.setdefault(record["corner"], []).append(record)
+    lines = ["## History shift per doubling of the clock high phase", "",
+             "`ugrol history` searches every constraint table again at its first grid entry (the fastest "
+             "related_pin_transition and constrained_pin_transition), with the clock high phase of the priming cycle "
+             "at kh, 2 x kh and 4 x kh reference delays in one deck. The shift is the value at the longer phase less "
+             f"the value at the shorter one. The written tables use kh = {PHASES['kh']:g}. A shift above the search "
+             "tolerance is more than the search can resolve, so the written value still depends on how long the "
+             "clock was held high before the measured edge.", ""]
+    for corner_name in sorted(set(corner_names) | set(found)):
+        lines += [f"### {corner_name}", ""]
+        records = found.get(corner_name)
+        if not records:
+            lines += [f"No run of this report holds a history file at {corner_name}.", ""]
+            continue
+        kh = records[0]["tables"][0]["kh"]
+        if any(table["kh"] != kh for record in records for table in record["tables"]):
+            raise UgrolError(f"history files at {corner_name} disagree on kh: "
+                             + ", ".join(f"{record['run']} {table['kh']}" for record in records for table in record["tables"]))
+        steps = [f"{a:g} to {b:g}" for a, b in zip(kh, kh[1:])]
+        for record in records:
+            lines.append(f"Run `{record['run']}` (commit {record['commit'][:12]}"
+                         f"{', with uncommitted changes' if record.get('uncommitted_changes') else ''}) "
+                         f"searched {len(record['tables'])} tables of {record['cell']}.")
+        lines += ["", "| table | " + " | ".join(f"goal shift, kh {step} (ps)" for step in steps) + " | "
+                  + " | ".join(f"pushout shift, kh {step} (ps)" for step in steps) + " | tolerance (ps) | run |",
+                  "|---|" + "---:|" * (2 * len(steps) + 1) + "---|"]
+        for record in records:
+            for table in record["tables"]:
+                shifts = table["shift_ps"]["goal"] + table["shift_ps"]["pushout"]
+                lines.append(f"| {record['cell']} {table['pin']} {table['timing_type']} {table['edge']}_constraint | "
+                             + " | ".join(f"{value:+.3f}" for value in shifts)
+                             + f" | {table['tol_ps']:.3f} | {record['run']} |")
+        lines.append("")
+    return lines
+
+
 def anchors(run_ids, out):
     kit = Kit()
-    sections, medians = [], {}
+    sections, medians, folders = [], {}, []
     for run_id in run_ids:
         folder = run_folder(run_id)
+        folders.append(folder)
+        if not any((folder / "jobs").glob("*.json")) and any((folder / "history").glob("*.json")):
+            # a run of `ugrol history` alone adds only to the history section
+            continue
         corners = sorted({job["corner"] for job in _jobs(folder)})
         for corner_name in corners:
             Corner.parse(corner_name)
@@ -159,7 +208,7 @@ def anchors(run_ids, out):
             "| corner | median error, goal | median error, pushout |", "|---|---:|---:|"]
     text += [f"| {name} | {_shown(m['goal'], '.1f', ' %')} | {_shown(m['pushout'], '.1f', ' %')} |"
              for name, m in medians.items()]
-    text += [""] + sections
+    text += [""] + sections + history_section(folders, medians)
     path = ROOT / out if not Path(out).is_absolute() else Path(out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text) + "\n")
