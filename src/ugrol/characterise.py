@@ -51,7 +51,7 @@ def _common(kit, cell, corner, kind="extracted"):
     edges = stimulus.edges(kit.header())
     return edges, {
         "cell": cell.name, "corner": corner.name, "models": netlist.models_path(), "section": corner.process,
-        "netlist": path, "temp": corner.temp, "options": ngspice.OPTIONS, "vdd": corner.vdd,
+        "netlist": path, "temp": corner.temp, "options": ngspice.options(corner.vdd), "vdd": corner.vdd,
         "instance": netlist.instance(cell.name, ports), "pin_share": edges.pin_share, "rampk": edges.rampk,
         "quick": QUICK, "vin": edges.pin_share * corner.vdd,
     }
@@ -756,7 +756,7 @@ def write_manifest(folder, kit, chosen, corners, jobs, refine=False):
         "kit_grid": {cell.name: grids.kit_grid(kit, cell) for cell in chosen},
         "search": {"nsweep": NSWEEP, "nguide": NGUIDE, "gshare": GSHARE, "gnear": GNEAR, "cap_margin": CAP_MARGIN, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL,
                    "tol_max_ps": TOL_MAX_PS, "quick_s": QUICK,
-                   "tmax_share": TMAX_SHARE, "delay_tmax_share": DELAY_TMAX_SHARE, "violation_delay_degrade_pct": DEGRADE_PCT, "options": ngspice.OPTIONS,
+                   "tmax_share": TMAX_SHARE, "delay_tmax_share": DELAY_TMAX_SHARE, "violation_delay_degrade_pct": DEGRADE_PCT, "options": {corner.name: ngspice.options(corner.vdd) for corner in corners},
                    "phases": PHASES, "doublings": DOUBLINGS, "kper": KPER, "settle_share": SETTLE_SHARE,
                    "settle_doublings": SETTLE_DOUBLINGS, "cap_windows": CAP_WINDOWS},
         "seeds": "none: release 0.1 runs are deterministic (no mismatch)",

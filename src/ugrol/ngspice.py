@@ -16,13 +16,20 @@ from . import UgrolError
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+OPTIONS = "klu method=gear reltol={reltol:g} chgtol=1e-16 trtol=0.15"
 
 
 class DeckTemplate(Template):
     """${name} fields only: ngspice's own $&vector and $variable pass through unchanged."""
 
     pattern = r"\$\{(?P<braced>[a-z_][a-z0-9_]*)\}|(?P<escaped>\$\$\$)|(?P<named>(?!))|(?P<invalid>(?!))"
+
+
+def options(vdd):
+    """The .option line of every deck at a supply: reltol is its band's (cells.BANDS)."""
+    from . import cells
+
+    return OPTIONS.format(reltol=cells.BANDS[cells.band_of(vdd)]["reltol"])
 
 
 def fill(template_name, **fields):

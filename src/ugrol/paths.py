@@ -501,7 +501,7 @@ def deck_fields(lib_path, definition, corner, load, kit):
     launch, capture = instances(ports)
     return {
         "cell": CELL, "corner": corner.name, "definition": definition, "models": netlist.models_path(),
-        "section": corner.process, "netlist": path, "temp": corner.temp, "options": ngspice.OPTIONS,
+        "section": corner.process, "netlist": path, "temp": corner.temp, "options": ngspice.options(corner.vdd),
         "vdd": corner.vdd, "launch": launch, "capture": capture, "load": load,
         "light": light_load(kit, cells.cell(CELL)), "vth": edges.vth_share * corner.vdd,
         "vin": edges.pin_share * corner.vdd, "pin_share": edges.pin_share, "rampk": edges.rampk,

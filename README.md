@@ -43,8 +43,11 @@ so a cell that does not settle within the count fails its jobs with the sweep of
 ## Grids and proofs
 
 Each constraint table starts from the index stored for its band of supply in `src/ugrol/cells.py` (`INDEX`,
-generated), times the corner's slew ratio; a table with no stored index starts from the kit's. The stored index
-is made at the two anchor corners by refinement and then written into cells.py:
+generated), times the corner's slew ratio; a table with no stored index starts from the kit's. There are two
+bands (`cells.BANDS`). A corner at 1.80 V takes band 1v80, whose index is made at tt_025C_1v80 and tt_100C_1v80
+with seven points an axis. Every corner below 1.80 V takes band 0v90, whose index is made at tt_025C_0v90 with up
+to 11 points an axis. A band never borrows the other's index. The 1v80 index is made at the two anchor corners
+by refinement and then written into cells.py:
 
     .venv/bin/ugrol characterise --run R --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --refine -j 8
     .venv/bin/ugrol index --run R --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80
@@ -59,6 +62,25 @@ CPU-s a table at the anchors (run r5, beside 77 to 118 CPU-s for the 3 x 3 grid 
 proof 2), and the stored 7 x 7 index then costs 213 to 342 CPU-s a table and 173 to 232 CPU-s for proof 2
 (run r9).
 
+Below 1.80 V a table cannot be proven over the whole scaled kit range. At tt_025C_0v90 that range runs to 36.4 ns,
+and near the zero contour of a table proof 2's 2 ps floor asks for a spacing of a few hundred ps. So each band-0v90
+table holds a range. The candidate tops are the kit's top (1.5 ns at the 1.80 V scale) and the midpoints of the
+kit's intervals, 1.0 ns, 500 ps and 255 ps, times the slew ratio. A top under four stage slews of the reference
+inverter at the corner is not allowed. Every band-0v90 index holds each candidate as a point on both axes, so a
+table cut at a top is a corner of the whole table. Refinement at the anchor works from the lowest top upwards:
+
+    .venv/bin/ugrol characterise --run R --cell dfxtp_1 --corner tt_025C_0v90 --refine -j 4 --split 2
+    .venv/bin/ugrol index --run R --cell dfxtp_1 --corner tt_025C_0v90
+
+`ugrol index` stores the index that band 0v90's refinement reached, since its count is too large to score every
+reachable pair. Each constraint job judges proof 2 of its table cut at every candidate top, and the range job of
+the cell then picks the top of each library. A table that misses at the lowest top is left out first. Then the
+tops are tried highest first. A miss in the last interval of any remaining table lowers the top, and where no
+table misses there, a table that misses only inside is left out and the top is kept. The corner's Liberty states
+the top as max_transition on the cell's inputs and, as max_capacitance on Q, the load at which Q's transition
+reaches it. The CLK to Q tables are searched again over that range, so their load index ends at max_capacitance.
+`--split N` lets a table's guided searches (refinement centres, proof 2) run in N decks side by side.
+
 Proof 2 runs inside every constraint job. One point in every grid cell at 0.35 and 0.65 of its two intervals,
 and a second in the last cell at 0.65 and 0.35, are searched afresh in the job's own deck, and each must agree
 with the table's bilinear value within 5 % or 2 ps. Where a table misses, the job refines it and tries proof 2
@@ -66,6 +88,11 @@ again at the new points; a table that still misses is left out of the written li
 signoff/pending as `open:table:CELL/CORNER/TIMING_TYPE/TABLE` (`open:table_pushout:...` for the pushout library).
 Where one definition's table is left out, the other's proof 2 of record is a second search of the points guided
 by its own values alone, as its written library reproduces it (`ugrol proof2`); a miss there leaves it out too.
+
+Each bisection stops when its bracket is under the search tolerance and its last trial passed. The tolerance is
+0.1 % of the entry's relaxed clock-to-output delay, held between 0.2 ps and 0.4 ps, so that a search resolves
+what proof 2's 2 ps floor judges at every supply (at tt_025C_0v90 0.1 % would be 6.9 ps). A definition may take
+the trials that halve the sweep's bracket under the tolerance and eight more; past that the job fails.
 
 Most entries start from a guess of their two values and sweep five points around it before the bisections;
 a sweep that does not show exactly one change from fail to pass for each definition is followed by the full
