@@ -17,7 +17,7 @@ from ugrol import UgrolError, search
 
 LOG = (Path(__file__).parent / "cases" / "guided_hold_fall_grid.txt").read_text()
 CRITERIA = search.Criteria(vth=0.9, sense=1, pushk=1.1, vdd=1.8, tolabs=0.2, tolrel=1e-3, tolmax=1.0, nsweep=24,
-                           capmargin=8,
+                           capmargin=24,
                            nguide=5, gshare=0.1, gnear=0.015)
 INDEX = (10e-12, 500e-12, 1500e-12)
 PLAN = [(i, j, INDEX[i], INDEX[j], 2, 0.0, 0.0) for i in range(3) for j in range(3)]

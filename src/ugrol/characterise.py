@@ -22,7 +22,10 @@ NSWEEP = 24  # coarse sweep points
 NGUIDE = 5  # points of a guided sweep
 GSHARE = 0.1  # a guided sweep reaches this share of the window beyond extrapolated guesses
 GNEAR = 0.015  # and this share beyond near guesses: given (a table's bilinear value) or a parallelogram of neighbours
-CAP_MARGIN = 8  # bisection trials a definition past those that halve the sweep's bracket under the tolerance
+# Bisection trials a definition may take past those that halve the sweep's bracket under the tolerance. A pass that
+# lands a hair above the boundary (0.4 fs in run r13's first attempt) needs as many halvings again before the next
+# pass, so the margin allows a pass 2^-24 of the tolerance from it.
+CAP_MARGIN = 24
 TOL_ABS_PS, TOL_REL, TOL_MAX_PS = 0.2, 1e-3, 0.4  # search tolerance: 0.1 % of the reference delay, 0.2 to 0.4 ps
 TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the reference delay
 DELAY_TMAX_SHARE = 0.02  # delay and capacitance decks: largest time step, as a share of the timescale

@@ -96,7 +96,7 @@ class Criteria:
     tolrel: float = 1e-3
     tolmax: float = 0.4  # ps
     nsweep: int = 24
-    capmargin: int = 8  # bisection trials allowed past those that halve the bracket under the tolerance
+    capmargin: int = 24  # bisection trials allowed past those that halve the bracket under the tolerance
     nguide: int = 5  # points of a guided sweep
     gshare: float = 0.1  # a guided sweep's reach beyond extrapolated guesses, in windows
     gnear: float = 0.015  # its reach beyond near guesses (given, or a parallelogram of found neighbours), in windows

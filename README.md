@@ -92,7 +92,8 @@ by its own values alone, as its written library reproduces it (`ugrol proof2`); 
 Each bisection stops when its bracket is under the search tolerance and its last trial passed. The tolerance is
 0.1 % of the entry's relaxed clock-to-output delay, held between 0.2 ps and 0.4 ps, so that a search resolves
 what proof 2's 2 ps floor judges at every supply (at tt_025C_0v90 0.1 % would be 6.9 ps). A definition may take
-the trials that halve the sweep's bracket under the tolerance and eight more; past that the job fails.
+the trials that halve the sweep's bracket under the tolerance and 24 more; past that the job fails. The margin is
+large because a pass that lands a hair above the boundary needs many more halvings before the next pass.
 
 Most entries start from a guess of their two values and sweep five points around it before the bisections;
 a sweep that does not show exactly one change from fail to pass for each definition is followed by the full
