@@ -216,3 +216,32 @@ def test_bilinear_against_a_hand_calculation_off_grid_and_in_the_last_interval()
     assert bilinear(table, 108.0, 105.0) == pytest.approx(hand, rel=1e-12)
     # the axes swapped give another value, so a swap is caught
     assert bilinear(table, 400.0, 1200.0) != pytest.approx(bilinear(table, 1200.0, 400.0))
+
+
+def test_a_seeded_job_goes_on_from_the_earlier_index_and_searches_only_what_is_new(monkeypatch):
+    cell = type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})()
+    corner = type("Corner", (), {"name": "tt_025C_1v80"})()
+    monkeypatch.setattr(characterise, "light_load", lambda kit, cell: 0.5e-15)
+
+    def refined_job(points, seed=None):
+        run, calls = fake_search(KNEE)
+        monkeypatch.setattr(characterise, "_search", run)
+        grid = {"tables": {"D_hold_rising_fall": (INDEX, INDEX, "test")}, "band": {"points": points, "tops_s": []}}
+        found = characterise.constraint_job(None, cell, corner, Arc(), "fall", "work", grid, {"delay_s": 300 * PS},
+                                            refine=True, seed=seed)
+        return found, calls
+
+    first, _ = refined_job(4)
+    assert len(first["index_1"]) == 4 and first["refinement"][-1]["missed"]
+    first |= {"run": "earlier", "cell": "sky130_fd_sc_hd__dfxtp_1", "corner": "tt_025C_1v80"}
+    found, calls = refined_job(7, first)
+    assert found["start"]["source"] == "the index of run earlier and its searches"
+    assert found["start"]["index_1"] == first["index_1"]
+    assert len(found["index_1"]) > len(first["index_1"])
+    searched = sum(count for _, count in calls)
+    # only the points the earlier job lacks: no deck searches the earlier grid again
+    assert not any(name.endswith("_grid") for name, _ in calls)
+    fresh = sum(count for _, count in refined_job(7)[1])
+    assert searched < fresh
+    with pytest.raises(UgrolError, match="another table or corner"):
+        refined_job(7, first | {"corner": "tt_100C_1v80"})

@@ -89,16 +89,18 @@ def cell(name):
 # A corner takes the band of the highest anchor supply at or below its own supply, and a corner below every anchor
 # takes the lowest band: tt_025C_1v80 and tt_100C_1v80 take 1v80, every corner under 1.80 V takes 0v90. Each band
 # makes its index at its own anchor (`ugrol characterise --refine` there, then `ugrol index`) and never borrows
-# another's. points is the count of index points an axis that refinement may reach. tops are the range rule's
-# candidate tops at the 1.80 V scale, highest first: the kit's top and the midpoints of the kit's intervals down to
-# 255 ps, the last above four reference inverter stage slews (4 x 48.3 ps at tt_025C_1v80). Every index of the band
+# another's. points is the count of index points an axis that refinement may reach. In band 0v90 eleven points (run
+# r12 at tt_025C_0v90) left the goal tables of setup_rising and hold_rising rise_constraint missing at the lowest
+# top, with intervals of 1.5 to 3 ns still under it, so the count there is 14. tops are the range rule's candidate
+# tops at the 1.80 V scale, highest first: the kit's top and the midpoints of the kit's intervals down to 255 ps,
+# the last above four reference inverter stage slews (4 x 48.3 ps at tt_025C_1v80). Every index of the band
 # holds each top as a point on both axes, so a range is a corner of the table. At 1.80 V the kit's range is kept.
 # reltol is ngspice's for every deck of the band. At 1e-3 a clock-to-output delay of some ns jumps by up to 4 ps
 # between data offsets 0.05 ps apart (tt_025C_0v90, a pushout boundary near -12014 ps), so a bisection held under
 # 0.4 ps can chase a jump until its trial cap; at 1e-4 the same scan falls smoothly and crosses once.
 BANDS = {
     "1v80": {"anchors": ("tt_025C_1v80", "tt_100C_1v80"), "points": 7, "tops": (), "reltol": 1e-3},
-    "0v90": {"anchors": ("tt_025C_0v90",), "points": 11, "tops": (1500e-12, 1000e-12, 500e-12, 255e-12),
+    "0v90": {"anchors": ("tt_025C_0v90",), "points": 14, "tops": (1500e-12, 1000e-12, 500e-12, 255e-12),
              "reltol": 1e-4},
 }
 

@@ -167,13 +167,16 @@ class _Table:
         band = band or {"points": grids.MAX_POINTS, "tops_s": []}
         self.points, self.tops = band["points"], list(band["tops_s"])
         self.split = split
-        self.known, self.decks = {}, []
+        self.known, self.decks, self.seeded = {}, [], set()
 
     def search(self, points, label, purpose, guide_index=None):
         """Search the points not searched yet in one deck, each around the bilinear values of the table on
         guide_index (the current index by default); before any table exists the deck guides each point from the
         points before it that neighbour it in the table."""
-        todo = list(dict.fromkeys((x, y) for x, y in points if _key(x, y) not in self.known))
+        # a point known only by its values from a seed run is searched again where it becomes a grid point, so that
+        # every written entry keeps its whole search record
+        todo = list(dict.fromkeys((x, y) for x, y in points if _key(x, y) not in self.known
+                                  or (label.startswith("grid") and _key(x, y) in self.seeded)))
         if not todo:
             return
         if self.known:
@@ -240,6 +243,27 @@ class _Table:
             if excess > 1:
                 missed.append((excess, a, b))
         return records, missed
+
+    def seed(self, job):
+        """Take the searches of an earlier job of the same table and corner: its grid entries whole, and its
+        refinement centres and proof 2 points by their values."""
+        for place, entry in job["states"]["-"]["entries"].items():
+            i, j = (int(k) for k in place.split(","))
+            self.known[_key(job["index_1"][i], job["index_2"][j])] = entry
+        records = [c for round_ in job["refinement"] for c in round_["centres"]] + job["proof2"]["points"]
+        values = {}
+        for record in records:
+            values[_key(record["related_s"], record["constrained_s"])] = {
+                f"{definition}_ps": record[definition]["direct_s"] * 1e12 for definition in DEFINITIONS}
+        for definition, by_top in (job.get("ranges") or {}).items():
+            for record in by_top.values():
+                for point in record["worst"]["points"]:
+                    key = _key(point["related_s"], point["constrained_s"])
+                    values.setdefault(key, {})[f"{definition}_ps"] = point["direct_s"] * 1e12
+        for key, value in values.items():
+            if key not in self.known and len(value) == len(DEFINITIONS):
+                self.known[key] = value
+                self.seeded.add(key)
 
     def at_count(self):
         return len(self.index_1) >= self.points and len(self.index_2) >= self.points
@@ -324,13 +348,14 @@ def _worst_record(records, definition):
             "ok": all(record[definition]["ok"] for record in records)}
 
 
-def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None, refine=False, split=1):
+def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=None, refine=False, split=1, seed=None):
     """One constraint table by the deck's sweeps and bisections; returns the job's result dict (SI).
 
     With entries, [(i, j, related_pin_transition, constrained_pin_transition, phases)], only those are searched
     (one deck) and returned as they are. Otherwise the table's starting index (grid["tables"], else
     grid["constraint"]) is searched; with refine, or where proof 2 misses, it is refined; proof 2 then judges it.
-    A definition whose table misses proof 2 after refinement is marked left out.
+    A definition whose table misses proof 2 after refinement is marked left out. seed: the job dict of the same
+    table at the same corner from an earlier refinement run, whose index and searches this one goes on from.
     """
     if entries is not None:
         found, cpu, deck = _search(kit, cell, corner, arc, edge, work, grids.table_name(arc, edge), entries, timescale)
@@ -340,7 +365,14 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
                 "entries": {f"{i},{j}": value for (i, j), value in found.items()}}
     name = grids.table_name(arc, edge)
     start = grid["tables"][name] if "tables" in grid else grid["constraint"]
+    if seed is not None:
+        if (seed["cell"], seed["corner"], seed["pin"], seed["timing_type"], seed["edge"]) != \
+                (cell.name, corner.name, arc.pin, arc.timing_type, edge):
+            raise UgrolError(f"{cell.name} {corner.name} {name}: the seed job is of another table or corner")
+        start = (seed["index_1"], seed["index_2"], f"the index of run {seed['run']} and its searches")
     table = _Table(kit, cell, corner, arc, edge, work, timescale, start, grid.get("band"), split)
+    if seed is not None:
+        table.seed(seed)
     source = start[2] if len(start) > 2 else "the given grid"
     table.search(table.grid_points(), "grid", "grid")
     rounds = []
@@ -663,7 +695,7 @@ def prepared(folder, cell, corner):
     return found["grid"]["grid"], found["timescale"]
 
 
-def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine=False, split=1):
+def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine=False, split=1, seed=None):
     kit, cell, corner = Kit(kit_name), cells.cell(cell_name), Corner.parse(corner_name)
     work = folder / "work" / name
     started = time.time()
@@ -674,7 +706,14 @@ def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine
     else:
         grid, timescale = prepared(folder, cell, corner)
         if kind == "constraint":
-            result = constraint_job(kit, cell, corner, *arguments, work, grid, timescale, refine=refine, split=split)
+            seeded = None
+            if seed:
+                path = run_folder(seed) / "jobs" / f"{name}.json"
+                if not path.is_file():
+                    raise UgrolError(f"{name}: the seed run {seed} has no such job ({path})")
+                seeded = json.loads(path.read_text()) | {"run": seed}
+            result = constraint_job(kit, cell, corner, *arguments, work, grid, timescale, refine=refine, split=split,
+                                    seed=seeded)
         elif kind == "delay":
             result = delay_job(kit, cell, corner, *arguments, work, grid, timescale)
         elif kind == "range":
@@ -704,7 +743,7 @@ def _run(todo, jobs):
 
 
 def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_sc_hd", only=None, refine=False,
-                 split=1):
+                 split=1, seed=None):
     """Run every missing job of the cells at the corners, the grid and timescale of each first. Returns the run
     folder; the Liberty is written by assemble.write_libraries. refine: start every constraint table from the
     kit's index and refine it (otherwise tables start from cells.INDEX and are refined only where proof 2 misses)."""
@@ -724,7 +763,8 @@ def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_s
                     continue
                 if not (folder / "jobs" / f"{name}.json").is_file():
                     stage = 0 if kind in FIRST else 2 if kind in LAST else 1
-                    stages[stage].append((kit_name, cell.name, corner.name, name, kind, arguments, folder, refine, split))
+                    stages[stage].append((kit_name, cell.name, corner.name, name, kind, arguments, folder, refine, split,
+                                          seed))
     write_manifest(folder, kit, chosen, corners, jobs, refine)
     errors, skipped = [], 0
     for stage in stages:

@@ -17,6 +17,7 @@ def main(argv=None):
     one.add_argument("--corner", action="append", required=True, help="corner, e.g. tt_025C_1v80 (repeatable)")
     one.add_argument("-j", "--jobs", type=int, default=1, help="parallel jobs (one ngspice thread each)")
     one.add_argument("--kit", default="sky130_fd_sc_hd", help="kit under $PDK_ROOT/sky130A/libs.ref")
+    one.add_argument("--seed", help="an earlier refinement run whose indices and searches each table goes on from")
     one.add_argument("--split", type=int, default=1,
                      help="decks a table's guided searches (centres, proof 2) may run side by side (default 1)")
     one.add_argument("--refine", action="store_true",
@@ -65,7 +66,7 @@ def main(argv=None):
             chosen = [cells.cell(name) for name in args.cell]
             corners = [Corner.parse(name) for name in args.corner]
             folder = characterise(args.run, args.cell, args.corner, jobs=args.jobs, kit_name=args.kit, refine=args.refine,
-                                   split=args.split)
+                                   split=args.split, seed=args.seed)
             for path in write_libraries(folder, kit, chosen, corners):
                 print(path)
         elif args.command == "index":
