@@ -5,9 +5,9 @@ Every finding against ugrol's design stands in the table below. A row gives the 
 without the fix, how bad that failure is, what we changed (or why nothing is changed yet) and the test
 or run that shows the fix at work. The findings come from the design review of the architecture (O for
 ordinary operation, L for limits and errors, B for budgets), the second review of the plan (R2-1 to
-R2-4), the review of the changes after the first landing (C1 to C6) and the faults that our own runs
-showed, of the first landing and since (S1 to S6). Where a part is not built yet, the row names the entry of
-``signoff/pending`` that holds it until it is built.
+R2-4), the review of the changes after the first landing (C1 to C6), the review after the third landing
+(T1 to T5) and the faults that our own runs showed, of the first landing and since (S1 to S9). Where a
+part is not built yet, the row names the entry of ``signoff/pending`` that holds it until it is built.
 
 Severity is high when the fault writes a wrong number or lets a check pass silently, medium when it
 fails a job or leaves a check unable to run, and low when it costs only time or touches only the
@@ -337,9 +337,9 @@ report.
        error per table is written beside it in ``cells.INDEX``.
    * - S7
      - Two searches of one proof 2 point can give verdicts either side of the limit.
-     - A search's value lies within its tolerance, max(0.2 ps, 0.1 % of the reference delay), of the
-       boundary, so a measured error carries up to that much of the search itself. At tt_025C_0v90
-       the tolerance is 6.9 ps. There, hold_rising fall_constraint of the goal library at
+     - A search's value lies within its tolerance of the boundary, so a measured error carries up to
+       that much of the search itself. Before T1 the tolerance at tt_025C_0v90 was 6.9 ps (0.1 % of
+       the reference delay). There, hold_rising fall_constraint of the goal library at
        (8273.1 ps, 4109.2 ps) gave 62.21 ps against 66.37 ps, guided by both tables (run r9). The
        same point, guided by the written goal table alone, gave 69.04 ps against 66.03 ps (the
        fresh proof 2 of CI on commit 37769d2). The pushout table was left out, so each point's
@@ -349,7 +349,85 @@ report.
        its written library reproduces: guided by its own values alone, as the fresh proof 2 guides
        it (``characterise._Table.proof2_alone``). A miss there leaves it out too. Run r10 leaves the
        table out, so tt_025C_0v90 writes no constraint table. Where both tables are kept, CI's
-       rebuild repeats the same decks and the same values. An error within one tolerance of the
+       rebuild repeats the same decks and the same values. Since T1 the tolerance is at most 0.4 ps,
+       so two searches of a point differ by at most that much, but an error within 0.4 ps of the
        limit is still judged by the one search that was made.
      - ``tests/test_refine.py::test_a_kept_table_is_judged_by_the_search_its_own_library_reproduces``
        and ``test_a_kept_table_that_misses_alone_is_left_out``; run r10 at tt_025C_0v90.
+   * - S8
+     - At ngspice's reltol of 1e-3 a clock-to-output delay of some ns jumps between nearby offsets.
+     - At tt_025C_0v90, hold_rising rise_constraint at (242.8 ps, 24279 ps), a scan of the data offset
+       in 0.05 ps steps near -12014 ps gave a Q delay that jumped by up to 4 ps and crossed the pushout
+       limit three times. A bisection held under 0.4 ps followed the jumps until its trial cap, and the
+       whole table failed (the first attempt of run r12).
+     - high
+     - Fixed. reltol is set per band of supply (``cells.BANDS``): 1e-3 at 1.80 V, where the same jumps
+       stay under a tenth of a ps, and 1e-4 below it. At 1e-4 the same scan falls smoothly and crosses
+       the limit once, and one search costs 1.56 times the CPU.
+     - ``tests/test_search.py::test_trial_cap_at_a_bracket_that_needs_exactly_the_cap_and_one_more``
+       for the cap; runs r12 and r15 at tt_025C_0v90, with no entry at its cap.
+   * - S9
+     - A trial cap with a margin of eight trials fails tables at the anchors.
+     - A pass that lands a hair above the boundary (0.4 fs in the first attempt of run r13,
+       tt_025C_1v80 setup_rising rise_constraint entry (5, 0)) needs as many halvings again before
+       the next pass. With eight trials of margin five of the eight tables at the anchors failed.
+     - medium
+     - Fixed. The margin is 24 trials, which allows a pass 2^-24 of the tolerance from the boundary.
+     - Run r13 at both anchors, every entry within its cap;
+       ``tests/test_search.py::test_recorded_entry_at_exactly_its_cap_passes_and_one_trial_over_fails``.
+   * - T1
+     - Holding the search tolerance under 0.4 ps would make the relaxed-priming test fail at every
+       near-threshold corner.
+     - At tt_025C_0v90 doubling the clock high phase moves a value by +5 to +9 ps whatever the
+       simulator settings, against a tolerance of 0.4 ps.
+     - medium
+     - Fixed. The doubling test keeps its own bound, max(0.2 ps, 0.1 % of the reference delay). One
+       priming schedule (``characterise.PHASES``) serves the search and proofs 1, 2 and 4. The
+       shift per doubling of each table is measured by ``ugrol history`` and stated per committed
+       corner in ``doc/anchors.md``.
+     - ``tests/test_relaxed.py`` (``BOUND_ABS_PS``, ``BOUND_REL``); ``tests/test_history.py``; runs r13
+       and r15 in ``doc/anchors.md``.
+   * - T2
+     - The CI slice as a list of whole tables does not fit its own time.
+     - Eight 7 x 7 tables at 400 to 570 CPU-s are 27 to 38 min on two cores, on top of pytest and
+       signoff.
+     - medium
+     - Fixed. The slice keeps dfxtp_1's whole library at tt_025C_1v80 and adds, at the near-threshold
+       sample, proof 2 afresh on a fixed 3 x 3 block of every written table (the last three points of
+       each axis, ``ugrol proof2 --block 3``). Its time is stated in the README at each landing.
+     - ``tests/test_block.py``; ``make ci-slice``.
+   * - T3
+     - Proof 4 cannot run afresh at the near-threshold sample in CI, and the loaded path would sit
+       outside the range it proves.
+     - A load of the largest load index plus the capture pin puts the slew at D past max_transition.
+     - medium
+     - Fixed. Proof 4 runs afresh in CI at tt_025C_1v80 only, and CI reads the committed verify report
+       of every other sample. Where the written library gives Q a max_capacitance, the loaded path's
+       extra load is max_capacitance less the capture pin's capacitance.
+     - ``tests/test_paths.py::test_loaded_path_fills_max_capacitance``; ``ugrol proofs`` in CI; run
+       r15's proof 4 at tt_025C_0v90.
+   * - T4
+     - The budget uses trial counts from before the tolerance was held under 0.4 ps, and the cap
+       would fail jobs at a floor.
+     - With a reference delay of 6.85 ns the tolerance adds about 8 trials an entry, about 23 at a
+       floor, and a fixed cap of 40 trials no longer follows the bracket.
+     - medium
+     - In part. The cap is the count of halvings from the sweep's bracket to the tolerance plus 24
+       (S9). The budget is not restated yet. It waits for the benchmark command in
+       ``open:budget:benchmark``.
+     - ``tests/test_search.py::test_trial_cap_at_a_bracket_that_needs_exactly_the_cap_and_one_more``;
+       ``signoff/pending`` row ``open:budget:benchmark``.
+   * - T5
+     - One table that cannot prove drags its cell's whole range down.
+     - sdfxtp_1 at 0.90 V: one SCE hold table missing inside would lower the top interval by interval to
+       four inverter slews and then be left out anyway.
+     - high
+     - Fixed. The range job leaves out first the tables that miss at the lowest candidate top, so
+       none of them holds the others down. The top is then the highest candidate at which every
+       remaining table proves. A miss inside a table that no lower candidate cuts off is a miss at
+       the lowest top as well, so it leaves its table out. We do not also leave out a table whose miss
+       lies between two candidates above the lowest. In run r12 at tt_025C_0v90 every table missed
+       somewhere at the highest top (36.4 ns), so that reading would have left every table out and kept
+       a top with no table under it. Such a table lowers the top instead.
+     - ``tests/test_range.py`` (both orders, tables missing at the lowest top, the r12 pattern, and the
+       range job on made-up jobs).

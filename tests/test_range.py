@@ -46,22 +46,29 @@ def test_a_table_that_misses_at_the_lowest_top_is_left_out_and_pulls_nothing_dow
 def test_last_interval_misses_lower_the_top():
     top, left = grids.choose_range(verdicts(a="last pass pass pass", b="last last pass pass"), TOPS)
     assert top == TOPS[2] and left == {}
-
-
-@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_an_inside_miss_leaves_its_table_out_and_keeps_the_top(order):
-    found = verdicts(a="interior pass pass pass", b="pass pass pass pass")
-    top, left = grids.choose_range({name: found[name] for name in order}, TOPS)
-    assert top == TOPS[0] and left == {"a": TOPS[0]}
-
-
-@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_a_last_interval_miss_is_met_before_an_inside_one(order):
-    # at the highest top b misses in its last interval, so the top goes down; a's miss inside it then no longer
-    # stands at the next top, and both tables are kept
-    found = verdicts(a="interior pass pass pass", b="last pass pass pass")
-    top, left = grids.choose_range({name: found[name] for name in order}, TOPS)
+    top, left = grids.choose_range(verdicts(a="last pass pass pass", b="pass pass pass pass"), TOPS)
     assert top == TOPS[1] and left == {}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_top_is_the_highest_at_which_every_remaining_table_proves(order):
+    # a misses at the two highest tops, b at the highest only: the top is the third whichever comes first
+    found = verdicts(a="interior last pass pass", b="last pass pass pass")
+    top, left = grids.choose_range({name: found[name] for name in order}, TOPS)
+    assert top == TOPS[2] and left == {}
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_a_table_left_out_at_the_lowest_top_does_not_hold_the_others_down(order):
+    # run r12 at tt_025C_0v90, goal library: two tables miss at the lowest top, two prove from the third
+    found = verdicts(a="interior last pass pass", b="last last last interior", c="interior last pass pass")
+    top, left = grids.choose_range({name: found[name] for name in order}, TOPS)
+    assert top == TOPS[2] and left == {"b": TOPS[-1]}
+
+
+def test_every_table_left_out_keeps_the_highest_top():
+    top, left = grids.choose_range(verdicts(a="last last last last", b="pass pass pass interior"), TOPS)
+    assert left == {"a": TOPS[-1], "b": TOPS[-1]} and top == TOPS[0]
 
 
 def test_no_verdict_or_an_unknown_one_fails():
@@ -204,22 +211,22 @@ def test_range_job_keeps_each_definitions_top_and_judges_a_lone_table_again(tmp_
     def by_range(scope):
         return {name for name, out in scope["left_out"].items() if out["reason"] == "range"}
 
-    assert goal["top_s"] == 4e-9 and by_range(goal) == {"D_hold_rising_rise"}
-    # pushout: hold fall misses at the lowest top and is left out; setup rise lowers the top to 2 ns
+    # goal: hold rise misses inside at the highest top, so the top is the next one; nothing misses at the lowest
+    assert goal["top_s"] == 2e-9 and by_range(goal) == set()
+    # pushout: hold fall misses at the lowest top and is left out; setup rise's miss also lowers the top to 2 ns
     assert pushout["top_s"] == 2e-9 and by_range(pushout) == {"D_hold_rising_fall"}
     assert pushout["kept"]["D_setup_rising_rise"]["index"] == (index[:3], index[:3])
-    # the tables kept in one library alone are judged again: hold fall (goal) and hold rise (pushout), and both
-    # of those stand-in searches miss, so each is left out of its library too
-    assert sorted(alone) == [("hold_rising", "fall", "goal", 4), ("hold_rising", "rise", "pushout", 3)]
+    # hold fall is kept in the goal library alone, so it is judged again guided by its own values; that stand-in
+    # search misses, so it is left out there too
+    assert alone == [("hold_rising", "fall", "goal", 3)]
     assert goal["left_out"]["D_hold_rising_fall"]["reason"] == "alone"
-    assert pushout["left_out"]["D_hold_rising_rise"]["reason"] == "alone"
-    # max_capacitance: the worst transition over the slews up to the top, 1.0 + 0.1 n ns at n = last row kept,
-    # rising 0.5 ns a load step; at 4 ns (rows 0 to 3) it is 1.3 ns at 1 fF, 1.8 ns at 5 fF, 2.3 ns at 20 fF: never 4
-    # ns, so the last load; at 2 ns (rows 0 to 2) it is 1.2, 1.7, 2.2 ns: 2 ns lies 0.6 of the way from 5 to 20 fF
-    assert goal["max_capacitance_f"]["Q"] == pytest.approx(20e-15, rel=1e-9, abs=0)
-    assert pushout["max_capacitance_f"]["Q"] == pytest.approx(5e-15 + 0.6 * 15e-15, rel=1e-9, abs=0)
-    # the delay tables over each range: slews up to the top, loads up to max_capacitance
-    assert len(ran) == 2
-    assert ran[0] == (slews[:3] + [4e-9], loads)
-    assert ran[1][0] == slews[:2] + [2e-9] and ran[1][1][:2] == loads[:2]
-    assert ran[1][1][2] == pytest.approx(14e-15, rel=1e-9, abs=0)
+    assert set(goal["kept"]) == {"D_setup_rising_rise", "D_setup_rising_fall", "D_hold_rising_rise"}
+    # max_capacitance: the worst transition over the slews up to the top, 1.0 + 0.1 n ns in row n, rising 0.5 ns a
+    # load step; at 2 ns (rows 0 to 2) it is 1.2, 1.7 and 2.2 ns at 1, 5 and 20 fF, so 2 ns lies 0.6 of the way
+    # from 5 to 20 fF
+    for scope in (goal, pushout):
+        assert scope["max_capacitance_f"]["Q"] == pytest.approx(5e-15 + 0.6 * 15e-15, rel=1e-9, abs=0)
+    # one delay deck serves both libraries: slews up to the top, loads up to max_capacitance
+    assert len(ran) == 1
+    assert ran[0][0] == slews[:2] + [2e-9] and ran[0][1][:2] == loads[:2]
+    assert ran[0][1][2] == pytest.approx(14e-15, rel=1e-9, abs=0)

@@ -291,8 +291,9 @@ def choose_range(verdicts, tops):
     """(top, {table: top at which it was left out}) of one cell's tables for one definition.
 
     verdicts: {table: {top: verdict}} with every top of tops (highest first). A table that misses at the lowest top
-    is left out first. Then the tops are tried highest first: a miss in the last interval of any remaining table
-    lowers the top; where none does, a table that misses only inside is left out and the top is kept."""
+    is left out first, so that it pulls no other table's range down. The top is then the highest candidate at which
+    every remaining table proves. A miss that lies inside the table at every candidate is a miss at the lowest top
+    too, so only misses that some lower candidate cuts off lower the top."""
     if not tops:
         raise UgrolError("no candidate top to choose a range from")
     for table, by_top in verdicts.items():
@@ -301,13 +302,9 @@ def choose_range(verdicts, tops):
             raise UgrolError(f"{table}: no verdict, or an unknown one, at tops {missing or sorted(by_top.items())}")
     lowest = tops[-1]
     left = {table: lowest for table, by_top in verdicts.items() if by_top[lowest] != "pass"}
-    for top in tops[:-1]:
-        remaining = {table: by_top[top] for table, by_top in verdicts.items() if table not in left}
-        if any(verdict == "last" for verdict in remaining.values()):
-            continue
-        left |= {table: top for table, verdict in remaining.items() if verdict == "interior"}
-        return top, left
-    return lowest, left
+    # every remaining table passes at the lowest top, so one is always found
+    top = next(top for top in tops if all(by_top[top] == "pass" for table, by_top in verdicts.items() if table not in left))
+    return top, left
 
 
 def refined(index_1, index_2, missed, points=MAX_POINTS):

@@ -74,9 +74,10 @@ table cut at a top is a corner of the whole table. Refinement at the anchor work
 
 `ugrol index` stores the index that band 0v90's refinement reached, since its count is too large to score every
 reachable pair. Each constraint job judges proof 2 of its table cut at every candidate top, and the range job of
-the cell then picks the top of each library. A table that misses at the lowest top is left out first. Then the
-tops are tried highest first. A miss in the last interval of any remaining table lowers the top, and where no
-table misses there, a table that misses only inside is left out and the top is kept. The corner's Liberty states
+the cell then picks the top of each library. A table that misses at the lowest top is left out first, so that
+it holds no other table's range down. The top is then the highest candidate at which every remaining table
+proves. A miss inside a table that no lower candidate cuts off is a miss at the lowest top too, so it leaves that
+table out rather than lowering the top. The corner's Liberty states
 the top as max_transition on the cell's inputs and, as max_capacitance on Q, the load at which Q's transition
 reaches it. The CLK to Q tables are searched again over that range, so their load index ends at max_capacitance.
 `--split N` lets a table's guided searches (refinement centres, proof 2) run in N decks side by side.
