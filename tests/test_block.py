@@ -67,9 +67,12 @@ def test_a_three_point_index_gives_every_proof_point():
     ((10 * PS, 500 * PS), (10 * PS, 100 * PS, 400 * PS, 900 * PS)),
     ((10 * PS, 100 * PS, 400 * PS, 900 * PS), (10 * PS, 500 * PS)),
 ])
-def test_fewer_than_three_points_fail(index_1, index_2):
-    with pytest.raises(UgrolError, match="fewer than the 3 x 3 block"):
-        grids.block_points(index_1, index_2)
+def test_an_axis_of_two_points_is_taken_whole(index_1, index_2):
+    points = grids.block_points(index_1, index_2)
+    whole = grids.proof_points(index_1, index_2)
+    short = 0 if len(index_1) == 2 else 1
+    assert points == [point for point in whole if point[1 - short] >= 1]
+    assert {point[short] for point in points} == {0}
 
 
 @pytest.mark.parametrize("index_1,size", [
@@ -142,11 +145,12 @@ def test_garbled_direct_value_fails():
         verify.proof2_judge(table(), points, block=3)
 
 
-def test_a_table_too_small_for_the_block_fails():
+def test_a_table_with_a_short_axis_is_judged_on_its_whole_axis():
     small = table(index_1=INDEX_1[:2], values=VALUES[:2])
-    points = exact_points(small, grids.proof_points(small.index_1, small.index_2))
-    with pytest.raises(UgrolError, match="fewer than the 3 x 3 block"):
-        verify.proof2_judge(small, points, block=3)
+    points = exact_points(small, grids.block_points(small.index_1, small.index_2, 3))
+    assert verify.proof2_judge(small, points, block=3)["ok"]
+    with pytest.raises(UgrolError):
+        verify.proof2_judge(small, points[1:], block=3)
 
 
 # ---- fresh_proof2 on the block, the searches replaced by the written values
@@ -207,11 +211,11 @@ def test_fresh_block_pass_is_printed(fake_run, capsys):
     assert out.count(": pass") == 2 and "the last 3 x 3 block of every constraint table" in out
 
 
-def test_fresh_block_on_a_short_index_fails_before_any_deck(fake_run):
+def test_fresh_block_on_a_garbled_index_fails_before_any_deck(fake_run):
     lib, state = fake_run
     for definition in ("goal", "pushout"):
-        state["tables"][definition] = [table(definition, index_1=INDEX_1[:2], values=VALUES[:2])]
-    with pytest.raises(UgrolError, match="fewer than the 3 x 3 block"):
+        state["tables"][definition] = [table(definition, index_1=(10 * PS, 10 * PS, 400 * PS, 900 * PS))]
+    with pytest.raises(UgrolError):
         verify.fresh_proof2(lib, "block", jobs=1, block=3)
     assert "timescales" not in state and not state["searched"]
 

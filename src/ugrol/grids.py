@@ -504,12 +504,10 @@ def write_index(cells_path, cell_name, bands, run_id, command=None):
 
 def block_points(index_1, index_2, size=3):
     """[(a, b, x, y)]: proof_points restricted to the grid cells between the last size points of each axis, the
-    last cell's second point included."""
+    last cell's second point included. An axis with fewer points is taken whole: a table cut at a low top can keep
+    two points on one axis (setup_rising fall_constraint at tt_025C_0v90, run r15)."""
     if isinstance(size, bool) or not isinstance(size, int) or size < 2:
         raise UgrolError(f"block size {size!r} is not a whole number of two or more index points")
     _check_index(index_1, index_2)
-    for name, index in (("index_1", index_1), ("index_2", index_2)):
-        if len(index) < size:
-            raise UgrolError(f"{name} has {len(index)} points, fewer than the {size} x {size} block needs")
-    first_1, first_2 = len(index_1) - size, len(index_2) - size
+    first_1, first_2 = max(0, len(index_1) - size), max(0, len(index_2) - size)
     return [point for point in proof_points(index_1, index_2) if point[0] >= first_1 and point[1] >= first_2]

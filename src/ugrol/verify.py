@@ -751,7 +751,7 @@ def fresh_proof2(lib_path, run_id, jobs=1, block=None):
     for table in goal_tables + pushout_tables:
         pairs.setdefault((table.cell, table.pin, table.timing_type, table.table), []).append(table)
 
-    # An index too short for the block fails here, before any timescale deck runs.
+    # a garbled index fails here, before any timescale deck runs
     if block is not None:
         for tables in pairs.values():
             try:
