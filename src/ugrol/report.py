@@ -56,7 +56,8 @@ def _table_note(job):
     text = (f"Index {len(job['index_1'])} x {len(job['index_2'])}, starting from {job['start']['source']} "
             f"({len(job['start']['index_1'])} x {len(job['start']['index_2'])}). ")
     if rounds and rounds[0].get("at_count"):
-        text += "Proof 2 missed, and the index already holds seven points an axis, so refinement could add none. "
+        text += (f"Proof 2 missed, and the index already holds the band's count of points an axis, so refinement "
+                 f"could add none. ")
     elif rounds:
         text += (f"Refinement ran {len(rounds)} rounds of centre searches ({sum(len(r['centres']) for r in rounds)} centres, "
                  f"{sum(r['missed'] for r in rounds)} missed 3 % or 1.2 ps) at {cpu['refinement']:.0f} CPU-s. ")
@@ -64,11 +65,32 @@ def _table_note(job):
         text += "No refinement ran. "
     for definition in ("goal", "pushout"):
         worst = job["proof2"]["worst"][definition]
+        verdict = "pass" if worst["ok"] else "miss: left out of the library"
+        if job.get("ranges"):
+            verdict = ("pass" if worst["ok"] else "miss") + " over the whole table, judged again at each candidate top"
         text += (f"Proof 2, {definition}: worst {worst['error_s'] * 1e12:.2f} ps against {worst['limit_s'] * 1e12:.2f} ps "
-                 f"at ({worst['related_s'] * 1e12:.4g} ps, {worst['constrained_s'] * 1e12:.4g} ps), "
-                 f"{'pass' if worst['ok'] else 'miss: left out of the library'}. ")
+                 f"at ({worst['related_s'] * 1e12:.4g} ps, {worst['constrained_s'] * 1e12:.4g} ps), {verdict}. ")
     return text + (f"CPU: grid {cpu['grid']:.0f} s, refinement {cpu['refinement']:.0f} s, proof 2 {cpu['proof 2']:.0f} s "
                    f"over {len(job['decks'])} decks.")
+
+
+def _range_lines(cell_name, job):
+    """The range of each library at the corner: its top, max_capacitance and the tables written and left out."""
+    lines = [f"Range of {cell_name} (the range job, candidate tops "
+             f"{', '.join(f'{top * 1e12:.0f}' for top in job['tops_s'])} ps):", "",
+             "| library | top, max_transition (ps) | max_capacitance on Q (fF) | table | written | proof 2 worst (ps) | limit (ps) |",
+             "|---|---:|---:|---|---|---:|---:|"]
+    for definition, scope in job["definitions"].items():
+        tables = [(name, "yes" if name in scope["kept"] else f"no ({scope['left_out'][name]['reason']})",
+                   (scope["kept"].get(name) or {}).get("proof2") or scope["left_out"][name]["worst"])
+                  for name in sorted(set(scope["kept"]) | set(scope["left_out"]))]
+        for name, written, worst in tables:
+            lines.append(f"| {definition} | {scope['top_s'] * 1e12:.0f} | {scope['max_capacitance_f']['Q'] * 1e15:.2f} | "
+                         f"{name} | {written} | {worst['error_s'] * 1e12:.2f} | {worst['limit_s'] * 1e12:.2f} |")
+    return lines + ["", "A table left out for range missed proof 2 at the lowest candidate top; one left out alone "
+                    "missed when searched again guided by its own values, as its written library reproduces it. The "
+                    "tables below are the whole searched tables, of which each library writes the part up to its top.",
+                    ""]
 
 
 def _shown(value, form, unit=""):
@@ -94,8 +116,10 @@ def corner_section(folder, corner_name, kit):
                           f"{job['fall_ps']:.1f} ps (Q falling), settled in a {job['window_ps']:.1f} ps window after "
                           f"{job['doublings']} doublings.", ""]
             if job["cell"] == cell_name and job["kind"] == "grid":
-                lines += [f"Grid of {cell_name}: the kit's index values x {job['ratio']:.4g} (reference inverter slew "
-                          f"ratio to 1.80 V).", ""]
+                lines += [f"Grid of {cell_name}: the starting index of each table (below) x {job['ratio']:.4g}, the "
+                          f"reference inverter's slew ratio to 1.80 V, in band {job['grid'].get('band', {}).get('band', '1v80')}.", ""]
+            if job["cell"] == cell_name and job["kind"] == "range":
+                lines += _range_lines(cell_name, job)
         for job in sorted((j for j in jobs if j["cell"] == cell_name and j["kind"] == "constraint"),
                           key=lambda j: (j["timing_type"], j["edge"])):
             theirs = _kit_table(kit_tables, job["timing_type"], job["pin"], job["edge"])

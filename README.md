@@ -15,9 +15,10 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
     make test     # the tests (.ci/run calls this)
 
 `.ci/run` installs what it uses, runs `make test`, rebuilds the CI slice (`make ci-slice`: dfxtp_1 at
-tt_025C_1v80 with proofs 1, 2 and 4), checks the committed samples' proof reports (`ugrol proofs`) and runs
-both signoff configurations. On a clean clone of 0aae1f6 it took 38 min 7 s on two cores (`taskset -c 0,1`,
-empty HOME).
+tt_025C_1v80 with proofs 1, 2 and 4, then proof 2 afresh on the last 3 x 3 block of every table of the
+tt_025C_0v90 sample), checks the committed samples' proof reports (`ugrol proofs`) and runs both signoff
+configurations. On a clean clone of 0aae1f6, before the near-threshold block was added, it took 38 min 7 s on
+two cores (`taskset -c 0,1`, empty HOME).
 
 `make main JOBS=4` runs four ngspice decks at once (one thread each). Results go to `runs/main/`:
 `lib/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib` (goal definition), `..._pushout.lib` (pushout definition),
@@ -30,6 +31,9 @@ Any corner of the form PROCESS_TTTC_VvFF can be asked for, whether or not the ki
 
     .venv/bin/ugrol characterise --run t --cell dfxtp_1 --corner tt_040C_0v90 -j 8
     .venv/bin/ugrol verify --run t -j 8
+
+Below 1.80 V a library keeps each cell's proven range (see Grids and proofs): its max_transition and
+max_capacitance tell OpenSTA where the tables end, and the datasheet's anchors report states it per corner.
 
 The header (units, thresholds, slew_derate_from_library, the driver waveform) always comes from the kit's
 tt_025C_1v80 file, and nom_voltage, nom_temperature, voltage_map and operating_conditions from the corner.
@@ -109,7 +113,14 @@ with the earlier rule (eight points, the row's previous entries only, 0.1 of the
 against the written Liberty, runs proof 4 (two-flop paths timed by OpenSTA against ngspice, within 10 %) and writes
 `runs/R/verify.json` and a short report per corner, `runs/R/proofs/CORNER.json`, which each sample commits as
 `proofs.json`. `ugrol proofs` checks those committed reports, and `ugrol proof2 --lib LIB --run R` repeats proof 2
-afresh on a written library.
+afresh on a written library. `--block 3` limits it to the proof points of the last 3 x 3 index points of each
+table, which CI runs on the near-threshold sample.
+
+Near threshold a written constraint still moves slowly with the length of the priming clock's high phase.
+`ugrol history --run R --cell dfxtp_1 --corner C` searches each table's first entry again with that phase doubled
+and doubled again, and `ugrol report` states the shift per doubling for every corner with a history. Run r15
+measured up to +7.4 ps a doubling at tt_025C_0v90 (setup_rising fall_constraint), and run r13 at most 0.21 ps at
+the anchors.
 
 ## Tools the project needs
 

@@ -1,37 +1,52 @@
 # Committed Liberty samples
 
-Each Liberty file here is copied unchanged from `runs/r10/lib/`, written by run r10 of ugrol at commit 72685ea
-(`runs/r10/manifest.json` records the commit, the kit files and their sha256, ngspice-45, the kit's grid and
-the search settings). Each `proofs.json` is `runs/r10/proofs/CORNER.json`, the short report that
-`ugrol verify` (same commit) wrote for that corner (proof 1 per library, proof 2 per table, proof 4 per path, and
-the tables left out).
+Each Liberty file here is copied unchanged from the `lib/` folder of the run named below, and each `proofs.json`
+is that run's `proofs/CORNER.json`, the short report that `ugrol verify` wrote for the corner (proof 1 per
+library, proof 2 per table, proof 4 per path, and the tables left out). `runs/RUN/manifest.json` records the
+commit, the kit files and their sha256, ngspice-45, the kit's grid and the search settings. Cell:
+sky130_fd_sc_hd__dfxtp_1, extracted netlist (`signoff extract`, parasitics "c").
 
-    .venv/bin/ugrol characterise --run r10 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --corner tt_025C_0v90 -j 8
-    .venv/bin/ugrol verify --run r10 -j 8
+| file | corner | definition | run |
+|---|---|---|---|
+| tt_025C_1v80/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib | tt, 25 C, 1.80 V | goal | r13 |
+| tt_025C_1v80/ugrol_sky130_fd_sc_hd__tt_025C_1v80_pushout.lib | tt, 25 C, 1.80 V | pushout | r13 |
+| tt_100C_1v80/ugrol_sky130_fd_sc_hd__tt_100C_1v80.lib | tt, 100 C, 1.80 V | goal | r13 |
+| tt_100C_1v80/ugrol_sky130_fd_sc_hd__tt_100C_1v80_pushout.lib | tt, 100 C, 1.80 V | pushout | r13 |
+| tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib | tt, 25 C, 0.90 V | goal | r15 |
+| tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90_pushout.lib | tt, 25 C, 0.90 V | pushout | r15 |
 
-| file | corner | definition |
-|---|---|---|
-| tt_025C_1v80/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib | tt, 25 C, 1.80 V | goal |
-| tt_025C_1v80/ugrol_sky130_fd_sc_hd__tt_025C_1v80_pushout.lib | tt, 25 C, 1.80 V | pushout |
-| tt_100C_1v80/ugrol_sky130_fd_sc_hd__tt_100C_1v80.lib | tt, 100 C, 1.80 V | goal |
-| tt_100C_1v80/ugrol_sky130_fd_sc_hd__tt_100C_1v80_pushout.lib | tt, 100 C, 1.80 V | pushout |
-| tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib | tt, 25 C, 0.90 V | goal |
-| tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90_pushout.lib | tt, 25 C, 0.90 V | pushout |
+## The anchors (run r13)
 
-Cell: sky130_fd_sc_hd__dfxtp_1, extracted netlist (`signoff extract`, parasitics "c"). Every constraint table
-starts from the 7 x 7 index of band 1v80 in `src/ugrol/cells.py`, which `ugrol index` chose from the
-refinement run r5 at both anchors. At tt_025C_0v90 that index is multiplied by 24.28, the ratio of a
-sky130_fd_sc_hd__inv_2 chain's slew at 0.90 V to its slew at 1.80 V, so the tables there run from 243 ps to
-36.4 ns.
+    .venv/bin/ugrol characterise --run r13 --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 -j 4
+    .venv/bin/ugrol verify --run r13 -j 4
 
-At both anchors all four tables of each library are written and pass proofs 1, 2 and 4. At tt_025C_0v90 no
-constraint table is written: all eight miss proof 2 and stand on `signoff/pending` with their errors, and the
-libraries there hold CLK to Q and the pin capacitances. hold_rising fall_constraint of the main library passed
-proof 2 in runs r6 and r9 (62.21 ps against 66.37 ps in r9), guided by both tables; its pushout sibling is left
-out, and guided by its own values alone, as its written library reproduces it, the same point gives 69.04 ps
-against 66.03 ps (run r10). A refinement from the kit's grid at that corner (run r7) missed as well. Near zero crossings the tables at 0.90 V change by tens of ns over the grid, and the 2 ps floor of
-proof 2 does not scale with that.
+Every constraint table starts from the 7 x 7 index of band 1v80 in `src/ugrol/cells.py`, chosen by `ugrol index`
+from the refinement run r5. The constraint jobs of hold_rising fall_constraint at tt_025C_1v80 and of
+hold_rising rise_constraint and setup_rising rise_constraint at tt_100C_1v80 ran at commit ba8b19d; the rest of
+the run, after the trial cap's margin went from 8 to 24 trials, at commit de20f6f, which also wrote the Liberty
+and ran `ugrol verify`. The two commits search alike and differ only in how many trials a bisection may take. All
+four tables of each library are written and pass proofs 1, 2 and 4.
 
-doc/anchors.md compares every constraint entry at the two 1.80 V corners with the kit, which ships no
-Liberty at 0.90 V. signoff/ugrol.toml and signoff/ugrol_pushout.toml sign off these files. CI rebuilds the
-tt_025C_1v80 pair (`make ci-slice`, run ci) and `[[rebuilt]]` compares it with the files here.
+## The near-threshold sample (run r15)
+
+    .venv/bin/ugrol characterise --run r12 --cell dfxtp_1 --corner tt_025C_0v90 --refine -j 4 --split 2
+    .venv/bin/ugrol characterise --run r15 --cell dfxtp_1 --corner tt_025C_0v90 --refine --seed r12 -j 4 --split 2
+    .venv/bin/ugrol index --run r15 --cell dfxtp_1 --corner tt_025C_0v90
+    .venv/bin/ugrol verify --run r15 -j 3
+
+Run r12 (commit de20f6f) refined every table of band 0v90 at this corner from the kit's 3 x 3 with the candidate
+tops added, up to 11 points an axis. Run r15 (commit fa7eb8f) went on from r12's indices and searches up to 14
+points an axis, and `ugrol index` stored its indices as band 0v90 of `cells.INDEX`. The files here are r15's own
+libraries, whose tables are those indices times 24.28, the ratio of a sky130_fd_sc_hd__inv_2 chain's slew at
+0.90 V to its slew at 1.80 V.
+
+Both libraries keep the range up to 6191 ps: max_transition 6.191 ns on CLK and D, and max_capacitance 0.01599 pF
+on Q, where Q's transition reaches 6.191 ns. The main library writes setup_rising rise_constraint and
+fall_constraint and hold_rising fall_constraint. The pushout library writes both setup_rising tables. The three
+tables left out miss proof 2 at the lowest candidate top and stand on `signoff/pending` with their errors.
+doc/anchors.md lists every searched entry, the range of each library and the shift of every table per doubling of
+the clock high phase.
+
+signoff/ugrol.toml and signoff/ugrol_pushout.toml sign off these files. CI rebuilds the tt_025C_1v80 pair (`make
+ci-slice`, run ci), which `[[rebuilt]]` compares with the files here, and runs proof 2 afresh on the last 3 x 3
+block of every table at tt_025C_0v90 (run ci_0v90).
