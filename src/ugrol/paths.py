@@ -73,8 +73,8 @@ def parse_sta(text):
     return found
 
 
-def run_sta(lib_path, clock_slew_s, load_f, folder):
-    """(figures, CPU seconds) of sta/timed_path.tcl on a written Liberty; its output is kept in FOLDER/sta.log."""
+def _sta(script, lib_path, clock_slew_s, load_f, folder, log):
+    """(output, CPU seconds) of one OpenSTA script on the two-flop path; the output is kept in FOLDER/LOG."""
     sta = shutil.which("sta")
     if not sta:
         raise UgrolError("OpenSTA (sta) is not on PATH")
@@ -82,12 +82,18 @@ def run_sta(lib_path, clock_slew_s, load_f, folder):
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, UGROL_LIBERTY=str(lib_path), UGROL_NETLIST=str(NETLIST),
                UGROL_CLOCK_SLEW=f"{clock_slew_s * 1e9:.12g}", UGROL_LOAD=f"{load_f * 1e12:.12g}")
-    done, cpu = ngspice.timed(lambda: subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=env,
+    done, cpu = ngspice.timed(lambda: subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], env=env,
                                                      cwd=folder, capture_output=True, text=True))
     text = done.stdout + done.stderr
-    (folder / "sta.log").write_text(text)
+    (folder / log).write_text(text)
     if done.returncode != 0:
-        raise UgrolError(f"OpenSTA exited {done.returncode} on {SCRIPT.name}: {text.strip()[-300:]}")
+        raise UgrolError(f"OpenSTA exited {done.returncode} on {script.name}: {text.strip()[-300:]}")
+    return text, cpu
+
+
+def run_sta(lib_path, clock_slew_s, load_f, folder):
+    """(figures, CPU seconds) of sta/timed_path.tcl on a written Liberty; its output is kept in FOLDER/sta.log."""
+    text, cpu = _sta(SCRIPT, lib_path, clock_slew_s, load_f, folder, "sta.log")
     return parse_sta(text), cpu
 
 
@@ -630,20 +636,5 @@ def range_violations(lib_path, clock_slew_s, load_f, folder):
     """The slews past max_transition (CLK and D) and loads past max_capacitance (Q) on the two-flop path, as
     parse_range gives them, with clock_slew_s at clk and load_f on n1. A library without those limits fails, as
     nothing would be checked. OpenSTA's output is kept in FOLDER/range_check.log."""
-    sta = shutil.which("sta")
-    if not sta:
-        raise UgrolError("OpenSTA (sta) is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, UGROL_LIBERTY=str(lib_path), UGROL_NETLIST=str(NETLIST),
-               UGROL_CLOCK_SLEW=f"{clock_slew_s * 1e9:.12g}", UGROL_LOAD=f"{load_f * 1e12:.12g}")
-    try:
-        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(RANGE_SCRIPT)], env=env, cwd=folder,
-                              capture_output=True, text=True, timeout=120)
-    except subprocess.TimeoutExpired:
-        raise UgrolError(f"OpenSTA ran over 120 s on {RANGE_SCRIPT.name} with {lib_path}") from None
-    text = done.stdout + done.stderr
-    (folder / "range_check.log").write_text(text)
-    if done.returncode != 0:
-        raise UgrolError(f"OpenSTA exited {done.returncode} on {RANGE_SCRIPT.name}: {text.strip()[-300:]}")
+    text, _ = _sta(RANGE_SCRIPT, lib_path, clock_slew_s, load_f, folder, "range_check.log")
     return parse_range(text)
