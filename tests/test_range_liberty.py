@@ -14,7 +14,8 @@ from ugrol.kit import Corner
 from ugrol.liberty import max_capacitance, read_header, read_library, write_library
 
 ROOT = Path(__file__).parents[1]
-SAMPLE = ROOT / "samples" / "tt_025C_0v90" / "ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib"
+# run r10's near-threshold library, whose CLK to Q tables span the whole scaled kit range
+SAMPLE = ROOT / "tests" / "cases" / "r10_0v90" / "ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib"
 STA_SCRIPT = ROOT / "sta" / "read_liberty.tcl"
 NETLIST = ROOT / "tests" / "cases" / "two_flop.v"
 DFXTP_1 = "sky130_fd_sc_hd__dfxtp_1"
