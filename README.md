@@ -17,8 +17,9 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
 `.ci/run` installs what it uses, runs `make test`, rebuilds the CI slice (`make ci-slice`: dfxtp_1 at
 tt_025C_1v80 with proofs 1, 2 and 4, then proof 2 afresh on the last 3 x 3 block of every table of the
 tt_025C_0v90 sample), checks the committed samples' proof reports (`ugrol proofs`) and runs both signoff
-configurations. On a clean clone of 0aae1f6, before the near-threshold block was added, it took 38 min 7 s on
-two cores (`taskset -c 0,1`, empty HOME).
+configurations. On a clean clone of 316c8c1 it took 45 min 2 s on two cores (`taskset -c 0,1`, empty HOME,
+other runs on the remaining cores): the tests were done at 11 min 16 s, the slice at 44 min 27 s (the near-threshold
+block took 2 min 26 s of it) and both signoff runs at 45 min 2 s.
 
 `make main JOBS=4` runs four ngspice decks at once (one thread each). Results go to `runs/main/`:
 `lib/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib` (goal definition), `..._pushout.lib` (pushout definition),
@@ -50,7 +51,7 @@ Each constraint table starts from the index stored for its band of supply in `sr
 generated), times the corner's slew ratio; a table with no stored index starts from the kit's. There are two
 bands (`cells.BANDS`). A corner at 1.80 V takes band 1v80, whose index is made at tt_025C_1v80 and tt_100C_1v80
 with seven points an axis. Every corner below 1.80 V takes band 0v90, whose index is made at tt_025C_0v90 with up
-to 11 points an axis. A band never borrows the other's index. The 1v80 index is made at the two anchor corners
+to 14 points an axis. A band never borrows the other's index. The 1v80 index is made at the two anchor corners
 by refinement and then written into cells.py:
 
     .venv/bin/ugrol characterise --run R --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --refine -j 8
@@ -76,14 +77,18 @@ table cut at a top is a corner of the whole table. Refinement at the anchor work
     .venv/bin/ugrol characterise --run R --cell dfxtp_1 --corner tt_025C_0v90 --refine -j 4 --split 2
     .venv/bin/ugrol index --run R --cell dfxtp_1 --corner tt_025C_0v90
 
+`--seed EARLIER` makes a refinement run go on from an earlier run's indices and searches. The stored index was
+made so: run r12 refined to 11 points an axis, and run r15 went on from it to 14 (samples/README.md). At 11 points
+two goal tables still missed at the lowest top, and at 14 one does.
+
 `ugrol index` stores the index that band 0v90's refinement reached, since its count is too large to score every
 reachable pair. Each constraint job judges proof 2 of its table cut at every candidate top, and the range job of
 the cell then picks the top of each library. A table that misses at the lowest top is left out first, so that
 it holds no other table's range down. The top is then the highest candidate at which every remaining table
 proves. A miss inside a table that no lower candidate cuts off is a miss at the lowest top too, so it leaves that
-table out rather than lowering the top. The corner's Liberty states
-the top as max_transition on the cell's inputs and, as max_capacitance on Q, the load at which Q's transition
-reaches it. The CLK to Q tables are searched again over that range, so their load index ends at max_capacitance.
+table out rather than lowering the top. The corner's Liberty states the top as max_transition on the cell's
+inputs and, as max_capacitance on Q, the load at which Q's transition reaches it. The CLK to Q tables are searched
+again over that range, so their load index ends at max_capacitance.
 `--split N` lets a table's guided searches (refinement centres, proof 2) run in N decks side by side.
 
 Proof 2 runs inside every constraint job. One point in every grid cell at 0.35 and 0.65 of its two intervals,
