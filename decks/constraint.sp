@@ -1,21 +1,6 @@
 * ugrol constraint search: ${cell} ${timing_type} ${edge}_constraint, corner ${corner}
-* One table, entry by entry: for each (related_pin_transition, constrained_pin_transition) a relaxed reference,
-* a coarse sweep of the data-to-clock offset and two bisections (goal, pushout).
-* A guided entry sweeps fewer points around a guess of its two values: given with the entry (guide 1), or taken
-* from the entries of this deck that are its neighbours in the table (guide 2): with the entries to its left, above
-* and above-left found, their parallelogram; else the row's previous entries, extrapolated along
-* constrained_pin_transition; else, first in its row, the column's previous entries, extrapolated along
-* related_pin_transition. A given or parallelogram guess is near: its sweep reaches gnear of the window beyond the
-* guesses; an extrapolated one reaches gshare. A guided sweep without exactly one change for each definition is
-* followed by the full sweep (WIDEN).
-* Generated from decks/constraint.sp by ugrol.characterise; values are in seconds and volts.
-* mode 1 = setup (data moves to the captured value before the clock edge, offset = data leads clock);
-* mode 2 = hold (data moves to the captured value early and leaves it after the clock edge, offset = data lags clock).
-* Both modes start with the output opposite to the captured value, so a pass is an output that switches.
-* Every priming phase is a multiple of the entry's measured timescale: the lead before the priming clock edge
-* (ks windows), the clock's high phase (kh reference delays), its low phase before the capturing edge (kl windows),
-* and in hold mode the time data holds the captured value before that edge (kd windows); a window w is the
-* reference delay plus both ramps. Each entry carries its own multiples.
+* Generated from decks/constraint.sp by ugrol.characterise; values are in seconds and volts, printed times in ps.
+* The search (reference, sweep, bisection, guides, priming and restart) is described in doc/constraint_search.md.
 
 * ---- circuit
 .lib "${models}" ${section}
@@ -33,12 +18,15 @@ cload ${output} 0 ${load}
 vclk ${related} 0 pwl(0 0 1 0)
 vdat ${pin} 0 pwl(0 ${vold} 1 ${vold})
 
+* ---- initial conditions of every node (alterparam sets them, reset loads them)
+${ic_params}
+${ic_lines}
+
 * ---- measurements are made in .control, each after a sentinel:
 * a failed .measure leaves the sentinel, printed as ABSENT; a transient cut short prints ABORTED.
 
 .control
 set noaskquit
-save v(${related}) v(${pin}) v(${output})
 * ---- parameters of this table
 let mode = ${mode}
 let vdd = ${vdd}
@@ -60,6 +48,7 @@ let sgn = ${sgn}
 let nguide = ${nguide}
 let gshare = ${gshare}
 let gnear = ${gnear}
+let krestart = ${krestart}
 * ---- entries: table position, slews and phase multiples; a trailing 0 keeps a one-entry list a vector
 compose ei values ${entry_i} 0
 compose ej values ${entry_j} 0
@@ -74,6 +63,40 @@ compose egg values ${entry_gg} 0
 compose egp values ${entry_gp} 0
 let pgoal = vector(nsweep)
 let ppush = vector(nsweep)
+let icop = vector(${ic_count})
+let ick = 0
+let icv = 0
+let ichi = 0
+let iclo = 0
+let t0 = 0
+let t0s = 0
+let t0ps = 0
+let beforeps = 0
+let primed = 0
+let rs = 0
+let ofmax = 0
+let ofmin = 0
+let first = 0
+let settled = 0
+let tstopr = 0
+* ---- the operating point at the stimulus's first values, held by .ic for every trial from time zero
+if krestart gt 0
+  op
+  foreach icnode ${ic_nodes}
+    let icop[ick] = v($icnode)
+    let ick = ick + 1
+  end
+  destroy all
+  let ick = 0
+  foreach icnode ${ic_nodes}
+    let icv = icop[ick]
+    let ichi = $&icv
+    let iclo = icv - ichi
+    alterparam ic$&ick = {$&ichi+($&iclo)}
+    let ick = ick + 1
+  end
+  reset
+end
 * ---- every entry's results by table position (i, j), for guide 2: found, goal, pushout and both slews
 let ncol = vecmax(ej) + 1
 let hsize = (vecmax(ei) + 1) * ncol
@@ -103,6 +126,7 @@ while e lt length(ei) - 1
   let rp = 0
   let fg = 0
   let fp = 0
+  let primed = 0
   * a slow clock ramp adds up to half of itself to the delay: the first relaxed trial allows for all of it
   let ref = refguess + rc
   let w = ref + rc + rd
@@ -138,17 +162,99 @@ while e lt length(ei) - 1
     let pwc[10] = c1
     let pwc[12] = c2
     let pwc[13] = vdd
-    alter @vclk[pwl] = pwc
     let sh = (vnew gt vold) * pin + (vnew lt vold) * (1 - pin)
+    * ---- priming: once an entry, before its first trial after the reference
+    if (phase ge 2) & (primed eq 0)
+      let primed = -1
+      if krestart gt 0
+        * the offsets this entry can try: its sweep, and the whole window should a guided sweep widen
+        let ofmax = slo + (scount - 1) * sstep
+        if ofmax lt w
+          let ofmax = w
+        end
+        let ofmin = slo
+        if ofmin gt -w
+          let ofmin = -w
+        end
+        if mode eq 1
+          let first = tc2 - ofmax - sh * rd
+          let settled = tf1 + rc
+        else
+          let first = tc2 + ofmin - (1 - sh) * rd
+          let settled = tc2 - kd * w + rq
+        end
+        let t0 = tc2 - krestart * w
+        if t0 gt first - 0.5 * w
+          let t0 = first - 0.5 * w
+        end
+        let t0 = floor(t0 * 1e12) * 1e-12
+        if t0 gt settled + 0.5 * w
+          let primed = 1
+        end
+      end
+      if primed eq 1
+        alter @vclk[pwl] = pwc
+        if mode eq 1
+          let pwd = vector(4) * 0
+          let pwd[1] = vold
+          let pwd[2] = t0 + 1e-9
+          let pwd[3] = vold
+        else
+          let pwd = vector(6) * 0
+          let pwd[1] = vold
+          let pwd[2] = tc2 - kd * w - sh * rq
+          let pwd[3] = vold
+          let pwd[4] = tc2 - kd * w - sh * rq + rq
+          let pwd[5] = vnew
+        end
+        alter @vdat[pwl] = pwd
+        let tmax = ${tmax_share} * ref
+        destroy all
+        tran $&tmax $&t0 0 $&tmax
+        let m_n = length(time)
+        let m_end = time[m_n - 1]
+        let t0ps = t0 * 1e12
+        let beforeps = (tc2 - t0) * 1e12
+        if m_end lt t0 * 0.9999
+          echo PRIMED $&i $&j ABORTED t0=$&t0ps
+          quit
+        end
+        let ick = 0
+        foreach icnode ${ic_nodes}
+          let icv = v($icnode)[m_n - 1]
+          let ichi = $&icv
+          let iclo = icv - ichi
+          alterparam ic$&ick = {$&ichi+($&iclo)}
+          let ick = ick + 1
+        end
+        set icfile = "${icbase}$&e"
+        wrnodev $icfile
+        destroy all
+        reset
+        echo PRIMED $&i $&j t0=$&t0ps before=$&beforeps file=$icfile
+      else
+        echo PRIMED $&i $&j NONE
+      end
+    end
+    let rs = (phase ge 2) & (primed eq 1)
+    let t0s = t0 * rs
+    if rs
+      * from t0 the clock holds low up to the edge under test
+      let pwc = vector(6) * 0
+      let pwc[2] = c1 - t0s
+      let pwc[4] = c2 - t0s
+      let pwc[5] = vdd
+    end
+    alter @vclk[pwl] = pwc
     if mode eq 1
       let td = tc2 - off
       let d1 = td - sh * rd
       let d2 = d1 + rd
       let pwd = vector(6) * 0
       let pwd[1] = vold
-      let pwd[2] = d1
+      let pwd[2] = d1 - t0s
       let pwd[3] = vold
-      let pwd[4] = d2
+      let pwd[4] = d2 - t0s
       let pwd[5] = vnew
       alter @vdat[pwl] = pwd
     else
@@ -158,25 +264,44 @@ while e lt length(ei) - 1
       let tr = tc2 + off
       let d1 = tr - (1 - sh) * rd
       let d2 = d1 + rd
-      let pwd = vector(10) * 0
-      let pwd[1] = vold
-      let pwd[2] = e1
-      let pwd[3] = vold
-      let pwd[4] = e2
-      let pwd[5] = vnew
-      let pwd[6] = d1
-      let pwd[7] = vnew
-      let pwd[8] = d2
-      let pwd[9] = vold
+      if rs
+        * from t0 the data holds the captured value up to its return
+        let pwd = vector(6) * 0
+        let pwd[1] = vnew
+        let pwd[2] = d1 - t0s
+        let pwd[3] = vnew
+        let pwd[4] = d2 - t0s
+        let pwd[5] = vold
+      else
+        let pwd = vector(10) * 0
+        let pwd[1] = vold
+        let pwd[2] = e1
+        let pwd[3] = vold
+        let pwd[4] = e2
+        let pwd[5] = vnew
+        let pwd[6] = d1
+        let pwd[7] = vnew
+        let pwd[8] = d2
+        let pwd[9] = vold
+      end
       alter @vdat[pwl] = pwd
+    end
+    if rs & (d1 - t0s lt 0.1 * w)
+      echo FAILED $&i $&j PRIMED the data moves before the primed state ends
+      quit
     end
     let tstop = tstop + (d2 + 1e-11 - tstop) * (d2 + 1e-11 gt tstop)
     * a whole number of ps prints exactly in the tran line below 1 us; past it the six digits round it, which
     * the end check (1e-4 of the stop time) allows
     let tstop = ceil(tstop * 1e12) * 1e-12
     let tmax = ${tmax_share} * ref
+    let tstopr = tstop - t0s
     destroy all
-    tran $&tmax $&tstop 0 $&tmax
+    if rs
+      tran $&tmax $&tstopr 0 $&tmax uic
+    else
+      tran $&tmax $&tstop 0 $&tmax
+    end
     * ---- measurements from the saved vectors, each after its sentinel; m_ names live in the transient's plot.
     * meas would round each time to seven significant digits, a tenth of a ps at some hundred ns, so every
     * crossing and level is interpolated here between the two time points around it.
@@ -187,9 +312,9 @@ while e lt length(ei) - 1
     let m_v0 = -1000
     let m_vs = -1000
     let m_n = length(time)
-    let m_end = time[m_n - 1]
-    let m_ta = time[0,m_n-2]
-    let m_tb = time[1,m_n-1]
+    let m_end = time[m_n - 1] + t0s
+    let m_ta = time[0,m_n-2] + t0s
+    let m_tb = time[1,m_n-1] + t0s
     let m_dt = m_tb - m_ta
     let m_a = v(${related})[0,m_n-2]
     let m_b = v(${related})[1,m_n-1]
@@ -281,9 +406,9 @@ while e lt length(ei) - 1
       quit
     end
     if $s_hasq eq 0
-      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=ABSENT samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=ABSENT end=$s_end goal=$&goal push=$&push
+      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=ABSENT samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=ABSENT end=$s_end goal=$&goal push=$&push rs=$&rs
     else
-      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=$s_dq samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=$&pmps end=$s_end goal=$&goal push=$&push
+      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=$s_dq samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=$&pmps end=$s_end goal=$&goal push=$&push rs=$&rs
     end
     * ---- next step of the search
     if phase eq 0
@@ -518,6 +643,19 @@ while e lt length(ei) - 1
   let hp[$&c] = rp
   let hsc[$&c] = sc
   let hsd[$&c] = sd
+  if primed eq 1
+    * the next entry's trials from time zero start from the operating point again
+    let ick = 0
+    foreach icnode ${ic_nodes}
+      let icv = icop[ick]
+      let ichi = $&icv
+      let iclo = icv - ichi
+      alterparam ic$&ick = {$&ichi+($&iclo)}
+      let ick = ick + 1
+    end
+    reset
+  end
+  let t0 = 0
   let e = e + 1
 end
 echo DONE

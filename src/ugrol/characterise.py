@@ -28,6 +28,10 @@ GNEAR = 0.015  # and this share beyond near guesses: given (a table's bilinear v
 CAP_MARGIN = 24
 TOL_ABS_PS, TOL_REL, TOL_MAX_PS = 0.2, 1e-3, 0.4  # search tolerance: 0.1 % of the reference delay, 0.2 to 0.4 ps
 TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the reference delay
+# constraint decks: trials after the reference restart from every node's voltage this many windows before the capture
+# edge (earlier where an entry's sweep reaches further), taken from one priming transient an entry; 0 never restarts.
+# The setting that the restart was measured with; each band keeps it or not (cells.BANDS krestart).
+KRESTART = 3.0
 DELAY_TMAX_SHARE = 0.02  # delay and capacitance decks: largest time step, as a share of the timescale
 DEGRADE_PCT = 10.0  # the kit's violation_delay_degrade_pct
 DEFINITIONS = ("goal", "pushout")
@@ -104,8 +108,22 @@ def check_entries(entries):
     return shape
 
 
-def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides=None):
+def initial_fields(cell_name, name, krestart):
+    """The deck fields that hold every node's initial condition: one parameter and one .ic line a node, the nodes for
+    the deck's loops, the initial-condition files' name (lower case, as ngspice writes it) and krestart."""
+    nodes = netlist.nodes(cell_name)
+    if krestart == 0:
+        # no restart: no .ic line, so every trial starts from the operating point that ngspice finds itself
+        return {"ic_params": "* none: krestart 0", "ic_lines": "", "ic_nodes": " ".join(nodes), "ic_count": len(nodes),
+                "icbase": f"{name.lower()}_ic", "krestart": 0}
+    return {"ic_params": ".param " + " ".join(f"ic{k}=0" for k in range(len(nodes))),
+            "ic_lines": "\n".join(f".ic v({node})={{ic{k}}}" for k, node in enumerate(nodes)),
+            "ic_nodes": " ".join(nodes), "ic_count": len(nodes), "icbase": f"{name.lower()}_ic", "krestart": krestart}
+
+
+def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides=None, krestart=None):
     """({(i, j): entry dict}, cpu s, deck path) of one constraint deck over a list of entries.
+    krestart: the deck's restart setting; by default the corner's band's (cells.BANDS).
 
     guides: per entry (guide, goal guess, pushout guess) in s; guide 0 sweeps the whole window, 1 sweeps around the
     guesses, 2 around the results of the entries of this deck that neighbour it in the table (search.guesses).
@@ -113,6 +131,8 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
     if arc.kind not in ("setup", "hold"):
         raise UgrolError(f"{cell.name} {arc.timing_type}: the constraint deck takes setup and hold arcs only")
     shape = check_entries(entries)
+    if krestart is None:
+        krestart = cells.BANDS[cells.band_of(corner.vdd)]["krestart"]
     guides = guides or [(0, 0.0, 0.0)] * len(entries)
     if len(guides) != len(entries):
         raise UgrolError(f"{len(guides)} guides for {len(entries)} entries")
@@ -133,7 +153,7 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         # compose reads "a -b" as a - b: guesses may be negative, so each goes in parentheses
         "entry_guide": _series(g[0] for g in guides), "entry_gg": _series((g[1] for g in guides), "({:.10g})"),
         "entry_gp": _series((g[2] for g in guides), "({:.10g})"), "nguide": NGUIDE, "gshare": GSHARE,
-        "gnear": GNEAR,
+        "gnear": GNEAR, **initial_fields(cell.name, name, krestart),
     }
     criteria = search.Criteria(vth=vth, sense=1 if capture else -1, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
                                tolabs=TOL_ABS_PS, tolrel=TOL_REL, tolmax=TOL_MAX_PS, nsweep=NSWEEP,
@@ -142,7 +162,9 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
     plan = [(e[0], e[1], e[2], e[3], *g) for e, g in zip(entries, guides)]
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
     try:
-        found = search.check_table(text, criteria, shape, plan)
+        initial = {"nodes": netlist.nodes(cell.name), "cell": cell.name,
+                   "read": lambda file: (Path(work) / file).read_text(errors="replace")}
+        found = search.check_table(text, criteria, shape, plan, initial)
     except UgrolError as error:
         raise UgrolError(f"{cell.name} {corner.name} {arc.timing_type} {edge}_constraint on {arc.pin} ({name}): "
                          f"{error}") from None
@@ -800,6 +822,7 @@ def write_manifest(folder, kit, chosen, corners, jobs, refine=False):
         "search": {"nsweep": NSWEEP, "nguide": NGUIDE, "gshare": GSHARE, "gnear": GNEAR, "cap_margin": CAP_MARGIN, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL,
                    "tol_max_ps": TOL_MAX_PS, "quick_s": QUICK,
                    "tmax_share": TMAX_SHARE, "delay_tmax_share": DELAY_TMAX_SHARE, "violation_delay_degrade_pct": DEGRADE_PCT, "options": {corner.name: ngspice.options(corner.vdd) for corner in corners},
+                   "krestart": {corner.name: cells.BANDS[cells.band_of(corner.vdd)]["krestart"] for corner in corners},
                    "phases": PHASES, "doublings": DOUBLINGS, "kper": KPER, "settle_share": SETTLE_SHARE,
                    "settle_doublings": SETTLE_DOUBLINGS, "cap_windows": CAP_WINDOWS},
         "seeds": "none: release 0.1 runs are deterministic (no mismatch)",

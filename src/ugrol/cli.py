@@ -1,4 +1,4 @@
-"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history"""
+"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench"""
 
 import argparse
 import sys
@@ -47,6 +47,11 @@ def main(argv=None):
     one.add_argument("--cell", required=True)
     one.add_argument("--corner", required=True)
     one.add_argument("-j", "--jobs", type=int, default=1, help="parallel tables (one ngspice thread each)")
+    one = sub.add_parser("bench", help="CPU-s and trials an entry of a fixed constraint table (bench/README.md)")
+    one.add_argument("--run", default="bench", help="run id: the decks go to runs/RUN_ID/bench/ (default bench)")
+    one.add_argument("--corner", action="append", help="tt_025C_1v80 and tt_025C_0v90 by default (repeatable)")
+    one.add_argument("--previous", metavar="COMMIT", help="also run that commit's src and decks beside this tree's")
+    one.add_argument("--record", metavar="LANDING", help="append the figures to bench/figures.csv under this name")
     args = parser.parse_args(argv)
     try:
         if args.command == "extract":
@@ -115,6 +120,13 @@ def main(argv=None):
             path, result = history(args.run, args.cell, args.corner, jobs=args.jobs)
             print(text(result))
             print(path)
+        elif args.command == "bench":
+            from . import bench
+
+            out = bench.bench(args.run, tuple(args.corner or bench.CORNERS), args.previous)
+            print(bench.text(out))
+            if args.record:
+                print(bench.record(out, args.run, args.record))
     except UgrolError as error:
         print(f"ugrol: {error}", file=sys.stderr)
         return 1

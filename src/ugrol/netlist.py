@@ -68,3 +68,41 @@ def netlist(cell, kind="extracted"):
 def instance(cell, ports):
     """The instance line: every port on the node of its own name, in lower case."""
     return f"xdut {' '.join(port.lower() for port in ports)} {cell}"
+
+
+def nodes(cell, kind="extracted"):
+    """Every node of the circuit that instance() builds, as ngspice names them (lower case): each port on the node
+    of its own name, and each inner net of the cell as xdut.NET. Elements are X (subcircuit or device), M, C and R
+    lines; a continuation line (+) joins the line above; any other element fails."""
+    path, ports = netlist(cell, kind)
+    text = path.read_text(errors="replace")
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends\b", text, re.M | re.I | re.S)
+    if not found:
+        raise UgrolError(f"{path}: the body of .subckt {cell} has no .ends")
+    lines = []
+    for raw in found.group(1).splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise UgrolError(f"{path}: a continuation line opens .subckt {cell}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inner = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        kind_letter = words[0][0].lower()
+        if kind_letter == "x":
+            nets = words[1:-1]
+        elif kind_letter == "m":
+            nets = words[1:5]
+        elif kind_letter in "cr":
+            nets = words[1:3]
+        else:
+            raise UgrolError(f"{path}: element {words[0]} of .subckt {cell} is not an X, M, C or R line")
+        inner.update(net.lower() for net in nets)
+    outer = [port.lower() for port in ports]
+    inner -= set(outer) | {"0"}
+    return outer + [f"xdut.{net}" for net in sorted(inner)]

@@ -6,9 +6,10 @@ rebuilds each bracket and bisection step, and checks the stop rule. Anything mis
 contradicting fails the job with UgrolError; no search gets a default value.
 
 Line grammar (times in ps relative to the related pin's measured threshold crossing, volts in V):
-    TRIAL i j PHASE n off=X ck=X dat=X v0=X q=X|ABSENT samp=X vs=X gm=X ref=X pm=X|ABSENT end=X goal=0|1 push=0|1
+    TRIAL i j PHASE n off=X ck=X dat=X v0=X q=X|ABSENT samp=X vs=X gm=X ref=X pm=X|ABSENT end=X goal=0|1 push=0|1 [rs=0|1]
     TRIAL i j PHASE n off=X ABORTED
     REFERENCE i j ref=X tol=X w=X
+    PRIMED i j t0=X before=X file=NAME | PRIMED i j NONE | PRIMED i j ABORTED t0=X
     GUIDE i j lo=X step=X count=N
     WIDEN i j goal changes=N pushout changes=N
     SWEEP i j goal|pushout changes=N at=X
@@ -16,6 +17,9 @@ Line grammar (times in ps relative to the related pin's measured threshold cross
     FAILED i j PHASE words
     DONE
 v0 is the output's level as the clock edge starts; it must lie opposite the captured value.
+rs=1 marks a trial restarted from the entry's primed state: the PRIMED line gives the priming's stop time t0 (ps from
+time zero), how long before the programmed capture edge it lies (before) and the initial-condition file that ngspice's
+wrnodev wrote there (read_primed checks it). A log without rs= ran every trial from time zero.
 A guided entry sweeps nguide points over its two guessed values plus gnear x w (a near guess: given, or the
 parallelogram of found neighbours) or gshare x w (an extrapolated guess) either side (GUIDE); when that sweep
 lacks exactly one change for a definition, the full sweep follows it (WIDEN) and gives the brackets.
@@ -35,7 +39,7 @@ PRINT_REL = 1e-5
 
 _TRIAL = re.compile(
     rf"TRIAL (\d+) (\d+) (\w+) (\d+) off=({NUMBER}) ck=({NUMBER}) dat=({NUMBER}) v0=({NUMBER}) q=({NUMBER}|ABSENT) samp=({NUMBER}) "
-    rf"vs=({NUMBER}) gm=({NUMBER}) ref=({NUMBER}) pm=({NUMBER}|ABSENT) end=({NUMBER}) goal=([01]) push=([01])$")
+    rf"vs=({NUMBER}) gm=({NUMBER}) ref=({NUMBER}) pm=({NUMBER}|ABSENT) end=({NUMBER}) goal=([01]) push=([01])(?: rs=([01]))?$")
 _ABORTED = re.compile(rf"TRIAL (\d+) (\d+) (\w+) (\d+) off=({NUMBER}) ABORTED$")
 _REFERENCE = re.compile(rf"REFERENCE (\d+) (\d+) ref=({NUMBER}) tol=({NUMBER}) w=({NUMBER})$")
 _SWEEP = re.compile(rf"SWEEP (\d+) (\d+) (goal|pushout) changes=(\d+) at=({NUMBER})$")
@@ -43,7 +47,8 @@ _RESULT = re.compile(rf"RESULT (\d+) (\d+) (goal|pushout) ({NUMBER})$")
 _FAILED = re.compile(r"FAILED (\d+) (\d+) (\w+) (.+)$")
 _GUIDE = re.compile(rf"GUIDE (\d+) (\d+) lo=({NUMBER}) step=({NUMBER}) count=(\d+)$")
 _WIDEN = re.compile(r"WIDEN (\d+) (\d+) goal changes=(\d+) pushout changes=(\d+)$")
-KEYWORDS = ("TRIAL", "REFERENCE", "GUIDE", "WIDEN", "SWEEP", "RESULT", "FAILED", "DONE")
+_PRIMED = re.compile(rf"PRIMED (\d+) (\d+) (?:t0=({NUMBER}) before=({NUMBER}) file=(\S+)|(NONE))$")
+KEYWORDS = ("TRIAL", "REFERENCE", "GUIDE", "WIDEN", "SWEEP", "RESULT", "FAILED", "DONE", "PRIMED")
 # ngspice lines that make a log worthless. A failed .measure is expected: its sentinel stands and prints ABSENT.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|invalid", re.I)
 _MEASURE_FAILED = re.compile(r"^\s*(Error: measure\s+\w+\s+(when|find)\(|meas tran \w+ .* failed!)", re.I)
@@ -70,6 +75,7 @@ class Trial:
     push: int = 0
     aborted: bool = False
     line: str = ""
+    rs: int = 0  # 1: restarted from the entry's primed state
 
 
 @dataclass
@@ -81,6 +87,7 @@ class Log:
     widened: set = field(default_factory=set)  # (i, j)
     results: dict = field(default_factory=dict)  # (i, j, definition) -> ps
     failures: list = field(default_factory=list)  # (i, j, phase, text)
+    primed: dict = field(default_factory=dict)  # (i, j) -> (t0, before, file) in ps, or None: no restart
     done: bool = False
 
 
@@ -140,7 +147,8 @@ def parse(text):
             log.trials.append(Trial(
                 int(g[0]), int(g[1]), g[2].upper(), int(g[3]), float(g[4]), float(g[5]), float(g[6]), float(g[7]),
                 None if g[8] == "ABSENT" else float(g[8]), float(g[9]), float(g[10]), float(g[11]), float(g[12]),
-                None if g[13] == "ABSENT" else float(g[13]), float(g[14]), int(g[15]), int(g[16]), line=line))
+                None if g[13] == "ABSENT" else float(g[13]), float(g[14]), int(g[15]), int(g[16]), line=line,
+                rs=int(g[17] or 0)))
         elif word == "REFERENCE":
             match = _REFERENCE.match(line)
             if not match:
@@ -176,6 +184,12 @@ def parse(text):
                 raise UgrolError(f"garbled failure line: {line[:200]}")
             i, j, phase, words = match.groups()
             log.failures.append((int(i), int(j), phase.upper(), words))
+        elif word == "PRIMED":
+            match = _PRIMED.match(line)
+            if not match or (int(match.group(1)), int(match.group(2))) in log.primed:
+                raise UgrolError(f"garbled, aborted or repeated priming line: {line[:200]}")
+            i, j, t0, before, name, none = match.groups()
+            log.primed[int(i), int(j)] = None if none else (float(t0), float(before), name)
         elif word == "DONE":
             if line != "DONE":
                 raise UgrolError(f"garbled line: {line[:200]}")
@@ -250,6 +264,13 @@ def check_entry(log, i, j, criteria, guess=None):
         if t.aborted:
             raise UgrolError(f"{where}: the transient stopped early (ABORTED) at offset {t.off} ps")
     by_phase = {phase: [t for t in trials if t.phase == phase] for phase in PHASES}
+    primed = log.primed.get((i, j))
+    for t in trials:
+        # the reference trials run from time zero; with a primed state every later trial starts from it
+        want = int(primed is not None and t.phase not in ("REF0", "REF"))
+        if t.rs != want:
+            raise UgrolError(f"{where}: a {t.phase} trial {'restarted' if t.rs else 'from time zero'} "
+                             f"{'with' if primed else 'without'} a primed state: {t.line[:160]}")
     if len(by_phase["REF0"]) != 1 or len(by_phase["REF"]) != 1:
         raise UgrolError(f"{where}: expected one REF0 and one REF trial, found {len(by_phase['REF0'])} and {len(by_phase['REF'])}")
     for t in by_phase["REF0"] + by_phase["REF"]:
@@ -301,7 +322,8 @@ def check_entry(log, i, j, criteria, guess=None):
                              f"{_sweep_text(parts[0])}")
     step = segments[-1][1]
     out = {"ref_ps": ref, "tol_ps": tol, "window_ps": w, "sweep": [[t.off, t.q, t.vs, int(g), int(p)] for t, g, p in judged],
-           "trials": len(trials), "guided": guess is not None, "widened": widened}
+           "trials": len(trials), "guided": guess is not None, "widened": widened,
+           "restart": None if primed is None else {"t0_ps": primed[0], "before_ps": primed[1], "file": primed[2]}}
     judged = parts[-1]
     for d, definition in enumerate(DEFINITIONS):
         phase = definition.upper()
@@ -391,10 +413,69 @@ def guesses(plan, log):
     return found
 
 
-def check_table(text, criteria, shape=(3, 3), plan=None):
+_IC = re.compile(rf"^\.ic v\(([^()\s]+)\) = ({NUMBER})$")
+_IC_TIME = re.compile(rf"^\* Recorded at simulation time: ({NUMBER})$")
+_IC_CIRCUIT = re.compile(r"^\* Circuit: (.+)$")
+
+
+def read_primed(text, nodes, cell):
+    """(time in s, {node: V}) of an initial-condition file that ngspice's wrnodev wrote at the end of a priming
+    transient. Every node of the cell's circuit (nodes, as ngspice names them) must appear once, as ".ic v(node) =
+    value", and the circuit's title must name the cell; a missing or unknown node, a garbled line or value, or a file
+    of another cell fails."""
+    time, title, values = None, None, {}
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line:
+            continue
+        if match := _IC_TIME.match(line):
+            time = float(match.group(1))
+        elif match := _IC_CIRCUIT.match(line):
+            title = match.group(1)
+        elif line.startswith("*"):
+            continue
+        elif match := _IC.match(line):
+            node, value = match.group(1).lower(), float(match.group(2))
+            if node in values:
+                raise UgrolError(f"initial-condition file: node {node} appears twice")
+            if not math.isfinite(value):
+                raise UgrolError(f"initial-condition file: node {node} has no finite value: {line[:120]}")
+            values[node] = value
+        else:
+            raise UgrolError(f"initial-condition file: garbled line: {line[:120]}")
+    if title is None or cell.lower() not in title.lower().split():
+        raise UgrolError(f"initial-condition file: its circuit {title!r} is not one of {cell}")
+    if time is None or not (math.isfinite(time) and time > 0):
+        raise UgrolError("initial-condition file: no time of record")
+    expected = [node.lower() for node in nodes]
+    missing = [node for node in expected if node not in values]
+    unknown = sorted(set(values) - set(expected))
+    if missing or unknown:
+        raise UgrolError(f"initial-condition file of {cell}: "
+                         + "; ".join(part for part in (f"missing nodes {missing}" if missing else "",
+                                                       f"nodes not in the cell's circuit {unknown}" if unknown else "")
+                                     if part))
+    return time, values
+
+
+def check_table(text, criteria, shape=(3, 3), plan=None, initial=None):
     """Every entry of one table from a deck's log: {(i, j): entry dict}. The first fault fails the whole table.
-    plan: the entries in deck order with their guides (see guesses); none guided without it."""
+    plan: the entries in deck order with their guides (see guesses); none guided without it.
+    initial: {"nodes": [...], "cell": name, "read": callable(file name) -> text} to check each entry's
+    initial-condition file (read_primed) and its time against the PRIMED line; a log with a file and no initial fails."""
     log = parse(text)
+    for (i, j), primed in log.primed.items():
+        if primed is None:
+            continue
+        if initial is None:
+            raise UgrolError(f"entry ({i}, {j}): a primed state with no initial-condition check")
+        try:
+            time, _ = read_primed(initial["read"](primed[2]), initial["nodes"], initial["cell"])
+        except (OSError, UgrolError) as error:
+            raise UgrolError(f"entry ({i}, {j}): {error}") from None
+        if not _close(time * 1e12, primed[0], 1.0):
+            raise UgrolError(f"entry ({i}, {j}): the initial-condition file was recorded at {time * 1e12:g} ps, "
+                             f"the priming stopped at {primed[0]:g} ps")
     if log.failures:
         i, j, phase, words = log.failures[0]
         sweep = [t for t in log.trials if (t.i, t.j, t.phase) == (i, j, "SWEEP")]

@@ -1,0 +1,55 @@
+"""One bench table in one process: run by `ugrol bench` with PYTHONPATH set to the source tree under test.
+
+The tree under test is this commit's or a previous commit's. The script uses only the job functions that both
+have (characterise.timescale_job, characterise._Table, cells.cell, Kit, Corner.parse). It searches the given 3 x 3
+index of one constraint table: the grid first, each entry guided by its neighbours, then the proof 2 points guided
+by the grid's bilinear values. Its decks run one after the other, on one ngspice thread. It prints one JSON object on
+its last line.
+"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+# the folder of this script must not shadow a module of the tree under test
+sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != Path(__file__).resolve().parent]
+
+from ugrol import cells, characterise  # noqa: E402  (the tree under test, from PYTHONPATH)
+from ugrol.kit import Corner, Kit  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--pin", required=True)
+    parser.add_argument("--timing-type", required=True)
+    parser.add_argument("--edge", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--index", required=True, help="JSON [[related_pin_transition], [constrained_pin_transition]] in s")
+    parser.add_argument("--work", required=True)
+    args = parser.parse_args()
+    kit, cell, corner = Kit(), cells.cell(args.cell), Corner.parse(args.corner)
+    arc = next(a for a in cell.constraints if a.pin == args.pin and a.timing_type == args.timing_type)
+    index_1, index_2 = json.loads(args.index)
+    work = Path(args.work)
+    timescale = characterise.timescale_job(kit, cell, corner, work / "timescale")
+    table = characterise._Table(kit, cell, corner, arc, args.edge, work / "table", timescale, (index_1, index_2))
+    table.search(table.grid_points(), "grid", "grid")
+    table.proof2(0)
+    grid = {characterise._key(x, y) for x, y in table.grid_points()}
+    entries = []
+    for key, entry in table.known.items():
+        record = {name: entry.get(name) for name in (
+            "related_s", "constrained_s", "ref_ps", "tol_ps", "trials", "goal_ps", "pushout_ps", "goal_trials",
+            "pushout_trials", "goal_bracket_ps", "pushout_bracket_ps", "guided", "widened")}
+        record["purpose"] = "grid" if key in grid else "proof 2"
+        record["restarted"] = bool(entry.get("restart"))
+        entries.append(record)
+    print(json.dumps({"corner": corner.name, "timescale_cpu_s": timescale["cpu_s"],
+                      "decks": [{"purpose": d["purpose"], "points": d["points"], "cpu_s": d["cpu_s"]} for d in table.decks],
+                      "entries": entries}))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,64 @@
+# The constraint search of decks/constraint.sp
+
+One deck searches a list of entries of one constraint table, entry by entry, in its .control block. Each entry is a
+(related_pin_transition, constrained_pin_transition) pair. ugrol.search reads every line that the deck prints and
+judges every trial again from the printed values.
+
+## Modes and priming phases
+- mode 1 is setup. Data moves to the captured value before the clock edge, and the offset is how far data leads
+  the clock.
+- mode 2 is hold. Data moves to the captured value early and leaves it after the clock edge, and the offset is how
+  far data lags the clock.
+- Both modes start with the output opposite to the captured value, so a pass is an output that switches.
+- Every priming phase is a multiple of the entry's measured timescale. There are four:
+  - the lead before the priming clock edge (ks windows);
+  - the clock's high phase (kh reference delays);
+  - its low phase before the capturing edge (kl windows);
+  - in hold mode, the time data holds the captured value before that edge (kd windows).
+- A window w is the reference delay plus both ramps. Each entry carries its own multiples.
+
+## Reference, sweep and bisection
+- Two relaxed trials come first (REF0, then REF). The second one's clock-to-output delay is the entry's reference
+  delay, and the search tolerance is 0.1 % of it, held between 0.2 ps and 0.4 ps.
+- A coarse sweep of the offset follows, then two bisections: goal, then pushout.
+
+## Guided entries
+A guided entry sweeps fewer points around a guess of its two values. The guess is one of these:
+- given with the entry (guide 1);
+- taken from the entries of the same deck that neighbour it in the table (guide 2):
+  - with the entries to its left, above and above-left found, their parallelogram;
+  - else the row's previous entries, extrapolated along constrained_pin_transition;
+  - else, for the first entry of a row, the column's previous entries, extrapolated along related_pin_transition.
+
+A given or parallelogram guess is near, and its sweep reaches gnear of the window beyond the guesses. An extrapolated
+guess reaches gshare. A guided sweep without exactly one change for each definition is followed by the full sweep
+(WIDEN).
+
+## Priming and restart
+The trials of one entry after its reference share everything up to the data's move: the priming clock edge, the
+high phase, and most of the low phase. The deck simulates that part once per entry and restarts each later trial
+from it.
+- **Priming.** Right after the reference, one priming transient runs with the entry's phases and stimulus. It stops
+  at t0, krestart windows (3, `characterise.KRESTART`) before the programmed capture edge.
+  - t0 moves earlier where the entry's sweep, or the whole window that a widened sweep would take, moves data
+    earlier than half a window after t0.
+  - Hold data makes its early move inside the priming.
+  - When t0 would fall within half a window of the priming's last edge, the entry is not restarted
+    (`PRIMED i j NONE`), and every trial runs from time zero as before.
+- **The primed state.** At t0, ngspice's wrnodev writes every node's voltage to an initial-condition file (one an
+  entry, `NAME_icE` beside the deck). The same values go to one parameter per node by alterparam, and `reset` loads
+  them into the deck's `.ic` lines. ugrol.search.read_primed checks each file after the run:
+  - every node of the cell's circuit appears once;
+  - each value parses;
+  - the circuit is the cell's;
+  - it was recorded at the PRIMED line's t0.
+- **Restarted trials.** Each later trial (`rs=1`) simulates from t0 only, with `uic`. Its stimulus starts at the
+  values it had at t0, and its clock holds low up to the edge under test. The measurements add t0 back to the time
+  axis, so every printed time keeps its meaning.
+- **Trials from time zero.** The reference trials, and every trial of an entry without a primed state, run from time
+  zero. Their initial point is the circuit's operating point at the stimulus's first values. It is found once per
+  deck by `op` and held there by the same `.ic` lines. Before the next entry, the deck sets the parameters back to
+  that operating point.
+- **Agreement.** Every restarted value must agree with the value from time zero within the search tolerance
+  (tests/test_restart.py at one entry at each supply; `ugrol bench --previous` at every entry of the bench table).
+  bench/README.md states what was measured.
