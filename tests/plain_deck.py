@@ -28,7 +28,7 @@ def run_plain(deck, folder, cell_netlist, **fields):
         pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    text = Template((CASES / deck).read_text()).substitute(models=netlist.models_path(), netlist=cell_netlist, **fields)
+    text = Template((CASES / deck).read_text()).substitute(models=netlist.models_path("tt"), netlist=cell_netlist, **fields)
     (folder / deck).write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=env)

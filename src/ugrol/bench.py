@@ -161,7 +161,7 @@ def model_load_cpu(corner_name, work):
     path, ports = netlist.netlist(CELL)
     deck = "\n".join([
         f"* ugrol bench: model load of {CELL} at {corner_name}",
-        f'.lib "{netlist.models_path()}" {corner.process}', f'.include "{path}"', f".temp {corner.temp}",
+        f'.lib "{netlist.models_path(corner.process)}" {corner.process}', f'.include "{path}"', f".temp {corner.temp}",
         f".option {ngspice.options(corner.vdd)} noinit",
         f"vpwr vpwr 0 {corner.vdd}", f"vpb vpb 0 {corner.vdd}", "vgnd vgnd 0 0", "vnb vnb 0 0",
         netlist.instance(CELL, ports), "vclk clk 0 0", "vdat d 0 0",

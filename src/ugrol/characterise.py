@@ -57,7 +57,7 @@ def _common(kit, cell, corner, kind="extracted"):
     path, ports = netlist.netlist(cell.name, kind)
     edges = stimulus.edges(kit.header())
     return edges, {
-        "cell": cell.name, "corner": corner.name, "models": netlist.models_path(), "section": corner.process,
+        "cell": cell.name, "corner": corner.name, "models": netlist.models_path(corner.process), "section": corner.process,
         "netlist": path, "temp": corner.temp, "options": ngspice.options(corner.vdd), "vdd": corner.vdd,
         "instance": netlist.instance(cell.name, ports), "pin_share": edges.pin_share, "rampk": edges.rampk,
         "quick": QUICK, "vin": edges.pin_share * corner.vdd,
@@ -810,7 +810,7 @@ def write_manifest(folder, kit, chosen, corners, jobs, refine=False):
 
     commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "src", "decks"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    files = {str(netlist.models_path()): digest(netlist.models_path()), str(kit.header().path): digest(kit.header().path)}
+    files = {str(netlist.kit_models_path()): digest(netlist.kit_models_path()), str(kit.header().path): digest(kit.header().path)}
     for cell in chosen:
         path = netlist.netlist(cell.name)[0]
         files[str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)] = digest(path)

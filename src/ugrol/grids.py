@@ -151,7 +151,7 @@ def grid_job(kit, cell, corner, work, fresh=False):
     path, ports = netlist.netlist(REFERENCE)
     edges = stimulus.edges(kit.header(KIT_CORNER))
     fields = {
-        "cell": REFERENCE, "corner": corner.name, "models": netlist.models_path(), "section": corner.process,
+        "cell": REFERENCE, "corner": corner.name, "models": netlist.models_path(corner.process), "section": corner.process,
         "netlist": path, "temp": corner.temp, "options": ngspice.options(corner.vdd), "vref": VREF, "vdd": corner.vdd,
         "stages": stages(ports), "load": LOAD, "ramp": RAMP, "window": WINDOW, "doublings": DOUBLINGS,
         "settle": SETTLE, "steps": STEPS, "lower_share": edges.lower_share, "upper_share": edges.upper_share,

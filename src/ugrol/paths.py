@@ -506,7 +506,7 @@ def deck_fields(lib_path, definition, corner, load, kit):
     path, ports = netlist.netlist(CELL)
     launch, capture = instances(ports)
     return {
-        "cell": CELL, "corner": corner.name, "definition": definition, "models": netlist.models_path(),
+        "cell": CELL, "corner": corner.name, "definition": definition, "models": netlist.models_path(corner.process),
         "section": corner.process, "netlist": path, "temp": corner.temp, "options": ngspice.options(corner.vdd),
         "vdd": corner.vdd, "launch": launch, "capture": capture, "load": load,
         "light": light_load(kit, cells.cell(CELL)), "vth": edges.vth_share * corner.vdd,

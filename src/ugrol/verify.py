@@ -468,7 +468,7 @@ def deck_fields(table, kit):
     return {
         "cell": cell.name, "timing_type": table.timing_type, "table": table.table, "pin_name": arc.pin,
         "related_name": arc.related_pin, "corner": corner.name, "definition": c.definition,
-        "models": netlist.models_path(), "section": corner.process, "netlist": path, "temp": corner.temp,
+        "models": netlist.models_path(corner.process), "section": corner.process, "netlist": path, "temp": corner.temp,
         "options": ngspice.options(corner.vdd), "vdd": corner.vdd, "instance": netlist.instance(cell.name, ports),
         "output": arc.output.lower(), "load": light_load(kit, cell),
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "mode": 1 if c.kind == "setup" else 2,
