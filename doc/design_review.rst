@@ -6,7 +6,7 @@ without the fix, how bad that failure is, what we changed (or why nothing is cha
 or run that shows the fix at work. The findings come from the design review of the architecture (O for
 ordinary operation, L for limits and errors, B for budgets), the second review of the plan (R2-1 to
 R2-4), the review of the changes after the first landing (C1 to C6), the review after the third landing
-(T1 to T5) and the faults that our own runs showed, of the first landing and since (S1 to S9). Where a
+(T1 to T5) and the faults that our own runs showed, of the first landing and since (S1 to S11). Where a
 part is not built yet, the row names the entry of ``signoff/pending`` that holds it until it is built.
 
 Severity is high when the fault writes a wrong number or lets a check pass silently, medium when it
@@ -375,6 +375,30 @@ report.
      - Fixed. The margin is 24 trials, which allows a pass 2^-24 of the tolerance from the boundary.
      - Run r13 at both anchors, every entry within its cap;
        ``tests/test_search.py::test_recorded_entry_at_exactly_its_cap_passes_and_one_trial_over_fails``.
+   * - S10
+     - Every deck spends about 6 CPU-s loading the kit's model library.
+     - ngspice reads the files of all 19 sections of the kit's sky130.lib.spice, although a deck names
+       one section. One model load and operating point took 5.47 to 6.91 CPU-s in ``ugrol bench``
+       runs b1 and b2. The bench table's two decks spent about 12 of their 48 to 53 CPU-s on it at
+       tt_025C_1v80.
+     - low
+     - Fixed. Each deck loads a copy of its corner's own section, written once outside the repository
+       (``netlist.models_path``), with the kit's model files included as they are. A load takes 0.31 to
+       0.50 CPU-s (run b3), and every keyword line of the bench's logs is unchanged.
+     - ``tests/test_models.py``; ``ugrol bench`` run b3 against run b2.
+   * - S11
+     - Near threshold, trials restarted from a primed state miss the search from time zero by more than
+       the search tolerance.
+     - At tt_025C_0v90, two of the bench table's 28 values differed by 0.440 ps (goal) and 0.410 ps
+       (pushout) against 0.400 ps (run b1). Run p1 made a smaller change: a 1 % shorter largest time
+       step, with no restart. It moved the same values by up to 0.480 ps. The search's own numerical
+       noise at reltol 1e-4 is thus as large as its tolerance there.
+     - low
+     - Not kept there. Band 1v80 restarts (``cells.BANDS`` krestart 3). There every value of runs b1 to
+       b3 stays within its tolerance, at most 0.233 ps. Band 0v90 runs every trial from time zero, as
+       before, and its decks carry no .ic line. The restart stays open in ``open:budget:restart-0v90``.
+     - ``tests/test_restart.py::test_the_restarted_search_agrees_with_the_search_from_time_zero`` at one
+       entry at each supply; ``ugrol bench --previous`` runs b1 to b3 (bench/README.md).
    * - T1
      - Holding the search tolerance under 0.4 ps would make the relaxed-priming test fail at every
        near-threshold corner.
@@ -413,10 +437,13 @@ report.
        floor, and a fixed cap of 40 trials no longer follows the bracket.
      - medium
      - In part. The cap is the count of halvings from the sweep's bracket to the tolerance plus 24
-       (S9). The budget is not restated yet. It waits for the benchmark command in
-       ``open:budget:benchmark``.
+       (S9). ``ugrol bench`` measures the cost of a fixed table at tt_025C_1v80 and tt_025C_0v90 beside
+       a previous commit (bench/README.md). Two levers are kept: the restart at band 1v80 (S11) and
+       one model section a deck (S10). The README restates the budget from the bench's figures, at
+       about 3,300 CPU-hours for the sweep. Band 0v90's 14-point index and its 11.4 CPU-s a search
+       make most of that. The gap stands in ``open:budget:sweep``.
      - ``tests/test_search.py::test_trial_cap_at_a_bracket_that_needs_exactly_the_cap_and_one_more``;
-       ``signoff/pending`` row ``open:budget:benchmark``.
+       ``tests/test_bench.py``; ``signoff/pending`` row ``open:budget:sweep``.
    * - T5
      - One table that cannot prove drags its cell's whole range down.
      - sdfxtp_1 at 0.90 V: one SCE hold table missing inside would lower the top interval by interval to
