@@ -37,7 +37,7 @@ def entry(x, y, goal, pushout, trials=20, tol=0.4, bracket=12.8):
 
 
 def test_summary_of_a_result():
-    result = {"corner": "c", "decks": [{"cpu_s": 30.0}, {"cpu_s": 10.0}],
+    result = {"corner": "c", "decks": [{"cpu_s": 30.0}, {"cpu_s": 10.0}], "model_cpu_s": 0.4,
               "entries": [entry(1e-10, 1e-10, 5, 9, trials=20), entry(2e-10, 1e-10, 6, 10, trials=24)]}
     got = bench.summarise(result)
     assert got["entries"] == 2 and got["cpu_s_entry"] == 20.0 and got["trials_entry"] == 22.0
@@ -45,9 +45,11 @@ def test_summary_of_a_result():
     assert got["bisection_goal"] == 6 and got["bisection_pushout"] == 7
 
 
-def test_summary_without_entries_fails():
+def test_summary_without_entries_or_a_model_load_figure_fails():
     with pytest.raises(UgrolError):
-        bench.summarise({"corner": "c", "decks": [], "entries": []})
+        bench.summarise({"corner": "c", "decks": [], "entries": [], "model_cpu_s": 0.4})
+    with pytest.raises(UgrolError, match="model-load"):
+        bench.summarise({"corner": "c", "decks": [{"cpu_s": 1.0}], "entries": [entry(1e-10, 1e-10, 5, 9)]})
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -68,8 +68,11 @@ def summarise(result):
     if not entries:
         raise UgrolError(f"bench result at {result.get('corner')}: no entry")
     cpu = sum(deck["cpu_s"] for deck in result["decks"])
+    model = result.get("model_cpu_s")
+    if not (isinstance(model, (int, float)) and math.isfinite(model) and model > 0):
+        raise UgrolError(f"bench result at {result.get('corner')}: no model-load figure")
     out = {"entries": len(entries), "cpu_s": cpu, "cpu_s_entry": cpu / len(entries),
-           "trials_entry": sum(e["trials"] for e in entries) / len(entries)}
+           "trials_entry": sum(e["trials"] for e in entries) / len(entries), "model_cpu_s": model}
     for definition in DEFINITIONS:
         floors = [floor(e[f"{definition}_bracket_ps"], e["tol_ps"]) for e in entries]
         out[f"floor_{definition}"] = sum(floors) / len(floors)
@@ -152,26 +155,6 @@ def _run_worker(tree_src, corner, index, work):
         raise UgrolError(f"bench worker for {corner}: its last line is not JSON: {lines[-1][:200]}") from None
 
 
-def model_load_cpu(corner_name, work):
-    """CPU-s of one ngspice run that loads the kit's models and the cell and solves one operating point: the part of
-    every deck that several tables in one deck would share."""
-    from . import netlist, ngspice
-
-    corner = Corner.parse(corner_name)
-    path, ports = netlist.netlist(CELL)
-    deck = "\n".join([
-        f"* ugrol bench: model load of {CELL} at {corner_name}",
-        f'.lib "{netlist.models_path(corner.process)}" {corner.process}', f'.include "{path}"', f".temp {corner.temp}",
-        f".option {ngspice.options(corner.vdd)} noinit",
-        f"vpwr vpwr 0 {corner.vdd}", f"vpb vpb 0 {corner.vdd}", "vgnd vgnd 0 0", "vnb vnb 0 0",
-        netlist.instance(CELL, ports), "vclk clk 0 0", "vdat d 0 0",
-        ".control", "op", "echo DONE", "quit", ".endc", ".end", ""])
-    text, cpu = ngspice.timed(lambda: ngspice.run(deck, work, "model_load"))
-    if "DONE" not in text.split():
-        raise UgrolError(f"the model-load deck did not finish: {work / 'model_load.log'}")
-    return cpu
-
-
 def bench(run_id, corners=CORNERS, previous=None):
     """{corner: {"current": (result, figures), "previous": ..., "compare": ..., "index": ...}} of one bench run."""
     from .characterise import run_folder
@@ -189,7 +172,7 @@ def bench(run_id, corners=CORNERS, previous=None):
         results = {key: future.result() for key, future in futures.items()}
     out = {}
     for corner in corners:
-        out[corner] = {"index": indices[corner], "model_cpu_s": model_load_cpu(corner, folder / "model" / corner)}
+        out[corner] = {"index": indices[corner]}
         for name, (commit, _) in trees.items():
             result = results[corner, name]
             out[corner][name] = {"commit": commit, "result": result, "figures": summarise(result)}
@@ -218,9 +201,8 @@ def text(out, committed=None):
             lines.append(f"  {label}: {f['entries']} entries, {f['cpu_s_entry']:.2f} CPU-s an entry ({f['cpu_s']:.1f} "
                          f"CPU-s), {f['trials_entry']:.1f} trials an entry; bisection goal {f['bisection_goal']:.1f} "
                          f"trials against a floor of {f['floor_goal']:.2f}, pushout {f['bisection_pushout']:.1f} "
-                         f"against {f['floor_pushout']:.2f}")
-        lines.append(f"  model load and one operating point: {got['model_cpu_s']:.2f} CPU-s a deck (this tree's decks: "
-                     f"{len(got['current']['result']['decks'])})")
+                         f"against {f['floor_pushout']:.2f}; a model load and one operating point "
+                         f"{f['model_cpu_s']:.2f} CPU-s, {len(got[name]['result']['decks'])} decks")
         if "previous" in got:
             ratio = got["previous"]["figures"]["cpu_s_entry"] / got["current"]["figures"]["cpu_s_entry"]
             lines.append(f"  CPU an entry, previous over this tree: {ratio:.2f}")
@@ -265,5 +247,5 @@ def record(out, run_id, landing, path=FIGURES):
                                  "trials_entry": f"{f['trials_entry']:.2f}", "floor_goal": f"{f['floor_goal']:.3f}",
                                  "floor_pushout": f"{f['floor_pushout']:.3f}", "bisection_goal": f"{f['bisection_goal']:.2f}",
                                  "bisection_pushout": f"{f['bisection_pushout']:.2f}",
-                                 "model_cpu_s": f"{got['model_cpu_s']:.2f}"})
+                                 "model_cpu_s": f"{f['model_cpu_s']:.2f}"})
     return path
