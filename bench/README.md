@@ -22,10 +22,11 @@ The bench then prints:
 uncommitted changes. The bench prints the last committed figure beside its own. That figure comes from another run,
 so it is not a ratio.
 
-    .venv/bin/ugrol bench --run b4 --previous a634f32 --record "issue 18"
+    .venv/bin/ugrol bench --run b5 --previous a634f32 --record "issue 18"
 
-CPU-s figures carry the load of whatever else ran on the machine. Runs b1 to b3 ran four bench processes on cores
-2 to 5, with CI on cores 0 and 1. A ratio is read within one run.
+CPU-s figures carry the load of whatever else ran on the machine, so a ratio is read within one run.
+- Runs b1 to b3 ran their four bench processes on cores 2 to 5, with CI on cores 0 and 1.
+- Runs b4 and b5 ran them on cores 2 to 4, beside a characterisation on cores 5 to 7 and CI on cores 0 and 1.
 
 ## The levers of issue 18, lever by lever
 
@@ -37,6 +38,11 @@ kit's whole model library.
 | b1 | e1b0d2c before the band rule: restart at both corners, kit library | 5.90 / 3.43 (1.72) | 12.15 / 7.20 (1.69) |
 | b2 | e1b0d2c: restart at band 1v80 only, kit library | 5.47 / 3.77 (1.45) | 11.41 / 11.70 (0.98) |
 | b3 | the tree that became 3a76808: e1b0d2c with the section library | 5.78 / 3.03 (1.91) | 11.89 / 11.44 (1.04) |
+| b4 | 65ad1d6: as b3 | 6.25 / 3.30 (1.90) | 13.22 / 12.57 (1.05) |
+| b5 | 2010a90: as b3, each tree's worker measuring its own model load | 6.27 / 2.85 (2.20) | 14.30 / 12.29 (1.16) |
+
+bench/figures.csv holds run b5, the figures of this landing. In run b5 a model load and operating point took 8.31
+and 9.12 CPU-s with a634f32's library, and 0.29 and 0.51 CPU-s with this tree's.
 
 Trials an entry did not change: 24.3 against 23.8 at tt_025C_1v80, and 33.7 at tt_025C_0v90. The bisections took 7.7
 and 8.2 trials against a floor of 6.41 at tt_025C_1v80, and 12.7 and 12.6 against 10.92 at tt_025C_0v90. The search
