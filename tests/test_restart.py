@@ -41,6 +41,22 @@ def test_the_cells_nodes_are_the_nodes_that_ngspice_wrote():
     assert sorted(netlist.nodes(CELL)) == sorted(recorded_nodes())
 
 
+def test_nodes_of_a_netlist_with_a_continuation_line():
+    text = (".subckt cellx A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65\n+ l=0.15\n"
+            "X1 Y A n1 VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nC0 n1 VGND 1e-17\n* a comment\n.ends cellx\n")
+    assert netlist.nodes_of(text, "cellx", ("A", "Y", "VPWR", "VGND")) == ["a", "y", "vpwr", "vgnd", "xdut.n1"]
+
+
+@pytest.mark.parametrize("text,match", [
+    (".subckt cellx A Y\nL0 A Y 1n\n.ends cellx\n", "not an X, M, C or R line"),
+    (".subckt cellx A Y\n+ A Y\n.ends cellx\n", "continuation line opens"),
+    (".subckt cellx A Y\nC0 A Y 1e-17\n", "no .ends"),
+])
+def test_nodes_of_a_garbled_netlist_fail(text, match):
+    with pytest.raises(UgrolError, match=match):
+        netlist.nodes_of(text, "cellx", ("A", "Y"))
+
+
 def test_a_missing_node_fails():
     text = "\n".join(line for line in primed_text().splitlines() if "xdut.a_561_413" not in line)
     with pytest.raises(UgrolError, match="missing nodes.*a_561_413"):
@@ -121,6 +137,13 @@ def test_a_primed_state_without_its_check_or_at_another_time_fails():
         search.check_table(restarted_log(), RISE, (1, 1), None, None)
     with pytest.raises(UgrolError, match="recorded at 47521 ps, the priming stopped at 47621 ps"):
         search.check_table(restarted_log(t0="47621"), RISE, (1, 1), None, initial())
+
+
+def test_the_time_of_record_just_inside_and_just_past_the_print_resolution():
+    # six significant digits of 47521 ps allow 1e-5 of it, 0.475 ps
+    assert search.check_table(restarted_log(t0="47521.4"), RISE, (1, 1), None, initial())
+    with pytest.raises(UgrolError, match="recorded at"):
+        search.check_table(restarted_log(t0="47521.6"), RISE, (1, 1), None, initial())
 
 
 def test_a_missing_file_or_an_aborted_priming_fails():

@@ -128,7 +128,11 @@ def nodes(cell, kind="extracted"):
     of its own name, and each inner net of the cell as xdut.NET. Elements are X (subcircuit or device), M, C and R
     lines; a continuation line (+) joins the line above; any other element fails."""
     path, ports = netlist(cell, kind)
-    text = path.read_text(errors="replace")
+    return nodes_of(path.read_text(errors="replace"), cell, ports, path)
+
+
+def nodes_of(text, cell, ports, path="the netlist"):
+    """nodes() of a netlist's text: the ports in order, then the inner nets of .subckt cell as xdut.NET, sorted."""
     found = re.search(rf"^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends\b", text, re.M | re.I | re.S)
     if not found:
         raise UgrolError(f"{path}: the body of .subckt {cell} has no .ends")
