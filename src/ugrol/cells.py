@@ -99,10 +99,10 @@ def cell(name):
 # between data offsets 0.05 ps apart (tt_025C_0v90, a pushout boundary near -12014 ps), so a bisection held under
 # 0.4 ps can chase a jump until its trial cap; at 1e-4 the same scan falls smoothly and crosses once.
 # krestart: windows before the capture edge from which a constraint trial restarts from its entry's primed state
-# (decks/constraint.sp; 0: every trial from time zero). Kept where run b1 of `ugrol bench --previous` found every
-# value within the search tolerance of the search from time zero: at tt_025C_1v80 (largest difference 0.233 ps
-# against 0.365 ps). At tt_025C_0v90 two of 28 values missed (0.440 and 0.410 ps against 0.400 ps), so band 0v90
-# runs every trial from time zero (bench/README.md).
+# (decks/constraint.sp; 0: every trial from time zero). It is kept where `ugrol bench --previous a634f32` found every
+# value within the search tolerance of the search from time zero. At tt_025C_1v80 it did so in runs b1 to b5 (largest
+# difference 0.233 ps against 0.365 ps). At tt_025C_0v90 two of 28 values missed in run b1 (0.440 and 0.410 ps
+# against 0.400 ps), so band 0v90 runs every trial from time zero (bench/README.md).
 BANDS = {
     "1v80": {"anchors": ("tt_025C_1v80", "tt_100C_1v80"), "points": 7, "tops": (), "reltol": 1e-3, "krestart": 3.0},
     "0v90": {"anchors": ("tt_025C_0v90",), "points": 14, "tops": (1500e-12, 1000e-12, 500e-12, 255e-12),

@@ -127,6 +127,42 @@ and doubled again, and `ugrol report` states the shift per doubling for every co
 measured up to +7.4 ps a doubling at tt_025C_0v90 (setup_rising fall_constraint), and run r13 at most 0.21 ps at
 the anchors.
 
+## Cost
+
+`ugrol bench` measures what a constraint table costs: CPU-s and trials an entry of dfxtp_1's setup_rising
+fall_constraint on a fixed 3 x 3 block with its proof 2 points, at tt_025C_1v80 and tt_025C_0v90. It prints the
+bisections against their floor, log2(sweep bracket / tolerance). `--previous COMMIT` runs that commit's decks
+beside this tree's in the same run, and `--record LANDING` adds the figures to bench/figures.csv. bench/README.md
+gives each lever's figures.
+
+    .venv/bin/ugrol bench --run b4 --previous a634f32
+
+Two levers are kept:
+- **A restart.** At 1.80 V each trial after an entry's reference restarts from a state primed once for the entry
+  (doc/constraint_search.md). Below 1.80 V it is not kept: two of its 28 values missed the search from time zero by
+  more than the 0.4 ps tolerance (0.440 and 0.410 ps), about the size of the search's own noise there.
+- **One model section.** Every deck loads one section of the kit's model library (0.3 to 0.5 CPU-s instead of
+  5.5 to 6.9).
+
+Against a634f32 (run b3):
+- at tt_025C_1v80 an entry costs 3.03 CPU-s instead of 5.78, 1.91 times less;
+- at tt_025C_0v90 it costs 11.44 CPU-s instead of 11.89, where only the model loads changed.
+
+Trials an entry are 24.3 and 33.7.
+
+PER_CORNER
+
+The sweep at these figures:
+- **Under 1.80 V.** 73 of the plan's 80 corners, each with about 38 constraint tables of six cells. A band-0v90 table is its 14 x 14
+  grid, 170 proof 2 points and 3 range points: 369 searches (run r15's tables). At 11.44 CPU-s a search that is
+  73 x 38 x 369 x 11.44 s, about 3,250 CPU-hours.
+- **At 1.80 V.** 7 corners of 38 tables, each of 86 searches at 3.03 CPU-s: about 19 CPU-hours.
+- **Not counted.** Proof 1, the delay and capacitance jobs and the range job come on top.
+
+The budget is 7,200 CPU-min (three sessions of 300 min on 8 cores), 120 CPU-hours. The sweep, about 3,300
+CPU-hours in all, is some 27 times over it (`open:budget:sweep`). The count of searches that a near-threshold table
+needs is most of the gap. The 550 CPU-hours of the plan assumed 7 x 7 tables at every supply.
+
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command: `signoff run signoff/ugrol.toml` judges the committed samples of
@@ -147,6 +183,8 @@ Setup and hold are both measured on a switching Q: Q starts opposite the value a
 
 ## Layout
 
-The documents are in doc/: anchors.md (every constraint entry against the kit, with its run) and
-design_review.rst (each finding of the design review, its failing case and what shows it handled).
+The documents are in doc/: anchors.md (every constraint entry against the kit, with its run),
+constraint_search.md (how decks/constraint.sp searches, primes and restarts) and design_review.rst (each finding of
+the design review, its failing case and what shows it handled). bench/ holds the bench's worker, its README and
+the committed figures of each landing.
 samples/README.md names the run behind the committed Liberty.
