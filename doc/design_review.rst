@@ -439,9 +439,9 @@ report.
      - In part. The cap is the count of halvings from the sweep's bracket to the tolerance plus 24
        (S9). ``ugrol bench`` measures the cost of a fixed table at tt_025C_1v80 and tt_025C_0v90 beside
        a previous commit (bench/README.md). Two levers are kept: the restart at band 1v80 (S11) and
-       one model section a deck (S10). The README restates the budget from the bench's figures, at
-       about 3,300 CPU-hours for the sweep. Band 0v90's 14-point index and its 11.4 CPU-s a search
-       make most of that. The gap stands in ``open:budget:sweep``.
+       one model section a deck (S10). The README restates the budget from the per-corner runs c18
+       and c19, at about 4,100 CPU-hours for the sweep. Most of that is band 0v90's 369 searches a
+       table at 13.3 CPU-s each. The gap stands in ``open:budget:sweep``.
      - ``tests/test_search.py::test_trial_cap_at_a_bracket_that_needs_exactly_the_cap_and_one_more``;
        ``tests/test_bench.py``; ``signoff/pending`` row ``open:budget:sweep``.
    * - T5

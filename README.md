@@ -17,9 +17,10 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
 `.ci/run` installs what it uses, runs `make test`, rebuilds the CI slice (`make ci-slice`: dfxtp_1 at
 tt_025C_1v80 with proofs 1, 2 and 4, then proof 2 afresh on the last 3 x 3 block of every table of the
 tt_025C_0v90 sample), checks the committed samples' proof reports (`ugrol proofs`) and runs both signoff
-configurations. On a clean clone of 316c8c1 it took 45 min 2 s on two cores (`taskset -c 0,1`, empty HOME,
-other runs on the remaining cores): the tests were done at 11 min 16 s, the slice at 44 min 27 s (the near-threshold
-block took 2 min 26 s of it) and both signoff runs at 45 min 2 s.
+configurations. On a clean clone of c6f3934 it took 31 min 36 s on two cores (`taskset -c 0,1`, empty HOME, other
+runs on the remaining cores): the tests were done at 7 min 58 s, the slice at 31 min 1 s and both signoff runs at
+31 min 36 s. Before issue 18 it took 45 min 2 s (316c8c1); the slice's decks now restart their trials at 1.80 V and
+load one section of the kit's model library.
 
 `make main JOBS=4` runs four ngspice decks at once (one thread each). Results go to `runs/main/`:
 `lib/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib` (goal definition), `..._pushout.lib` (pushout definition),
@@ -135,7 +136,7 @@ bisections against their floor, log2(sweep bracket / tolerance). `--previous COM
 beside this tree's in the same run, and `--record LANDING` adds the figures to bench/figures.csv. bench/README.md
 gives each lever's figures.
 
-    .venv/bin/ugrol bench --run b4 --previous a634f32
+    .venv/bin/ugrol bench --run b5 --previous a634f32
 
 Two levers are kept:
 - **A restart.** At 1.80 V each trial after an entry's reference restarts from a state primed once for the entry
@@ -144,24 +145,32 @@ Two levers are kept:
 - **One model section.** Every deck loads one section of the kit's model library (0.3 to 0.5 CPU-s instead of
   5.5 to 6.9).
 
-Against a634f32 (run b3):
-- at tt_025C_1v80 an entry costs 3.03 CPU-s instead of 5.78, 1.91 times less;
-- at tt_025C_0v90 it costs 11.44 CPU-s instead of 11.89, where only the model loads changed.
+Against a634f32 in the same run, CPU an entry fell:
+- 1.90 to 2.20 times at tt_025C_1v80 (runs b3 to b5; run b5, recorded in bench/figures.csv, 2.85 against 6.27 CPU-s);
+- 1.04 to 1.16 times at tt_025C_0v90 (run b5: 12.29 against 14.30), where only the model loads changed.
 
-Trials an entry are 24.3 and 33.7.
+The bench's trials an entry are 24.3 at tt_025C_1v80 (23.8 before) and 33.7 at tt_025C_0v90 (unchanged).
 
-PER_CORNER
+Per corner, dfxtp_1 (timescale, grid, delay, capacitance and the four constraint tables with proof 2):
+- **tt_025C_1v80.** Run c17 of a634f32 took 45.0 CPU-min, and run c18 of 3a76808 took 24.4 CPU-min, side by side
+  on three cores each. That is 7.57 against 4.04 CPU-s a search, over 344 searches, with 22.9 to 24.5 trials a
+  grid entry in both.
+- **tt_025C_0v90.** Run c19 of 2010a90 took 353.0 CPU-min, with the range job's 23.7. The four constraint tables
+  took 19675 CPU-s over 1476 searches, 13.33 CPU-s a search, with 29.0 to 32.7 trials a grid entry. It ran on six
+  cores with up to eight decks at once. a634f32 was not run there: band 0v90's decks search as a634f32's did, with
+  the same values (runs b2 to b5), so its cost differs by the model loads, about 6 CPU-s for each of some 20 decks.
 
-The sweep at these figures:
-- **Under 1.80 V.** 73 of the plan's 80 corners, each with about 38 constraint tables of six cells. A band-0v90 table is its 14 x 14
-  grid, 170 proof 2 points and 3 range points: 369 searches (run r15's tables). At 11.44 CPU-s a search that is
-  73 x 38 x 369 x 11.44 s, about 3,250 CPU-hours.
-- **At 1.80 V.** 7 corners of 38 tables, each of 86 searches at 3.03 CPU-s: about 19 CPU-hours.
-- **Not counted.** Proof 1, the delay and capacitance jobs and the range job come on top.
+The sweep at these figures, every job of a corner counted:
+- **A table.** 353.0 / 4 = 88.3 CPU-min below 1.80 V (run c19), and 24.4 / 4 = 6.1 CPU-min at 1.80 V (run c18).
+- **Under 1.80 V.** 73 of the plan's 80 corners, each with about 38 constraint tables of six cells:
+  73 x 38 x 88.3 CPU-min, about 4,080 CPU-hours.
+- **At 1.80 V.** 7 corners: 7 x 38 x 6.1 CPU-min, about 27 CPU-hours.
+- **Not counted.** Proof 1 (`ugrol verify`) comes on top.
 
-The budget is 7,200 CPU-min (three sessions of 300 min on 8 cores), 120 CPU-hours. The sweep, about 3,300
-CPU-hours in all, is some 27 times over it (`open:budget:sweep`). The count of searches that a near-threshold table
-needs is most of the gap. The 550 CPU-hours of the plan assumed 7 x 7 tables at every supply.
+The budget is 7,200 CPU-min (three sessions of 300 min on 8 cores), 120 CPU-hours. The sweep, about 4,100
+CPU-hours, is some 34 times over it (`open:budget:sweep`). A band-0v90 table holds 369 searches: its 14 x 14 grid,
+170 proof 2 points and 3 range points. Those searches are most of the gap. The 550 CPU-hours of the plan assumed
+7 x 7 tables at every supply.
 
 ## Tools the project needs
 

@@ -89,7 +89,8 @@ already takes almost all of that cost away: what is left is 0.3 to 0.5 CPU-s a d
 time points and its devices, and several trials in one transient carry one copy of the cell each. So what it could
 save is the fixed cost of starting a transient, which was not measured on its own.
 
-## What the sweep costs at these figures
+## What a corner and the sweep cost
 
-The README restates the sweep estimate from these figures. signoff/pending's `open:budget:sweep` states the gap to
-the budget.
+The README gives dfxtp_1's cost per corner (runs c17 and c18 at tt_025C_1v80, run c19 at tt_025C_0v90). It
+restates the sweep estimate from those runs, and signoff/pending's `open:budget:sweep` states the gap to the
+budget.
