@@ -21,6 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import UgrolError, cells, grids
+from .characterise import DEFINITIONS, _key
 from .kit import Corner, Kit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -31,7 +32,6 @@ CORNERS = ("tt_025C_1v80", "tt_025C_0v90")
 BLOCK = 3
 COLUMNS = ("landing", "commit", "run", "tree", "corner", "entries", "cpu_s_entry", "trials_entry", "floor_goal",
            "floor_pushout", "bisection_goal", "bisection_pushout", "model_cpu_s")
-DEFINITIONS = ("goal", "pushout")
 
 
 def floor(bracket_ps, tol_ps):
@@ -54,7 +54,8 @@ def block_index(corner_name, work):
     """([related_pin_transition], [constrained_pin_transition]) in s: the bench block at a corner."""
     kit, cell, corner = Kit(), cells.cell(CELL), Corner.parse(corner_name)
     grid = grids.grid_job(kit, cell, corner, work)["grid"]
-    name = f"{PIN}_{TIMING_TYPE}_{EDGE}"
+    arc = next(a for a in cell.constraints if a.pin == PIN and a.timing_type == TIMING_TYPE)
+    name = grids.table_name(arc, EDGE)
     if name not in grid["tables"]:
         raise UgrolError(f"{CELL} at {corner_name} has no table {name}")
     index_1, index_2, _ = grid["tables"][name]
@@ -84,7 +85,7 @@ def compare(current, previous):
     """Per definition, (largest |difference| in ps, its entry, how many entries differ by more than their search
     tolerance) between two results of the same table; the entries must be the same points."""
     def by_point(result):
-        return {(round(e["related_s"] * 1e18), round(e["constrained_s"] * 1e18)): e for e in result["entries"]}
+        return {_key(e["related_s"], e["constrained_s"]): e for e in result["entries"]}
 
     ours, theirs = by_point(current), by_point(previous)
     if set(ours) != set(theirs):

@@ -108,10 +108,10 @@ def check_entries(entries):
     return shape
 
 
-def initial_fields(cell_name, name, krestart):
-    """The deck fields that hold every node's initial condition: one parameter and one .ic line a node, the nodes for
-    the deck's loops, the initial-condition files' name (lower case, as ngspice writes it) and krestart."""
-    nodes = netlist.nodes(cell_name)
+def initial_fields(nodes, name, krestart):
+    """The deck fields that hold every node's initial condition (nodes: netlist.nodes of the cell): one parameter and
+    one .ic line a node, the nodes for the deck's loops, the initial-condition files' name (lower case, as ngspice
+    writes it) and krestart."""
     if krestart == 0:
         # no restart: no .ic line, so every trial starts from the operating point that ngspice finds itself
         return {"ic_params": "* none: krestart 0", "ic_lines": "", "ic_nodes": " ".join(nodes), "ic_count": len(nodes),
@@ -133,6 +133,7 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
     shape = check_entries(entries)
     if krestart is None:
         krestart = cells.BANDS[cells.band_of(corner.vdd)]["krestart"]
+    nodes = netlist.nodes(cell.name)
     guides = guides or [(0, 0.0, 0.0)] * len(entries)
     if len(guides) != len(entries):
         raise UgrolError(f"{len(guides)} guides for {len(entries)} entries")
@@ -153,7 +154,7 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         # compose reads "a -b" as a - b: guesses may be negative, so each goes in parentheses
         "entry_guide": _series(g[0] for g in guides), "entry_gg": _series((g[1] for g in guides), "({:.10g})"),
         "entry_gp": _series((g[2] for g in guides), "({:.10g})"), "nguide": NGUIDE, "gshare": GSHARE,
-        "gnear": GNEAR, **initial_fields(cell.name, name, krestart),
+        "gnear": GNEAR, **initial_fields(nodes, name, krestart),
     }
     criteria = search.Criteria(vth=vth, sense=1 if capture else -1, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
                                tolabs=TOL_ABS_PS, tolrel=TOL_REL, tolmax=TOL_MAX_PS, nsweep=NSWEEP,
@@ -162,7 +163,7 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
     plan = [(e[0], e[1], e[2], e[3], *g) for e, g in zip(entries, guides)]
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
     try:
-        initial = {"nodes": netlist.nodes(cell.name), "cell": cell.name,
+        initial = {"nodes": nodes, "cell": cell.name,
                    "read": lambda file: (Path(work) / file).read_text(errors="replace")}
         found = search.check_table(text, criteria, shape, plan, initial)
     except UgrolError as error:
