@@ -38,16 +38,19 @@ guess reaches gshare. A guided sweep without exactly one change for each definit
 The trials of one entry after its reference share everything up to the data's move: the priming clock edge, the
 high phase, and most of the low phase. The deck simulates that part once per entry and restarts each later trial
 from it.
+- **Where.** Each band of supply sets krestart (`cells.BANDS`): 3 windows at band 1v80, 0 at band 0v90. At 0 the
+  deck has no `.ic` line, runs no `op`, and every trial runs from time zero from the operating point that ngspice
+  finds, as before the restart was built (bench/README.md gives the reason).
 - **Priming.** Right after the reference, one priming transient runs with the entry's phases and stimulus. It stops
-  at t0, krestart windows (3, `characterise.KRESTART`) before the programmed capture edge.
+  at t0, krestart windows before the programmed capture edge.
   - t0 moves earlier where the entry's sweep, or the whole window that a widened sweep would take, moves data
     earlier than half a window after t0.
   - Hold data makes its early move inside the priming.
   - When t0 would fall within half a window of the priming's last edge, the entry is not restarted
     (`PRIMED i j NONE`), and every trial runs from time zero as before.
 - **The primed state.** At t0, ngspice's wrnodev writes every node's voltage to an initial-condition file (one an
-  entry, `NAME_icE` beside the deck). The same values go to one parameter per node by alterparam, and `reset` loads
-  them into the deck's `.ic` lines. ugrol.search.read_primed checks each file after the run:
+  entry, `NAME_icE` beside the deck), to six significant digits. The same values go to one parameter per node by
+  alterparam, to about twelve digits, and `reset` loads them into the deck's `.ic` lines. ugrol.search.read_primed checks each file after the run:
   - every node of the cell's circuit appears once;
   - each value parses;
   - the circuit is the cell's;
@@ -55,10 +58,11 @@ from it.
 - **Restarted trials.** Each later trial (`rs=1`) simulates from t0 only, with `uic`. Its stimulus starts at the
   values it had at t0, and its clock holds low up to the edge under test. The measurements add t0 back to the time
   axis, so every printed time keeps its meaning.
-- **Trials from time zero.** The reference trials, and every trial of an entry without a primed state, run from time
-  zero. Their initial point is the circuit's operating point at the stimulus's first values. It is found once per
+- **Trials from time zero.** Where krestart is above 0, the reference trials, and every trial of an entry without a
+  primed state, run from time zero. Their initial point is the circuit's operating point at the stimulus's first values. It is found once per
   deck by `op` and held there by the same `.ic` lines. Before the next entry, the deck sets the parameters back to
   that operating point.
-- **Agreement.** Every restarted value must agree with the value from time zero within the search tolerance
-  (tests/test_restart.py at one entry at each supply; `ugrol bench --previous` at every entry of the bench table).
-  bench/README.md states what was measured.
+- **Agreement.** Every restarted value must agree with the value from time zero within the search tolerance.
+  tests/test_restart.py checks this at one entry at each supply, and `ugrol bench --previous` at every entry of the
+  bench table. bench/README.md states what was measured: at tt_025C_0v90 two of 28 values missed, which is why band
+  0v90 does not restart.
