@@ -17,6 +17,7 @@ cload ${output} 0 ${load}
 * ---- stimulus (rewritten before every trial by alter)
 vclk ${related} 0 pwl(0 0 1 0)
 vdat ${pin} 0 pwl(0 ${vold} 1 ${vold})
+${sides}
 
 * ---- initial conditions of every node (alterparam sets them, reset loads them)
 ${ic_params}
@@ -32,6 +33,7 @@ let mode = ${mode}
 let vdd = ${vdd}
 let vold = ${vold}
 let vnew = ${vnew}
+let vold_q = ${vold_q}
 let vth = ${vth}
 let vin = ${vin}
 let pin = ${pin_share}
@@ -49,6 +51,8 @@ let nguide = ${nguide}
 let gshare = ${gshare}
 let gnear = ${gnear}
 let krestart = ${krestart}
+let holding = ${holding}
+let glitch = ${glitch}
 * ---- entries: table position, slews and phase multiples; a trailing 0 keeps a one-entry list a vector
 compose ei values ${entry_i} 0
 compose ej values ${entry_j} 0
@@ -130,7 +134,7 @@ while e lt length(ei) - 1
   * a slow clock ramp adds up to half of itself to the delay: the first relaxed trial allows for all of it
   let ref = refguess + rc
   let w = ref + rc + rd
-  let off = w
+  let off = w * (1 - 2 * (mode eq 3))
   let lo = 0
   let hi = 0
   while phase lt 5
@@ -179,9 +183,14 @@ while e lt length(ei) - 1
         if mode eq 1
           let first = tc2 - ofmax - sh * rd
           let settled = tf1 + rc
-        else
+        end
+        if mode eq 2
           let first = tc2 + ofmin - (1 - sh) * rd
           let settled = tc2 - kd * w + rq
+        end
+        if mode eq 3
+          let first = tc2 + ofmin - sh * rd
+          let settled = tf1 + rc
         end
         let t0 = tc2 - krestart * w
         if t0 gt first - 0.5 * w
@@ -194,7 +203,7 @@ while e lt length(ei) - 1
       end
       if primed eq 1
         alter @vclk[pwl] = pwc
-        if mode eq 1
+        if mode ne 2
           let pwd = vector(4) * 0
           let pwd[1] = vold
           let pwd[2] = t0 + 1e-9
@@ -246,8 +255,9 @@ while e lt length(ei) - 1
       let pwc[5] = vdd
     end
     alter @vclk[pwl] = pwc
-    if mode eq 1
-      let td = tc2 - off
+    if mode ne 2
+      * one edge: before the clock edge by off (mode 1), after it by off (mode 3)
+      let td = tc2 - off * (1 - 2 * (mode eq 3))
       let d1 = td - sh * rd
       let d2 = d1 + rd
       let pwd = vector(6) * 0
@@ -291,6 +301,11 @@ while e lt length(ei) - 1
       quit
     end
     let tstop = tstop + (d2 + 1e-11 - tstop) * (d2 + 1e-11 gt tstop)
+    if holding
+      * a holding trial watches the output up to 2 reference delays past the later of both edges
+      let m_x = d2 + 2.5 * ref
+      let tstop = tstop + (m_x - tstop) * (m_x gt tstop)
+    end
     * a whole number of ps prints exactly in the tran line below 1 us; past it the six digits round it, which
     * the end check (1e-4 of the stop time) allows
     let tstop = ceil(tstop * 1e12) * 1e-12
@@ -311,6 +326,8 @@ while e lt length(ei) - 1
     let m_dc = -1
     let m_v0 = -1000
     let m_vs = -1000
+    let m_pk = -1000
+    let m_win = -1
     let m_n = length(time)
     let m_end = time[m_n - 1] + t0s
     let m_ta = time[0,m_n-2] + t0s
@@ -356,9 +373,35 @@ while e lt length(ei) - 1
     if mean(m_in) gt 0
       let m_vs = mean(m_in * (m_a + (m_samp - m_ta) / m_dt * (m_b - m_a))) * length(m_in)
     end
+    * ---- the holding window: from the clock edge to 2 reference delays past the later of the clock and data
+    * crossings; its extreme of the output towards the captured side, both ends interpolated
+    let m_win = m_samp
+    if holding
+      if (m_dc + 2 * ref gt m_win) & (m_dc gt 0)
+        let m_win = m_dc + 2 * ref
+      end
+      let m_in = (m_ta le m_win) & (m_tb gt m_win)
+      if (mean(m_in) gt 0) & (m_v0 gt -999)
+        let m_x = mean(m_in * (m_a + (m_win - m_ta) / m_dt * (m_b - m_a))) * length(m_in)
+        let m_pk = sgn * m_v0
+        if sgn * m_x gt m_pk
+          let m_pk = sgn * m_x
+        end
+        let m_in = (m_tb gt c1) & (m_tb le m_win)
+        if mean(m_in) gt 0
+          let m_y = vecmax(m_in * sgn * m_b - (1 - m_in) * 1e3)
+          if m_y gt m_pk
+            let m_pk = m_y
+          end
+        end
+        let m_pk = sgn * m_pk
+      end
+    else
+      let m_pk = 0
+    end
     * ---- values relative to the measured clock crossing, taken before the plot is destroyed
     * ($&x keeps six significant digits: an absolute time of some ns would lose its sub-ps part)
-    let m_ok = (m_end ge tstop * 0.9999) & (m_ck gt 0) & (m_vs gt -999) & (m_dc gt 0) & (m_v0 gt -999)
+    let m_ok = (m_end ge tstop * 0.9999) & (m_ck gt 0) & (m_vs gt -999) & (m_dc gt 0) & (m_v0 gt -999) & (m_pk gt -999)
     let m_hasq = m_q gt 0
     let m_x = (m_ck - tc2) * 1e12
     set s_dck = "$&m_x"
@@ -374,6 +417,9 @@ while e lt length(ei) - 1
     set s_hasq = "$&m_hasq"
     set s_vs = "$&m_vs"
     set s_v0 = "$&m_v0"
+    set s_pk = "$&m_pk"
+    let m_x = (m_win - m_ck) * 1e12
+    set s_win = "$&m_x"
     destroy all
     * ---- judge (search.py judges every printed line again, from these printed values)
     let aborted = $s_ok eq 0
@@ -383,6 +429,12 @@ while e lt length(ei) - 1
     let pm = pushk * ref - dq
     let goal = (gm gt 0) & init
     let push = goal & ($s_hasq eq 1) & (pm ge 0)
+    if holding & (phase ge 2)
+      * held: the output never reaches the threshold in the window (goal), nor strays past glitch x vdd from
+      * its rail (pushout)
+      let goal = ((($s_pk - vth) * sgn) lt 0) & init
+      let push = goal & ((($s_pk - vold_q) * sgn) le glitch * vdd)
+    end
     let offps = off * 1e12
     let refps = ref * 1e12
     let pmps = pm * 1e12
@@ -406,9 +458,9 @@ while e lt length(ei) - 1
       quit
     end
     if $s_hasq eq 0
-      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=ABSENT samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=ABSENT end=$s_end goal=$&goal push=$&push rs=$&rs
+      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=ABSENT samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=ABSENT end=$s_end pk=$s_pk win=$s_win goal=$&goal push=$&push rs=$&rs
     else
-      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=$s_dq samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=$&pmps end=$s_end goal=$&goal push=$&push rs=$&rs
+      echo TRIAL $&i $&j $s_phase $&n off=$&offps ck=$s_dck dat=$s_dat v0=$s_v0 q=$s_dq samp=$s_samp vs=$s_vs gm=$&gm ref=$&refps pm=$&pmps end=$s_end pk=$s_pk win=$s_win goal=$&goal push=$&push rs=$&rs
     end
     * ---- next step of the search
     if phase eq 0
@@ -418,7 +470,7 @@ while e lt length(ei) - 1
       else
         let ref = dq
         let w = ref + rc + rd
-        let off = w
+        let off = w * (1 - 2 * (mode eq 3))
         let phase = 1
       end
     else
@@ -437,7 +489,8 @@ while e lt length(ei) - 1
         end
         let tolps = tol * 1e12
         let refps = ref * 1e12
-        echo REFERENCE $&i $&j ref=$&refps tol=$&tolps w=$&offps
+        let wps = w * 1e12
+        echo REFERENCE $&i $&j ref=$&refps tol=$&tolps w=$&wps
         let phase = 2
         let k = 0
         * ---- sweep: the full window, or a guided one around the guess

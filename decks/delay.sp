@@ -21,6 +21,7 @@ cload ${output} 0 1e-15
 * ---- stimulus (rewritten before every transient by alter)
 vclk ${related} 0 pwl(0 0 1 0)
 vdat ${data} 0 pwl(0 0 1 0)
+${sides}
 
 * ---- measurements are made in .control, each after a sentinel (-1): a failed .measure prints ABSENT.
 

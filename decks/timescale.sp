@@ -21,6 +21,7 @@ cload ${output} 0 ${load}
 * ---- stimulus (rewritten before every trial by alter)
 vclk ${related} 0 pwl(0 0 1 0)
 vdat ${data} 0 pwl(0 0 1 0)
+${sides}
 
 * ---- measurements are made in .control, each after a sentinel: a failed .measure prints ABSENT
 * Line grammar (times in ps, relative to the clock crossing of the capturing edge; levels in V):

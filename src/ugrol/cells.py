@@ -18,29 +18,59 @@ class ConstraintArc:
     capture: for each constrained edge ("rise" or "fall"), the value that a pass leaves on the output.
     For a flop's D arcs both setup and hold are judged on a switching output (Q starts opposite to the value
     at stake): setup captures the value that D moves to; hold captures the value that D held at the clock
-    edge and leaves after it.
+    edge and leaves after it. recovery_rising is judged the same way, on Q taking D once RESET_B is released.
+    holding: a pass leaves the output as it was (removal_rising: Q stays cleared through the window), and the
+    reference trial, which captures, moves it the other way.
     """
 
     pin: str
     related_pin: str
-    timing_type: str  # setup_rising, hold_rising, ...
+    timing_type: str  # setup_rising, hold_rising, recovery_rising, removal_rising
     edges: tuple  # constrained edges written: ("rise", "fall") or ("rise",)
     output: str
     capture: dict  # {"rise": 1, "fall": 0}: the value that a pass leaves on the output
     side_states: tuple = ({},)  # each a {pin: level} that enables the arc; the worst is written
+    holding: bool = False
 
     @property
     def kind(self):
         return self.timing_type.split("_")[0]  # setup, hold, recovery, removal
+
+    @property
+    def mode(self):
+        """The constrained pin's waveform in the constraint deck: 1, one edge that leads the clock edge (setup,
+        recovery); 2, a pulse that holds the captured level and returns after the clock edge (hold); 3, one edge
+        after the clock edge (removal)."""
+        return {"setup": 1, "recovery": 1, "hold": 2, "removal": 3}[self.kind]
+
+    def levels(self, edge):
+        """(level before, level after) of the constrained pin's edge under test, as 0 or 1. In mode 2 the pin
+        first moves to the level before and returns from it at the constrained edge."""
+        if edge not in self.edges:
+            raise UgrolError(f"{self.timing_type} on {self.pin} has no {edge}_constraint")
+        return (0, 1) if edge == "rise" else (1, 0)
+
+
+@dataclass(frozen=True)
+class PulseArc:
+    """min_pulse_width on one pin. edges: "rise" for the high pulse (rise_constraint), "fall" for the low pulse
+    (fall_constraint). role: "clock" (a pulse on the clock pin that must capture) or "clear" (a pulse on the
+    asynchronous clear that must clear the output)."""
+
+    pin: str
+    edges: tuple
+    output: str
+    role: str
 
 
 @dataclass(frozen=True)
 class DelayArc:
     pin: str
     related_pin: str
-    timing_type: str
+    timing_type: str  # rising_edge, clear
     timing_sense: str
-    related_edge: str  # "rise" for rising_edge
+    related_edge: str  # "rise" for rising_edge; "fall" for a clear on a low-active pin
+    side_states: tuple = ({},)  # the states that the arc's (empty) when allows; the slowest is written
 
 
 @dataclass(frozen=True)
@@ -51,10 +81,37 @@ class Cell:
     clock_pins: tuple
     ports: tuple  # subcircuit port order of the kit netlist
     functions: dict  # output pin -> Liberty function
-    ff: dict = field(default_factory=dict)  # {"names": (IQ, IQN), "clocked_on": ..., "next_state": ...}
+    ff: dict = field(default_factory=dict)  # {"names": (IQ, IQN), "clocked_on": ..., "next_state": ..., "clear": ...}
     constraints: tuple = ()
     delays: tuple = ()
     delay_1v80: float = 0.0  # s, relaxed clock-to-output delay at tt_025C_1v80: where the timescale search starts
+    rest: dict = field(default_factory=dict)  # {pin: level} of inputs that a deck does not drive (RESET_B: 1)
+    pulses: tuple = ()
+    index_from: str = ""  # a cell whose stored index starts a table of the same name that INDEX lacks for this one
+
+    @property
+    def data_pin(self):
+        """The pin that the timescale and CLK to Q decks toggle."""
+        return next(pin for pin in self.inputs if pin not in self.clock_pins and pin not in self.rest)
+
+    def sides(self, driven, state=None):
+        """{pin: level} of every input that a deck driving the pins in driven holds still: the state given, and the
+        rest level of the others. A pin of the state that the deck drives, or an input left without a level, fails."""
+        state = dict(state or {})
+        clash = set(state) & set(driven)
+        if clash:
+            raise UgrolError(f"{self.name}: side state {state} sets the driven pins {sorted(clash)}")
+        out = {}
+        for pin in self.inputs:
+            if pin in driven:
+                continue
+            if pin in state:
+                out[pin] = state[pin]
+            elif pin in self.rest:
+                out[pin] = self.rest[pin]
+            else:
+                raise UgrolError(f"{self.name}: input {pin} has no level when a deck drives {', '.join(driven)}")
+        return out
 
 
 def _dfxtp_1():
@@ -71,10 +128,39 @@ def _dfxtp_1():
         constraints=(setup, hold),
         delays=(DelayArc("Q", "CLK", "rising_edge", "non_unate", "rise"),),
         delay_1v80=271.2e-12,  # run r1, the reference of hold_rising fall_constraint at 10 ps / 10 ps
+        pulses=(PulseArc("CLK", ("rise", "fall"), "Q", "clock"),),
     )
 
 
-CATALOGUE = {cell.name: cell for cell in (_dfxtp_1(),)}
+def _dfrtp_4():
+    # D arcs with the clear released; RESET_B arcs with D at 1, so that a capture moves Q off its cleared 0
+    released, high = ({"RESET_B": 1},), ({"D": 1},)
+    setup = ConstraintArc("D", "CLK", "setup_rising", ("rise", "fall"), "Q", {"rise": 1, "fall": 0}, released)
+    hold = ConstraintArc("D", "CLK", "hold_rising", ("rise", "fall"), "Q", {"rise": 0, "fall": 1}, released)
+    recovery = ConstraintArc("RESET_B", "CLK", "recovery_rising", ("rise",), "Q", {"rise": 1}, high)
+    removal = ConstraintArc("RESET_B", "CLK", "removal_rising", ("rise",), "Q", {"rise": 0}, high, holding=True)
+    every = tuple({"CLK": clk, "D": d} for clk in (0, 1) for d in (0, 1))
+    return Cell(
+        name=KIT_PREFIX + "dfrtp_4",
+        inputs=("CLK", "D", "RESET_B"),
+        outputs=("Q",),
+        clock_pins=("CLK",),
+        ports=("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"),
+        functions={"Q": "IQ"},
+        ff={"names": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+        constraints=(setup, hold, recovery, removal),
+        delays=(DelayArc("Q", "CLK", "rising_edge", "non_unate", "rise"),
+                DelayArc("Q", "RESET_B", "clear", "positive_unate", "fall", every)),
+        delay_1v80=271.2e-12,  # as dfxtp_1: only where the timescale search starts
+        rest={"RESET_B": 1},
+        # the D arcs share dfxtp_1's master-slave core, so its refined indices are a near start; proof 2 judges
+        # them afresh and refinement repairs them where they miss
+        index_from=KIT_PREFIX + "dfxtp_1",
+        pulses=(PulseArc("CLK", ("rise", "fall"), "Q", "clock"), PulseArc("RESET_B", ("fall",), "Q", "clear")),
+    )
+
+
+CATALOGUE = {cell.name: cell for cell in (_dfxtp_1(), _dfrtp_4())}
 
 
 def cell(name):

@@ -34,6 +34,8 @@ TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the refer
 KRESTART = 3.0
 DELAY_TMAX_SHARE = 0.02  # delay and capacitance decks: largest time step, as a share of the timescale
 DEGRADE_PCT = 10.0  # the kit's violation_delay_degrade_pct
+# holding arcs, pushout definition: the output may stray this share of the supply from its rail in the window
+GLITCH_SHARE = DEGRADE_PCT / 100
 DEFINITIONS = ("goal", "pushout")
 
 # priming phases of a constraint trial: lead before the priming clock edge, clock high, clock low, and the time
@@ -64,6 +66,12 @@ def _common(kit, cell, corner, kind="extracted"):
     }
 
 
+def side_sources(cell, driven, vdd, state=None):
+    """The deck lines that hold every input not in driven at its level (cells.Cell.sides): one source each."""
+    lines = [f"v{pin.lower()} {pin.lower()} 0 {level * vdd:.10g}" for pin, level in cell.sides(driven, state).items()]
+    return "\n".join(lines) if lines else "* no side input"
+
+
 def _series(values, form="{:.10g}"):
     return " ".join(form.format(value) for value in values)
 
@@ -72,12 +80,12 @@ def timescale_job(kit, cell, corner, work):
     """The relaxed clock-to-output delay at the corner: a window that doubles from the cell's 1.80 V delay."""
     edges, fields = _common(kit, cell, corner)
     arc = cell.delays[0]
-    data = next(pin for pin in cell.inputs if pin not in cell.clock_pins)
+    data = cell.data_pin
     if not cell.delay_1v80 > 0:
         raise UgrolError(f"{cell.name}: the catalogue gives no 1.80 V delay to start the timescale search from")
     fields |= {"related": arc.related_pin.lower(), "output": arc.pin.lower(), "data": data.lower(),
                "load": light_load(kit, cell), "vth": edges.vth_share * corner.vdd, "window": cell.delay_1v80,
-               "doublings": DOUBLINGS}
+               "doublings": DOUBLINGS, "sides": side_sources(cell, (arc.related_pin, data), corner.vdd)}
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("timescale.sp", **fields), work, "timescale"))
     try:
         found = search.check_timescale(text, corner.vdd, cell.delay_1v80 * 1e12, DOUBLINGS)
@@ -128,8 +136,11 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
     guides: per entry (guide, goal guess, pushout guess) in s; guide 0 sweeps the whole window, 1 sweeps around the
     guesses, 2 around the results of the entries of this deck that neighbour it in the table (search.guesses).
     """
-    if arc.kind not in ("setup", "hold"):
-        raise UgrolError(f"{cell.name} {arc.timing_type}: the constraint deck takes setup and hold arcs only")
+    if arc.kind not in ("setup", "hold", "recovery", "removal"):
+        raise UgrolError(f"{cell.name} {arc.timing_type}: the constraint deck takes setup, hold, recovery and removal arcs")
+    if len(arc.side_states) != 1:
+        raise UgrolError(f"{cell.name} {arc.timing_type} on {arc.pin}: {len(arc.side_states)} side states; the constraint "
+                         f"job searches one")
     shape = check_entries(entries)
     if krestart is None:
         krestart = cells.BANDS[cells.band_of(corner.vdd)]["krestart"]
@@ -139,15 +150,21 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         raise UgrolError(f"{len(guides)} guides for {len(entries)} entries")
     edges, fields = _common(kit, cell, corner)
     capture = arc.capture[edge]
-    vnew = corner.vdd if capture else 0.0
+    before, after = arc.levels(edge)
+    # mode 2 first moves the pin to the level it holds at the clock edge, and returns from it at the edge under test
+    vold, vnew = (after, before) if arc.mode == 2 else (before, after)
+    # sgn: the way the output moves on a capture; a holding arc's reference trial captures the value it must not
+    sense = (-1 if capture else 1) if arc.holding else (1 if capture else -1)
     vth = edges.vth_share * corner.vdd
     fields |= {
         "timing_type": arc.timing_type, "edge": edge, "output": arc.output.lower(), "load": light_load(kit, cell),
-        "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "vold": corner.vdd - vnew, "vnew": vnew,
-        "mode": 1 if arc.kind == "setup" else 2, "vth": vth, "refguess": timescale["delay_s"], "nsweep": NSWEEP,
+        "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "vold": vold * corner.vdd, "vnew": vnew * corner.vdd,
+        "mode": arc.mode, "vth": vth, "refguess": timescale["delay_s"], "nsweep": NSWEEP,
         "capmargin": CAP_MARGIN, "pushk": 1 + DEGRADE_PCT / 100, "tolabs": TOL_ABS_PS * 1e-12, "tolrel": TOL_REL,
         "tolmax": TOL_MAX_PS * 1e-12,
-        "sgn": 1 if capture else -1, "tmax_share": TMAX_SHARE,
+        "sgn": sense, "tmax_share": TMAX_SHARE, "holding": int(arc.holding), "glitch": GLITCH_SHARE,
+        "vold_q": (capture if arc.holding else 1 - capture) * corner.vdd,
+        "sides": side_sources(cell, (arc.related_pin, arc.pin), corner.vdd, arc.side_states[0]),
         "entry_i": _series(e[0] for e in entries), "entry_j": _series(e[1] for e in entries),
         "entry_slewc": _series(e[2] for e in entries), "entry_slewd": _series(e[3] for e in entries),
         **{f"entry_{key}": _series(e[4][key] for e in entries) for key in PHASES},
@@ -156,10 +173,11 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         "entry_gp": _series((g[2] for g in guides), "({:.10g})"), "nguide": NGUIDE, "gshare": GSHARE,
         "gnear": GNEAR, **initial_fields(nodes, name, krestart),
     }
-    criteria = search.Criteria(vth=vth, sense=1 if capture else -1, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
+    criteria = search.Criteria(vth=vth, sense=sense, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
                                tolabs=TOL_ABS_PS, tolrel=TOL_REL, tolmax=TOL_MAX_PS, nsweep=NSWEEP,
                                capmargin=CAP_MARGIN, nguide=NGUIDE, gshare=GSHARE,
-                               gnear=GNEAR)
+                               gnear=GNEAR, holding=arc.holding, refsign=-1 if arc.mode == 3 else 1,
+                               glitch=GLITCH_SHARE)
     plan = [(e[0], e[1], e[2], e[3], *g) for e, g in zip(entries, guides)]
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
     try:
@@ -460,10 +478,12 @@ def delay_job(kit, cell, corner, arc, work, grid, timescale, kper=KPER):
     """One delay table (cell_rise, cell_fall, rise_transition, fall_transition) of a rising_edge arc."""
     edges, fields = _common(kit, cell, corner)
     index_1, index_2 = grid["delay"]
-    data = next(pin for pin in cell.inputs if pin not in cell.clock_pins)
+    if arc.timing_type != "rising_edge":
+        raise UgrolError(f"{cell.name} {arc.related_pin} to {arc.pin} {arc.timing_type}: the delay deck takes rising_edge arcs")
+    data = cell.data_pin
     fields |= {
         "timing_type": arc.timing_type, "related": arc.related_pin.lower(), "output": arc.pin.lower(),
-        "data": data.lower(), "vth": edges.vth_share * corner.vdd, "vlo": edges.lower_share * corner.vdd,
+        "data": data.lower(), "sides": side_sources(cell, (arc.related_pin, data), corner.vdd), "vth": edges.vth_share * corner.vdd, "vlo": edges.lower_share * corner.vdd,
         "vhi": edges.upper_share * corner.vdd, "derate": edges.derate, "timescale": timescale["delay_s"],
         "kper": kper, "settle": SETTLE_SHARE, "doublings": SETTLE_DOUBLINGS,
         "index_1": _series(index_1), "index_2": _series(index_2), "tmax_share": DELAY_TMAX_SHARE,
@@ -479,6 +499,15 @@ def delay_job(kit, cell, corner, arc, work, grid, timescale, kper=KPER):
         "timing_type": arc.timing_type, "timing_sense": arc.timing_sense, "index_1": index_1, "index_2": index_2,
         "tables": tables, "periods_s": periods, "timescale_s": timescale["delay_s"], "kper": kper, "cpu_s": cpu,
     }
+
+
+def any_delay_job(kit, cell, corner, arc, work, grid, timescale):
+    """The delay job of an arc: rising_edge by decks/delay.sp, clear by decks/clear.sp (ugrol.clear)."""
+    if arc.timing_type == "clear":
+        from .clear import clear_job
+
+        return clear_job(kit, cell, corner, arc, work, grid, timescale)
+    return delay_job(kit, cell, corner, arc, work, grid, timescale)
 
 
 def range_job(kit, cell, corner, folder, work, grid, timescale):
@@ -543,25 +572,30 @@ def range_job(kit, cell, corner, folder, work, grid, timescale):
                                                      "worst": record, **{key: job[key] for key in ("pin", "timing_type", "edge")}}
                 del out[definition]["kept"][name]
 
-    # max_capacitance and the delay tables over each range
+    # max_capacitance of each output from its rising_edge arc, where either output transition reaches the top; then
+    # every delay arc of the output over the range
     delays = {}
-    for kind, arguments, job in jobs.values():
-        if kind != "delay":
-            continue
-        arc = arguments[0]
-        for definition in DEFINITIONS:
-            top = out[definition]["top_s"]
-            group = {form: {"index_1": job["index_1"], "index_2": job["index_2"], "values": job["tables"][form]}
-                     for form in FORMS} | {"timing_type": arc.timing_type, "pin": arc.pin, "related_pin": arc.related_pin}
-            load = liberty.max_capacitance(group, top)
+    arcs = sorted(((arguments[0], job) for kind, arguments, job in jobs.values() if kind == "delay"),
+                  key=lambda pair: pair[0].timing_type != "rising_edge")
+    for definition in DEFINITIONS:
+        top = out[definition]["top_s"]
+        loads = out[definition].setdefault("max_capacitance_f", {})
+        for arc, job in arcs:
+            if arc.timing_type == "rising_edge":
+                group = {form: {"index_1": job["index_1"], "index_2": job["index_2"], "values": job["tables"][form]}
+                         for form in FORMS} | {"timing_type": arc.timing_type, "pin": arc.pin, "related_pin": arc.related_pin}
+                loads[arc.pin] = liberty.max_capacitance(group, top)
+            if arc.pin not in loads:
+                raise UgrolError(f"{cell.name} {corner.name}: output {arc.pin} has no rising_edge arc to set its "
+                                 f"max_capacitance")
+            load = loads[arc.pin]
             index_1 = [x for x in job["index_1"] if x < top * (1 - 1e-9)] + [top]
             index_2 = [c for c in job["index_2"] if c < load * (1 - 1e-9)] + [load]
-            key = (round(top, 18), round(load, 21))
+            key = (arc.related_pin, arc.pin, arc.timing_type, round(top, 18), round(load, 21))
             if key not in delays:
-                delays[key] = delay_job(kit, cell, corner, arc, work / f"delay_{len(delays)}", {"delay": (index_1, index_2)},
-                                        timescale)
+                delays[key] = any_delay_job(kit, cell, corner, arc, work / f"delay_{len(delays)}",
+                                            {"delay": (index_1, index_2)}, timescale)
                 cpu += delays[key]["cpu_s"]
-            out[definition].setdefault("max_capacitance_f", {})[arc.pin] = load
             out[definition].setdefault("delays", []).append(delays[key])
     return {"kind": "range", "cell": cell.name, "corner": corner.name, "band": band, "tops_s": tops,
             "definitions": out, "cpu_s": cpu}
@@ -651,7 +685,9 @@ def capacitance_job(kit, cell, corner, pin, work, timescale, windows=CAP_WINDOWS
     window = windows * scale
     r1 = 2 * scale
     f1 = r1 + window + scale
-    others = "\n".join(f"v{other.lower()} {other.lower()} 0 0" for other in cell.inputs if other != pin)
+    # the other inputs low, and an asynchronous clear released
+    others = "\n".join(f"v{other.lower()} {other.lower()} 0 {cell.rest.get(other, 0) * corner.vdd:.10g}"
+                       for other in cell.inputs if other != pin)
     fields |= {
         "pin": pin, "node": pin.lower(), "load": load, "loads": "\n".join(f"c{out.lower()} {out.lower()} 0 {load}" for out in cell.outputs),
         "others": others, "r1": r1, "r1e": r1 + ramp, "f1": f1, "f1e": f1 + ramp, "w1": r1 + window,
@@ -695,6 +731,9 @@ def jobs_of(cell, corner):
         found.append((f"{cell.name}.{corner.name}.{arc.related_pin}_{arc.pin}_{arc.timing_type}", "delay", (arc,)))
     for pin in cell.inputs:
         found.append((f"{cell.name}.{corner.name}.{pin}_capacitance", "capacitance", (pin,)))
+    for arc in cell.pulses:
+        for edge in arc.edges:
+            found.append((f"{cell.name}.{corner.name}.{arc.pin}_min_pulse_width_{edge}", "pulse", (arc, edge)))
     if cells.BANDS[cells.band_of(corner.vdd)]["tops"]:
         found.append((f"{cell.name}.{corner.name}.range", "range", ()))
     return found
@@ -738,7 +777,11 @@ def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine
             result = constraint_job(kit, cell, corner, *arguments, work, grid, timescale, refine=refine, split=split,
                                     seed=seeded)
         elif kind == "delay":
-            result = delay_job(kit, cell, corner, *arguments, work, grid, timescale)
+            result = any_delay_job(kit, cell, corner, *arguments, work, grid, timescale)
+        elif kind == "pulse":
+            from .pulse import pulse_job
+
+            result = pulse_job(kit, cell, corner, *arguments, work, grid, timescale)
         elif kind == "range":
             result = range_job(kit, cell, corner, folder, work, grid, timescale)
         else:

@@ -130,8 +130,12 @@ def starting_tables(cell, kit_constraint, factor, vdd, stored=None):
         for edge in arc.edges:
             name = table_name(arc, edge)
             band = band_index(stored, cell.name, name, vdd)
+            borrowed = band_index(stored, cell.index_from, name, vdd) if cell.index_from and not band else None
             if band:
                 index_1, index_2, source = band[1], band[2], f"band {band[0]} of cells.INDEX"
+            elif borrowed:
+                index_1, index_2 = borrowed[1], borrowed[2]
+                source = f"band {borrowed[0]} of cells.INDEX, the index of {cell.index_from}"
             else:
                 index_1, index_2 = (with_tops(index, tops) for index in kit_constraint)
                 source = "the kit's index" + (" with the band's candidate tops" if tops else "")

@@ -39,7 +39,8 @@ PRINT_REL = 1e-5
 
 _TRIAL = re.compile(
     rf"TRIAL (\d+) (\d+) (\w+) (\d+) off=({NUMBER}) ck=({NUMBER}) dat=({NUMBER}) v0=({NUMBER}) q=({NUMBER}|ABSENT) samp=({NUMBER}) "
-    rf"vs=({NUMBER}) gm=({NUMBER}) ref=({NUMBER}) pm=({NUMBER}|ABSENT) end=({NUMBER}) goal=([01]) push=([01])(?: rs=([01]))?$")
+    rf"vs=({NUMBER}) gm=({NUMBER}) ref=({NUMBER}) pm=({NUMBER}|ABSENT) end=({NUMBER})(?: pk=({NUMBER}) win=({NUMBER}))? "
+    rf"goal=([01]) push=([01])(?: rs=([01]))?$")
 _ABORTED = re.compile(rf"TRIAL (\d+) (\d+) (\w+) (\d+) off=({NUMBER}) ABORTED$")
 _REFERENCE = re.compile(rf"REFERENCE (\d+) (\d+) ref=({NUMBER}) tol=({NUMBER}) w=({NUMBER})$")
 _SWEEP = re.compile(rf"SWEEP (\d+) (\d+) (goal|pushout) changes=(\d+) at=({NUMBER})$")
@@ -76,6 +77,8 @@ class Trial:
     aborted: bool = False
     line: str = ""
     rs: int = 0  # 1: restarted from the entry's primed state
+    pk: float | None = None  # V, the output's extreme towards the captured side in the holding window
+    win: float | None = None  # ps after the related crossing, the holding window's end
 
 
 @dataclass
@@ -107,6 +110,9 @@ class Criteria:
     nguide: int = 5  # points of a guided sweep
     gshare: float = 0.1  # a guided sweep's reach beyond extrapolated guesses, in windows
     gnear: float = 0.015  # its reach beyond near guesses (given, or a parallelogram of found neighbours), in windows
+    holding: bool = False  # a pass leaves the output as it was; the reference trials capture
+    refsign: int = 1  # the reference trials' offset is refsign x the window (-1: the pin moves before the clock edge)
+    glitch: float = 0.1  # holding arcs, pushout: the share of the supply that the output may stray from its rail
 
 
 def tolerance(ref_ps, tolabs=0.2, tolrel=1e-3, tolmax=0.4):
@@ -147,8 +153,9 @@ def parse(text):
             log.trials.append(Trial(
                 int(g[0]), int(g[1]), g[2].upper(), int(g[3]), float(g[4]), float(g[5]), float(g[6]), float(g[7]),
                 None if g[8] == "ABSENT" else float(g[8]), float(g[9]), float(g[10]), float(g[11]), float(g[12]),
-                None if g[13] == "ABSENT" else float(g[13]), float(g[14]), int(g[15]), int(g[16]), line=line,
-                rs=int(g[17] or 0)))
+                None if g[13] == "ABSENT" else float(g[13]), float(g[14]), int(g[17]), int(g[18]), line=line,
+                rs=int(g[19] or 0), pk=None if g[15] is None else float(g[15]),
+                win=None if g[16] is None else float(g[16])))
         elif word == "REFERENCE":
             match = _REFERENCE.match(line)
             if not match:
@@ -214,6 +221,8 @@ def judge(trial, criteria):
         raise UgrolError(f"the transient stopped early: {trial.line[:200]}")
     if criteria.sense * (trial.v0 - criteria.vth) >= 0:
         raise UgrolError(f"the output did not start opposite the captured value (v0 {trial.v0} V): {trial.line[:200]}")
+    if criteria.holding and trial.phase not in ("REF0", "REF"):
+        return _judge_held(trial, criteria)
     margin = criteria.sense * (trial.vs - criteria.vth)
     if abs(margin) <= PRINT_REL * criteria.vdd:
         goal = trial.gm > 0  # within print resolution the deck's own margin decides
@@ -228,6 +237,25 @@ def judge(trial, criteria):
         within = trial.pm >= 0
     else:
         within = trial.q <= limit
+    return goal, goal and within
+
+
+def _judge_held(trial, criteria):
+    """(goal, pushout) of a holding arc's trial. goal: the output's extreme towards the captured side over the window
+    (clock edge to 2 x the reference delay past the later of the clock and data crossings) stays short of the
+    threshold. pushout: it also stays within glitch x vdd of the rail that the output holds."""
+    if trial.pk is None or trial.win is None:
+        raise UgrolError(f"a holding trial without the window's extreme (pk, win): {trial.line[:200]}")
+    want = max(2 * trial.ref, trial.dat + 2 * trial.ref)
+    if abs(trial.win - want) > PRINT_REL * max(abs(want), 1.0) + 0.02:
+        raise UgrolError(f"the holding window ends at {trial.win} ps, expected {want:.4f} ps: {trial.line[:200]}")
+    if trial.win > trial.end + 0.02:
+        raise UgrolError(f"the transient ended at {trial.end} ps, before the holding window's end: {trial.line[:200]}")
+    reach = criteria.sense * (trial.pk - criteria.vth)
+    goal = trial.goal == 1 if abs(reach) <= PRINT_REL * criteria.vdd else reach < 0
+    rail = 0.0 if criteria.sense > 0 else criteria.vdd
+    stray = criteria.sense * (trial.pk - rail) - criteria.glitch * criteria.vdd
+    within = trial.push == 1 if abs(stray) <= PRINT_REL * criteria.vdd else stray <= 0
     return goal, goal and within
 
 
@@ -281,7 +309,7 @@ def check_entry(log, i, j, criteria, guess=None):
     if (i, j) not in log.references:
         raise UgrolError(f"{where}: the REFERENCE line is missing")
     ref, tol, w = log.references[i, j]
-    if not _close(ref, ref_trial.q) or not _close(w, ref_trial.off):
+    if not _close(ref, ref_trial.q) or not _close(criteria.refsign * w, ref_trial.off):
         raise UgrolError(f"{where}: REFERENCE ref={ref} w={w} disagrees with the REF trial (q={ref_trial.q}, off={ref_trial.off})")
     want_tol = tolerance(ref, criteria.tolabs, criteria.tolrel, criteria.tolmax)
     if not _close(tol, want_tol, 1e-3):
