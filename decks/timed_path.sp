@@ -1,4 +1,4 @@
-* ugrol timed path: ${cell} ff1/CLK -> ff1/Q -> ff2/D, corner ${corner}, ${definition} definition, extra load ${load} F
+* ugrol timed path: ${launch_cell} ff1/CLK -> ff1/Q -> ${capture_cell} ff2/D, corner ${corner}, ${definition} definition, extra load ${load} F
 * Two flops, ff1's Q (n1) driving ff2's D. The launch clock (clk1) and the capture clock (clk2) are separate
 * sources, so each keeps relaxed high and low phases however close the capture edge comes to the launch edge.
 * For each data edge (n1 rising, then falling) two bisections: on the period P from the launch clock's crossing to
@@ -17,13 +17,14 @@
 
 * ---- circuit
 .lib "${models}" ${section}
-.include "${netlist}"
+${netlists}
 .temp ${temp}
 .option ${options} noinit
 vpwr vpwr 0 ${vdd}
 vpb vpb 0 ${vdd}
 vgnd vgnd 0 0
 vnb vnb 0 0
+* launch and capture flops, RESET_B (where a flop has one) tied to vpwr, released
 ${launch}
 ${capture}
 cn1 n1 0 ${load}

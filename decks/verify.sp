@@ -7,6 +7,8 @@
 * mode 1 = setup: data moves to the captured value before the second clock edge; offset = data leads clock.
 * mode 2 = hold: data moves to the captured value early and leaves it after the second clock edge;
 * offset = data lags clock. The first clock edge stores the opposite value, so a pass is an output that switches.
+* mode 3 = removal: the pin makes one edge after the second clock edge; offset = pin lags clock. The relaxed
+* trials move it a window before the edge, so that they capture; a pass (holding) leaves the output as it was.
 * The priming phases are those of decks/constraint.sp: the lead before the priming edge (ks windows), the clock's
 * high phase (kh reference delays), its low phase (kl windows) and, in hold mode, the time data holds the captured
 * value before the edge under test (kd windows); a window w is the reference delay plus both ramps.
@@ -26,6 +28,7 @@ cload ${output} 0 ${load}
 * ---- stimulus (rewritten before every trial by alter)
 vclk ${related} 0 pwl(0 0 1 0)
 vdat ${pin} 0 pwl(0 ${vold} 1 ${vold})
+${sides}
 
 * ---- measurements are made in .control, each after a sentinel (-1 for a time, -1000 for a voltage):
 * a failed .measure leaves its sentinel, printed as ABSENT; a transient cut short prints ABORTED.
@@ -33,7 +36,9 @@ vdat ${pin} 0 pwl(0 ${vold} 1 ${vold})
 * the measured clock crossing; v0 is Q at the start of the clock edge under test, vs is Q at the sample time):
 *   VERIFY PARAMS mode=N sgn=N vdd=V vth=V vin=V load=F rows=N columns=N
 *   VERIFY i j ENTRY related=ps constrained=ps value=ps
-*   VERIFY i j TRIAL off=ps ck=ps dat=ps v0=V q=ps samp=ps vs=V end=ps stop=ps   (any measured value may be ABSENT)
+*   VERIFY i j TRIAL off=ps ck=ps dat=ps v0=V q=ps samp=ps vs=V end=ps stop=ps pk=V win=ps   (any may be ABSENT)
+* pk is the output's extreme towards the captured side from the clock edge to win, 2 reference delays past the
+* later of the clock and pin crossings; it is measured for holding arcs only.
 *   VERIFY i j TRIAL off=ps ABORTED
 *   VERIFY i j REFERENCE ref=ps tol=ps d=ps w=ps
 *   VERIFY i j REFERENCE ABSENT          (a relaxed trial gave no delay; the entry ends there)
@@ -65,6 +70,7 @@ let ks = ${ks}
 let kh = ${kh}
 let kl = ${kl}
 let kd = ${kd}
+let holding = ${holding}
 * a trailing 0 keeps a one-value list a vector; the loops stop before it.
 * written values are row-major (index_1 row, index_2 column), each in parentheses so that a negative value
 * stays a value of its own.
@@ -92,7 +98,7 @@ while j lt nj
   * a slow clock ramp adds up to half of itself to the delay: the first relaxed trial allows for all of it
   let ref = refguess + rc
   let w = ref + rc + rd
-  let off = w
+  let off = w * (1 - 2 * (mode eq 3))
   let tol = 0
   let d = 0
   let t = 0
@@ -127,8 +133,8 @@ while j lt nj
     let pwc[13] = vdd
     alter @vclk[pwl] = pwc
     let sh = (vnew gt vold) * pin + (vnew lt vold) * (1 - pin)
-    if mode eq 1
-      let td = tc2 - off
+    if mode ne 2
+      let td = tc2 - off * (1 - 2 * (mode eq 3))
       let d1 = td - sh * rd
       let d2 = d1 + rd
       let pwd = vector(6) * 0
@@ -158,6 +164,10 @@ while j lt nj
       alter @vdat[pwl] = pwd
     end
     let tstop = tstop + (d2 + 1e-11 - tstop) * (d2 + 1e-11 gt tstop)
+    if holding
+      let m_x = d2 + 2.5 * ref
+      let tstop = tstop + (m_x - tstop) * (m_x gt tstop)
+    end
     * a whole number of ps prints exactly in the tran line below 1 us; the run goes one step past it anyway
     let tstop = ceil(tstop * 1e12) * 1e-12
     let tmax = tmaxk * ref
@@ -174,6 +184,8 @@ while j lt nj
     let m_dc = -1
     let m_v0 = -1000
     let m_vs = -1000
+    let m_pk = -1000
+    let m_win = -1
     let m_n = length(time)
     let m_end = time[m_n - 1]
     let m_ta = time[0,m_n-2]
@@ -219,6 +231,31 @@ while j lt nj
     if mean(m_in) gt 0
       let m_vs = mean(m_in * (m_a + (m_samp - m_ta) / m_dt * (m_b - m_a))) * length(m_in)
     end
+    * ---- holding arcs: the output's extreme towards the captured side over the window
+    if holding & (m_ck gt 0) & (m_dc gt 0) & (m_v0 gt -999)
+      let m_win = m_samp
+      if m_dc + 2 * ref gt m_win
+        let m_win = m_dc + 2 * ref
+      end
+      let m_in = (m_ta le m_win) & (m_tb gt m_win)
+      if mean(m_in) gt 0
+        let m_x = mean(m_in * (m_a + (m_win - m_ta) / m_dt * (m_b - m_a))) * length(m_in)
+        let m_pk = sgn * m_x
+        if sgn * m_v0 gt m_pk
+          let m_pk = sgn * m_v0
+        end
+        let m_in = (m_tb gt c1) & (m_tb le m_win)
+        if mean(m_in) gt 0
+          let m_x = vecmax(m_in * sgn * m_b - (1 - m_in) * 1e3)
+          if m_x gt m_pk
+            let m_pk = m_x
+          end
+        end
+        let m_pk = sgn * m_pk
+      else
+        let m_win = -1
+      end
+    end
     * ---- printed values, made relative to the measured clock crossing before the vectors are destroyed
     * ($&x keeps six significant digits: an absolute time of some ns would lose the sub-ps part).
     * ngspice lower-cases the text of set, so each f_ flag says whether its p_ value was measured.
@@ -227,6 +264,7 @@ while j lt nj
     set f_v0 = 0
     set f_q = 0
     set f_vs = 0
+    set f_pk = 0
     set s_dq = -1
     if m_ck gt 0
       set f_ck = 1
@@ -258,6 +296,12 @@ while j lt nj
     if m_vs gt -999
       set f_vs = 1
       set p_vs = "$&m_vs"
+    end
+    if (m_pk gt -999) & (m_win gt 0) & (m_ck gt 0)
+      set f_pk = 1
+      set p_pk = "$&m_pk"
+      let m_x = (m_win - m_ck) * 1e12
+      set p_win = "$&m_x"
     end
     let m_x = m_end lt tstop * 0.9999
     set s_aborted = "$&m_x"
@@ -312,9 +356,14 @@ while j lt nj
         echo -n " vs=ABSENT"
       end
       if $f_ck gt 0
-        echo " end=$p_end stop=$p_stop"
+        echo -n " end=$p_end stop=$p_stop"
       else
-        echo " end=ABSENT stop=ABSENT"
+        echo -n " end=ABSENT stop=ABSENT"
+      end
+      if $f_pk gt 0
+        echo " pk=$p_pk win=$p_win"
+      else
+        echo " pk=ABSENT win=ABSENT"
       end
     end
     * ---- next trial: the second relaxed trial's delay is the reference; then inside and outside
@@ -325,7 +374,7 @@ while j lt nj
         if t eq 0
           * as in decks/constraint.sp, the window w comes from the first relaxed trial's delay
           let w = ref + rc + rd
-          let off = w
+          let off = w * (1 - 2 * (mode eq 3))
         else
           let tol = tolrel * ref
           if tol lt tolabs

@@ -50,7 +50,7 @@ def test_round_trip(tmp_path, header, kit, result):
     path = write(tmp_path / "goal.lib", header, kit, [result])
     back = read_library(path)
     assert list(back) == [DFXTP_1]
-    assert_close(back[DFXTP_1], result)
+    assert_close(back[DFXTP_1], {**result, "pulses": []})
     # 0.01 ps detail survives: 1.23456 ns is written in full
     assert back[DFXTP_1]["delays"][0]["cell_rise"]["values"][3][2] == pytest.approx(1.23456e-9, abs=1e-17)
     text = path.read_text()
@@ -69,7 +69,7 @@ def test_round_trip_with_range_limits(tmp_path, header, kit, result):
     text = path.read_text()
     assert "max_transition : 1.5;" in text and "max_transition : 1.25;" in text
     assert "max_capacitance : 0.0123456789;" in text
-    assert_close(read_library(path)[DFXTP_1], limited)
+    assert_close(read_library(path)[DFXTP_1], {**limited, "pulses": []})
 
 
 def test_header_values_come_from_the_corner(tmp_path, header, kit, result):

@@ -1,5 +1,5 @@
-"""Proof 4 (ugrol.paths): the 10 % judge, the worst data edge, recorded logs and OpenSTA's sums. The run end to end is
-CI's `ugrol verify --run ci` on the rebuilt tt_025C_1v80 libraries."""
+"""Proof 4 (ugrol.paths): the 10 % judge, the worst data edge, recorded logs, OpenSTA's sums and the launch flops.
+The run end to end is CI's `ugrol verify --run ci` on the rebuilt tt_025C_1v80 libraries."""
 
 from dataclasses import replace
 from pathlib import Path
@@ -7,10 +7,14 @@ from pathlib import Path
 import pytest
 
 from ugrol import UgrolError, paths
-from ugrol.liberty import bilinear
+from ugrol.liberty import bilinear, read_library
 
 CASES = Path(__file__).parent / "cases"
 SAMPLE = Path(__file__).parents[1] / "samples" / "tt_025C_1v80" / "ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib"
+# the sample's dfxtp_1 with a dfrtp_4 whose tables were made up for the tests
+TWO_LAUNCHES = CASES / "timed_path_dfrtp_4.lib"
+DFRTP_4 = "sky130_fd_sc_hd__dfrtp_4"
+LINKED = "TIMED cell ff1=sky130_fd_sc_hd__dfxtp_1\nTIMED cell ff2=sky130_fd_sc_hd__dfxtp_1\n"
 PS = 1e-12
 # the fields that filled the recorded deck (tt_025C_1v80, goal, unloaded path)
 RECORDED = {"definition": "goal", "push": 0, "vdd": 1.8, "vth": 0.9, "vin": 0.9, "load": 0.0, "light": 5e-16,
@@ -79,7 +83,7 @@ def test_worst_edge_in_both_orders(rise, fall):
 
 
 def test_sta_figures_parse():
-    text = "\n".join(["TIMED setup_period_rise_ns=0.330363", "TIMED hold_skew_rise_ns=0.322977",
+    text = LINKED + "\n".join(["TIMED setup_period_rise_ns=0.330363", "TIMED hold_skew_rise_ns=0.322977",
                       "TIMED setup_period_fall_ns=0.400085", "TIMED hold_skew_fall_ns=0.376249",
                       "TIMED setup_period_ns=0.400085", "TIMED hold_skew_ns=0.322977"])
     found = paths.parse_sta(text)
@@ -157,17 +161,19 @@ def _table(cell, timing_type, form):
     return next(group[form] for group in cell["constraints"] + cell["delays"] if group["timing_type"] == timing_type)
 
 
+@pytest.mark.parametrize("lib, launch", [(SAMPLE, paths.CELL), (TWO_LAUNCHES, DFRTP_4)], ids=["dfxtp_1", "dfrtp_4"])
 @pytest.mark.parametrize("loaded", [False, True])
-def test_sta_period_and_skew_are_the_table_sums(tmp_path, loaded):
-    clock_slew, largest, cell = paths.path_settings(SAMPLE)
+def test_sta_period_and_skew_are_the_table_sums(tmp_path, lib, launch, loaded):
+    clock_slew, largest, cell = paths.path_settings(lib, launch)
+    capture = read_library(lib)[paths.CELL]
     load = largest if loaded else 0.0
-    sta, _ = paths.run_sta(SAMPLE, clock_slew, load, tmp_path)
+    sta, _ = paths.run_sta(lib, clock_slew, load, tmp_path, launch)
     for edge in ("rise", "fall"):
-        q_load = cell["pins"]["D"][f"{edge}_capacitance"] + load
+        q_load = capture["pins"]["D"][f"{edge}_capacitance"] + load
         delay = bilinear(_table(cell, "rising_edge", f"cell_{edge}"), clock_slew, q_load)
         q_slew = bilinear(_table(cell, "rising_edge", f"{edge}_transition"), clock_slew, q_load)
-        setup = bilinear(_table(cell, "setup_rising", f"{edge}_constraint"), clock_slew, q_slew)
-        hold = bilinear(_table(cell, "hold_rising", f"{edge}_constraint"), clock_slew, q_slew)
+        setup = bilinear(_table(capture, "setup_rising", f"{edge}_constraint"), clock_slew, q_slew)
+        hold = bilinear(_table(capture, "hold_rising", f"{edge}_constraint"), clock_slew, q_slew)
         assert sta[f"setup_period_{edge}"] == pytest.approx(delay + setup, abs=0.01 * PS)
         assert sta[f"hold_skew_{edge}"] == pytest.approx(delay - hold, abs=0.01 * PS)
 
@@ -233,12 +239,9 @@ def test_extra_load_without_both_pin_capacitances_fails():
         paths.loaded_load(cell, 162 * FF)
 
 
-# ---- one library end to end
-
-
 # ---- a table left out of the library: OpenSTA has no check for that data edge
 
-STA_LEFT_OUT = """TIMED setup_period_rise_ns=0.330363
+STA_LEFT_OUT = LINKED + """TIMED setup_period_rise_ns=0.330363
 TIMED hold_skew_rise_ns=0.322977
 TIMED setup_period_fall_ns=none
 TIMED hold_skew_fall_ns=0.376249
@@ -276,3 +279,125 @@ def test_a_missing_check_where_the_table_is_written_fails():
 def test_a_worst_that_disagrees_with_its_edges_fails():
     with pytest.raises(UgrolError):
         paths.parse_sta(STA_LEFT_OUT.replace("setup_period_ns=0.330363", "setup_period_ns=none"))
+
+
+# ---- the launch flops: dfxtp_1 always, dfrtp_4 where the library holds it
+
+
+def test_launch_flops_follow_the_library():
+    assert paths.launch_cells(read_library(SAMPLE)) == [paths.CELL]
+    library = read_library(TWO_LAUNCHES)
+    assert paths.launch_cells(library) == [paths.CELL, DFRTP_4]
+    assert paths.launch_cells(dict(reversed(library.items()))) == [paths.CELL, DFRTP_4]
+    assert paths.path_names(TWO_LAUNCHES) == [f"{cell} {label}" for cell in (paths.CELL, DFRTP_4)
+                                             for label in ("unloaded", "loaded")]
+
+
+def test_a_library_without_the_capture_flop_fails():
+    with pytest.raises(UgrolError, match="holds no sky130_fd_sc_hd__dfxtp_1"):
+        paths.launch_cells({DFRTP_4: read_library(TWO_LAUNCHES)[DFRTP_4]})
+
+
+def test_the_clear_is_held_released():
+    assert paths.ties(DFRTP_4) == {"RESET_B": 1} and paths.ties(paths.CELL) == {}
+    with pytest.raises(UgrolError, match="not in the catalogue"):
+        paths.ties("nokit__dfxtp_1")
+
+
+def test_dfrtp_4_settings_come_from_its_own_tables():
+    # the largest load index of the made-up CLK to Q tables is 0.3 pF; their first clock slew is 10 ps
+    clock_slew, extra, cell = paths.path_settings(TWO_LAUNCHES, DFRTP_4)
+    assert cell["cell"] == DFRTP_4
+    assert extra == pytest.approx(0.3 * PF, rel=1e-12, abs=0) and clock_slew == pytest.approx(10 * PS, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.8297 * FF, 1.82841 * FF), (1.82841 * FF, 1.8297 * FF)])
+def test_the_capture_pin_counts_against_the_launch_limit(rise, fall):
+    # 50 fF - 1.8297 fF = 48.1703 fF; the launch flop's own D pin (5 fF) does not count
+    launch = pins(50 * FF, 5 * FF, 5 * FF)
+    capture = pins(None, rise, fall)
+    assert paths.loaded_load(launch, 300 * FF, capture) == pytest.approx(48.1703 * FF, rel=1e-12, abs=0)
+
+
+# ---- the netlists name the launch flop, the capture flop and the tied clear
+
+
+def test_sta_netlist_names_both_flops_and_ties_the_clear():
+    lines = paths.sta_netlist(DFRTP_4).splitlines()
+    assert "  sky130_fd_sc_hd__dfrtp_4 ff1 (.CLK(clk), .D(d), .RESET_B(1'b1), .Q(n1));" in lines
+    assert "  sky130_fd_sc_hd__dfxtp_1 ff2 (.CLK(clk), .D(n1), .Q(q));" in lines
+    assert "  sky130_fd_sc_hd__dfxtp_1 ff1 (.CLK(clk), .D(d), .Q(n1));" in paths.sta_netlist().splitlines()
+
+
+DFRTP_4_PORTS = ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q")
+DFXTP_1_PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
+
+
+def test_deck_instances_tie_the_clear_to_vpwr():
+    launch, capture = paths.instances(DFRTP_4_PORTS, DFXTP_1_PORTS, DFRTP_4)
+    assert launch == "xff1 clk1 d1 vpwr vgnd vnb vpb vpwr n1 sky130_fd_sc_hd__dfrtp_4"
+    assert capture == "xff2 clk2 n1 vgnd vnb vpb vpwr q2 sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.mark.parametrize("ports", [DFXTP_1_PORTS, DFRTP_4_PORTS + ("SET_B",)], ids=["no RESET_B", "extra port"])
+def test_deck_instances_with_other_ports_fail(ports):
+    with pytest.raises(UgrolError, match="sky130_fd_sc_hd__dfrtp_4 has ports"):
+        paths.instances(ports, DFXTP_1_PORTS, DFRTP_4)
+
+
+# ---- the dfrtp_4 path's recorded OpenSTA output and deck log (test library, tt_025C_1v80, goal)
+
+
+def test_recorded_dfrtp_4_sta_output_parses():
+    found = paths.parse_sta((CASES / "timed_path_dfrtp_4_sta.txt").read_text(), DFRTP_4)
+    assert found["setup_period"] == pytest.approx(508.256 * PS, abs=1e-18)
+    assert found["hold_skew"] == pytest.approx(398.438 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("launch", "OpenSTA linked"), ("no cell", "OpenSTA linked"), ("twice", "cell of ff1 twice"),
+    ("no tie", "side inputs"), ("floating", "side inputs"), ("garbled", "garbled"),
+])
+def test_faulty_dfrtp_4_sta_lines_fail(change, message):
+    text = (CASES / "timed_path_dfrtp_4_sta.txt").read_text()
+    cell_line = "TIMED cell ff1=sky130_fd_sc_hd__dfrtp_4\n"
+    tie_line = "TIMED tie ff1/RESET_B=1\n"
+    assert cell_line in text and tie_line in text
+    launch = DFRTP_4
+    if change == "launch":
+        launch = paths.CELL
+    elif change == "no cell":
+        text = text.replace(cell_line, "")
+    elif change == "twice":
+        text = cell_line + text
+    elif change == "no tie":
+        text = text.replace(tie_line, "")
+    elif change == "floating":
+        text = text.replace(tie_line, "TIMED tie ff1/RESET_B=X\n")
+    elif change == "garbled":
+        text = text.replace(tie_line, "TIMED tie ff1/RESET_B\n")
+    with pytest.raises(UgrolError, match=message):
+        paths.parse_sta(text, launch)
+
+
+def test_recorded_dfrtp_4_deck_gives_its_figures():
+    found = paths.judge_path((CASES / "timed_path_dfrtp_4_unloaded.txt").read_text(), RECORDED)
+    assert paths.figures(found) == (found["setup", "fall"]["x_ps"], found["hold", "rise"]["x_ps"])
+    assert found["setup", "fall"]["x_ps"] == pytest.approx(589.621) and found["hold", "rise"]["x_ps"] == pytest.approx(424.4)
+
+
+@pytest.mark.parametrize("drop, message", [(" RESULT ", "RESULT line is missing"), ("PATH PARAMS", "PARAMS line is missing"),
+                                           ("PATH DONE", "no DONE line"), (" BISECT n=4 ", "out of order")])
+def test_missing_dfrtp_4_deck_lines_fail(drop, message):
+    lines = (CASES / "timed_path_dfrtp_4_unloaded.txt").read_text().splitlines()
+    kept = [line for line in lines if drop not in line]
+    assert len(kept) < len(lines)
+    with pytest.raises(UgrolError, match=message):
+        paths.judge_path("\n".join(kept), RECORDED)
+
+
+def test_a_garbled_dfrtp_4_deck_line_fails():
+    text = (CASES / "timed_path_dfrtp_4_unloaded.txt").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("PATH hold rise BISECT n=2 "))
+    with pytest.raises(UgrolError, match="garbled line"):
+        paths.judge_path(text.replace(line, line.replace(" dl=", " dl=x")), RECORDED)

@@ -4,7 +4,9 @@ For the path ff1/CLK -> ff1/Q -> ff2/D (tests/cases/two_flop.v), the CLK to Q de
 the library hold time that OpenSTA reports must equal bilinear interpolation of our own tables at the slews and
 load that OpenSTA reports: the constraint of the edge that arrives at ff2/D, indexed by related_pin_transition
 (the clock's slew) and constrained_pin_transition (D's slew). A swap of the table's axes, of rise and fall or of
-setup and hold shows as a difference far above the 0.01 ps allowed here (the report's 6 digits in ns).
+setup and hold shows as a difference far above the 0.01 ps allowed here (the report's 6 digits in ns). The path
+from sky130_fd_sc_hd__dfrtp_4 is timed the same way on a test library, its netlist written by ugrol.paths, and
+its delay must come from the dfrtp_4 tables and its checks from the dfxtp_1 ones.
 """
 
 import os
@@ -16,10 +18,13 @@ from pathlib import Path
 import pytest
 
 from ugrol.liberty import bilinear, read_library
+from ugrol.paths import sta_netlist
 
 ROOT = Path(__file__).parents[1]
 SAMPLES = sorted((ROOT / "samples").glob("*/*.lib"))
 CELL = "sky130_fd_sc_hd__dfxtp_1"
+LAUNCH = "sky130_fd_sc_hd__dfrtp_4"
+TWO_LAUNCHES = ROOT / "tests" / "cases" / "timed_path_dfrtp_4.lib"
 ROW = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([v^])\s+(ff\d/\w+)")
 LIBRARY = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+library (setup|hold) time")
 
@@ -31,11 +36,11 @@ def kinds_written(cell):
             if group.get("rise_constraint") or group.get("fall_constraint")}
 
 
-def paths(lib, clock_slew_ns, kinds=2):
+def paths(lib, clock_slew_ns, kinds=2, netlist=ROOT / "tests" / "cases" / "two_flop.v"):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
     run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(ROOT / "sta" / "two_flop.tcl")],
-                         env={**os.environ, "UGROL_LIBERTY": str(lib), "UGROL_NETLIST": str(ROOT / "tests" / "cases" / "two_flop.v"),
+                         env={**os.environ, "UGROL_LIBERTY": str(lib), "UGROL_NETLIST": str(netlist),
                               "UGROL_CLOCK_SLEW": str(clock_slew_ns)}, capture_output=True, text=True, timeout=120)
     out = run.stdout + run.stderr
     assert run.returncode == 0 and "Warning" not in out and "Error" not in out, out
@@ -60,8 +65,21 @@ def table(cell, group_key, form):
 @pytest.mark.parametrize("clock_slew_ns", [0.01, 0.3])
 def test_opensta_takes_our_tables_as_meant(lib, clock_slew_ns):
     cell = read_library(lib)[CELL]
-    load = cell["pins"]["D"]
-    for rows, (delay, _, kind) in paths(lib, clock_slew_ns, len(kinds_written(cell))):
+    check(paths(lib, clock_slew_ns, len(kinds_written(cell))), cell, cell, clock_slew_ns)
+
+
+@pytest.mark.parametrize("clock_slew_ns", [0.01, 0.3])
+def test_the_dfrtp_4_path_takes_the_tables_of_both_flops(tmp_path, clock_slew_ns):
+    netlist = tmp_path / "two_flop.v"
+    netlist.write_text(sta_netlist(LAUNCH))
+    library = read_library(TWO_LAUNCHES)
+    check(paths(TWO_LAUNCHES, clock_slew_ns, netlist=netlist), library[LAUNCH], library[CELL], clock_slew_ns)
+
+
+def check(found, cell, capture, clock_slew_ns):
+    """Each reported path against the CLK to Q tables of cell (ff1) and the constraints and D pin of capture (ff2)."""
+    load = capture["pins"]["D"]
+    for rows, (delay, _, kind) in found:
         clock_slew = float(rows["ff1/CLK"][0]) * 1e-9
         assert abs(clock_slew - clock_slew_ns * 1e-9) < 1e-15
         q_slew, q_delay, _, edge, _ = rows["ff1/Q"]
@@ -72,7 +90,7 @@ def test_opensta_takes_our_tables_as_meant(lib, clock_slew_ns):
         want_slew = bilinear(table(cell, "rising_edge", "rise_transition" if rising else "fall_transition"), clock_slew, cap)
         assert abs(float(q_delay) * 1e-9 - want_delay) < 1e-14
         assert abs(float(q_slew) * 1e-9 - want_slew) < 1e-14
-        constraint = table(cell, f"{kind}_rising", "rise_constraint" if rising else "fall_constraint")
+        constraint = table(capture, f"{kind}_rising", "rise_constraint" if rising else "fall_constraint")
         want = bilinear(constraint, clock_slew, d_slew)
         # OpenSTA adds a setup time before the edge (printed negative) and a hold time after it.
         got = -float(delay) * 1e-9 if kind == "setup" else float(delay) * 1e-9

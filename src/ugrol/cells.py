@@ -209,6 +209,35 @@ def band_of(vdd):
 # a corner multiplies them by its reference slew ratio.
 # BEGIN INDEX
 INDEX = {
+    'sky130_fd_sc_hd__dfrtp_4': {
+        # band 1v80: run d1, `ugrol index --run d1 --cell sky130_fd_sc_hd__dfrtp_4 --corner tt_025C_1v80 --corner tt_100C_1v80`
+        '1v80': {
+            # predicted proof 2 worst 0.87 of its limit
+            'D_hold_rising_fall': (
+                [1e-11, 1.325e-10, 2.55e-10, 5e-10, 7.5e-10, 1e-09, 1.5e-09],
+                [1e-11, 2.55e-10, 3.775e-10, 4.3875e-10, 5e-10, 1e-09, 1.5e-09]),
+            # predicted proof 2 worst 0.74 of its limit
+            'D_hold_rising_rise': (
+                [1e-11, 1.325e-10, 2.55e-10, 5e-10, 1e-09, 1.25e-09, 1.5e-09],
+                [1e-11, 1.325e-10, 2.55e-10, 5e-10, 7.5e-10, 1e-09, 1.5e-09]),
+            # predicted proof 2 worst 0.84 of its limit
+            'D_setup_rising_fall': (
+                [1e-11, 1.325e-10, 2.55e-10, 5e-10, 7.5e-10, 1e-09, 1.5e-09],
+                [1e-11, 2.55e-10, 3.1625e-10, 3.775e-10, 5e-10, 1e-09, 1.5e-09]),
+            # predicted proof 2 worst 0.64 of its limit
+            'D_setup_rising_rise': (
+                [1e-11, 1.325e-10, 2.55e-10, 5e-10, 7.5e-10, 1e-09, 1.5e-09],
+                [1e-11, 1.325e-10, 2.55e-10, 3.775e-10, 5e-10, 1e-09, 1.5e-09]),
+            # predicted proof 2 worst 1.90 of its limit
+            'RESET_B_recovery_rising_rise': (
+                [1e-11, 1.325e-10, 2.55e-10, 3.775e-10, 5e-10, 1e-09, 1.5e-09],
+                [1e-11, 1.325e-10, 2.55e-10, 5e-10, 7.5e-10, 1e-09, 1.5e-09]),
+            # predicted proof 2 worst 0.35 of its limit
+            'RESET_B_removal_rising_rise': (
+                [1e-11, 2.55e-10, 3.1625e-10, 3.775e-10, 5e-10, 1e-09, 1.5e-09],
+                [1e-11, 5e-10, 1e-09, 1.0625e-09, 1.125e-09, 1.25e-09, 1.5e-09]),
+        },
+    },
     'sky130_fd_sc_hd__dfxtp_1': {
         # band 0v90: run r15, `ugrol index --run r15 --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_0v90`
         '0v90': {

@@ -14,39 +14,13 @@ from joblib import Parallel, delayed
 
 from . import UgrolError, cells, grids, liberty, netlist, ngspice, search, stimulus
 from .kit import Corner, Kit
+from .method import (
+    ROOT, QUICK, NSWEEP, NGUIDE, GSHARE, GNEAR, CAP_MARGIN, TOL_ABS_PS, TOL_REL, TOL_MAX_PS, TMAX_SHARE,
+    KRESTART, DELAY_TMAX_SHARE, DEGRADE_PCT, GLITCH_SHARE, DEFINITIONS, PHASES, DOUBLINGS, KPER, SETTLE_SHARE,
+    SETTLE_DOUBLINGS, CAP_WINDOWS, common_fields, side_sources, series, light_load,
+)
 
-ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "runs"
-QUICK = 50e-12  # s, slew of the edges that only lead up to a measurement
-NSWEEP = 24  # coarse sweep points
-NGUIDE = 5  # points of a guided sweep
-GSHARE = 0.1  # a guided sweep reaches this share of the window beyond extrapolated guesses
-GNEAR = 0.015  # and this share beyond near guesses: given (a table's bilinear value) or a parallelogram of neighbours
-# Bisection trials a definition may take past those that halve the sweep's bracket under the tolerance. A pass that
-# lands a hair above the boundary (0.4 fs in run r13's first attempt) needs as many halvings again before the next
-# pass, so the margin allows a pass 2^-24 of the tolerance from it.
-CAP_MARGIN = 24
-TOL_ABS_PS, TOL_REL, TOL_MAX_PS = 0.2, 1e-3, 0.4  # search tolerance: 0.1 % of the reference delay, 0.2 to 0.4 ps
-TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the reference delay
-# constraint decks: trials after the reference restart from every node's voltage this many windows before the capture
-# edge (earlier where an entry's sweep reaches further), taken from one priming transient an entry; 0 never restarts.
-# The setting that the restart was measured with; each band keeps it or not (cells.BANDS krestart).
-KRESTART = 3.0
-DELAY_TMAX_SHARE = 0.02  # delay and capacitance decks: largest time step, as a share of the timescale
-DEGRADE_PCT = 10.0  # the kit's violation_delay_degrade_pct
-# holding arcs, pushout definition: the output may stray this share of the supply from its rail in the window
-GLITCH_SHARE = DEGRADE_PCT / 100
-DEFINITIONS = ("goal", "pushout")
-
-# priming phases of a constraint trial: lead before the priming clock edge, clock high, clock low, and the time
-# hold data holds the captured value; the high phase in reference delays, the others in windows (reference delay
-# plus both ramps). Hold data moves within the low phase even when kd is doubled, so kl stays above 2 x kd.
-PHASES = {"ks": 1.0, "kh": 64.0, "kl": 20.0, "kd": 8.0}
-DOUBLINGS = 12  # timescale search: windows from the cell's 1.80 V, 25 C delay up to 4096 times it
-KPER = 8.0  # delay deck: first clock period in timescales, beside both ramps
-SETTLE_SHARE = 1e-3  # delay deck: the output within 0.1 % of the supply of its rail before the next edge
-SETTLE_DOUBLINGS = 6  # delay deck: doublings of the clock period allowed to get there
-CAP_WINDOWS = 10.0  # capacitance deck: each integration window in timescales
 
 
 def run_folder(run_id):
@@ -55,30 +29,9 @@ def run_folder(run_id):
     return RUNS / run_id
 
 
-def _common(kit, cell, corner, kind="extracted"):
-    path, ports = netlist.netlist(cell.name, kind)
-    edges = stimulus.edges(kit.header())
-    return edges, {
-        "cell": cell.name, "corner": corner.name, "models": netlist.models_path(corner.process), "section": corner.process,
-        "netlist": path, "temp": corner.temp, "options": ngspice.options(corner.vdd), "vdd": corner.vdd,
-        "instance": netlist.instance(cell.name, ports), "pin_share": edges.pin_share, "rampk": edges.rampk,
-        "quick": QUICK, "vin": edges.pin_share * corner.vdd,
-    }
-
-
-def side_sources(cell, driven, vdd, state=None):
-    """The deck lines that hold every input not in driven at its level (cells.Cell.sides): one source each."""
-    lines = [f"v{pin.lower()} {pin.lower()} 0 {level * vdd:.10g}" for pin, level in cell.sides(driven, state).items()]
-    return "\n".join(lines) if lines else "* no side input"
-
-
-def _series(values, form="{:.10g}"):
-    return " ".join(form.format(value) for value in values)
-
-
 def timescale_job(kit, cell, corner, work):
     """The relaxed clock-to-output delay at the corner: a window that doubles from the cell's 1.80 V delay."""
-    edges, fields = _common(kit, cell, corner)
+    edges, fields = common_fields(kit, cell, corner)
     arc = cell.delays[0]
     data = cell.data_pin
     if not cell.delay_1v80 > 0:
@@ -148,7 +101,7 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
     guides = guides or [(0, 0.0, 0.0)] * len(entries)
     if len(guides) != len(entries):
         raise UgrolError(f"{len(guides)} guides for {len(entries)} entries")
-    edges, fields = _common(kit, cell, corner)
+    edges, fields = common_fields(kit, cell, corner)
     capture = arc.capture[edge]
     before, after = arc.levels(edge)
     # mode 2 first moves the pin to the level it holds at the clock edge, and returns from it at the edge under test
@@ -165,12 +118,12 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         "sgn": sense, "tmax_share": TMAX_SHARE, "holding": int(arc.holding), "glitch": GLITCH_SHARE,
         "vold_q": (capture if arc.holding else 1 - capture) * corner.vdd,
         "sides": side_sources(cell, (arc.related_pin, arc.pin), corner.vdd, arc.side_states[0]),
-        "entry_i": _series(e[0] for e in entries), "entry_j": _series(e[1] for e in entries),
-        "entry_slewc": _series(e[2] for e in entries), "entry_slewd": _series(e[3] for e in entries),
-        **{f"entry_{key}": _series(e[4][key] for e in entries) for key in PHASES},
+        "entry_i": series(e[0] for e in entries), "entry_j": series(e[1] for e in entries),
+        "entry_slewc": series(e[2] for e in entries), "entry_slewd": series(e[3] for e in entries),
+        **{f"entry_{key}": series(e[4][key] for e in entries) for key in PHASES},
         # compose reads "a -b" as a - b: guesses may be negative, so each goes in parentheses
-        "entry_guide": _series(g[0] for g in guides), "entry_gg": _series((g[1] for g in guides), "({:.10g})"),
-        "entry_gp": _series((g[2] for g in guides), "({:.10g})"), "nguide": NGUIDE, "gshare": GSHARE,
+        "entry_guide": series(g[0] for g in guides), "entry_gg": series((g[1] for g in guides), "({:.10g})"),
+        "entry_gp": series((g[2] for g in guides), "({:.10g})"), "nguide": NGUIDE, "gshare": GSHARE,
         "gnear": GNEAR, **initial_fields(nodes, name, krestart),
     }
     criteria = search.Criteria(vth=vth, sense=sense, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
@@ -469,14 +422,9 @@ def _worst_table(states, definition, rows, columns):
     return out
 
 
-def light_load(kit, cell):
-    """The output load of constraint searches and the timescale: the first load index of the kit's delay table."""
-    return grids.kit_grid(kit, cell)["delay"][1][0]
-
-
 def delay_job(kit, cell, corner, arc, work, grid, timescale, kper=KPER):
     """One delay table (cell_rise, cell_fall, rise_transition, fall_transition) of a rising_edge arc."""
-    edges, fields = _common(kit, cell, corner)
+    edges, fields = common_fields(kit, cell, corner)
     index_1, index_2 = grid["delay"]
     if arc.timing_type != "rising_edge":
         raise UgrolError(f"{cell.name} {arc.related_pin} to {arc.pin} {arc.timing_type}: the delay deck takes rising_edge arcs")
@@ -486,7 +434,7 @@ def delay_job(kit, cell, corner, arc, work, grid, timescale, kper=KPER):
         "data": data.lower(), "sides": side_sources(cell, (arc.related_pin, data), corner.vdd), "vth": edges.vth_share * corner.vdd, "vlo": edges.lower_share * corner.vdd,
         "vhi": edges.upper_share * corner.vdd, "derate": edges.derate, "timescale": timescale["delay_s"],
         "kper": kper, "settle": SETTLE_SHARE, "doublings": SETTLE_DOUBLINGS,
-        "index_1": _series(index_1), "index_2": _series(index_2), "tmax_share": DELAY_TMAX_SHARE,
+        "index_1": series(index_1), "index_2": series(index_2), "tmax_share": DELAY_TMAX_SHARE,
     }
     name = f"{arc.related_pin}_{arc.pin}_{arc.timing_type}"
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("delay.sp", **fields), work, name))
@@ -678,7 +626,7 @@ def parse_delay(text, rows, columns):
 
 def capacitance_job(kit, cell, corner, pin, work, timescale, windows=CAP_WINDOWS):
     """rise_capacitance and fall_capacitance of one input pin, by charge over swing."""
-    edges, fields = _common(kit, cell, corner)
+    edges, fields = common_fields(kit, cell, corner)
     load = light_load(kit, cell)
     ramp = QUICK * edges.rampk
     scale = timescale["delay_s"]

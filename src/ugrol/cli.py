@@ -1,4 +1,4 @@
-"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench"""
+"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench | block | rewrite"""
 
 import argparse
 import sys
@@ -18,6 +18,8 @@ def main(argv=None):
     one.add_argument("-j", "--jobs", type=int, default=1, help="parallel jobs (one ngspice thread each)")
     one.add_argument("--kit", default="sky130_fd_sc_hd", help="kit under $PDK_ROOT/sky130A/libs.ref")
     one.add_argument("--seed", help="an earlier refinement run whose indices and searches each table goes on from")
+    one.add_argument("--only", action="append", choices=("constraint", "delay", "capacitance", "pulse", "range"),
+                     help="run only jobs of this kind, after the grid and timescale (repeatable)")
     one.add_argument("--split", type=int, default=1,
                      help="decks a table's guided searches (centres, proof 2) may run side by side (default 1)")
     one.add_argument("--refine", action="store_true",
@@ -52,6 +54,16 @@ def main(argv=None):
     one.add_argument("--corner", action="append", help="tt_025C_1v80 and tt_025C_0v90 by default (repeatable)")
     one.add_argument("--previous", metavar="COMMIT", help="also run that commit's src and decks beside this tree's")
     one.add_argument("--record", metavar="LANDING", help="append the figures to bench/figures.csv under this name")
+    one = sub.add_parser("block", help="the CI slice's fixed block of one constraint table, proved and written")
+    one.add_argument("--run", required=True)
+    one.add_argument("--cell", required=True)
+    one.add_argument("--corner", required=True)
+    one.add_argument("--table", required=True, help="PIN_TIMINGTYPE_EDGE, e.g. RESET_B_recovery_rising_rise")
+    one.add_argument("--definition", action="append", choices=("goal", "pushout"),
+                     help="judge and write this definition's block (repeatable; default both)")
+    one.add_argument("-j", "--jobs", type=int, default=1)
+    one = sub.add_parser("rewrite", help="read a written Liberty and write it back in place, with no simulation")
+    one.add_argument("--lib", required=True, help="one of ugrol's libraries; its comment, range and every group are kept")
     args = parser.parse_args(argv)
     try:
         if args.command == "extract":
@@ -71,9 +83,12 @@ def main(argv=None):
             chosen = [cells.cell(name) for name in args.cell]
             corners = [Corner.parse(name) for name in args.corner]
             folder = characterise(args.run, args.cell, args.corner, jobs=args.jobs, kit_name=args.kit, refine=args.refine,
-                                   split=args.split, seed=args.seed)
-            for path in write_libraries(folder, kit, chosen, corners):
-                print(path)
+                                   split=args.split, seed=args.seed, only=args.only)
+            if args.only:
+                print(f"{folder}: only the {', '.join(args.only)} jobs were run, so no Liberty is written")
+            else:
+                for path in write_libraries(folder, kit, chosen, corners):
+                    print(path)
         elif args.command == "index":
             from pathlib import Path
 
@@ -127,6 +142,16 @@ def main(argv=None):
             print(bench.text(out))
             if args.record:
                 print(bench.record(out, args.run, args.record))
+        elif args.command == "block":
+            from .slice import block
+
+            for path in block(args.run, args.cell, args.corner, args.table, args.jobs,
+                              args.definition or ("goal", "pushout")):
+                print(path)
+        elif args.command == "rewrite":
+            from .liberty import rewrite_library
+
+            print(rewrite_library(args.lib))
     except UgrolError as error:
         print(f"ugrol: {error}", file=sys.stderr)
         return 1

@@ -5,8 +5,11 @@ A Cell result is the JSON-serialisable dict that assemble.cell_result builds, in
 max_capacitance}}, "ff",
 "constraints": [{pin, related_pin, timing_type, rise_constraint / fall_constraint: {index_1, index_2, values}}],
 "delays": [{pin, related_pin, timing_type, timing_sense, cell_rise, cell_fall, rise_transition,
-fall_transition}]}; tests/cases/dfxtp_1_result.json is one. The writer converts to
-the units of the kit header. The reader goes through liberty-parser and converts back to SI.
+fall_transition}],
+"pulses": [{pin, related_pin (the same pin), timing_type "min_pulse_width", rise_constraint / fall_constraint:
+{index_1, values}}]}; tests/cases/dfxtp_1_result.json and dfrtp_4_result.json are two. A pulse table is
+one-dimensional over related_pin_transition; rise_constraint is the high pulse and fall_constraint the low one.
+The writer converts to the units of the kit header. The reader goes through liberty-parser and converts back to SI.
 """
 
 import math
@@ -28,7 +31,15 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+PULSE_VARIABLES = ("related_pin_transition",)
 _CAP_VARIABLES = ("total_output_net_capacitance",)
+PULSE = "min_pulse_width"
+
+# The release of an active-low clear is a rise of its pin, so these take rise_constraint alone.
+RISE_ONLY = ("recovery_rising", "removal_rising")
+
+# A clear only pulls the output low and a preset only pulls it high.
+ONE_EDGE_DELAYS = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
 
 _IDENT = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -72,9 +83,10 @@ def max_capacitance(delay, top_s):
     """The load (F) at which the output transition of one delay group reaches top_s.
 
     At each total_output_net_capacitance point the output transition is the greater of rise_transition and
-    fall_transition over the input_net_transition points at or below top_s. The load is interpolated linearly
-    between the two points around the crossing. A transition still below top_s at the last point gives the last
-    point, as we never extrapolate.
+    fall_transition over the input_net_transition points at or below top_s. A clear group has fall_transition
+    alone and a preset group rise_transition alone. The load is interpolated linearly between the two points
+    around the crossing. A transition still below top_s at the last point gives the last point, as we never
+    extrapolate.
     """
     where = "max_capacitance"
     if isinstance(delay, dict) and all(delay.get(key) for key in ("timing_type", "pin", "related_pin")):
@@ -84,20 +96,22 @@ def max_capacitance(delay, top_s):
     if not isinstance(delay, dict):
         raise UgrolError(f"{where}: the delay group {delay!r:.80} is not a dict of tables")
 
+    forms = [form for form in ONE_EDGE_DELAYS.get(delay.get("timing_type"), ("rise_transition", "fall_transition"))
+             if form.endswith("_transition")]
     tables = []
-    for form in ("rise_transition", "fall_transition"):
+    for form in forms:
         if delay.get(form) is None:
             raise UgrolError(f"{where}: the {form} table is missing")
         tables.append(_check_table(delay[form], f"{where} {form}"))
-    (slews, loads, rise), (fall_slews, fall_loads, fall) = tables
-    if not (np.array_equal(slews, fall_slews) and np.array_equal(loads, fall_loads)):
+    slews, loads, _ = tables[0]
+    if not all(np.array_equal(slews, other[0]) and np.array_equal(loads, other[1]) for other in tables[1:]):
         raise UgrolError(f"{where}: rise_transition and fall_transition have different indices")
     allowed = slews <= top_s
     if not allowed[0]:
         raise UgrolError(f"{where}: the first input_net_transition point {slews[0]:g} s lies above the top slew "
                          f"{top_s:g} s")
 
-    worst = np.maximum(rise[allowed], fall[allowed]).max(axis=0)
+    worst = np.max([values[allowed] for _, _, values in tables], axis=0).max(axis=0)
     drops = np.flatnonzero(np.diff(worst) < 0)
     if drops.size:
         k = int(drops[0])
@@ -395,10 +409,34 @@ def _table_from_group(g, templates, time_scale, cap_scale, source, where):
     }
 
 
+def _pulse_table_from_group(g, templates, time_scale, source, where):
+    """A min_pulse_width table dict in SI units: index_1 over related_pin_transition and one value a point."""
+    name = _text(g.args) if g.args else None
+    tmpl = templates.get(name)
+    if tmpl is None:
+        raise UgrolError(f"{source}: {where}: lu_table_template {name!r} is missing")
+    if tuple(tmpl["variables"]) != PULSE_VARIABLES:
+        raise UgrolError(f"{source}: {where}: lu_table_template {name!r} has variables {tmpl['variables']}, "
+                         f"not {PULSE_VARIABLES[0]} alone")
+    if g.get("index_1") is not None:
+        index = np.asarray(g.get_array("index_1"), dtype=float).ravel()
+    elif tmpl["index"]:
+        index = np.asarray(tmpl["index"][0], dtype=float)
+    else:
+        raise UgrolError(f"{source}: {where}: index_1 is missing from the table and its template")
+    if g.get("values") is None:
+        raise UgrolError(f"{source}: {where}: values are missing")
+    values = np.asarray(g.get_array("values"), dtype=float)
+    if values.size != len(index) or (values.ndim == 2 and values.shape[0] != 1):
+        raise UgrolError(f"{source}: {where}: values have shape {values.shape}, index_1 {len(index)} points")
+    return {"index_1": [float(x) * time_scale for x in index],
+            "values": [float(x) * time_scale for x in values.ravel()]}
+
+
 def cell_from_group(group, time_scale, cap_scale, templates, source):
     """A Cell result dict (SI units) from a liberty-parser cell group."""
     name = _text(group.args)
-    pins, constraints, delays = {}, [], []
+    pins, constraints, delays, pulses = {}, [], [], []
     try:
         for pg in group.get_groups("pin"):
             pin = _text(pg.args)
@@ -422,13 +460,19 @@ def cell_from_group(group, time_scale, cap_scale, templates, source):
                 related = _text(t["related_pin"]) if t.get("related_pin") is not None else None
                 where = f"cell {name} pin {pin} timing {timing_type} related_pin {related}"
                 arc = {"pin": pin, "related_pin": related, "timing_type": timing_type}
-                if any(t.get_groups(k) for k in CONSTRAINT_TABLES):
+                if timing_type == PULSE:
+                    tables = {k: _pulse_table_from_group(g, templates, time_scale, source, f"{where} {k}")
+                              for k in CONSTRAINT_TABLES for g in t.get_groups(k)}
+                    if not tables:
+                        raise UgrolError(f"{source}: {where}: neither rise_constraint nor fall_constraint is there")
+                    pulses.append({**arc, **tables})
+                elif any(t.get_groups(k) for k in CONSTRAINT_TABLES):
                     tables = {}
                     for k in CONSTRAINT_TABLES:
                         for g in t.get_groups(k):
                             tables[k] = _table_from_group(g, templates, time_scale, cap_scale, source, f"{where} {k}")
-                    if any(v is None for v in tables.values()):
-                        continue  # one-dimensional (min_pulse_width): not in the Cell result form
+                            if tables[k] is None:
+                                raise UgrolError(f"{source}: {where} {k}: the table is not two-dimensional")
                     constraints.append({**arc, **tables})
                 elif any(t.get_groups(k) for k in DELAY_TABLES):
                     if t.get("timing_sense") is not None:
@@ -451,6 +495,7 @@ def cell_from_group(group, time_scale, cap_scale, templates, source):
         raise UgrolError(f"{source}: cell {name} does not read: {exc!r}") from None
     result["constraints"] = constraints
     result["delays"] = delays
+    result["pulses"] = pulses
     return result
 
 
@@ -597,6 +642,40 @@ def _write_table(w, key, table, variables, scales, time_scale, where):
     return (tuple(variables), (len(i1), len(i2)))
 
 
+def _check_pulse_table(table, where):
+    """(index_1, values) of a min_pulse_width table as float arrays; every width must be positive and finite."""
+    if not isinstance(table, dict) or set(table) != {"index_1", "values"}:
+        got = sorted(table) if isinstance(table, dict) else type(table).__name__
+        raise UgrolError(f"{where}: a min_pulse_width table needs index_1 and values alone, not {got}")
+    index, values = table["index_1"], table["values"]
+    if not isinstance(index, (list, tuple, np.ndarray)) or len(index) == 0:
+        raise UgrolError(f"{where}: index_1 is empty or not a list")
+    for x in index:
+        _num(x, f"{where} index_1")
+    index = np.asarray(index, dtype=float)
+    if index.ndim != 1 or np.any(np.diff(index) <= 0):
+        raise UgrolError(f"{where}: index_1 {index.tolist()} is not strictly increasing")
+    if not isinstance(values, (list, tuple, np.ndarray)) or len(values) != len(index):
+        count = len(values) if isinstance(values, (list, tuple, np.ndarray)) else type(values).__name__
+        raise UgrolError(f"{where}: values have {count} entries, index_1 {len(index)} points")
+    for x in values:
+        if isinstance(x, (list, tuple, np.ndarray)):
+            raise UgrolError(f"{where}: values {values!r:.80} are not one value a point")
+        _num(x, f"{where} values")
+        if float(x) <= 0:
+            raise UgrolError(f"{where}: a min_pulse_width of {float(x):g} s is not positive")
+    return index, np.asarray(values, dtype=float)
+
+
+def _write_pulse_table(w, key, table, time_scale, where):
+    index, values = _check_pulse_table(table, where)
+    w.open(key, _q(_template_name(PULSE_VARIABLES, (len(index),))))
+    w.line(f'index_1 ("{", ".join(_num(x / time_scale, where) for x in index)}");')
+    w.line(f'values ("{", ".join(_num(x / time_scale, where) for x in values)}");')
+    w.close()
+    return (PULSE_VARIABLES, (len(index),))
+
+
 def _identifiers(expr):
     return [x for x in _IDENT.findall(expr)]
 
@@ -620,19 +699,40 @@ def _write_cell(w, cell, header, area, templates):
                 raise UgrolError(f"cell {name}: {where} names pin {ident}, which is missing from the pins")
 
     by_pin = {p: [] for p in pins}
-    for kind, arcs in (("constraint", cell.get("constraints", [])), ("delay", cell.get("delays", []))):
+    pulsed = set()
+    for kind, arcs in (("constraint", cell.get("constraints", [])), ("pulse", cell.get("pulses", [])),
+                       ("delay", cell.get("delays", []))):
         for arc in arcs:
-            pin, related = arc.get("pin"), arc.get("related_pin")
-            where = f"cell {name} {kind} {arc.get('timing_type')} {pin} to {related}"
+            pin, related, timing_type = arc.get("pin"), arc.get("related_pin"), arc.get("timing_type")
+            where = f"cell {name} {kind} {timing_type} {pin} to {related}"
             if pin not in pins:
                 raise UgrolError(f"{where}: pin {pin} is missing from the pins")
             if related not in pins:
                 raise UgrolError(f"{where}: related_pin {related} is missing from the pins")
-            if not arc.get("timing_type"):
+            if not timing_type:
                 raise UgrolError(f"{where}: timing_type is missing")
-            keys = CONSTRAINT_TABLES if kind == "constraint" else DELAY_TABLES
+            keys = DELAY_TABLES if kind == "delay" else CONSTRAINT_TABLES
             if not any(k in arc for k in keys):
                 raise UgrolError(f"{where}: none of the tables {', '.join(keys)} is there")
+            if (kind == "pulse") != (timing_type == PULSE):
+                raise UgrolError(f"{where}: a {PULSE} group goes in pulses, and pulses hold nothing else")
+            if kind == "pulse":
+                if related != pin:
+                    raise UgrolError(f"{where}: related_pin {related} is not the pulsed pin {pin} itself")
+                if pin in pulsed:
+                    raise UgrolError(f"{where}: pin {pin} has a second {PULSE} group")
+                pulsed.add(pin)
+            if timing_type in RISE_ONLY and "fall_constraint" in arc:
+                raise UgrolError(f"{where}: a fall_constraint is given, but {timing_type} takes rise_constraint alone")
+            if kind == "delay" and timing_type in ONE_EDGE_DELAYS:
+                forms = ONE_EDGE_DELAYS[timing_type]
+                extra = [k for k in DELAY_TABLES if k in arc and k not in forms]
+                if extra:
+                    raise UgrolError(f"{where}: {', '.join(extra)} is given, but {timing_type} takes "
+                                     f"{' and '.join(forms)} alone")
+                for k in forms:
+                    if k not in arc:
+                        raise UgrolError(f"{where}: {k} is missing")
             by_pin[pin].append((kind, arc))
 
     w.open("cell", _q(name))
@@ -696,6 +796,10 @@ def _write_cell(w, cell, header, area, templates):
                     if k in arc:
                         templates.add(_write_table(w, k, arc[k], CONSTRAINT_VARIABLES, (ts, ts), ts,
                                                    f"{awhere} {k}"))
+            elif kind == "pulse":
+                for k in CONSTRAINT_TABLES:
+                    if k in arc:
+                        templates.add(_write_pulse_table(w, k, arc[k], ts, f"{awhere} {k}"))
             else:
                 if arc.get("timing_sense"):
                     w.attr("timing_sense", arc["timing_sense"])
@@ -834,7 +938,80 @@ def written_delay(lib_path, cell_name):
     index point. It starts the deck's relaxed trials, which measure the reference delay themselves."""
     result = read_library(lib_path).get(cell_name)
     found = [arc[form]["values"][0][0] for arc in (result or {}).get("delays", [])
-             for form in ("cell_rise", "cell_fall") if arc.get(form)]
+             if arc.get("timing_type") == "rising_edge" for form in ("cell_rise", "cell_fall") if arc.get(form)]
     if not found or not all(value > 0 for value in found):
         raise UgrolError(f"{lib_path}: {cell_name} has no positive cell_rise or cell_fall to start the relaxed trials from")
     return max(found)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Rewriting
+
+_TABLE = ({"index_1", "index_2", "values"}, {})
+_WRITTEN = (
+    {"technology", "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+     "pulling_resistance_unit", "capacitive_load_unit", "input_threshold_pct_rise", "input_threshold_pct_fall",
+     "output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+     "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+     "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage", "voltage_map",
+     "default_operating_conditions"},
+    {
+        "operating_conditions": ({"process", "temperature", "voltage"}, {}),
+        "lu_table_template": ({"variable_1", "variable_2", "variable_3", "index_1", "index_2", "index_3"}, {}),
+        "normalized_driver_waveform": ({"driver_waveform_name", "index_1", "index_2", "values"}, {}),
+        "cell": ({"area"}, {
+            "ff": ({"clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"}, {}),
+            "pg_pin": ({"pg_type", "related_bias_pin", "voltage_name"}, {}),
+            "pin": ({"direction", "clock", "capacitance", "rise_capacitance", "fall_capacitance", "function",
+                     "max_transition", "max_capacitance", "related_power_pin", "related_ground_pin"}, {
+                "timing": ({"related_pin", "timing_type", "timing_sense"},
+                           {k: _TABLE for k in CONSTRAINT_TABLES + DELAY_TABLES}),
+            }),
+        }),
+    },
+)
+
+
+def _unwritten(group, schema, where):
+    """Attributes and groups under group that the writer never writes, as "where/name" strings."""
+    attributes, groups = schema
+    found = [f"{where}/{a.name}" for a in group.attributes if a.name not in attributes]
+    found += [f"{where}/define {d}" for d in getattr(group, "defines", None) or []]
+    for g in group.groups:
+        name = f"{where}/{g.group_name}"
+        if g.group_name in groups:
+            found += _unwritten(g, groups[g.group_name], f"{name}({', '.join(_text(a) for a in g.args)})")
+        else:
+            found.append(name)
+    return found
+
+
+def read_comment(path):
+    """The text of the comment that opens a Liberty file, with the writer's indent taken off each line."""
+    path, text = _read_text(path)
+    m = re.match(r"\s*/\*(.*?)\*/", text, re.S)
+    if m is None or not m[1].strip():
+        raise UgrolError(f"{path}: the file does not open with a comment")
+    return "\n".join(line.strip() for line in m[1].strip().splitlines())
+
+
+def rewrite_library(path):
+    """Read one of our libraries through the reader and write it back in place through the writer, with its own
+    header comment, header, corner, areas and cells. A library that holds an attribute or group that the writer
+    does not write is refused, as the rewrite would drop it."""
+    path, group = _parse_file(path)
+    name = _text(group.args)
+    if not name.startswith(LIBRARY_PREFIX):
+        raise UgrolError(f"{path}: library {name!r} is not named {LIBRARY_PREFIX}CORNER[_pushout], so it is not ours")
+    unwritten = _unwritten(group, _WRITTEN, "library")
+    if unwritten:
+        raise UgrolError(f"{path}: the writer would drop {len(unwritten)} attributes or groups: "
+                         + ", ".join(unwritten[:8]) + (", ..." if len(unwritten) > 8 else ""))
+    definition = "pushout" if name.endswith("_pushout") else "goal"
+    corner = Corner.parse(name[len(LIBRARY_PREFIX):].removesuffix("_pushout"))
+    comment = read_comment(path)
+    header = header_from_group(group, path)
+    cells = [cell_from_group(cg, header.time_scale, header.cap_scale, header.templates, path)
+             for cg in group.get_groups("cell")]
+    areas = read_library_info(path)["areas"]
+    return write_library(path, header, corner, cells, definition, areas.__getitem__, comment)

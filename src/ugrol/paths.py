@@ -1,4 +1,4 @@
-"""Proof 4: OpenSTA with a written Liberty and ngspice time the same two-flop path and must agree within 10 %.
+"""Proof 4: OpenSTA with a written Liberty and ngspice time the same two-flop paths and must agree within 10 %.
 
 Each figure is the worst over n1's two edges: the largest setup period and the smallest hold skew.
 """
@@ -18,7 +18,9 @@ from .liberty import bilinear, library_corner, read_header, read_library, writte
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "timed_path.tcl"
 NETLIST = ROOT / "tests" / "cases" / "two_flop.v"
-CELL = "sky130_fd_sc_hd__dfxtp_1"
+CELL = "sky130_fd_sc_hd__dfxtp_1"  # the capture flop of every path, and the first launch flop
+LAUNCHES = (CELL, "sky130_fd_sc_hd__dfrtp_4")
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 AGREE_REL = 0.10
 PUSHK = 1.10  # 1 + violation_delay_degrade_pct (10) / 100
 TOL_ABS_PS = 0.2
@@ -38,18 +40,32 @@ STA_FIGURES = ("setup_period", "hold_skew")
 
 
 _TIMED = re.compile(rf"TIMED (setup_period|hold_skew)(?:_(rise|fall))?_ns=({search.NUMBER}|none)$")
+_LINKED = re.compile(r"TIMED cell (ff1|ff2)=(\S+)$")
+_TIED = re.compile(r"TIMED tie (ff1|ff2)/(\w+)=(\S+)$")
 
 
-def parse_sta(text):
+def parse_sta(text, launch=CELL):
     """{figure: s or None} from the lines of sta/timed_path.tcl: setup_period and hold_skew, and each per edge
     (setup_period_rise, ...). None stands where the library holds no check for that edge (printed none). An error,
-    a warning, or a missing, garbled or repeated figure line fails."""
-    found = {}
+    a warning, or a missing, garbled or repeated line fails, and so do linked cells other than launch (ff1) and
+    CELL (ff2), or a side input that does not sit at the level that ties() gives it."""
+    found, linked, tied = {}, {}, {}
     for raw in text.splitlines():
         line = raw.strip()
         if re.search(r"\b(error|warning)\b", line, re.I):
             raise UgrolError(f"OpenSTA: {line[:200]}")
         if not line.startswith("TIMED"):
+            continue
+        if match := _LINKED.match(line):
+            if match.group(1) in linked:
+                raise UgrolError(f"OpenSTA printed the cell of {match.group(1)} twice")
+            linked[match.group(1)] = match.group(2)
+            continue
+        if match := _TIED.match(line):
+            pin = match.group(1, 2)
+            if pin in tied:
+                raise UgrolError(f"OpenSTA printed the level of {'/'.join(pin)} twice")
+            tied[pin] = match.group(3)
             continue
         match = _TIMED.match(line)
         if not match:
@@ -70,17 +86,36 @@ def parse_sta(text):
             raise UgrolError(f"OpenSTA's {figure} {found[figure]} disagrees with its edges {edges}")
         if worst is not None and abs(found[figure] - worst) > 1e-15:
             raise UgrolError(f"OpenSTA's {figure} {found[figure]:g} s is not the worst of its edges ({worst:g} s)")
+    linking = {"ff1": launch, "ff2": CELL}
+    if linked != linking:
+        raise UgrolError(f"OpenSTA linked {linked or 'no cell'}, not {linking}")
+    levels = {(name, pin): str(level) for name, cell in linking.items() for pin, level in ties(cell).items()}
+    if tied != levels:
+        raise UgrolError(f"OpenSTA holds the side inputs at {tied or 'no level'}, not {levels or 'none'}")
     return found
 
 
-def _sta(script, lib_path, clock_slew_s, load_f, folder, log):
-    """(output, CPU seconds) of one OpenSTA script on the two-flop path; the output is kept in FOLDER/LOG."""
+def sta_netlist(launch=CELL):
+    """The Verilog of the two-flop path from launch: ff1 (launch) drives ff2 (CELL) through n1, and each side input
+    of either flop is tied to its level from ties()."""
+    lines = [f"// {launch} ff1 drives {CELL} ff2 through n1", "module two_flop (clk, d, q);", "  input clk, d;",
+             "  output q;", "  wire n1;"]
+    for name, cell, nodes in (("ff1", launch, {"CLK": "clk", "D": "d", "Q": "n1"}),
+                              ("ff2", CELL, {"CLK": "clk", "D": "n1", "Q": "q"})):
+        nodes |= {pin: f"1'b{level}" for pin, level in ties(cell).items()}
+        order = [pin for pin in cells.cell(cell).inputs if pin in nodes] + ["Q"]
+        lines.append(f"  {cell} {name} ({', '.join(f'.{pin}({nodes[pin]})' for pin in order)});")
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def _sta(script, lib_path, clock_slew_s, load_f, folder, log, netlist_path=NETLIST):
+    """(output, CPU seconds) of one OpenSTA script on a two-flop netlist; the output is kept in FOLDER/LOG."""
     sta = shutil.which("sta")
     if not sta:
         raise UgrolError("OpenSTA (sta) is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, UGROL_LIBERTY=str(lib_path), UGROL_NETLIST=str(NETLIST),
+    env = dict(os.environ, UGROL_LIBERTY=str(Path(lib_path).resolve()), UGROL_NETLIST=str(Path(netlist_path).resolve()),
                UGROL_CLOCK_SLEW=f"{clock_slew_s * 1e9:.12g}", UGROL_LOAD=f"{load_f * 1e12:.12g}")
     done, cpu = ngspice.timed(lambda: subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], env=env,
                                                      cwd=folder, capture_output=True, text=True))
@@ -91,10 +126,15 @@ def _sta(script, lib_path, clock_slew_s, load_f, folder, log):
     return text, cpu
 
 
-def run_sta(lib_path, clock_slew_s, load_f, folder):
-    """(figures, CPU seconds) of sta/timed_path.tcl on a written Liberty; its output is kept in FOLDER/sta.log."""
-    text, cpu = _sta(SCRIPT, lib_path, clock_slew_s, load_f, folder, "sta.log")
-    return parse_sta(text), cpu
+def run_sta(lib_path, clock_slew_s, load_f, folder, launch=CELL):
+    """(figures, CPU seconds) of sta/timed_path.tcl on a written Liberty, the path launching from launch. The
+    netlist is written to FOLDER/two_flop.v and OpenSTA's output is kept in FOLDER/sta.log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path = folder / "two_flop.v"
+    netlist_path.write_text(sta_netlist(launch))
+    text, cpu = _sta(SCRIPT, lib_path, clock_slew_s, load_f, folder, "sta.log", netlist_path)
+    return parse_sta(text, launch), cpu
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -427,93 +467,134 @@ def _table(result, timing_type, form):
     groups = [group for group in result["constraints"] + result["delays"]
               if group.get("timing_type") == timing_type and group.get(form)]
     if len(groups) != 1:
-        raise UgrolError(f"{CELL}: {len(groups)} {timing_type} groups with a {form} table, expected 1")
+        raise UgrolError(f"{result['cell']}: {len(groups)} {timing_type} groups with a {form} table, expected 1")
     return groups[0][form]
 
 
-def path_settings(lib_path):
-    """(clock slew s, the loaded path's extra load F, cell result) from the written library: the first
-    input_net_transition point of the CLK to Q tables, and the extra load of loaded_load. The constraint tables
-    are not asked, as a table left out of the library would leave no index to read."""
-    result = read_library(lib_path).get(CELL)
-    if result is None:
-        raise UgrolError(f"{lib_path}: the library holds no {CELL}")
-    clock_slew = _table(result, "rising_edge", "cell_rise")["index_1"][0]
-    loads = [value for form in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-             for value in _table(result, "rising_edge", form)["index_2"]]
-    if not clock_slew > 0 or not loads:
-        raise UgrolError(f"{lib_path}: {CELL} has no positive related_pin_transition or no load index")
+def ties(cell_name):
+    """{pin: 0 or 1} of the inputs of a flop on a timed path other than CLK and D: each is held at its rest level
+    from the cell catalogue (RESET_B of sky130_fd_sc_hd__dfrtp_4 at 1, the clear released). A flop without CLK, D
+    or Q, or with another input that has no rest level, fails."""
+    cell = cells.cell(cell_name)
+    if not {"CLK", "D"} <= set(cell.inputs) or "Q" not in cell.outputs:
+        raise UgrolError(f"{cell_name} has no CLK, D or Q to time a path through")
+    held = {pin: cell.rest.get(pin) for pin in cell.inputs if pin not in ("CLK", "D")}
+    loose = [pin for pin, level in held.items() if level not in (0, 1)]
+    if loose:
+        raise UgrolError(f"{cell_name}: input {', '.join(loose)} has no rest level to hold on a timed path")
+    return held
+
+
+def launch_cells(library):
+    """The launch flops that proof 4 times in a library ({cell name: result}): CELL, which must be there as the
+    capture flop, and then each other flop of LAUNCHES that the library holds."""
+    if CELL not in library:
+        raise UgrolError(f"the library holds no {CELL}, the capture flop of every timed path")
+    return [cell for cell in LAUNCHES if cell in library]
+
+
+def path_settings(lib_path, launch=CELL):
+    """(clock slew s, the loaded path's extra load F, launch cell result) from the written library: the first
+    input_net_transition point of the launch flop's CLK to Q tables, and the extra load of loaded_load. The
+    constraint tables are not asked, as a table left out of the library would leave no index to read."""
+    library = read_library(lib_path)
+    for cell in dict.fromkeys((launch, CELL)):
+        if cell not in library:
+            raise UgrolError(f"{lib_path}: the library holds no {cell}")
+    result = library[launch]
     try:
-        return clock_slew, loaded_load(result, max(loads)), result
+        clock_slew = _table(result, "rising_edge", "cell_rise")["index_1"][0]
+        loads = [value for form in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                 for value in _table(result, "rising_edge", form)["index_2"]]
+        if not clock_slew > 0 or not loads:
+            raise UgrolError(f"{launch} has no positive related_pin_transition or no load index")
+        return clock_slew, loaded_load(result, max(loads), library[CELL]), result
     except UgrolError as error:
         raise UgrolError(f"{lib_path}: {error}") from None
 
 
-def loaded_load(result, largest):
-    """The extra load (F) on ff1/Q in the loaded path.
+def _d_capacitance(capture):
+    pin = capture["pins"].get("D", {})
+    caps = [pin[key] for key in ("rise_capacitance", "fall_capacitance") if key in pin]
+    if len(caps) != 2:
+        raise UgrolError(f"{capture.get('cell', CELL)}: pin D needs rise_capacitance and fall_capacitance")
+    return max(caps)
 
-    Where Q has a max_capacitance, the extra load and ff2's D pin together make up exactly that load, so the slew
-    at ff2/D stays inside max_transition. The pin counts as the greater of its rise_capacitance and
-    fall_capacitance. Without max_capacitance the extra load is largest, the largest load index of the CLK to Q
-    tables.
+
+def loaded_load(result, largest, capture=None):
+    """The extra load (F) on ff1/Q in the loaded path. result is the launch flop, capture the capture flop (by
+    default the same cell).
+
+    Where the launch flop's Q has a max_capacitance, the extra load and the capture flop's D pin together make up
+    exactly that load, so the slew at ff2/D stays inside max_transition. The pin counts as the greater of its
+    rise_capacitance and fall_capacitance. Without max_capacitance the extra load is largest, the largest load
+    index of the launch flop's CLK to Q tables.
     """
     limit = result["pins"].get("Q", {}).get("max_capacitance")
     if limit is None:
         return largest
-    pin = result["pins"].get("D", {})
-    caps = [pin[key] for key in ("rise_capacitance", "fall_capacitance") if key in pin]
-    if len(caps) != 2:
-        raise UgrolError(f"{CELL}: pin D needs rise_capacitance and fall_capacitance to load Q up to its "
-                         f"max_capacitance")
-    load = limit - max(caps)
+    try:
+        pin = _d_capacitance(capture or result)
+    except UgrolError as error:
+        raise UgrolError(f"{error} to load Q up to its max_capacitance") from None
+    load = limit - pin
     if not load > 0:
-        raise UgrolError(f"{CELL}: Q max_capacitance {limit:g} F leaves no extra load beside pin D "
-                         f"({max(caps):g} F)")
+        raise UgrolError(f"{result.get('cell', CELL)}: Q max_capacitance {limit:g} F leaves no extra load beside "
+                         f"pin D ({pin:g} F)")
     return load
 
 
-def launch_guess(result, clock_slew, load):
-    """The written CLK to Q at ff1's load (the extra load and ff2's D pin): it starts the deck's first relaxed trial."""
-    pin = result["pins"].get("D", {})
+def launch_guess(result, clock_slew, load, capture=None):
+    """The written CLK to Q of the launch flop (result) at ff1's load, the extra load and the D pin of the capture
+    flop (by default the same cell): it starts the deck's first relaxed trial."""
+    pin = (capture or result)["pins"].get("D", {})
     caps = [pin[key] for key in ("rise_capacitance", "fall_capacitance") if key in pin]
     if not caps:
         raise UgrolError(f"{CELL}: pin D has no rise_capacitance or fall_capacitance")
     delay = max(bilinear(_table(result, "rising_edge", form), clock_slew, load + max(caps))
                 for form in ("cell_rise", "cell_fall"))
     if not delay > 0:
-        raise UgrolError(f"{CELL}: the written CLK to Q at {load:g} F is not positive")
+        raise UgrolError(f"{result.get('cell', CELL)}: the written CLK to Q at {load:g} F is not positive")
     return delay
 
 
-def instances(ports):
-    """The instance lines of ff1 and ff2: ff1/Q (n1) drives ff2/D, ff2/Q is q2."""
-    if not {"CLK", "D", "Q"} <= set(ports):
-        raise UgrolError(f"{CELL} has ports {' '.join(ports)}, without CLK, D or Q")
+def instances(launch_ports, capture_ports=None, launch=CELL):
+    """The instance lines of ff1 (launch) and ff2 (CELL): ff1/Q (n1) drives ff2/D, ff2/Q is q2. A side input goes
+    to vpwr or vgnd as ties() holds it; a port that is neither a pin of the path, a side input nor a supply fails.
+    capture_ports defaults to launch_ports, for a path from CELL to CELL."""
     lines = []
-    for name, nodes in (("ff1", {"CLK": "clk1", "D": "d1", "Q": "n1"}), ("ff2", {"CLK": "clk2", "D": "n1", "Q": "q2"})):
-        line = netlist.instance(CELL, [nodes.get(port, port) for port in ports])
+    for name, cell, ports, nodes in (("ff1", launch, launch_ports, {"CLK": "clk1", "D": "d1", "Q": "n1"}),
+                                     ("ff2", CELL, capture_ports or launch_ports, {"CLK": "clk2", "D": "n1", "Q": "q2"})):
+        nodes |= {pin: "vpwr" if level else "vgnd" for pin, level in ties(cell).items()}
+        nodes |= {pin: pin.lower() for pin in SUPPLIES}
+        if set(ports) != set(nodes):
+            raise UgrolError(f"{cell} has ports {' '.join(ports)}, not {' '.join(sorted(nodes))}")
+        line = netlist.instance(cell, [nodes[port] for port in ports])
         lines.append(f"x{name}{line.removeprefix('xdut')}")
     return lines
 
 
-def deck_fields(lib_path, definition, corner, load, kit):
+def deck_fields(lib_path, definition, corner, load, kit, launch=CELL):
     """The fields of decks/timed_path.sp for one path of one written Liberty."""
     from .characterise import PHASES, QUICK, TMAX_SHARE, light_load
 
     header = read_header(lib_path)
     edges = stimulus.edges(header)
-    clock_slew, _, result = path_settings(lib_path)
-    path, ports = netlist.netlist(CELL)
-    launch, capture = instances(ports)
+    clock_slew, _, result = path_settings(lib_path, launch)
+    launch_path, launch_ports = netlist.netlist(launch)
+    capture_path, capture_ports = netlist.netlist(CELL)
+    first, second = instances(launch_ports, capture_ports, launch)
+    netlists = "\n".join(f'.include "{path}"' for path in dict.fromkeys((launch_path, capture_path)))
     return {
-        "cell": CELL, "corner": corner.name, "definition": definition, "models": netlist.models_path(corner.process),
-        "section": corner.process, "netlist": path, "temp": corner.temp, "options": ngspice.options(corner.vdd),
-        "vdd": corner.vdd, "launch": launch, "capture": capture, "load": load,
-        "light": light_load(kit, cells.cell(CELL)), "vth": edges.vth_share * corner.vdd,
+        "launch_cell": launch, "capture_cell": CELL, "corner": corner.name, "definition": definition,
+        "models": netlist.models_path(corner.process), "section": corner.process, "netlists": netlists,
+        "temp": corner.temp, "options": ngspice.options(corner.vdd), "vdd": corner.vdd, "launch": first,
+        "capture": second, "load": load, "light": light_load(kit, cells.cell(CELL)), "vth": edges.vth_share * corner.vdd,
         "vin": edges.pin_share * corner.vdd, "pin_share": edges.pin_share, "rampk": edges.rampk,
         "slew": clock_slew, "quick": QUICK, "refguess": written_delay(lib_path, CELL),
-        "dlguess": launch_guess(result, clock_slew, load), "tmax_share": TMAX_SHARE, "tolabs": TOL_ABS_PS * 1e-12,
-        "tolrel": TOL_REL, "pushk": PUSHK, "push": int(definition == "pushout"), "cap": CAP, **PHASES,
+        "dlguess": launch_guess(result, clock_slew, load, read_library(lib_path)[CELL]), "tmax_share": TMAX_SHARE,
+        "tolabs": TOL_ABS_PS * 1e-12, "tolrel": TOL_REL, "pushk": PUSHK, "push": int(definition == "pushout"),
+        "cap": CAP, **PHASES,
     }
 
 
@@ -522,11 +603,11 @@ def run_deck(fields, folder):
     return ngspice.timed(lambda: ngspice.run(ngspice.fill("timed_path.sp", **fields), folder, "timed_path"))
 
 
-def run_path(lib_path, clock_slew, load, fields, folder):
+def run_path(lib_path, clock_slew, load, fields, folder, launch=CELL):
     """(deck log, deck CPU s, OpenSTA figures, OpenSTA CPU s) of one path. Both run in one worker, so that each CPU
     time counts that worker's own child processes."""
     text, cpu = run_deck(fields, folder)
-    sta, sta_cpu = run_sta(lib_path, clock_slew, load, folder)
+    sta, sta_cpu = run_sta(lib_path, clock_slew, load, folder, launch)
     return text, cpu, sta, sta_cpu
 
 
@@ -539,38 +620,50 @@ def judge_path(text, fields):
                       fields["cap"])
 
 
+def path_names(lib_path):
+    """The names of the paths that proof 4 times on a written Liberty, in the order of its record: each launch flop
+    with the unloaded and the loaded path."""
+    return [f"{launch} {label}" for launch in launch_cells(read_library(lib_path)) for label, _ in PATHS]
+
+
 def proof4(lib_path, definition, work, jobs=1):
-    """Proof 4 on one written Liberty: both paths timed by OpenSTA and by ngspice. Returns the record (JSON-able),
-    also written to WORK/LIBRARY_proof4.json; a path that cannot be measured fails with UgrolError."""
+    """Proof 4 on one written Liberty: the paths of path_names() timed by OpenSTA and by ngspice. Returns the record
+    (JSON-able), also written to WORK/LIBRARY_proof4.json; a path that cannot be measured fails with UgrolError."""
     from joblib import Parallel, delayed
 
     from .kit import Kit
 
     lib_path = Path(lib_path).resolve()
     name, corner = library_corner(lib_path, definition)
-    clock_slew, extra, _ = path_settings(lib_path)
+    launches = launch_cells(read_library(lib_path))
     kit = Kit()
     work = Path(work) / name
     plans = []
-    for label, loaded in PATHS:
-        load = extra if loaded else 0.0
-        plans.append((label, load, deck_fields(lib_path, definition, corner, load, kit), work / label))
-    runs = Parallel(n_jobs=jobs, prefer="threads")(delayed(run_path)(lib_path, clock_slew, load, fields, folder)
-                                                 for _, load, fields, folder in plans)
-    record = {"library": name, "definition": definition, "corner": corner.name, "cell": CELL,
+    for launch in launches:
+        clock_slew, extra, _ = path_settings(lib_path, launch)
+        for label, loaded in PATHS:
+            load = extra if loaded else 0.0
+            plans.append((launch, label, clock_slew, load, deck_fields(lib_path, definition, corner, load, kit, launch),
+                          work / launch / label))
+    # Workers are processes: os.times in a thread would also count the decks of the other threads.
+    runs = Parallel(n_jobs=jobs, backend="loky")(
+        delayed(run_path)(lib_path, clock_slew, load, fields, folder, launch)
+        for launch, _, clock_slew, load, fields, folder in plans)
+    record = {"library": name, "definition": definition, "corner": corner.name, "cell": CELL, "launches": launches,
               "liberty": str(lib_path), "ngspice": ngspice.version(), "agree_rel": AGREE_REL, "paths": []}
-    for (label, load, fields, folder), (text, cpu, sta, sta_cpu) in zip(plans, runs):
+    for (launch, label, clock_slew, load, fields, folder), (text, cpu, sta, sta_cpu) in zip(plans, runs):
+        path = f"{launch} {label}"
         try:
             found = judge_path(text, fields)
         except UgrolError as error:
-            raise UgrolError(f"{name} {label} path (deck {folder / 'timed_path.sp'}): {error}") from None
+            raise UgrolError(f"{name} {path} path (deck {folder / 'timed_path.sp'}): {error}") from None
         edges = written_edges(lib_path, sta)
         period, skew = figures(found, edges)
         # a mode with no written table (left out, on signoff/pending) has nothing to compare
         setup_error, setup_ok = agree(sta["setup_period"], period * 1e-12) if period is not None else (None, True)
         hold_error, hold_ok = agree(sta["hold_skew"], skew * 1e-12) if skew is not None else (None, True)
         record["paths"].append({
-            "path": label, "clock_slew_s": clock_slew, "load_f": load,
+            "path": path, "launch": launch, "capture": CELL, "clock_slew_s": clock_slew, "load_f": load,
             "sta": {f"{key}_s": value for key, value in sta.items()},
             "edges": edges,
             "spice": {"setup_period_s": None if period is None else period * 1e-12,

@@ -141,10 +141,13 @@ def corner_section(folder, corner_name, kit):
                         errors["pushout"].append(ep)
                     # Bisection floor: halvings from the sweep step to the tolerance, plus the sweep and two references.
                     floor = math.ceil(math.log2(entry["goal_bracket_ps"] / entry["tol_ps"]))
-                    pushed = 100 * (entry["goal_q_ps"] / entry["ref_ps"] - 1)
+                    # a holding arc's passing trial leaves Q where it was: no CLK to Q at goal
+                    held = entry["goal_q_ps"] is None
+                    q_text = "n/a" if held else f"{entry['goal_q_ps']:.1f}"
+                    pushed = "n/a" if held else f"{100 * (entry['goal_q_ps'] / entry['ref_ps'] - 1):+.0f} %"
                     lines.append(
                         f"| {a * 1e12:.4g} | {b * 1e12:.4g} | {goal * 1e12:.2f} | {pushout * 1e12:.2f} | {_shown(kit_value * 1e12, '.2f')} "
-                        f"| {_shown(100 * eg, '.1f', ' %')} | {_shown(100 * ep, '.1f', ' %')} | {entry['goal_q_ps']:.1f} | {entry['ref_ps']:.1f} | {pushed:+.0f} % "
+                        f"| {_shown(100 * eg, '.1f', ' %')} | {_shown(100 * ep, '.1f', ' %')} | {q_text} | {entry['ref_ps']:.1f} | {pushed} "
                         f"| {entry['goal_trials']} / {entry['pushout_trials']} / {entry['trials']} | {floor} + {len(entry['sweep'])} + 2 |")
             lines += ["", _table_note(job), ""]
             summary.append((title, job["cpu_s"]))
@@ -224,6 +227,10 @@ def anchors(run_ids, out):
             "Each entry is the search of the paper's section III on the extracted netlist (decks/constraint.sp):",
             "goal = the output past output_threshold_pct at the clock edge + 2 x the reference delay (main library);",
             "pushout = the output crossing no later than 1.10 x the reference delay (the *_pushout.lib library).",
+            "recovery_rising is judged as setup, on Q taking D = 1 once RESET_B rises. removal_rising holds Q cleared:",
+            "goal = Q short of output_threshold_pct from the clock edge to 2 x the reference delay past the later of the",
+            "clock and RESET_B crossings, pushout = Q within 10 % of the supply of its rail over the same window; its",
+            "passing trials have no CLK to Q (n/a).",
             "The error is |ours - kit| / |kit| per entry, at the kit's own index points (n/a at the points that refinement",
             "added). CLK to Q at goal is the clock-to-output delay of the last passing",
             "goal trial, and pushout at goal is its excess over the reference delay (the relaxed clock-to-output delay).",

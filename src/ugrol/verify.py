@@ -52,6 +52,7 @@ TOL_REL = 1e-3  # search tolerance as a share of the reference delay
 TOL_MAX_PS = 0.4  # ps, greatest search tolerance
 MARGIN = 2.0  # d = MARGIN x tol
 PUSHK = 1.10  # 1 + violation_delay_degrade_pct (10) / 100
+GLITCH = 0.10  # holding arcs, pushout: Q may stray 10 % of the supply from the rail it holds
 PRINT_REL = 1e-5  # ngspice prints $&x with six significant digits
 # ps, allowed gap between the measured and the requested data-to-clock offset (and the clock crossing and its
 # programmed time): ngspice keeps a meas result with seven significant digits (%e), 0.01 ps at 10 to 100 ns.
@@ -60,9 +61,11 @@ TRIALS = ("RELAXED0", "RELAXED", "INSIDE", "OUTSIDE")
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = rf"(?:{_NUMBER}|ABSENT)"
-_FIELDS = ("ck", "dat", "v0", "q", "samp", "vs", "end", "stop")
+_FIELDS = ("ck", "dat", "v0", "q", "samp", "vs", "end", "stop", "pk", "win")
+# pk and win come last, and only from decks that measure them (a log from before holding arcs lacks both)
 _TRIAL_LINE = re.compile(rf"VERIFY (\d+) (\d+) ({'|'.join(TRIALS)}) off=({_NUMBER}) "
-                         + " ".join(rf"{name}=({_VALUE})" for name in _FIELDS) + "$")
+                         + " ".join(rf"{name}=({_VALUE})" for name in _FIELDS[:-2])
+                         + rf"(?: pk=({_VALUE}) win=({_VALUE}))?$")
 _ABORTED_LINE = re.compile(rf"VERIFY (\d+) (\d+) ({'|'.join(TRIALS)}) off=({_NUMBER}) ABORTED$")
 _ENTRY_LINE = re.compile(rf"VERIFY (\d+) (\d+) ENTRY related=({_NUMBER}) constrained=({_NUMBER}) value=({_NUMBER})$")
 _REFERENCE_LINE = re.compile(rf"VERIFY (\d+) (\d+) REFERENCE ref=({_NUMBER}) tol=({_NUMBER}) d=({_NUMBER}) w=({_NUMBER})$")
@@ -81,7 +84,7 @@ class Criteria:
     """The judge's settings for one table: the definition, the arc kind and the captured value's side."""
 
     definition: str  # goal or pushout
-    kind: str  # setup or hold
+    kind: str  # setup, hold, recovery or removal
     vdd: float  # V
     vth: float  # V, output_threshold_pct x vdd
     sense: int  # +1: the captured value is 1 (Q must lie above vth); -1: it is 0
@@ -90,12 +93,14 @@ class Criteria:
     tolrel: float = TOL_REL
     tolmax_ps: float = TOL_MAX_PS
     margin: float = MARGIN
+    holding: bool = False  # a pass leaves Q as it was; sense is then the way the relaxed (capturing) trials move it
+    glitch: float = GLITCH
 
     def __post_init__(self):
         if self.definition not in DEFINITIONS:
             raise UgrolError(f"definition {self.definition!r} is not one of {', '.join(DEFINITIONS)}")
-        if self.kind not in ("setup", "hold"):
-            raise UgrolError(f"arc kind {self.kind!r}: verify takes setup and hold arcs only")
+        if self.kind not in ("setup", "hold", "recovery", "removal"):
+            raise UgrolError(f"arc kind {self.kind!r}: verify takes setup, hold, recovery and removal arcs")
         if self.sense not in (1, -1):
             raise UgrolError(f"sense {self.sense!r} is not +1 or -1")
 
@@ -122,6 +127,8 @@ class Trial:
     vs: float | None = None
     end: float | None = None
     stop: float | None = None
+    pk: float | None = None  # V, holding arcs: Q's extreme towards the captured side over the window
+    win: float | None = None  # ps, the window's end
     aborted: bool = False
     line: str = ""
 
@@ -173,7 +180,8 @@ def parse(text):
                 log.trials[i, j, word] = Trial(i, j, word, float(match.group(4)), aborted=True, line=line)
             elif match := _TRIAL_LINE.match(line):
                 g = match.groups()
-                log.trials[i, j, word] = Trial(i, j, word, float(g[3]), *(_number(x) for x in g[4:]), line=line)
+                log.trials[i, j, word] = Trial(i, j, word, float(g[3]), *(None if x is None else _number(x) for x in g[4:]),
+                                               line=line)
             else:
                 log.fault(i, j, f"garbled {word} line: {line[:200]}")
         elif word == "ENTRY":
@@ -218,13 +226,15 @@ def judge(trial, criteria, ref_ps=None):
         return None, f"the transient ends at {trial.end:g} ps, before its stop time {trial.stop:g} ps or the sample time"
     if abs(trial.ck) > OFFSET_PS:
         return None, f"the clock crossed {trial.ck:g} ps away from its programmed time"
-    measured = -trial.dat if criteria.kind == "setup" else trial.dat
+    measured = -trial.dat if criteria.kind in ("setup", "recovery") else trial.dat
     if abs(measured - trial.off) > OFFSET_PS + PRINT_REL * max(abs(measured), abs(trial.off)):
         return None, f"the measured data-to-clock offset {measured:g} ps is not the requested {trial.off:g} ps"
     if criteria.sense * (trial.v0 - criteria.vth) >= 0:
         return None, f"Q did not start opposite to the captured value (Q {trial.v0:g} V before the clock edge)"
     if ref_ps is not None and not _close(trial.samp, 2 * ref_ps, 1e-3):
         return None, f"the sample time {trial.samp:g} ps is not 2 x the reference delay {ref_ps:g} ps"
+    if criteria.holding and ref_ps is not None:
+        return _judge_held(trial, criteria, ref_ps)
     goal = criteria.sense * (trial.vs - criteria.vth) > 0
     side = "above" if criteria.sense > 0 else "below"
     if goal and trial.q is None:
@@ -236,6 +246,25 @@ def judge(trial, criteria, ref_ps=None):
     limit = criteria.pushk * ref_ps
     within = trial.q is not None and trial.q <= limit
     return goal and within, f"{at_sample}; {crossing}, limit {limit:g} ps"
+
+
+def _judge_held(trial, criteria, ref_ps):
+    """A holding arc's trial: Q must not reach the threshold between the clock edge and 2 x the reference delay past
+    the later of the clock and pin crossings (goal), nor stray past glitch x vdd from its rail (pushout)."""
+    if trial.pk is None or trial.win is None:
+        return None, "the holding window's extreme of Q was not measured (ABSENT)"
+    end = max(2 * ref_ps, trial.dat + 2 * ref_ps)
+    if not _close(trial.win, end, 1e-3):
+        return None, f"the holding window ends at {trial.win:g} ps, not {end:g} ps"
+    if trial.end < trial.win:
+        return None, f"the transient ends at {trial.end:g} ps, inside the holding window"
+    rail = 0.0 if criteria.sense > 0 else criteria.vdd
+    reached = criteria.sense * (trial.pk - criteria.vth) >= 0
+    strayed = criteria.sense * (trial.pk - rail) > criteria.glitch * criteria.vdd
+    note = f"Q's extreme {trial.pk:g} V up to {trial.win:g} ps, threshold {criteria.vth:g} V"
+    if criteria.definition == "goal":
+        return not reached, note
+    return not reached and not strayed, f"{note}, rail {rail:g} V and {criteria.glitch:g} x {criteria.vdd:g} V"
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -307,6 +336,9 @@ class Table:
         return f"{self.library}.{self.cell}.{self.pin}_{self.timing_type}_{self.table}"
 
 
+MODES = {"setup": 1, "recovery": 1, "hold": 2, "removal": 3}
+
+
 def check_entry(log, table, i, j):
     """(miss or None, record) of one entry, from its lines alone."""
     c = table.criteria
@@ -324,7 +356,7 @@ def check_entry(log, table, i, j):
                     table.corner, c.definition, i, j, related_ps, constrained_ps, value_ps, *none,
                     "; ".join(reasons)), record
     params = log.params
-    want = {"mode": 1 if c.kind == "setup" else 2, "sgn": c.sense, "vdd": c.vdd, "vth": c.vth,
+    want = {"mode": MODES[c.kind], "sgn": c.sense, "vdd": c.vdd, "vth": c.vth,
             "rows": len(table.index_1), "columns": len(table.index_2)}
     if params is None:
         reasons.append("the PARAMS line is missing")
@@ -443,7 +475,9 @@ def tables_of(lib_path, definition, allow_empty=False):
                 if edge not in arc.edges:
                     raise UgrolError(f"{lib_path}: {cell_name} {arc.timing_type} has a {table}, which the catalogue "
                                      f"does not list")
-                criteria = Criteria(definition, arc.kind, corner.vdd, vth, 1 if arc.capture[edge] else -1)
+                captured = arc.capture[edge]
+                sense = (-1 if captured else 1) if arc.holding else (1 if captured else -1)
+                criteria = Criteria(definition, arc.kind, corner.vdd, vth, sense, holding=arc.holding)
                 t = group[table]
                 found.append(Table(name, str(lib_path), cell_name, arc.pin, arc.related_pin, arc.timing_type, table,
                                    corner.name, criteria, tuple(t["index_1"]), tuple(t["index_2"]),
@@ -453,9 +487,99 @@ def tables_of(lib_path, definition, allow_empty=False):
     return found
 
 
+@dataclass(frozen=True)
+class PulseTable:
+    """One written min_pulse_width table (the same in both definitions' libraries)."""
+
+    library: str
+    path: str
+    cell: str
+    pin: str
+    edge: str  # rise: the high pulse (rise_constraint); fall: the low pulse
+    corner: str
+    definition: str
+    index_1: tuple  # s, related_pin_transition (the pin's own)
+    values: tuple  # s
+
+    @property
+    def name(self):
+        return f"{self.library}.{self.cell}.{self.pin}_min_pulse_width_{self.edge}_constraint"
+
+
+def pulse_tables_of(lib_path, definition):
+    """Every min_pulse_width table of a written Liberty, each checked against the catalogue's pulse arcs."""
+    lib_path = Path(lib_path)
+    name, corner = library_corner(lib_path, definition)
+    found = []
+    for cell_name, result in read_library(lib_path).items():
+        cell = cells.cell(cell_name)
+        for group in result.get("pulses", []):
+            arcs = [arc for arc in cell.pulses if arc.pin == group["pin"]]
+            if len(arcs) != 1 or group["related_pin"] != group["pin"]:
+                raise UgrolError(f"{lib_path}: {cell_name} min_pulse_width on {group['pin']} (related_pin "
+                                 f"{group['related_pin']}) is not one pulse arc of the catalogue")
+            for table in TABLES:
+                if table not in group:
+                    continue
+                edge = table.split("_")[0]
+                if edge not in arcs[0].edges:
+                    raise UgrolError(f"{lib_path}: {cell_name} min_pulse_width on {group['pin']} has a {table}, which "
+                                     f"the catalogue does not list")
+                found.append(PulseTable(name, str(lib_path), cell_name, group["pin"], edge, corner.name, definition,
+                                        tuple(group[table]["index_1"]), tuple(group[table]["values"])))
+    return found
+
+
+def pulse_proof1(table, folder):
+    """Proof 1 of one written min_pulse_width table (ugrol.pulse.proof1, whose judge is not the search's)."""
+    from . import pulse
+
+    cell, corner = cells.cell(table.cell), Corner.parse(table.corner)
+    arc = next(a for a in cell.pulses if a.pin == table.pin)
+    timescale = {"delay_s": written_delay(table.path, table.cell)}
+    try:
+        found = pulse.proof1(Kit(), cell, corner, arc, table.edge, list(table.index_1), list(table.values),
+                             Path(folder) / table.name, timescale)
+    except UgrolError as error:
+        return {"table": table.name, "ok": False, "misses": len(table.values), "entries": len(table.values),
+                "reasons": [f"proof 1 could not run: {error}"]}
+    return {"table": table.name, "ok": found["ok"], "misses": found["misses"], "entries": len(found["records"]),
+            "records": found["records"], "cpu_s": found["cpu_s"], "deck": found["deck"]}
+
+
+def pulse_proof2(folder, table):
+    """Proof 2 of a written min_pulse_width table from its job's direct searches: every point of the job's proof 2
+    inside the written span against the written table's linear interpolation; each written interval needs one."""
+    from . import pulse
+
+    path = Path(folder) / "jobs" / f"{table.cell}.{table.corner}.{table.pin}_min_pulse_width_{table.edge}.json"
+    if not path.is_file():
+        raise UgrolError(f"{path}: the job of {table.name} is missing; proof 2 reads its direct points")
+    job = json.loads(path.read_text())
+    index, values = list(table.index_1), list(table.values)
+    records = []
+    for point in job["proof2"]["points"]:
+        x = point["index_1"]
+        if not index[0] <= x <= index[-1]:
+            continue
+        written = pulse.interpolate(index, values, x)
+        error, limit, ok = grids.judge(point["direct_s"], written, grids.PROOF_REL, grids.PROOF_ABS)
+        records.append({"related_ps": x * 1e12, "direct_ps": point["direct_s"] * 1e12, "table_ps": written * 1e12,
+                        "error_ps": error * 1e12, "limit_ps": limit * 1e12, "ok": ok})
+    bare = [k for k in range(len(index) - 1)
+            if not any(index[k] < r["related_ps"] * 1e-12 < index[k + 1] for r in records)]
+    if bare:
+        raise UgrolError(f"{table.name}: no proof 2 point in the intervals {bare} of the written index")
+    worst = max(records, key=lambda record: record["error_ps"] / record["limit_ps"])
+    return {"table": table.name, "cell": table.cell, "timing_type": "min_pulse_width",
+            "constraint": f"{table.edge}_constraint", "corner": table.corner, "definition": table.definition,
+            "points": len(records), "rows": len(index), "columns": 1, "worst": worst,
+            "ok": all(record["ok"] for record in records)}
+
+
 def deck_fields(table, kit):
     """The fields of decks/verify.sp for one table."""
-    from .characterise import PHASES, QUICK, TMAX_SHARE, light_load  # the search's stimulus settings, not its judge
+    from .characterise import PHASES, QUICK, TMAX_SHARE, light_load, side_sources  # stimulus settings, not the judge
 
     cell = cells.cell(table.cell)
     arc = next(a for a in cell.constraints if a.timing_type == table.timing_type and a.pin == table.pin)
@@ -471,7 +595,8 @@ def deck_fields(table, kit):
         "models": netlist.models_path(corner.process), "section": corner.process, "netlist": path, "temp": corner.temp,
         "options": ngspice.options(corner.vdd), "vdd": corner.vdd, "instance": netlist.instance(cell.name, ports),
         "output": arc.output.lower(), "load": light_load(kit, cell),
-        "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "mode": 1 if c.kind == "setup" else 2,
+        "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "mode": MODES[c.kind],
+        "holding": int(c.holding), "sides": side_sources(cell, (arc.related_pin, arc.pin), corner.vdd, arc.side_states[0]),
         "vold": corner.vdd - vnew, "vnew": vnew, "vth": c.vth, "vin": edges.pin_share * corner.vdd,
         "pin_share": edges.pin_share, "rampk": edges.rampk, "quick": QUICK,
         "refguess": written_delay(table.path, cell.name), "tmax_share": TMAX_SHARE, "tolabs": c.tolabs_ps * 1e-12,
@@ -559,9 +684,25 @@ def verify_run(run_folder, jobs=1, proof4=True):
             except UgrolError as error:
                 faults.append(str(error))
     report["proof2"] = proof2
+
+    # min_pulse_width: proof 1 afresh, proof 2 from the jobs' direct searches
+    pulsed = [table for lib, definition, _ in plan for table in pulse_tables_of(lib, definition)]
+    ones = Parallel(n_jobs=jobs, prefer="threads")(delayed(pulse_proof1)(t, folder / "verify") for t in pulsed)
+    report["pulses"] = []
+    for table, one in zip(pulsed, ones):
+        record = {"library": table.library, "definition": table.definition, "corner": table.corner,
+                  "table": table.name, "rows": len(table.index_1), "proof1": one}
+        try:
+            record["proof2"] = pulse_proof2(folder, table)
+        except UgrolError as error:
+            faults.append(str(error))
+            record["proof2"] = None
+        report["pulses"].append(record)
+    pulse_missed = [r for r in report["pulses"] if not r["proof1"]["ok"] or not (r["proof2"] or {}).get("ok", True)]
     report["left_out"] = left_out(folder)
     for lib, definition, tables in plan:
-        faults += [f"{lib.name}: {fault}" for fault in accounted(lib, definition, tables, report["left_out"])]
+        faults += [f"{lib.name}: {fault}" for fault in accounted(lib, definition, tables, report["left_out"],
+                                                                  pulse_tables_of(lib, definition))]
     libraries = [(lib, definition) for lib, definition, _ in plan] if proof4 else []
     report["proof4"], fours = [], proof4_all(libraries, folder / "proof4", jobs)
     for lib, outcome in fours:
@@ -575,16 +716,26 @@ def verify_run(run_folder, jobs=1, proof4=True):
     write_short_reports(folder, report)
     missed = [record for record in proof2 if not record["ok"]]
     paths_missed = [record for record in report["proof4"] if not record["ok"]]
-    if all_misses or missed or faults or paths_missed:
+    if all_misses or missed or faults or paths_missed or pulse_missed:
         raise UgrolError(f"verify: {len(all_misses)} of {report['entries']} entries miss proof 1, {len(missed)} of "
-                         f"{len(proof2)} tables miss proof 2, {len(paths_missed)} of {len(report['proof4'])} paths miss "
-                         f"proof 4, {len(faults)} parts could not be judged "
+                         f"{len(proof2)} tables miss proof 2, {len(pulse_missed)} of {len(report['pulses'])} "
+                         f"min_pulse_width tables miss proof 1 or 2, {len(paths_missed)} of {len(report['proof4'])} "
+                         f"paths miss proof 4, {len(faults)} parts could not be judged "
                          f"(report {folder / 'verify.json'}):\n" + "\n".join(str(miss) for miss in all_misses)
+                         + "".join(f"\n{r['table']}: proof 1 {r['proof1']['misses']} misses "
+                                   f"{r['proof1'].get('reasons', '')}, proof 2 "
+                                   + (_pulse_text(r["proof2"]) if r["proof2"] else "not judged") for r in pulse_missed)
                          + ("\n" + proof2_text(missed) if missed else "")
                          + "".join(f"\n{r['library']} {r['path']} path: setup period {_pct(r['setup_error_pct'])}, "
                                    f"hold skew {_pct(r['hold_error_pct'])} (limit 10 %)" for r in paths_missed)
                          + "".join("\n" + fault for fault in faults))
     return report
+
+
+def _pulse_text(record):
+    worst = record["worst"]
+    return (f"{'pass' if record['ok'] else 'MISS'}, worst {worst['error_ps']:.2f} ps against {worst['limit_ps']:.2f} ps "
+            f"at {worst['related_ps']:.4g} ps over {record['points']} points")
 
 
 def _pct(value):
@@ -619,7 +770,12 @@ def write_short_reports(folder, report):
                        for library in report["libraries"] if library["corner"] == corner],
             "proof2": [record for record in report["proof2"] if record["corner"] == corner],
             "left_out": [record for record in report["left_out"] if record["corner"] == corner],
-            "proof4": [{key: record[key] for key in ("library", "definition", "path", "clock_slew_s", "load_f", "sta",
+            "pulses": [{"library": record["library"], "definition": record["definition"], "table": record["table"],
+                        "rows": record["rows"],
+                        "proof1": {key: record["proof1"][key] for key in ("entries", "misses", "ok")},
+                        "proof2": record["proof2"]}
+                       for record in report.get("pulses", []) if record["corner"] == corner],
+            "proof4": [{key: record[key] for key in ("library", "definition", "path", "launch", "clock_slew_s", "load_f", "sta",
                                                      "edges", "setup_error_pct", "hold_error_pct", "ok", "cpu_s")}
                        | {"spice": {key: record["spice"][key] for key in ("setup_period_s", "hold_skew_s")}}
                        for record in report["proof4"] if record["corner"] == corner],
@@ -713,6 +869,15 @@ def left_out(folder):
                                   "related_ps": worst["related_s"] * 1e12, "constrained_ps": worst["constrained_s"] * 1e12,
                                   "rows": worst["rows"], "columns": worst["columns"], "top_ps": out["top_s"] * 1e12,
                                   "reason": out["reason"]})
+            continue
+        if job.get("kind") == "pulse":
+            if job["left_out"]:
+                worst = job["proof2"]["worst"]
+                for definition in DEFINITIONS:
+                    found.append({"cell": job["cell"], "corner": job["corner"], "timing_type": "min_pulse_width",
+                                  "constraint": f"{job['edge']}_constraint", "definition": definition,
+                                  "error_ps": worst["error_s"] * 1e12, "limit_ps": worst["limit_s"] * 1e12,
+                                  "related_ps": worst["index_1"] * 1e12, "rows": len(job["index_1"]), "columns": 1})
             continue
         if job.get("kind") != "constraint" or "left_out" not in job or job.get("ranges"):
             continue
@@ -844,17 +1009,22 @@ def check_samples(samples, pending):
     return lines, faults
 
 
-def accounted(lib_path, definition, tables, left):
-    """Faults for every catalogue table of the library's cells that is neither written nor left out, or both."""
+def accounted(lib_path, definition, tables, left, pulses=()):
+    """Faults for every catalogue table of the library's cells that is neither written nor left out, or both.
+    pulses: the library's PulseTable records, each min_pulse_width table of the catalogue judged alike."""
     _, corner = library_corner(lib_path, definition)
     written = {(t.cell, t.timing_type, t.table) for t in tables}
+    written |= {(t.cell, "min_pulse_width", f"{t.edge}_constraint") for t in pulses}
     out = {(r["cell"], r["timing_type"], r["constraint"]) for r in left
            if r["definition"] == definition and r["corner"] == corner.name}
     faults = []
     for cell_name in read_library(lib_path):
-        for arc in cells.cell(cell_name).constraints:
-            for edge in arc.edges:
-                key = (cell_name, arc.timing_type, f"{edge}_constraint")
+        cell = cells.cell(cell_name)
+        arcs = [(arc.timing_type, arc.edges) for arc in cell.constraints]
+        arcs += [("min_pulse_width", arc.edges) for arc in cell.pulses]
+        for timing_type, edges in arcs:
+            for edge in edges:
+                key = (cell_name, timing_type, f"{edge}_constraint")
                 if key in written and key in out:
                     faults.append(f"{' '.join(key)} is written and also listed as left out")
                 elif key not in written and key not in out:
@@ -881,7 +1051,22 @@ def _check_short(sample, short, rows):
         definition = "pushout" if lib.stem.endswith("_pushout") else "goal"
         tables = tables_of(lib, definition, allow_empty=True)
         name = library_corner(lib, definition)[0]
-        faults += [f"{name}: {fault}" for fault in accounted(lib, definition, tables, short["left_out"])]
+        pulsed = pulse_tables_of(lib, definition)
+        faults += [f"{name}: {fault}" for fault in accounted(lib, definition, tables, short["left_out"], pulsed)]
+        by_table = {record["table"]: record for record in short.get("pulses", [])}
+        for table in pulsed:
+            record = by_table.get(table.name)
+            if record is None:
+                faults.append(f"{table.name}: no min_pulse_width proof record")
+                continue
+            one, two = record["proof1"], record["proof2"]
+            if not one["ok"] or one["misses"] or one["entries"] != len(table.values):
+                faults.append(f"{table.name}: proof 1 shows {one['misses']} misses over {one['entries']} entries; the "
+                              f"Liberty holds {len(table.values)}")
+            elif not two or not two["ok"] or two["rows"] != len(table.index_1):
+                faults.append(f"{table.name}: proof 2 misses, was not judged or was run on another index")
+            else:
+                lines.append(f"{table.name}: proof 1, {one['entries']} entries, no miss; proof 2 {_pulse_text(two)}")
         one = proof1.get(name)
         entries = sum(len(t.index_1) * len(t.index_2) for t in tables)
         if one is None:
@@ -898,15 +1083,17 @@ def _check_short(sample, short, rows):
             elif not record["ok"] or (record["rows"], record["columns"]) != (len(table.index_1), len(table.index_2)):
                 faults.append(f"{table.name}: proof 2 misses or was run on another index: {proof2_text([record])}")
         lines += [proof2_text([proof2[t.name]]) for t in tables if t.name in proof2]
-        paths = proof4.get(name, [])
-        if len(paths) < 2:
-            faults.append(f"{name}: proof 4 has {len(paths)} path records, two are needed")
-        for record in paths:
+        timed = proof4.get(name, [])
+        wanted = paths.path_names(lib)
+        if sorted(record.get("path") for record in timed) != sorted(wanted):
+            faults.append(f"{name}: proof 4 has the paths {[record.get('path') for record in timed]}, the library needs "
+                          f"{wanted}")
+        for record in timed:
             if not record["ok"]:
                 faults.append(f"{name}: proof 4 misses on path {record.get('path')}: {record}")
         lines += [f"{name}: proof 4 path {record.get('path')}: " + ("MISS" if not record["ok"] else "pass" if any(
                   record.get("edges", {"setup": [1]}).values()) else "nothing compared, every table left out")
-                  for record in paths]
+                  for record in timed]
     for record in short["left_out"]:
         key = pending_key(record)
         if key not in rows:
