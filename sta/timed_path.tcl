@@ -1,4 +1,5 @@
 # Time the path ff1/CLK -> ff1/Q -> ff2/D of a two-flop netlist with a written Liberty, ideal clocks.
+# The launch flop ff1 may be any flop with CLK, D and Q; its other inputs are tied in the netlist.
 # Usage: UGROL_LIBERTY=FILE UGROL_NETLIST=two_flop.v UGROL_CLOCK_SLEW=ns UGROL_LOAD=pF \
 #        sta -no_init -no_splash -exit sta/timed_path.tcl
 foreach name {UGROL_LIBERTY UGROL_NETLIST UGROL_CLOCK_SLEW UGROL_LOAD} {
@@ -40,6 +41,24 @@ if {[catch {
   read_verilog $::env(UGROL_NETLIST)
   link_design two_flop
   set_cmd_units -time ns -capacitance pF
+
+  # Linked cells and the level of every side input, printed for the caller to compare with its netlist
+  set linked {}
+  set tied {}
+  foreach name {ff1 ff2} {
+    set instance [get_cells $name]
+    set cell [get_property $instance liberty_cell]
+    if {$cell eq ""} {
+      error "$name is linked to no Liberty cell"
+    }
+    lappend linked $name [get_name $cell]
+    foreach pin [get_pins -of_objects $instance] {
+      if {[get_property $pin direction] eq "input" && [get_property $pin lib_pin_name] ni {CLK D}} {
+        lappend tied [get_full_name $pin] [sta::pin_sim_logic_value $pin]
+      }
+    }
+  }
+
   # The period only sets where the setup check lies; the smallest period is period - slack.
   set period 1.0
   create_clock -name clk -period $period [get_ports clk]
@@ -67,6 +86,12 @@ proc shown {value} {
 proc worst {pick values} {
   set found [lsearch -all -inline -not -exact $values none]
   expr {[llength $found] ? [tcl::mathfunc::$pick {*}$found] : "none"}
+}
+foreach {name cell} $linked {
+  puts "TIMED cell $name=$cell"
+}
+foreach {pin level} $tied {
+  puts "TIMED tie $pin=$level"
 }
 foreach edge {rise fall} {
   puts "TIMED setup_period_${edge}_ns=[shown [dict get $periods $edge]]"
