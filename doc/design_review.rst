@@ -40,17 +40,26 @@ report.
        setup_falling a pass leaves the output unchanged, so a CLK to Q measure finds nothing and the
        job fails.
      - medium
-     - Fixed for dfxtp_1, which has no holding arc. The other cells are not built yet.
-     - On dfxtp_1 setup and hold are both judged on a switching Q (R2-1). The arcs that hold (removal,
-       DE, SCE, GATE and the latch) wait in ``signoff/pending`` with their cells (``open:cell:*``).
+     - Fixed for removal_rising on sky130_fd_sc_hd__dfrtp_4. ``cells.ConstraintArc.holding`` marks the
+       arc. Its relaxed trials move RESET_B a window before the clock edge, where the flop captures, and
+       give the reference delay. Every later trial is judged on Q's extreme over a window from the clock
+       edge to two reference delays past the later of the clock and RESET_B crossings (goal: short of the
+       threshold; pushout: within 10 % of the supply of its rail). On dfxtp_1 setup and hold are both
+       judged on a switching Q (R2-1). The DE, SCE and GATE arcs and the latch wait with their cells
+       (``open:cell:*``).
+     - ``tests/test_removal.py`` judges the window just inside and just past the threshold and the
+       glitch bound, in the search's judge and in proof 1's own; ``tests/test_relaxed_dfrtp.py`` doubles
+       each priming phase of removal_rising; run s1 writes and proves its tables at both anchors.
    * - O3, L2
      - recovery_rising and removal_rising have no fall_constraint.
      - RESET_B falling clears Q at every offset, so the sweep finds no change. A written
        fall_constraint would make OpenSTA check an edge the cell lacks.
      - medium
-     - Not built yet, because the RESET_B arcs come with sky130_fd_sc_hd__dfrtp_4.
-     - ``cells.py`` lists the constrained edges of every arc (``ConstraintArc.edges``) and the writer
-       writes only those. The RESET_B arcs wait in ``open:cell:sky130_fd_sc_hd__dfrtp_4``.
+     - Fixed. recovery_rising and removal_rising on RESET_B list rise_constraint alone
+       (``ConstraintArc.edges``), ``ConstraintArc.levels`` refuses a fall edge, and the writer refuses a
+       fall_constraint on either.
+     - ``tests/test_removal.py::test_removal_is_a_holding_arc_in_mode_3_with_rise_constraint_only``;
+       ``tests/test_liberty_dfrtp.py`` reads the written groups back and finds no fall_constraint.
    * - O4
      - Header values copied from the 25 C, 1.80 V kit file into other corners.
      - tt_100C_0v85 gets nom_temperature 25, voltage_map VPWR 1.8 and default_operating_conditions
@@ -152,8 +161,13 @@ report.
      - The kit has it on CLK, GATE and RESET_B, signoff arcs simulates pulse width, and $width had no
        source.
      - medium
-     - Not built yet.
-     - ``open:arc:min_pulse_width``.
+     - Fixed on CLK (high and low) of dfxtp_1 and dfrtp_4 and on RESET_B (low) of dfrtp_4, by the same
+       sweep and bisection over the width (decks/pulse_width.sp, doc/min_pulse_width.md). A pass is the
+       output past output_threshold_pct on the side the pulse must leave, at the pulse's trailing crossing
+       plus two reference delays; the header comment of each library says so. GATE comes with
+       dlxtp_1 and dlclkp_1's CLK with its cell (``open:cell:*``).
+     - ``tests/test_pulse_width.py`` (the judge at each limit, and one value against a plain sweep of the
+       width in 1 ps steps); proof 1 and proof 2 of every written table (``ugrol verify``).
    * - R2-1
      - Flop hold tested with Q standing still leaves the pushout library without hold pushout.
      - When a hold trial on dfxtp_1 starts with Q already at the value at stake, a pass leaves Q where

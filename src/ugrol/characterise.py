@@ -794,6 +794,37 @@ def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_s
     return folder
 
 
+def adopt(run_id, source_id, cell_name, corner_name):
+    """Copy the finished jobs of one cell at one corner from run source_id into run run_id, where that run lacks them,
+    and record each in run_id's adopted.json with the source run and its commit, so that the written Liberty names
+    where its numbers come from. Returns the names copied; a job the run already has is never replaced."""
+    cell, corner = cells.cell(cell_name), Corner.parse(corner_name)
+    source, target = run_folder(source_id), run_folder(run_id)
+    if source == target:
+        raise UgrolError(f"run {run_id} cannot adopt its own jobs")
+    manifest = source / "manifest.json"
+    if not manifest.is_file():
+        raise UgrolError(f"{manifest} is missing: the source run's commit is unknown")
+    commit = json.loads(manifest.read_text())["commit"]
+    (target / "jobs").mkdir(parents=True, exist_ok=True)
+    record = target / "adopted.json"
+    adopted = json.loads(record.read_text()) if record.is_file() else {}
+    todo = [path for path in sorted((source / "jobs").glob(f"{cell.name}.{corner.name}.*.json"))
+            if not (target / "jobs" / path.name).is_file()]
+    if not todo:
+        raise UgrolError(f"run {source_id} has no job of {cell.name} at {corner.name} that run {run_id} lacks")
+    for path in todo:
+        try:
+            json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise UgrolError(f"{path} is not valid JSON ({error}); nothing was adopted") from None
+    for path in todo:
+        (target / "jobs" / path.name).write_text(path.read_text())
+        adopted[path.name[:-len(".json")]] = {"run": source_id, "commit": commit}
+    record.write_text(json.dumps(adopted, indent=1, sort_keys=True))
+    return [path.name[:-len(".json")] for path in todo]
+
+
 def write_manifest(folder, kit, chosen, corners, jobs, refine=False):
     import hashlib
 

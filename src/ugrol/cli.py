@@ -1,4 +1,4 @@
-"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench | block | rewrite"""
+"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench | adopt | block | rewrite"""
 
 import argparse
 import sys
@@ -54,6 +54,11 @@ def main(argv=None):
     one.add_argument("--corner", action="append", help="tt_025C_1v80 and tt_025C_0v90 by default (repeatable)")
     one.add_argument("--previous", metavar="COMMIT", help="also run that commit's src and decks beside this tree's")
     one.add_argument("--record", metavar="LANDING", help="append the figures to bench/figures.csv under this name")
+    one = sub.add_parser("adopt", help="copy one cell's finished jobs at a corner from another run, recorded as adopted")
+    one.add_argument("--run", required=True)
+    one.add_argument("--source", required=True, help="the run whose jobs are copied")
+    one.add_argument("--cell", required=True)
+    one.add_argument("--corner", required=True)
     one = sub.add_parser("block", help="the CI slice's fixed block of one constraint table, proved and written")
     one.add_argument("--run", required=True)
     one.add_argument("--cell", required=True)
@@ -142,6 +147,11 @@ def main(argv=None):
             print(bench.text(out))
             if args.record:
                 print(bench.record(out, args.run, args.record))
+        elif args.command == "adopt":
+            from .characterise import adopt
+
+            for name in adopt(args.run, args.source, args.cell, args.corner):
+                print(name)
         elif args.command == "block":
             from .slice import block
 

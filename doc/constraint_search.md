@@ -9,7 +9,12 @@ judges every trial again from the printed values.
   the clock.
 - mode 2 is hold. Data moves to the captured value early and leaves it after the clock edge, and the offset is how
   far data lags the clock.
-- Both modes start with the output opposite to the captured value, so a pass is an output that switches.
+- mode 3 is removal. The pin makes one edge after the clock edge, and the offset is how far it lags the clock.
+- Modes 1 and 2 start with the output opposite to the captured value, so a pass is an output that switches.
+  recovery_rising on sky130_fd_sc_hd__dfrtp_4 runs in mode 1 with RESET_B as the data: RESET_B rises from its
+  asserted level, D stays at 1, and a pass is Q leaving its cleared 0.
+- Inputs that the table does not drive are held by one source each at the arc's side state, else at the cell's
+  rest level (RESET_B at 1 for the D arcs of dfrtp_4).
 - Every priming phase is a multiple of the entry's measured timescale. There are four:
   - the lead before the priming clock edge (ks windows);
   - the clock's high phase (kh reference delays);
@@ -21,6 +26,20 @@ judges every trial again from the printed values.
 - Two relaxed trials come first (REF0, then REF). The second one's clock-to-output delay is the entry's reference
   delay, and the search tolerance is 0.1 % of it, held between 0.2 ps and 0.4 ps.
 - A coarse sweep of the offset follows, then two bisections: goal, then pushout.
+
+## Holding arcs
+On a holding arc (removal_rising) a pass leaves the output where it was, so there is no crossing to time. The two
+relaxed trials move the pin a window before the clock edge, where the flop captures, and give the reference delay as
+in the other modes. Every later trial is judged over a window that starts at the clock edge and ends two reference
+delays after the later of the clock and pin crossings, so that an output disturbed by a late release is still seen.
+The deck prints the output's extreme towards the captured side over that window (pk) and the window's end (win).
+- goal: the extreme stays short of output_threshold_pct.
+- pushout: it also stays within 10 % of the supply of the rail that the output holds (the kit's
+  violation_delay_degrade_pct taken as a share of the swing, as a glitch bound).
+
+At tt_025C_1v80 on dfrtp_4 the two definitions gave the same removal values to 0.1 ps (run d1), because a release
+just after the capture boundary leaves Q on its rail. recovery and removal then share one boundary within the search
+tolerance at 10 ps slews (-211.0 ps and +211.4 ps), since both are judged on whether the clock edge captured.
 
 ## Guided entries
 A guided entry sweeps fewer points around a guess of its two values. The guess is one of these:
