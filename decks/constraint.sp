@@ -16,7 +16,7 @@ cload ${output} 0 ${load}
 
 * ---- stimulus (rewritten before every trial by alter)
 vclk ${related} 0 pwl(0 0 1 0)
-vdat ${pin} 0 pwl(0 ${vold} 1 ${vold})
+vdat ${pin} 0 pwl(0 ${vstart} 1 ${vstart})
 ${sides}
 
 * ---- initial conditions of every node (alterparam sets them, reset loads them)
@@ -52,6 +52,7 @@ let gshare = ${gshare}
 let gnear = ${gnear}
 let krestart = ${krestart}
 let holding = ${holding}
+let premove = ${premove}
 let glitch = ${glitch}
 * ---- entries: table position, slews and phase multiples; a trailing 0 keeps a one-entry list a vector
 compose ei values ${entry_i} 0
@@ -182,7 +183,7 @@ while e lt length(ei) - 1
         end
         if mode eq 1
           let first = tc2 - ofmax - sh * rd
-          let settled = tf1 + rc
+          let settled = tf1 + rc + premove * (tc2 - kd * w + rq - tf1 - rc)
         end
         if mode eq 2
           let first = tc2 + ofmin - (1 - sh) * rd
@@ -190,7 +191,7 @@ while e lt length(ei) - 1
         end
         if mode eq 3
           let first = tc2 + ofmin - sh * rd
-          let settled = tf1 + rc
+          let settled = tf1 + rc + premove * (tc2 - kd * w + rq - tf1 - rc)
         end
         let t0 = tc2 - krestart * w
         if t0 gt first - 0.5 * w
@@ -203,12 +204,22 @@ while e lt length(ei) - 1
       end
       if primed eq 1
         alter @vclk[pwl] = pwc
-        if mode ne 2
+        if (mode ne 2) & (premove eq 0)
           let pwd = vector(4) * 0
           let pwd[1] = vold
           let pwd[2] = t0 + 1e-9
           let pwd[3] = vold
-        else
+        end
+        if (mode ne 2) & (premove eq 1)
+          * the pin moves to its level before the edge under test kd windows ahead of it, after the priming edge
+          let pwd = vector(6) * 0
+          let pwd[1] = vnew
+          let pwd[2] = tc2 - kd * w - (1 - sh) * rq
+          let pwd[3] = vnew
+          let pwd[4] = tc2 - kd * w - (1 - sh) * rq + rq
+          let pwd[5] = vold
+        end
+        if mode eq 2
           let pwd = vector(6) * 0
           let pwd[1] = vold
           let pwd[2] = tc2 - kd * w - sh * rq
@@ -266,6 +277,19 @@ while e lt length(ei) - 1
       let pwd[3] = vold
       let pwd[4] = d2 - t0s
       let pwd[5] = vnew
+      if premove & (rs eq 0)
+        * from time zero the pin starts at its level after the edge and moves away kd windows before the clock edge
+        let pwd = vector(10) * 0
+        let pwd[1] = vnew
+        let pwd[2] = tc2 - kd * w - (1 - sh) * rq
+        let pwd[3] = vnew
+        let pwd[4] = tc2 - kd * w - (1 - sh) * rq + rq
+        let pwd[5] = vold
+        let pwd[6] = d1
+        let pwd[7] = vold
+        let pwd[8] = d2
+        let pwd[9] = vnew
+      end
       alter @vdat[pwl] = pwd
     else
       let te = tc2 - kd * w
@@ -373,12 +397,13 @@ while e lt length(ei) - 1
     if mean(m_in) gt 0
       let m_vs = mean(m_in * (m_a + (m_samp - m_ta) / m_dt * (m_b - m_a))) * length(m_in)
     end
-    * ---- the holding window: from the clock edge to 2 reference delays past the later of the clock and data
-    * crossings; its extreme of the output towards the captured side, both ends interpolated
+    * ---- the holding window: from the clock edge to 2 reference delays past the later of the clock crossing and
+    * the end of the pin's ramp; its extreme of the output towards the captured side, both ends interpolated.
+    * A slow ramp releases the cell's inner latches well after its own crossing, so the window waits for its end.
     let m_win = m_samp
     if holding
-      if (m_dc + 2 * ref gt m_win) & (m_dc gt 0)
-        let m_win = m_dc + 2 * ref
+      if (d2 + 2 * ref gt m_win) & (m_dc gt 0)
+        let m_win = d2 + 2 * ref
       end
       let m_in = (m_ta le m_win) & (m_tb gt m_win)
       if (mean(m_in) gt 0) & (m_v0 gt -999)

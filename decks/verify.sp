@@ -9,6 +9,8 @@
 * offset = data lags clock. The first clock edge stores the opposite value, so a pass is an output that switches.
 * mode 3 = removal: the pin makes one edge after the second clock edge; offset = pin lags clock. The relaxed
 * trials move it a window before the edge, so that they capture; a pass (holding) leaves the output as it was.
+* premove 1 (RESET_B): the pin starts at its level after the edge under test and moves away from it kd windows
+* before the second clock edge, after the priming edge.
 * The priming phases are those of decks/constraint.sp: the lead before the priming edge (ks windows), the clock's
 * high phase (kh reference delays), its low phase (kl windows) and, in hold mode, the time data holds the captured
 * value before the edge under test (kd windows); a window w is the reference delay plus both ramps.
@@ -27,7 +29,7 @@ cload ${output} 0 ${load}
 
 * ---- stimulus (rewritten before every trial by alter)
 vclk ${related} 0 pwl(0 0 1 0)
-vdat ${pin} 0 pwl(0 ${vold} 1 ${vold})
+vdat ${pin} 0 pwl(0 ${vstart} 1 ${vstart})
 ${sides}
 
 * ---- measurements are made in .control, each after a sentinel (-1 for a time, -1000 for a voltage):
@@ -38,7 +40,7 @@ ${sides}
 *   VERIFY i j ENTRY related=ps constrained=ps value=ps
 *   VERIFY i j TRIAL off=ps ck=ps dat=ps v0=V q=ps samp=ps vs=V end=ps stop=ps pk=V win=ps   (any may be ABSENT)
 * pk is the output's extreme towards the captured side from the clock edge to win, 2 reference delays past the
-* later of the clock and pin crossings; it is measured for holding arcs only.
+* later of the clock crossing and the end of the pin's ramp; it is measured for holding arcs only.
 *   VERIFY i j TRIAL off=ps ABORTED
 *   VERIFY i j REFERENCE ref=ps tol=ps d=ps w=ps
 *   VERIFY i j REFERENCE ABSENT          (a relaxed trial gave no delay; the entry ends there)
@@ -71,6 +73,7 @@ let kh = ${kh}
 let kl = ${kl}
 let kd = ${kd}
 let holding = ${holding}
+let premove = ${premove}
 * a trailing 0 keeps a one-value list a vector; the loops stop before it.
 * written values are row-major (index_1 row, index_2 column), each in parentheses so that a negative value
 * stays a value of its own.
@@ -143,6 +146,19 @@ while j lt nj
       let pwd[3] = vold
       let pwd[4] = d2
       let pwd[5] = vnew
+      if premove
+        * the pin starts at its level after the edge and moves away kd windows before the clock edge
+        let pwd = vector(10) * 0
+        let pwd[1] = vnew
+        let pwd[2] = tc2 - kd * w - (1 - sh) * rq
+        let pwd[3] = vnew
+        let pwd[4] = tc2 - kd * w - (1 - sh) * rq + rq
+        let pwd[5] = vold
+        let pwd[6] = d1
+        let pwd[7] = vold
+        let pwd[8] = d2
+        let pwd[9] = vnew
+      end
       alter @vdat[pwl] = pwd
     else
       let te = tc2 - kd * w
@@ -234,8 +250,8 @@ while j lt nj
     * ---- holding arcs: the output's extreme towards the captured side over the window
     if holding & (m_ck gt 0) & (m_dc gt 0) & (m_v0 gt -999)
       let m_win = m_samp
-      if m_dc + 2 * ref gt m_win
-        let m_win = m_dc + 2 * ref
+      if d2 + 2 * ref gt m_win
+        let m_win = d2 + 2 * ref
       end
       let m_in = (m_ta le m_win) & (m_tb gt m_win)
       if mean(m_in) gt 0

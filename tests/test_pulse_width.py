@@ -377,3 +377,11 @@ def test_a_table_that_still_misses_at_the_count_is_left_out(monkeypatch, tmp_pat
     worst = job["proof2"]["worst"]
     assert worst["error_s"] > worst["limit_s"] > 0
     assert job["values"] == [max(a, b) for a, b in zip(job["states"]["Q=1"], job["states"]["Q=0"])]
+
+
+@pytest.mark.parametrize("samp, judged", [(14375.3, True), (14375.5, False)])
+def test_proof_judge_takes_the_sample_time_to_its_printed_digits(samp, judged):
+    # run d2 at tt_025C_0v90: a reference delay of 7187.63 ps and a sample time printed as 14375.3 ps
+    long = {"w": 4000.0, "ld": 0.0, "wd": 4000.0, "v0": 0.0, "q": 9000.0, "samp": samp, "vs": 0.89, "ref": 7187.63,
+            "end": 20000.0}
+    assert (pulse._proof_verdict(long, 1, 0.45, 4000.0, 7187.63)[0] is not None) is judged

@@ -11,9 +11,9 @@ HELD = search.Criteria(vth=VTH, sense=1, pushk=1.1, vdd=VDD, nsweep=24, holding=
 
 def held(pk, dat=211.0, phase="SWEEP", goal=None, push=None, win=None):
     """A removal trial: RESET_B crosses dat ps after CLK, Q (cleared) reaches pk V at most in the window."""
-    end = max(2 * REF, dat + 2 * REF)
+    win = max(2 * REF, dat + 2 * REF) if win is None else win
     t = search.Trial(0, 0, phase, 0, dat, ck=0.0, dat=dat, v0=0.0, q=None, samp=2 * REF, vs=0.0, gm=-VTH, ref=REF,
-                     pm=None, end=end + 0.5 * REF, pk=pk, win=end if win is None else win)
+                     pm=None, end=win + 0.5 * REF, pk=pk, win=win)
     t.goal = int(pk < VTH) if goal is None else goal
     t.push = int(pk < VTH and pk <= 0.1 * VDD) if push is None else push
     t.line = "TRIAL (built in the test)"
@@ -42,10 +42,13 @@ def test_search_pushout_just_inside_and_outside_the_glitch_bound(pk, push):
 
 
 def test_search_window_reaches_past_a_late_release():
-    # RESET_B released 500 ps after CLK: the window ends 2 x REF after the release, not after the clock
+    # RESET_B crosses 500 ps after CLK: the window ends 2 x REF after its ramp's end, at least after its crossing
     assert search.judge(held(0.0, dat=500.0), HELD) == (True, True)
+    assert search.judge(held(0.0, dat=500.0, win=500.0 + 2 * REF + 1875.0), HELD) == (True, True)
     with pytest.raises(UgrolError, match="window ends"):
         search.judge(held(0.0, dat=500.0, win=2 * REF), HELD)
+    with pytest.raises(UgrolError, match="window ends"):
+        search.judge(held(0.0, dat=500.0, win=500.0 + 2 * REF - 0.1), HELD)
 
 
 def test_search_reference_trials_are_judged_as_captures():

@@ -31,6 +31,9 @@ class ConstraintArc:
     capture: dict  # {"rise": 1, "fall": 0}: the value that a pass leaves on the output
     side_states: tuple = ({},)  # each a {pin: level} that enables the arc; the worst is written
     holding: bool = False
+    # the pin starts at its level after the edge under test, and moves to its level before it kd windows ahead of the
+    # clock edge, after the priming edge: RESET_B is asserted in the clock's low phase with no clock edge since
+    premove: bool = False
 
     @property
     def kind(self):
@@ -42,6 +45,10 @@ class ConstraintArc:
         recovery); 2, a pulse that holds the captured level and returns after the clock edge (hold); 3, one edge
         after the clock edge (removal)."""
         return {"setup": 1, "recovery": 1, "hold": 2, "removal": 3}[self.kind]
+
+    def __post_init__(self):
+        if self.premove and self.mode == 2:
+            raise UgrolError(f"{self.timing_type} on {self.pin}: a hold arc already moves its pin before the clock edge")
 
     def levels(self, edge):
         """(level before, level after) of the constrained pin's edge under test, as 0 or 1. In mode 2 the pin
@@ -137,8 +144,15 @@ def _dfrtp_4():
     released, high = ({"RESET_B": 1},), ({"D": 1},)
     setup = ConstraintArc("D", "CLK", "setup_rising", ("rise", "fall"), "Q", {"rise": 1, "fall": 0}, released)
     hold = ConstraintArc("D", "CLK", "hold_rising", ("rise", "fall"), "Q", {"rise": 0, "fall": 1}, released)
+    # A clock edge while RESET_B is low leaves an inner node of the cell in another state than no edge does, and each
+    # arc is searched in the state that gives it the greater value. signoff's removal trial, from the operating point
+    # with CLK and RESET_B low, saw Q rise at 606 ps (tt_025C_1v80, CLK 316 ps, RESET_B 1125 ps) where ours, after a
+    # priming edge under reset, held Q down from 577 ps; with RESET_B asserted after the priming edge removal is
+    # 703.9 ps there and 284.2 ps at 10 ps / 10 ps (211.4 ps before). recovery goes the other way: -211.0 ps at
+    # 10 ps / 10 ps with the priming edge under reset, -283.5 ps without.
     recovery = ConstraintArc("RESET_B", "CLK", "recovery_rising", ("rise",), "Q", {"rise": 1}, high)
-    removal = ConstraintArc("RESET_B", "CLK", "removal_rising", ("rise",), "Q", {"rise": 0}, high, holding=True)
+    removal = ConstraintArc("RESET_B", "CLK", "removal_rising", ("rise",), "Q", {"rise": 0}, high, holding=True,
+                            premove=True)
     every = tuple({"CLK": clk, "D": d} for clk in (0, 1) for d in (0, 1))
     return Cell(
         name=KIT_PREFIX + "dfrtp_4",

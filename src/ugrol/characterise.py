@@ -116,6 +116,7 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         "capmargin": CAP_MARGIN, "pushk": 1 + DEGRADE_PCT / 100, "tolabs": TOL_ABS_PS * 1e-12, "tolrel": TOL_REL,
         "tolmax": TOL_MAX_PS * 1e-12,
         "sgn": sense, "tmax_share": TMAX_SHARE, "holding": int(arc.holding), "glitch": GLITCH_SHARE,
+        "premove": int(arc.premove), "vstart": (vnew if arc.premove else vold) * corner.vdd,
         "vold_q": (capture if arc.holding else 1 - capture) * corner.vdd,
         "sides": side_sources(cell, (arc.related_pin, arc.pin), corner.vdd, arc.side_states[0]),
         "entry_i": series(e[0] for e in entries), "entry_j": series(e[1] for e in entries),

@@ -654,7 +654,8 @@ def _proof_verdict(trial, sense, vth, width_ps, ref_ps):
         return None, f"the deck tried {trial['w']:g} ps, not {width_ps:g} ps"
     if abs(trial["ld"]) > STIMULUS_PS or abs(trial["wd"] - width_ps) > gap:
         return None, f"the pulse measured lead {trial['ld']:g} ps, width {trial['wd']:g} ps"
-    if ref_ps is not None and abs(trial["samp"] - 2 * ref_ps) > 5e-6 * ref_ps + 1e-3:
+    # both printed with six significant digits: each may be off by half a unit of its last digit
+    if ref_ps is not None and abs(trial["samp"] - 2 * ref_ps) > 5e-6 * (abs(trial["samp"]) + 2 * ref_ps) + 1e-3:
         return None, f"the sample time {trial['samp']:g} ps is not 2 x {ref_ps:g} ps"
     if trial["end"] < trial["samp"]:
         return None, "the transient ends before the sample time"

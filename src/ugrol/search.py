@@ -242,13 +242,14 @@ def judge(trial, criteria):
 
 def _judge_held(trial, criteria):
     """(goal, pushout) of a holding arc's trial. goal: the output's extreme towards the captured side over the window
-    (clock edge to 2 x the reference delay past the later of the clock and data crossings) stays short of the
-    threshold. pushout: it also stays within glitch x vdd of the rail that the output holds."""
+    (clock edge to 2 x the reference delay past the later of the clock crossing and the end of the data's ramp) stays
+    short of the threshold. pushout: it also stays within glitch x vdd of the rail that the output holds. The ramp's
+    end is not printed, so the window is checked to reach 2 x the reference delay past both crossings."""
     if trial.pk is None or trial.win is None:
         raise UgrolError(f"a holding trial without the window's extreme (pk, win): {trial.line[:200]}")
-    want = max(2 * trial.ref, trial.dat + 2 * trial.ref)
-    if abs(trial.win - want) > PRINT_REL * max(abs(want), 1.0) + 0.02:
-        raise UgrolError(f"the holding window ends at {trial.win} ps, expected {want:.4f} ps: {trial.line[:200]}")
+    least = max(2 * trial.ref, trial.dat + 2 * trial.ref)
+    if trial.win < least - PRINT_REL * max(abs(least), 1.0) - 0.02:
+        raise UgrolError(f"the holding window ends at {trial.win} ps, before {least:.4f} ps: {trial.line[:200]}")
     if trial.win > trial.end + 0.02:
         raise UgrolError(f"the transient ended at {trial.end} ps, before the holding window's end: {trial.line[:200]}")
     reach = criteria.sense * (trial.pk - criteria.vth)

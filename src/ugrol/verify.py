@@ -250,12 +250,13 @@ def judge(trial, criteria, ref_ps=None):
 
 def _judge_held(trial, criteria, ref_ps):
     """A holding arc's trial: Q must not reach the threshold between the clock edge and 2 x the reference delay past
-    the later of the clock and pin crossings (goal), nor stray past glitch x vdd from its rail (pushout)."""
+    the later of the clock crossing and the end of the pin's ramp (goal), nor stray past glitch x vdd from its rail
+    (pushout). The window must reach at least 2 x the reference delay past both crossings."""
     if trial.pk is None or trial.win is None:
         return None, "the holding window's extreme of Q was not measured (ABSENT)"
-    end = max(2 * ref_ps, trial.dat + 2 * ref_ps)
-    if not _close(trial.win, end, 1e-3):
-        return None, f"the holding window ends at {trial.win:g} ps, not {end:g} ps"
+    least = max(2 * ref_ps, trial.dat + 2 * ref_ps)
+    if trial.win < least - PRINT_REL * abs(least) - 1e-3:
+        return None, f"the holding window ends at {trial.win:g} ps, before {least:g} ps"
     if trial.end < trial.win:
         return None, f"the transient ends at {trial.end:g} ps, inside the holding window"
     rail = 0.0 if criteria.sense > 0 else criteria.vdd
@@ -597,6 +598,7 @@ def deck_fields(table, kit):
         "output": arc.output.lower(), "load": light_load(kit, cell),
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "mode": MODES[c.kind],
         "holding": int(c.holding), "sides": side_sources(cell, (arc.related_pin, arc.pin), corner.vdd, arc.side_states[0]),
+        "premove": int(arc.premove), "vstart": vnew if arc.premove else corner.vdd - vnew,
         "vold": corner.vdd - vnew, "vnew": vnew, "vth": c.vth, "vin": edges.pin_share * corner.vdd,
         "pin_share": edges.pin_share, "rampk": edges.rampk, "quick": QUICK,
         "refguess": written_delay(table.path, cell.name), "tmax_share": TMAX_SHARE, "tolabs": c.tolabs_ps * 1e-12,
