@@ -11,9 +11,10 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# The main job: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 into runs/main/, then proofs 1, 2 and 4 on what it wrote.
+# The main job: sky130_fd_sc_hd__dfxtp_1 and __dfrtp_4 at tt_025C_1v80 into runs/main/, then proofs 1, 2 and 4 on
+# what it wrote.
 main: $(VENV)/installed
-	$(VENV)/bin/ugrol characterise --run main --cell dfxtp_1 --corner tt_025C_1v80 -j $(JOBS)
+	$(VENV)/bin/ugrol characterise --run main --cell dfxtp_1 --cell dfrtp_4 --corner tt_025C_1v80 -j $(JOBS)
 	$(VENV)/bin/ugrol verify --run main -j $(JOBS)
 
 # The tests (.ci/run calls this).

@@ -6,7 +6,7 @@ without the fix, how bad that failure is, what we changed (or why nothing is cha
 or run that shows the fix at work. The findings come from the design review of the architecture (O for
 ordinary operation, L for limits and errors, B for budgets), the second review of the plan (R2-1 to
 R2-4), the review of the changes after the first landing (C1 to C6), the review after the third landing
-(T1 to T5) and the faults that our own runs showed, of the first landing and since (S1 to S11). Where a
+(T1 to T5) and the faults that our own runs and signoff showed, of the first landing and since (S1 to S12). Where a
 part is not built yet, the row names the entry of ``signoff/pending`` that holds it until it is built.
 
 Severity is high when the fault writes a wrong number or lets a check pass silently, medium when it
@@ -43,8 +43,8 @@ report.
      - Fixed for removal_rising on sky130_fd_sc_hd__dfrtp_4. ``cells.ConstraintArc.holding`` marks the
        arc. Its relaxed trials move RESET_B a window before the clock edge, where the flop captures, and
        give the reference delay. Every later trial is judged on Q's extreme over a window from the clock
-       edge to two reference delays past the later of the clock and RESET_B crossings (goal: short of the
-       threshold; pushout: within 10 % of the supply of its rail). On dfxtp_1 setup and hold are both
+       edge to two reference delays past the later of the clock crossing and the end of RESET_B's ramp
+       (goal: short of the threshold; pushout: within 10 % of the supply of its rail). On dfxtp_1 setup and hold are both
        judged on a switching Q (R2-1). The DE, SCE and GATE arcs and the latch wait with their cells
        (``open:cell:*``).
      - ``tests/test_removal.py`` judges the window just inside and just past the threshold and the
@@ -116,8 +116,10 @@ report.
        listed cell at every corner.
      - medium
      - Handled for now. One configuration for each set of cells below comes with the supply sweep.
-     - ``signoff/ugrol.toml`` holds the two 1.80 V typical corners, where the one built cell works.
-       The further configurations wait in ``open:sweep:supply``.
+     - ``signoff/ugrol.toml`` holds the two 1.80 V typical corners and tt_025C_0v90 with dfxtp_1 and
+       dfrtp_4. dfrtp_4 is not characterised at tt_025C_0v90 yet, so that corner's sample leaves it out
+       and the rows ``ugrol:liberty:sky130_fd_sc_hd__dfrtp_4/tt_025C_0v90/present`` (and ``ugrol_pushout:``)
+       stand on ``signoff/pending``. The further configurations wait in ``open:sweep:supply``.
    * - L6
      - The worst side state of a negative constraint.
      - With holds of -0.52 ns and -0.13 ns, picking the larger magnitude writes the optimistic one.
@@ -254,7 +256,9 @@ report.
        two cores, against 26 s and 27 s. ``.ci/run`` took 38 min 7 s on two cores on a clean clone of
        0aae1f6: tests 8 min 35 s (run r11 used four other cores for their first 8 min), slice done
        at 37 min 29 s, signoff done at 38 min 7 s. Earlier runs took 60 min (524b50c) and
-       64 min 52 s (f736dc7). dfrtp_4's recovery and removal tables are not in the slice yet.
+       64 min 52 s (f736dc7). dfrtp_4's recovery_rising joins the slice as a fixed 3 x 3 block with
+       its five proof 2 points (``ugrol block``, 86 CPU-s in run ci_recovery); removal_rising is not in
+       the slice.
      - ``taskset -c 0,1 .ci/run`` with an empty HOME, green; the time of each stage is printed.
    * - C5
      - The floor rule puts missed accuracy gates on the pending list.
@@ -413,6 +417,18 @@ report.
        before, and its decks carry no .ic line. The restart stays open in ``open:budget:restart-0v90``.
      - ``tests/test_restart.py::test_the_restarted_search_agrees_with_the_search_from_time_zero`` at one
        entry at each supply; ``ugrol bench --previous`` runs b1 to b3 (bench/README.md).
+   * - S12
+     - sky130_fd_sc_hd__dfrtp_4 remembers whether a clock edge came while RESET_B was low.
+     - At tt_025C_1v80 (CLK 316 ps, RESET_B 1125 ps) removal_rising was 577.4 ps after a priming
+       edge under reset (run s1's first removal job). signoff's arcs check starts from the operating
+       point with CLK and RESET_B low, and there Q rose with RESET_B released 606.3 ps after CLK.
+     - high
+     - Partly fixed. Each RESET_B arc is searched in the state that gave it the greater value at
+       10 ps / 10 ps and at that point: removal with RESET_B asserted after the priming edge
+       (``ConstraintArc.premove``, 703.9 ps there), recovery after a priming edge under reset. The
+       worst of both states entry by entry is not taken (``open:state:sky130_fd_sc_hd__dfrtp_4``).
+     - signoff's arcs check on the samples of run s1; doc/constraint_search.md gives the values in
+       both states.
    * - T1
      - Holding the search tolerance under 0.4 ps would make the relaxed-priming test fail at every
        near-threshold corner.

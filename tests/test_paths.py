@@ -188,9 +188,10 @@ def limited_library(tmp_path, max_capacitance_pf):
     """The committed sample with a max_capacitance on Q."""
     text = SAMPLE.read_text()
     function = '      function : "IQ";\n'
-    assert text.count(function) == 1
+    # dfxtp_1, the launch flop of the path that path_settings times by default, is the sample's first cell
+    assert text.count(function) == 2 and text.index('cell ("sky130_fd_sc_hd__dfxtp_1")') < text.index(function)
     path = tmp_path / SAMPLE.name
-    path.write_text(text.replace(function, function + f"      max_capacitance : {max_capacitance_pf};\n"))
+    path.write_text(text.replace(function, function + f"      max_capacitance : {max_capacitance_pf};\n", 1))
     return path
 
 
@@ -285,7 +286,9 @@ def test_a_worst_that_disagrees_with_its_edges_fails():
 
 
 def test_launch_flops_follow_the_library():
-    assert paths.launch_cells(read_library(SAMPLE)) == [paths.CELL]
+    assert paths.launch_cells(read_library(SAMPLE)) == [paths.CELL, DFRTP_4]
+    alone = {paths.CELL: read_library(SAMPLE)[paths.CELL]}
+    assert paths.launch_cells(alone) == [paths.CELL]
     library = read_library(TWO_LAUNCHES)
     assert paths.launch_cells(library) == [paths.CELL, DFRTP_4]
     assert paths.launch_cells(dict(reversed(library.items()))) == [paths.CELL, DFRTP_4]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ugrol import UgrolError, grids, verify
+from ugrol import UgrolError, grids, paths, verify
 from ugrol.liberty import bilinear
 
 PS = 1e-12
@@ -102,15 +102,22 @@ def test_gate_rows(row, gate):
 
 
 def short_report(sample):
-    """A short report of a sample folder whose every proof passes (direct values on the bilinear value)."""
-    short = {"corner": sample.name, "run": "test", "proof1": [], "proof2": [], "proof4": [], "left_out": []}
+    """A short report of a sample folder whose every proof passes (direct values on the bilinear value), with the
+    tables that the committed report leaves out."""
+    committed = json.loads((sample / "proofs.json").read_text())
+    short = {"corner": sample.name, "run": "test", "proof1": [], "proof2": [], "proof4": [], "pulses": [],
+             "left_out": committed["left_out"]}
     for lib in sorted(sample.glob("*.lib")):
         definition = "pushout" if lib.stem.endswith("_pushout") else "goal"
         tables = verify.tables_of(lib, definition)
         short["proof1"].append({"library": tables[0].library, "definition": definition, "tables": len(tables),
                                 "entries": sum(len(t.index_1) * len(t.index_2) for t in tables), "misses": 0})
         short["proof2"] += [verify.proof2_judge(t, exact_points(t)) for t in tables]
-        short["proof4"] += [{"library": tables[0].library, "path": path, "ok": True} for path in ("unloaded", "loaded")]
+        short["proof4"] += [{"library": tables[0].library, "path": path, "ok": True} for path in paths.path_names(lib)]
+        short["pulses"] += [{"table": t.name, "proof1": {"entries": len(t.values), "misses": 0, "ok": True},
+                             "proof2": {"ok": True, "rows": len(t.index_1), "points": 1,
+                                        "worst": {"error_ps": 0.0, "limit_ps": 2.0, "related_ps": 10.0}}}
+                            for t in verify.pulse_tables_of(lib, definition)]
     return short
 
 
@@ -118,9 +125,10 @@ def short_report(sample):
 def samples(tmp_path):
     folder = tmp_path / "samples" / SAMPLE.name
     shutil.copytree(SAMPLE, folder)
-    (folder / "proofs.json").write_text(json.dumps(short_report(folder)))
+    short = short_report(folder)
+    (folder / "proofs.json").write_text(json.dumps(short))
     pending = tmp_path / "pending"
-    pending.write_text("# rows\nopen:cell:sky130_fd_sc_hd__dfrtp_4   not built\n")
+    pending.write_text("# rows\n" + "".join(f"{verify.pending_key(record)}  left out\n" for record in short["left_out"]))
     return tmp_path / "samples", pending
 
 
@@ -173,7 +181,8 @@ def leave_out(samples):
     lib.write_text(text[:start] + text[text.index("}", start) + 1:])
     record = {"cell": "sky130_fd_sc_hd__dfxtp_1", "corner": SAMPLE.name, "timing_type": "hold_rising",
               "constraint": "fall_constraint", "definition": "pushout", "error_ps": 3.1, "limit_ps": 2.0}
-    short = short_report(samples[0] / SAMPLE.name) | {"left_out": [record]}
+    short = short_report(samples[0] / SAMPLE.name)
+    short["left_out"] = short["left_out"] + [record]
     (samples[0] / SAMPLE.name / "proofs.json").write_text(json.dumps(short))
     return record
 

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -56,4 +57,12 @@ def test_header_is_the_corners_and_names_its_definition(path):
     assert ("pushout definition" if pushout else "goal definition") in comment
     assert re.search(r"from run \w+, commit\s+[0-9a-f]{40}", comment), comment
     cells = read_library(path)
-    assert set(cells) == {"sky130_fd_sc_hd__dfxtp_1"}
+    assert set(cells) == expected_cells(corner.name, "ugrol_pushout" if pushout else "ugrol")
+
+
+def expected_cells(corner_name, configuration):
+    """The cells of the configuration's [library], less those that signoff/pending leaves out at the corner."""
+    listed = tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text())["library"]["cells"]
+    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    return {cell for cell in listed if f"{configuration}:liberty:{cell}/{corner_name}/present" not in rows}

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import UgrolError, history
+from . import UgrolError, assemble, history
 from .characterise import PHASES, ROOT, run_folder
 from .kit import Corner, Kit
 
@@ -104,7 +104,9 @@ def corner_section(folder, corner_name, kit):
     manifest = json.loads((folder / "manifest.json").read_text())
     lines = [f"## {corner_name}", "",
              f"Run `{folder.name}` (commit {manifest['commit'][:12]}{', with uncommitted changes' if manifest.get('uncommitted_changes') else ''}; "
-             f"{manifest['ngspice']}; command `{manifest['command']}`).", ""]
+             f"{manifest['ngspice']}; command `{manifest['command']}`)."
+             + (f" Every job is the run's own{adopted}." if (adopted := assemble.adopted_text(folder, Corner.parse(corner_name)))
+                else ""), ""]
     errors = {"goal": [], "pushout": []}
     summary = []
     shipped = kit.has_corner(corner_name)
@@ -229,8 +231,9 @@ def anchors(run_ids, out):
             "pushout = the output crossing no later than 1.10 x the reference delay (the *_pushout.lib library).",
             "recovery_rising is judged as setup, on Q taking D = 1 once RESET_B rises. removal_rising holds Q cleared:",
             "goal = Q short of output_threshold_pct from the clock edge to 2 x the reference delay past the later of the",
-            "clock and RESET_B crossings, pushout = Q within 10 % of the supply of its rail over the same window; its",
-            "passing trials have no CLK to Q (n/a).",
+            "clock crossing and the end of RESET_B's ramp, pushout = Q within 10 % of the supply of its rail over the same",
+            "window; its passing trials have no CLK to Q (n/a). RESET_B is asserted after the priming edge for removal",
+            "and before it for recovery (doc/constraint_search.md).",
             "The error is |ours - kit| / |kit| per entry, at the kit's own index points (n/a at the points that refinement",
             "added). CLK to Q at goal is the clock-to-output delay of the last passing",
             "goal trial, and pushout at goal is its excess over the reference delay (the relaxed clock-to-output delay).",

@@ -3,21 +3,28 @@
 ugrol makes timing models of sky130_fd_sc_hd sequential cells from its own ngspice runs, for supplies and
 temperatures that no shipped corner covers. Release 0.1 builds constraint and delay tables by the bisection
 setup/hold search of the paper on DFF setup and hold time for synchronizer design (section III). Today it
-characterises sky130_fd_sc_hd__dfxtp_1 at any corner named in the kit's form (tt_040C_0v90, tt_000C_1v80), and
-commits samples at tt_025C_1v80, tt_100C_1v80 and tt_025C_0v90; signoff/pending lists what is not built yet.
+characterises sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 at any corner named in the kit's form
+(tt_040C_0v90, tt_000C_1v80). The committed samples hold both cells at tt_025C_1v80 and tt_100C_1v80, and dfxtp_1
+alone at tt_025C_0v90; signoff/pending lists what is not built yet.
+
+| cell | constraints | delays | min_pulse_width |
+|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | setup_rising, hold_rising on D | CLK to Q rising_edge | CLK high and low |
+| sky130_fd_sc_hd__dfrtp_4 | setup_rising, hold_rising on D; recovery_rising, removal_rising on RESET_B (rise_constraint only) | CLK to Q rising_edge; RESET_B to Q clear | CLK high and low, RESET_B low |
 
 ## Two commands
 
 On a fresh clone (Python 3.11, ngspice, OpenSTA `sta`, Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`
 on the machine; each command makes `.venv` and installs the pinned packages on first use):
 
-    make main     # the main job: sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 into runs/main/, then proofs 1, 2 and 4
+    make main     # the main job: dfxtp_1 and dfrtp_4 at tt_025C_1v80 into runs/main/, then proofs 1, 2 and 4
     make test     # the tests (.ci/run calls this)
 
 `.ci/run` installs what it uses, runs `make test`, rebuilds the CI slice (`make ci-slice`: dfxtp_1 at
-tt_025C_1v80 with proofs 1, 2 and 4, then proof 2 afresh on the last 3 x 3 block of every table of the
-tt_025C_0v90 sample), checks the committed samples' proof reports (`ugrol proofs`) and runs both signoff
-configurations. On a clean clone of c6f3934 it took 31 min 36 s on two cores (`taskset -c 0,1`, empty HOME, other
+tt_025C_1v80 with proofs 1, 2 and 4, the fixed 3 x 3 block of dfrtp_4's recovery_rising there with its proof 2
+points (`ugrol block`), then proof 2 afresh on the last 3 x 3 block of every table of the tt_025C_0v90 sample),
+checks the committed samples' proof reports (`ugrol proofs`) and runs both signoff configurations. signoff's
+`[[rebuilt]]` compares the slice's two small libraries with samples/ci/. On a clean clone of c6f3934 it took 31 min 36 s on two cores (`taskset -c 0,1`, empty HOME, other
 runs on the remaining cores): the tests were done at 7 min 58 s, the slice at 31 min 1 s and both signoff runs at
 31 min 36 s. Before issue 18 it took 45 min 2 s (316c8c1); the slice's decks now restart their trials at 1.80 V and
 load one section of the kit's model library.
@@ -188,7 +195,16 @@ CPU-hours, is some 34 times over it (`open:budget:sweep`). A band-0v90 table hol
   delay after the clock edge (the kit's violation_delay_degrade_pct 10). This library is the one consistent
   with the CLK to Q tables.
 
-Setup and hold are both measured on a switching Q: Q starts opposite the value at stake.
+Setup and hold are both measured on a switching Q: Q starts opposite the value at stake. recovery_rising is
+judged as setup is, on Q taking D = 1 once RESET_B rises. removal_rising is a holding arc: a pass leaves Q cleared,
+judged over a window from the clock edge to 2 x the reference delay past the later of the clock crossing and the
+end of RESET_B's ramp (goal: Q short of output_threshold_pct; pushout: Q within 10 % of the supply of its rail).
+doc/constraint_search.md gives both, and the state of the cell that each is searched from.
+
+min_pulse_width is one definition, written to both libraries: the narrowest pulse, between its 50 % crossings,
+after which the output lies past output_threshold_pct on the side the pulse must leave, at the trailing crossing plus
+2 x the reference delay (doc/min_pulse_width.md). The RESET_B to Q clear arc writes cell_fall and fall_transition,
+each the slowest over the four states of CLK and D (decks/clear.sp).
 
 ## Layout
 
@@ -196,4 +212,6 @@ The documents are in doc/: anchors.md (every constraint entry against the kit, w
 constraint_search.md (how decks/constraint.sp searches, primes and restarts) and design_review.rst (each finding of
 the design review, its failing case and what shows it handled). bench/ holds the bench's worker, its README and
 the committed figures of each landing.
-samples/README.md names the run behind the committed Liberty.
+samples/README.md names the run behind the committed Liberty. `ugrol adopt` copies one cell's finished jobs at a
+corner from another run, and the Liberty's header names them; `ugrol rewrite` writes a library back through the
+writer with no simulation (the build of the planted fault that swaps setup and hold).

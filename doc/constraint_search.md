@@ -31,15 +31,24 @@ judges every trial again from the printed values.
 On a holding arc (removal_rising) a pass leaves the output where it was, so there is no crossing to time. The two
 relaxed trials move the pin a window before the clock edge, where the flop captures, and give the reference delay as
 in the other modes. Every later trial is judged over a window that starts at the clock edge and ends two reference
-delays after the later of the clock and pin crossings, so that an output disturbed by a late release is still seen.
-The deck prints the output's extreme towards the captured side over that window (pk) and the window's end (win).
+delays after the later of the clock crossing and the end of the pin's ramp. A slow RESET_B ramp releases the cell's
+inner latches well after its own 50 % crossing, so the window waits for the whole ramp. The deck prints the
+output's extreme towards the captured side over that window (pk) and the window's end (win).
 - goal: the extreme stays short of output_threshold_pct.
 - pushout: it also stays within 10 % of the supply of the rail that the output holds (the kit's
   violation_delay_degrade_pct taken as a share of the swing, as a glitch bound).
 
-At tt_025C_1v80 on dfrtp_4 the two definitions gave the same removal values to 0.1 ps (run d1), because a release
-just after the capture boundary leaves Q on its rail. recovery and removal then share one boundary within the search
-tolerance at 10 ps slews (-211.0 ps and +211.4 ps), since both are judged on whether the clock edge captured.
+## The state that RESET_B leaves
+sky130_fd_sc_hd__dfrtp_4 remembers whether a clock edge came while RESET_B was low. signoff's removal trial starts
+from the operating point with CLK and RESET_B low, and at tt_025C_1v80 (CLK 316 ps, RESET_B 1125 ps) Q rose with
+RESET_B released 606 ps after CLK. Our first search primed with a clock edge under reset and held Q down from 577 ps.
+The arc's premove flag (`cells.ConstraintArc.premove`) makes the pin start at its level after the edge under test
+and move away from it kd windows before the capturing edge, after the priming edge, so that no clock edge comes
+while RESET_B is low. In that state removal is 703.9 ps at that point and 284.2 ps at 10 ps / 10 ps (211.4 ps with
+the priming edge), while recovery is -283.5 ps at 10 ps / 10 ps and -525.3 ps at (316 ps, 1125 ps), against -211.0 ps and
+-517.8 ps with the priming edge (goal definition, single-entry searches at commit 0537ee4 outside any run folder). Each arc is
+searched in the state that gave it the greater value at these points: removal with premove, recovery without. Both
+states are not searched at every entry (signoff/pending, open:state:sky130_fd_sc_hd__dfrtp_4).
 
 ## Guided entries
 A guided entry sweeps fewer points around a guess of its two values. The guess is one of these:

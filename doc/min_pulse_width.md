@@ -83,26 +83,29 @@ garbled or aborted line, or a trial that cannot be judged, is a miss.
 
 ## Results
 
-The values below come from pulse_job runs at tt_025C_1v80 with the extracted netlists, two decks side by side on two
-cores, in run folders outside the repository. The state that sets the value is the same at every point of a table.
+Runs s1 (tt_025C_1v80 and tt_100C_1v80) and d2 (tt_025C_0v90) searched every table below; samples/README.md names
+their commits. Values are in ps, on each corner's input_net_transition index, and the state named is the one that
+set every point of the table. Every table passed proof 2, and only dfxtp_1's CLK fall_constraint at tt_025C_0v90
+needed refinement (one point added, eight in all).
 
-| Table | 10 ps | 23.05 ps | 53.13 ps | 122.5 ps | 282.3 ps | 650.7 ps | 1500 ps | Kit at 10 ps |
-|---|---|---|---|---|---|---|---|---|
-| dfxtp_1 CLK rise_constraint (Q=1) | 154.3 | 155.5 | 159.3 | 178.6 | 233.7 | 303.3 | 352.1 | 168.7 |
-| dfxtp_1 CLK fall_constraint (Q=0) | 221.1 | 222.9 | 230.1 | 260.7 | 374.2 | 579.3 | 918.1 | 208.2 |
-| dfrtp_4 RESET_B fall_constraint (CLK=0) | 344.4 | 350.9 | 370.1 | 423.4 | 562.1 | 878.5 | 1413.1 | 321.4 |
+| cell | table | corner | values (ps) | state | proof 2 worst (ps) | CPU-s |
+|---|---|---|---|---|---|---:|
+| dfxtp_1 | CLK rise_constraint | tt_025C_1v80 | 154.3 155.5 159.3 178.6 233.7 303.3 352.1 | Q=1 | 11.0 against 16.6 | 293 |
+| dfxtp_1 | CLK fall_constraint | tt_025C_1v80 | 221.1 222.9 230.1 260.7 374.2 579.3 918.1 | Q=0 | 12.8 against 35.5 | 226 |
+| dfrtp_4 | CLK rise_constraint | tt_025C_1v80 | 185.9 186.3 187.8 196.7 243.0 312.1 360.5 | Q=1 | 11.0 against 17.0 | 422 |
+| dfrtp_4 | CLK fall_constraint | tt_025C_1v80 | 222.6 224.2 232.0 263.7 378.7 585.7 927.7 | Q=0 | 13.0 against 35.9 | 353 |
+| dfrtp_4 | RESET_B fall_constraint | tt_025C_1v80 | 344.4 350.9 370.1 423.4 562.1 878.5 1413.1 | CLK=0 | 21.7 against 54.4 | 271 |
+| dfxtp_1 | CLK rise_constraint | tt_100C_1v80 | 157.6 158.9 163.0 182.6 234.9 300.4 351.9 | Q=1 | 9.3 against 16.4 | 303 |
+| dfxtp_1 | CLK fall_constraint | tt_100C_1v80 | 212.0 213.4 219.3 245.5 338.5 493.5 745.6 | Q=0 | 7.1 against 20.0 | 252 |
+| dfrtp_4 | CLK rise_constraint | tt_100C_1v80 | 200.4 200.9 202.3 208.8 248.3 312.3 363.5 | Q=1 | 9.3 against 17.0 | 431 |
+| dfrtp_4 | CLK fall_constraint | tt_100C_1v80 | 214.2 215.5 221.8 248.7 343.2 499.8 753.9 | Q=0 | 7.0 against 20.2 | 366 |
+| dfrtp_4 | RESET_B fall_constraint | tt_100C_1v80 | 321.5 327.5 345.4 393.9 520.2 787.3 1204.6 | CLK=0 | 18.9 against 47.6 | 301 |
+| dfxtp_1 | CLK rise_constraint | tt_025C_0v90 | 3948.6 4029.9 4414.5 5738.4 9458.1 18141.3 35112.0 | Q=1 | 369.0 against 1222.5 | 582 |
+| dfxtp_1 | CLK fall_constraint | tt_025C_0v90 | 8995.6 8998.8 9012.0 9012.4 10600.9 13084.2 25182.5 49951.3 | Q=0 | 282.6 against 464.3 | 569 |
 
-All values are in ps. Each table passed proof 2 without refinement, and proof 1 passed at every point.
-
-| Table | Proof 2 worst error | Search CPU-s | Proof 1 CPU-s |
-|---|---|---|---|
-| dfxtp_1 CLK rise_constraint | 11.0 ps against 16.6 ps at 948 ps | 362 | 21.9 |
-| dfxtp_1 CLK fall_constraint | 12.8 ps against 35.5 ps at 948 ps | 240 | 13.5 |
-| dfrtp_4 RESET_B fall_constraint | 21.7 ps against 54.4 ps at 948 ps | 237 | 13.4 |
-
-The search CPU time covers both decks, 941 to 988 trials a table. At tt_040C_0v90 sky130_fd_sc_hd__dfxtp_1 CLK
-rise_constraint gave 3064 ps at 170 ps and 25074 ps at 25507 ps, on the 1.80 V index scaled by 17.0. It passed proof
-2 with a worst error of 272 ps against 876 ps, in 524 CPU-s.
+For comparison only, the kit's values at 10 ps and tt_025C_1v80 are 168.7 ps and 208.2 ps (dfxtp_1 CLK high and
+low), 197.2 ps and 210.4 ps (dfrtp_4 CLK high and low) and 321.4 ps (dfrtp_4 RESET_B low). At tt_025C_0v90 each library keeps the points up to its range's top,
+6191 ps, and the first point above it.
 
 tests/test_pulse_width.py compares the value of dfxtp_1 CLK rise_constraint at 10 ps with a plain deck of its own
 priming, seven copies of the cell a deck, at widths 1 ps apart. The search gave 154.337 ps and the first passing
