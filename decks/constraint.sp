@@ -455,9 +455,9 @@ while e lt length(ei) - 1
     let goal = (gm gt 0) & init
     let push = goal & ($s_hasq eq 1) & (pm ge 0)
     if holding & (phase ge 2)
-      * held: the output never reaches the threshold in the window (goal), nor strays past glitch x vdd from
-      * its rail (pushout)
-      let goal = ((($s_pk - vth) * sgn) lt 0) & init
+      * held: the output never reaches the threshold in the window nor crosses it later in the trial (goal), nor
+      * strays past glitch x vdd from its rail in the window (pushout)
+      let goal = ((($s_pk - vth) * sgn) lt 0) & init & ($s_hasq eq 0)
       let push = goal & ((($s_pk - vold_q) * sgn) le glitch * vdd)
     end
     let offps = off * 1e12

@@ -44,7 +44,8 @@ report.
        arc. Its relaxed trials move RESET_B a window before the clock edge, where the flop captures, and
        give the reference delay. Every later trial is judged on Q's extreme over a window from the clock
        edge to two reference delays past the later of the clock crossing and the end of RESET_B's ramp
-       (goal: short of the threshold; pushout: within 10 % of the supply of its rail). On dfxtp_1 setup and hold are both
+       (goal: short of the threshold, and no later crossing in the trial; pushout: within 10 % of the
+       supply of its rail). On dfxtp_1 setup and hold are both
        judged on a switching Q (R2-1). The DE, SCE and GATE arcs and the latch wait with their cells
        (``open:cell:*``).
      - ``tests/test_removal.py`` judges the window just inside and just past the threshold and the

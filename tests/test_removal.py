@@ -9,13 +9,14 @@ REF = 370.891  # ps, the relaxed CLK to Q of sky130_fd_sc_hd__dfrtp_4 at 10 ps /
 HELD = search.Criteria(vth=VTH, sense=1, pushk=1.1, vdd=VDD, nsweep=24, holding=True, refsign=-1, glitch=0.1)
 
 
-def held(pk, dat=211.0, phase="SWEEP", goal=None, push=None, win=None):
-    """A removal trial: RESET_B crosses dat ps after CLK, Q (cleared) reaches pk V at most in the window."""
+def held(pk, dat=211.0, phase="SWEEP", goal=None, push=None, win=None, q=None):
+    """A removal trial: RESET_B crosses dat ps after CLK, Q (cleared) reaches pk V at most in the window and crosses
+    the threshold at q ps (None: never)."""
     win = max(2 * REF, dat + 2 * REF) if win is None else win
-    t = search.Trial(0, 0, phase, 0, dat, ck=0.0, dat=dat, v0=0.0, q=None, samp=2 * REF, vs=0.0, gm=-VTH, ref=REF,
+    t = search.Trial(0, 0, phase, 0, dat, ck=0.0, dat=dat, v0=0.0, q=q, samp=2 * REF, vs=0.0, gm=-VTH, ref=REF,
                      pm=None, end=win + 0.5 * REF, pk=pk, win=win)
-    t.goal = int(pk < VTH) if goal is None else goal
-    t.push = int(pk < VTH and pk <= 0.1 * VDD) if push is None else push
+    t.goal = int(pk < VTH and q is None) if goal is None else goal
+    t.push = int(pk < VTH and q is None and pk <= 0.1 * VDD) if push is None else push
     t.line = "TRIAL (built in the test)"
     return t
 
@@ -51,6 +52,13 @@ def test_search_window_reaches_past_a_late_release():
         search.judge(held(0.0, dat=500.0, win=500.0 + 2 * REF - 0.1), HELD)
 
 
+def test_search_a_late_flip_after_the_window_fails():
+    # seen in a single-entry search at tt_040C_0v90 (170 ps / 170 ps): Q held through the window, then rose later
+    assert search.judge(held(0.0, dat=500.0, q=500.0 + 2 * REF + 100.0), HELD) == (False, False)
+    with pytest.raises(UgrolError, match="contradicts"):
+        search._rejudge(held(0.0, dat=500.0, q=500.0 + 2 * REF + 100.0, goal=1, push=1), HELD)
+
+
 def test_search_reference_trials_are_judged_as_captures():
     t = held(0.0, phase="REF")
     t.vs, t.q, t.gm, t.pm, t.goal, t.push = 1.79, 420.0, 0.89, 1.1 * REF - 420.0, 1, 0
@@ -71,9 +79,9 @@ def test_search_contradicting_deck_verdict_fails():
 
 # ---- proof 1's judge
 
-def verify_trial(pk, dat=211.0, win=None):
+def verify_trial(pk, dat=211.0, win=None, q="ABSENT"):
     end = max(2 * REF, dat + 2 * REF) if win is None else win
-    line = (f"VERIFY 0 0 INSIDE off={dat} ck=0 dat={dat} v0=0.0001 q=ABSENT samp={2 * REF} vs=0.0001 "
+    line = (f"VERIFY 0 0 INSIDE off={dat} ck=0 dat={dat} v0=0.0001 q={q} samp={2 * REF} vs=0.0001 "
             f"end={end + 100} stop={end + 100} pk={pk} win={end}")
     log = verify.parse(line)
     assert not log.faults, log.faults
@@ -95,6 +103,13 @@ def test_proof1_pushout_just_inside_and_outside_the_glitch_bound(pk, passed):
     verdict, note = verify.judge(verify_trial(pk), criteria("pushout"), REF)
     assert verdict is passed, note
     assert verify.judge(verify_trial(pk), criteria("goal"), REF)[0] is True
+
+
+@pytest.mark.parametrize("definition", ["goal", "pushout"])
+def test_proof1_a_late_flip_after_the_window_fails(definition):
+    end = 211.0 + 2 * REF
+    verdict, note = verify.judge(verify_trial(0.0, q=end + 50.0), criteria(definition), REF)
+    assert verdict is False and "crossed" in note
 
 
 def test_proof1_absent_extreme_or_a_short_window_gives_no_verdict():

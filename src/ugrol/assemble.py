@@ -10,15 +10,17 @@ DEFINITION_RULES = {
     "goal": ("use the goal definition: at the clock edge plus 2 x the relaxed clock-to-output delay the output lies "
              "past output_threshold_pct on the captured side.",
              "removal_rising is a holding arc: Q stays on its cleared side of output_threshold_pct from the clock edge "
-             "to 2 x the relaxed clock-to-output delay after the later of the clock edge and RESET_B's crossing.",
+             "to 2 x the relaxed clock-to-output delay after the later of the clock edge and the end of RESET_B's "
+             "ramp, and does not cross it later in the trial; RESET_B is asserted with no clock edge since.",
              "At these values the clock-to-output delay is pushed out by up to 100 %, so this library is optimistic "
              "when its constraints are used with its own CLK to Q tables; the sibling library *_pushout.lib, whose "
              "constraints allow a 10 % pushout, is the one consistent with the CLK to Q tables."),
     "pushout": ("use the pushout definition: the output crosses output_threshold_pct no later than 1.10 x the "
                 "relaxed clock-to-output delay after the clock edge (violation_delay_degrade_pct 10 of the kit).",
                 "removal_rising is a holding arc: Q stays within 10 % of the supply of its cleared rail from the clock "
-                "edge to 2 x the relaxed clock-to-output delay after the later of the clock edge and RESET_B's "
-                "crossing.",
+                "edge to 2 x the relaxed clock-to-output delay after the later of the clock edge and the end of "
+                "RESET_B's ramp, and does not cross output_threshold_pct later in the trial; RESET_B is asserted with "
+                "no clock edge since.",
                 "This library is the one consistent with its CLK to Q tables."),
 }
 RECOVERY_RULE = "recovery_rising is judged as setup is, on Q taking D = 1 once RESET_B rises."

@@ -231,7 +231,7 @@ def anchors(run_ids, out):
             "pushout = the output crossing no later than 1.10 x the reference delay (the *_pushout.lib library).",
             "recovery_rising is judged as setup, on Q taking D = 1 once RESET_B rises. removal_rising holds Q cleared:",
             "goal = Q short of output_threshold_pct from the clock edge to 2 x the reference delay past the later of the",
-            "clock crossing and the end of RESET_B's ramp, pushout = Q within 10 % of the supply of its rail over the same",
+            "clock crossing and the end of RESET_B's ramp and no later crossing, pushout = Q within 10 % of the supply of its rail over the same",
             "window; its passing trials have no CLK to Q (n/a). RESET_B is asserted after the priming edge for removal",
             "and before it for recovery (doc/constraint_search.md).",
             "The error is |ours - kit| / |kit| per entry, at the kit's own index points (n/a at the points that refinement",

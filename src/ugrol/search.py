@@ -243,8 +243,9 @@ def judge(trial, criteria):
 def _judge_held(trial, criteria):
     """(goal, pushout) of a holding arc's trial. goal: the output's extreme towards the captured side over the window
     (clock edge to 2 x the reference delay past the later of the clock crossing and the end of the data's ramp) stays
-    short of the threshold. pushout: it also stays within glitch x vdd of the rail that the output holds. The ramp's
-    end is not printed, so the window is checked to reach 2 x the reference delay past both crossings."""
+    short of the threshold, and the output does not cross it later in the trial either. pushout: it also stays within
+    glitch x vdd of the rail that the output holds. The ramp's end is not printed, so the window is checked to reach
+    2 x the reference delay past both crossings."""
     if trial.pk is None or trial.win is None:
         raise UgrolError(f"a holding trial without the window's extreme (pk, win): {trial.line[:200]}")
     least = max(2 * trial.ref, trial.dat + 2 * trial.ref)
@@ -254,6 +255,8 @@ def _judge_held(trial, criteria):
         raise UgrolError(f"the transient ended at {trial.end} ps, before the holding window's end: {trial.line[:200]}")
     reach = criteria.sense * (trial.pk - criteria.vth)
     goal = trial.goal == 1 if abs(reach) <= PRINT_REL * criteria.vdd else reach < 0
+    # a crossing after the window, still within the trial, is a late flip: the output did not hold
+    goal = goal and trial.q is None
     rail = 0.0 if criteria.sense > 0 else criteria.vdd
     stray = criteria.sense * (trial.pk - rail) - criteria.glitch * criteria.vdd
     within = trial.push == 1 if abs(stray) <= PRINT_REL * criteria.vdd else stray <= 0

@@ -250,8 +250,9 @@ def judge(trial, criteria, ref_ps=None):
 
 def _judge_held(trial, criteria, ref_ps):
     """A holding arc's trial: Q must not reach the threshold between the clock edge and 2 x the reference delay past
-    the later of the clock crossing and the end of the pin's ramp (goal), nor stray past glitch x vdd from its rail
-    (pushout). The window must reach at least 2 x the reference delay past both crossings."""
+    the later of the clock crossing and the end of the pin's ramp, nor cross it later in the trial (goal), nor stray
+    past glitch x vdd from its rail (pushout). The window must reach at least 2 x the reference delay past both
+    crossings."""
     if trial.pk is None or trial.win is None:
         return None, "the holding window's extreme of Q was not measured (ABSENT)"
     least = max(2 * ref_ps, trial.dat + 2 * ref_ps)
@@ -260,9 +261,11 @@ def _judge_held(trial, criteria, ref_ps):
     if trial.end < trial.win:
         return None, f"the transient ends at {trial.end:g} ps, inside the holding window"
     rail = 0.0 if criteria.sense > 0 else criteria.vdd
-    reached = criteria.sense * (trial.pk - criteria.vth) >= 0
+    # Q crossing the threshold after the window, still within the trial, did not hold either
+    reached = criteria.sense * (trial.pk - criteria.vth) >= 0 or trial.q is not None
     strayed = criteria.sense * (trial.pk - rail) > criteria.glitch * criteria.vdd
-    note = f"Q's extreme {trial.pk:g} V up to {trial.win:g} ps, threshold {criteria.vth:g} V"
+    note = (f"Q's extreme {trial.pk:g} V up to {trial.win:g} ps, threshold {criteria.vth:g} V"
+            + ("" if trial.q is None else f", crossed at {trial.q:g} ps"))
     if criteria.definition == "goal":
         return not reached, note
     return not reached and not strayed, f"{note}, rail {rail:g} V and {criteria.glitch:g} x {criteria.vdd:g} V"

@@ -198,7 +198,8 @@ CPU-hours, is some 34 times over it (`open:budget:sweep`). A band-0v90 table hol
 Setup and hold are both measured on a switching Q: Q starts opposite the value at stake. recovery_rising is
 judged as setup is, on Q taking D = 1 once RESET_B rises. removal_rising is a holding arc: a pass leaves Q cleared,
 judged over a window from the clock edge to 2 x the reference delay past the later of the clock crossing and the
-end of RESET_B's ramp (goal: Q short of output_threshold_pct; pushout: Q within 10 % of the supply of its rail).
+end of RESET_B's ramp, and no later crossing in the trial (goal: Q short of output_threshold_pct; pushout: Q within
+10 % of the supply of its rail).
 doc/constraint_search.md gives both, and the state of the cell that each is searched from.
 
 min_pulse_width is one definition, written to both libraries: the narrowest pulse, between its 50 % crossings,

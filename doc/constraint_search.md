@@ -34,8 +34,12 @@ in the other modes. Every later trial is judged over a window that starts at the
 delays after the later of the clock crossing and the end of the pin's ramp. A slow RESET_B ramp releases the cell's
 inner latches well after its own 50 % crossing, so the window waits for the whole ramp. The deck prints the
 output's extreme towards the captured side over that window (pk) and the window's end (win).
-- goal: the extreme stays short of output_threshold_pct.
-- pushout: it also stays within 10 % of the supply of the rail that the output holds (the kit's
+- goal: the extreme stays short of output_threshold_pct, and the output does not cross it later in the trial (half
+  a reference delay past the window). Near threshold a release just past the boundary can leave Q to flip after the
+  window: at tt_040C_0v90 (170 ps / 170 ps) Q rose 18.66 ns after CLK with RESET_B released 5440.5 ps after it, and
+  the late-flip rule moved that entry to 5468.9 ps (single-entry searches at commit fac5830 and after). At 1.80 V no
+  passing trial of run s1 had a crossing, so its tables are the same under either rule.
+- pushout: it also stays within 10 % of the supply of the rail that the output holds over the window (the kit's
   violation_delay_degrade_pct taken as a share of the swing, as a glitch bound).
 
 ## The state that RESET_B leaves
