@@ -492,7 +492,8 @@ def test_libraries_from_jobs_say_how_each_constraint_is_judged(tmp_path, monkeyp
         cleared = ("on its cleared side of output_threshold_pct" if definition == "goal"
                    else "within 10 % of the supply of its cleared rail")
         assert (f"removal_rising is a holding arc: Q stays {cleared} from the clock edge to 2 x the relaxed "
-                f"clock-to-output delay after the later of the clock edge and RESET_B's crossing.") in comment
+                f"clock-to-output delay after the later of the clock edge and the end of RESET_B's ramp") in comment
+        assert "RESET_B is asserted with no clock edge since." in comment
         assert f"The min_pulse_width tables are the same in both libraries. {RULE}" in comment
         assert_close(read_library(path)[DFRTP_4], result)
 
