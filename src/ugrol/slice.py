@@ -4,19 +4,12 @@ import json
 import time
 
 from . import UgrolError, assemble, cells, characterise, grids, liberty
+from .bench import BLOCK, middle
 from .characterise import DEFINITIONS, _Table, prepared, run_folder
 from .corner import Corner
 from .kit import Kit
 
-SIZE = 3  # points an axis
-
-
-def middle(index, count=SIZE):
-    """The count points in the middle of an index (the lower middle where two are)."""
-    if len(index) < count:
-        raise UgrolError(f"an index of {len(index)} points has no block of {count}")
-    start = (len(index) - count) // 2
-    return list(index[start:start + count])
+SIZE = BLOCK  # points an axis, as the bench's block
 
 
 def _arc_of(cell, table):

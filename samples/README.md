@@ -27,7 +27,9 @@ Every constraint table starts from the 7 x 7 index of band 1v80 in `src/ugrol/ce
 chosen by `ugrol index` from run d1, which searched its tables from dfxtp_1's indices (the D arcs) and from the kit's
 3 x 3 (the RESET_B arcs, refined where proof 2 missed). The jobs of run s1 ran at commit 322fc65, except the two
 removal_rising jobs. Those were searched again at commit 0537ee4, which asserts RESET_B after the priming edge
-(doc/constraint_search.md, "The state that RESET_B leaves"); that commit wrote the Liberty and ran `ugrol verify`.
+(doc/constraint_search.md, "The state that RESET_B leaves"). Commit 8ca002a wrote the Liberty and ran `ugrol verify`.
+It also fails a removal trial whose output crosses the threshold after the window; no passing search trial of
+run s1 had such a crossing, so the tables are those of commit 0537ee4's rule as well.
 Three dfrtp_4 jobs at tt_100C_1v80 (setup_rising rise and fall, hold_rising rise) were stopped part-way once and run
 again whole at commit 322fc65. Every table passes proof 2 and is written, except the pushout table of dfrtp_4's
 recovery_rising at both corners. It misses proof 2 by a few ps where its values cross zero, at the band's count of
@@ -46,8 +48,8 @@ them and the Liberty's header says. Run r15 refined every table of band 0v90 up 
 from run r12 (11 points), and `ugrol index` stored its indices as band 0v90 of `cells.INDEX`. d2's own timescale,
 CLK to Q and capacitance jobs gave the same numbers as r15's, digit for digit, and its grid job the same slew ratio
 (its starting tables are the stored band-0v90 indices, where r15, a refinement run, started from the kit's). The
-same characterise command also started dfrtp_4's jobs at this corner; they were stopped. The Liberty was written and
-verified at commit 0537ee4.
+same characterise command also started dfrtp_4's jobs at this corner; they were stopped. Commit 0537ee4 wrote the
+Liberty and ran `ugrol verify`.
 
 Both libraries keep the range up to 6191 ps: max_transition 6.191 ns on CLK and D, and max_capacitance 0.01599 pF
 on Q, where Q's transition reaches 6.191 ns. The main library writes setup_rising rise_constraint and
