@@ -57,8 +57,8 @@ fall_constraint and hold_rising fall_constraint. The pushout library writes both
 tables left out miss proof 2 at the lowest candidate top and stand on `signoff/pending` with their errors. Each
 min_pulse_width table keeps its index points up to the top and the first point above it.
 
-dfrtp_4 is not characterised at tt_025C_0v90 (`open:corner:sky130_fd_sc_hd__dfrtp_4/tt_025C_0v90`): run d2 also
-holds some of its jobs there, which no library uses.
+dfrtp_4 is not characterised at tt_025C_0v90 (`open:corner:sky130_fd_sc_hd__dfrtp_4/tt_025C_0v90`). Run d2 also
+holds its grid, timescale, CLK to Q and capacitance jobs there, which no library uses.
 
 ## The CI slice's libraries (runs ci and ci_recovery)
 
