@@ -19,6 +19,8 @@ from ugrol.cli import main
 from ugrol.kit import Corner
 from ugrol.liberty import max_capacitance, read_comment, read_library, rewrite_library, write_library
 
+from test_liberty import assert_close
+
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 PATCH = Path(__file__).parent / "faults" / "setup_hold_swapped.patch"
@@ -42,22 +44,6 @@ def flop():
 
 def write(path, header, kit, results, corner="tt_025C_1v80", definition="goal"):
     return write_library(path, header, Corner.parse(corner), results, definition, kit.area, COMMENT)
-
-
-def assert_close(got, want, where="cell"):
-    """Equal structure; numbers equal to 1e-9 relative (Liberty text keeps 10 significant digits)."""
-    if isinstance(want, dict):
-        assert isinstance(got, dict) and set(got) == set(want), f"{where}: keys {sorted(got)} != {sorted(want)}"
-        for k in want:
-            assert_close(got[k], want[k], f"{where}.{k}")
-    elif isinstance(want, list):
-        assert isinstance(got, list) and len(got) == len(want), f"{where}: length"
-        for i, (g, w) in enumerate(zip(got, want)):
-            assert_close(g, w, f"{where}[{i}]")
-    elif isinstance(want, (bool, str)):
-        assert got == want, f"{where}: {got!r} != {want!r}"
-    else:
-        assert got == pytest.approx(want, rel=1e-9, abs=1e-24), f"{where}: {got!r} != {want!r}"
 
 
 def timing_groups(path, cell, pin):
