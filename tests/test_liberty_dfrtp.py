@@ -7,7 +7,6 @@ import os
 import shutil
 import subprocess
 import sys
-import types
 from pathlib import Path
 
 import pytest
@@ -400,10 +399,7 @@ def job_folder(tmp_path, result, top_s=None, left_out=()):
 
 @pytest.fixture
 def pulse_module(monkeypatch):
-    module = types.ModuleType("ugrol.pulse")
-    module.PULSE_RULE = RULE
-    monkeypatch.setitem(sys.modules, "ugrol.pulse", module)
-    return module
+    monkeypatch.setattr(assemble, "PULSE_RULE", RULE)
 
 
 def test_cell_result_from_jobs(tmp_path, result):
@@ -484,25 +480,10 @@ def test_libraries_from_jobs_say_how_each_constraint_is_judged(tmp_path, monkeyp
         assert_close(read_library(path)[DFRTP_4], result)
 
 
-def test_comment_without_recovery_or_pulses_needs_no_pulse_rule(monkeypatch, flop):
-    monkeypatch.setitem(sys.modules, "ugrol.pulse", None)
+def test_comment_without_recovery_or_pulses_names_neither(flop):
     comment = assemble.constraint_comment("goal", [flop])
     assert comment.startswith("Constraints (setup_rising, hold_rising) use the goal definition:")
     assert "recovery_rising" not in comment and "removal_rising" not in comment and "min_pulse_width" not in comment
-
-
-@pytest.mark.parametrize("module, message", [
-    (None, r"their rule text ugrol.pulse.PULSE_RULE does not import"),
-    (types.ModuleType("ugrol.pulse"), r"their rule text ugrol.pulse.PULSE_RULE does not import"),
-    ("  ", r"ugrol.pulse.PULSE_RULE is '  ', not the text of the min_pulse_width rule"),
-])
-def test_missing_pulse_rule_fails(monkeypatch, result, module, message):
-    if isinstance(module, str):
-        rule, module = module, types.ModuleType("ugrol.pulse")
-        module.PULSE_RULE = rule
-    monkeypatch.setitem(sys.modules, "ugrol.pulse", module)
-    with pytest.raises(UgrolError, match=message):
-        assemble.constraint_comment("pushout", [result])
 
 
 # ---- OpenSTA and Yosys

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 import plain_deck
-from ugrol import UgrolError, cells, characterise, netlist, pulse
+from ugrol import UgrolError, cells, characterise, netlist, pulse, search
 from ugrol.kit import Corner, Kit
 
 CASES = Path(__file__).parent / "cases"
@@ -162,13 +162,14 @@ def test_a_deck_failure_line_fails_with_its_sweep():
     ({"CLK=1": -1e-12, "CLK=0": -3e-12}, ("CLK=1", -1e-12)),
 ])
 def test_greatest_over_states_in_both_orders(values, expected):
-    assert pulse.greatest(values) == expected
+    # the written width is the states' greatest by the constraints' own rule (search.worst)
+    assert search.worst(values) == expected
 
 
 @pytest.mark.parametrize("values", [{}, {"Q=1": float("nan"), "Q=0": 1e-12}, {"Q=1": None}])
 def test_greatest_of_nothing_or_a_missing_value_fails(values):
     with pytest.raises(UgrolError):
-        pulse.greatest(values)
+        search.worst(values)
 
 
 INDEX = [1e-11, 2e-11, 4e-11, 8e-11]
@@ -292,7 +293,7 @@ def test_clk_high_pulse_against_a_1ps_sweep(tmp_path):
         relaxed = pool.submit(run_plain, "pulse_clk_high_reference.sp", tmp_path / "reference")
         found, _, _ = pulse.search_points(kit, cell, corner, arc, "rise", tmp_path / "ugrol", "one", SLEWS, timescale)
         relaxed = relaxed.result()
-    label, value = pulse.greatest({name: found[0, name]["value_ps"] for name in ("Q=1", "Q=0")})
+    label, value = search.worst({name: found[0, name]["value_ps"] for name in ("Q=1", "Q=0")})
     rising = label == "Q=1"
     suffix = "1" if rising else "0"
     assert (relaxed[f"q_before_{suffix}"] < 0.1 * 1.8) == rising, relaxed

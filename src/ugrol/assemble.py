@@ -4,6 +4,7 @@ import json
 
 from . import UgrolError, grids, liberty
 from .characterise import DEFINITIONS, jobs_of
+from .pulse import PULSE_RULE
 
 # the constraint rule of each definition, then its removal_rising rule and its closing remark
 DEFINITION_RULES = {
@@ -30,18 +31,6 @@ RANGE_COMMENT = ("Each cell's tables span the slews at which proof 2 holds at th
                  "transition reaches it, so that a slew or load past the range is reported instead of extrapolated.")
 
 
-def pulse_rule():
-    """The min_pulse_width rule text, ugrol.pulse.PULSE_RULE."""
-    try:
-        from .pulse import PULSE_RULE
-    except ImportError as error:
-        raise UgrolError(f"min_pulse_width tables are written, but their rule text ugrol.pulse.PULSE_RULE does not "
-                         f"import: {error}") from None
-    if not isinstance(PULSE_RULE, str) or not PULSE_RULE.strip():
-        raise UgrolError(f"ugrol.pulse.PULSE_RULE is {PULSE_RULE!r:.80}, not the text of the min_pulse_width rule")
-    return PULSE_RULE.strip()
-
-
 def constraint_comment(definition, results):
     """How the constraints of one definition's library are judged: each timing_type its results hold."""
     if definition not in DEFINITION_RULES:
@@ -55,7 +44,7 @@ def constraint_comment(definition, results):
         sentences.append(removal)
     sentences.append(remark)
     if any(result.get("pulses") for result in results):
-        sentences += ["The min_pulse_width tables are the same in both libraries.", pulse_rule()]
+        sentences += ["The min_pulse_width tables are the same in both libraries.", PULSE_RULE]
     return " ".join(sentences)
 
 

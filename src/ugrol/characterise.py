@@ -13,12 +13,14 @@ from pathlib import Path
 from joblib import Parallel, delayed
 
 from . import UgrolError, cells, grids, liberty, netlist, ngspice, search, stimulus
+from .clear import clear_job
 from .kit import Corner, Kit
 from .method import (
     ROOT, QUICK, NSWEEP, NGUIDE, GSHARE, GNEAR, CAP_MARGIN, TOL_ABS_PS, TOL_REL, TOL_MAX_PS, TMAX_SHARE,
     KRESTART, DELAY_TMAX_SHARE, DEGRADE_PCT, GLITCH_SHARE, DEFINITIONS, PHASES, DOUBLINGS, KPER, SETTLE_SHARE,
     SETTLE_DOUBLINGS, CAP_WINDOWS, common_fields, side_sources, series, light_load,
 )
+from .pulse import pulse_job
 
 RUNS = ROOT / "runs"
 
@@ -453,8 +455,6 @@ def delay_job(kit, cell, corner, arc, work, grid, timescale, kper=KPER):
 def any_delay_job(kit, cell, corner, arc, work, grid, timescale):
     """The delay job of an arc: rising_edge by decks/delay.sp, clear by decks/clear.sp (ugrol.clear)."""
     if arc.timing_type == "clear":
-        from .clear import clear_job
-
         return clear_job(kit, cell, corner, arc, work, grid, timescale)
     return delay_job(kit, cell, corner, arc, work, grid, timescale)
 
@@ -728,8 +728,6 @@ def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine
         elif kind == "delay":
             result = any_delay_job(kit, cell, corner, *arguments, work, grid, timescale)
         elif kind == "pulse":
-            from .pulse import pulse_job
-
             result = pulse_job(kit, cell, corner, *arguments, work, grid, timescale)
         elif kind == "range":
             result = range_job(kit, cell, corner, folder, work, grid, timescale)

@@ -103,18 +103,6 @@ def interpolate(index, values, x):
     return values[k] + share * (values[k + 1] - values[k])
 
 
-def greatest(by_state):
-    """(state, value) of the greatest value over the states searched, sign included; ties keep the first given."""
-    if not by_state:
-        raise UgrolError("no state was searched")
-    bad = [label for label, value in by_state.items()
-           if not isinstance(value, (int, float)) or not math.isfinite(value)]
-    if bad:
-        raise UgrolError(f"states without a value: {', '.join(map(str, bad))}")
-    label = max(by_state, key=lambda name: by_state[name])
-    return label, by_state[label]
-
-
 def proof_points(index):
     """[(interval, share, x)]: 0.35 of every interval and 0.65 of the last, the 1-D form of proof 2's points."""
     index = check_index(index)
@@ -524,7 +512,7 @@ class _Table:
         return {name: record["value_ps"] * 1e-12 for name, record in self.known[_key(x)]["states"].items()}
 
     def value(self, x):
-        return greatest(self.states_at(x))[1]
+        return search.worst(self.states_at(x))[1]
 
     def proof2(self, index):
         """Proof 2 of the table on index: every point's greatest searched value against the table's interpolation."""

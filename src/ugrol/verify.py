@@ -41,7 +41,7 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import UgrolError, cells, grids, ngspice, netlist, paths, stimulus
+from . import UgrolError, cells, grids, ngspice, netlist, paths, pulse, stimulus
 from .kit import Corner, Kit, read_header
 from .liberty import LIBRARY_PREFIX, bilinear, library_corner, read_library, read_library_info, written_delay
 
@@ -536,8 +536,6 @@ def pulse_tables_of(lib_path, definition):
 
 def pulse_proof1(table, folder):
     """Proof 1 of one written min_pulse_width table (ugrol.pulse.proof1, whose judge is not the search's)."""
-    from . import pulse
-
     cell, corner = cells.cell(table.cell), Corner.parse(table.corner)
     arc = next(a for a in cell.pulses if a.pin == table.pin)
     timescale = {"delay_s": written_delay(table.path, table.cell)}
@@ -554,8 +552,6 @@ def pulse_proof1(table, folder):
 def pulse_proof2(folder, table):
     """Proof 2 of a written min_pulse_width table from its job's direct searches: every point of the job's proof 2
     inside the written span against the written table's linear interpolation; each written interval needs one."""
-    from . import pulse
-
     path = Path(folder) / "jobs" / f"{table.cell}.{table.corner}.{table.pin}_min_pulse_width_{table.edge}.json"
     if not path.is_file():
         raise UgrolError(f"{path}: the job of {table.name} is missing; proof 2 reads its direct points")
