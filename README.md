@@ -24,10 +24,10 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
 tt_025C_1v80 with proofs 1, 2 and 4, the fixed 3 x 3 block of dfrtp_4's recovery_rising there with its proof 2
 points (`ugrol block`), then proof 2 afresh on the last 3 x 3 block of every table of the tt_025C_0v90 sample),
 checks the committed samples' proof reports (`ugrol proofs`) and runs both signoff configurations. signoff's
-`[[rebuilt]]` compares the slice's two small libraries with samples/ci/. On a clean clone of 46286ca it took
-38 min 28 s on two cores (`taskset -c 0,1`, empty HOME, other runs on the remaining cores): the tests were done at
-11 min 9 s, the slice at 36 min 49 s and both signoff runs at 38 min 28 s. A clean clone of fac5830, with more runs
-beside it, took 43 min 17 s. Before this issue it took 31 min 36 s (c6f3934). The slice now adds min_pulse_width to dfxtp_1's rebuild (two tables and their proof 1), dfrtp_4's
+`[[rebuilt]]` compares the slice's two small libraries with samples/ci/. On a clean clone of b07e283 it took
+41 min 15 s on two cores (`taskset -c 0,1`, empty HOME, other runs on the remaining cores): the tests were done at
+10 min 16 s, the slice at 39 min 41 s and both signoff runs at 41 min 15 s. Clean clones of 46286ca and fac5830 took
+38 min 28 s and 43 min 17 s. Before this issue it took 31 min 36 s (c6f3934). The slice now adds min_pulse_width to dfxtp_1's rebuild (two tables and their proof 1), dfrtp_4's
 recovery block (86 CPU-s in run ci_recovery) and the checks of dfrtp_4 in signoff.
 
 `make main JOBS=4` runs four ngspice decks at once (one thread each). Results go to `runs/main/`:
