@@ -25,10 +25,11 @@ test: $(VENV)/installed
 # sky130_fd_sc_hd__dfrtp_4's recovery_rising as a fixed 3 x 3 block with proof 2 at its five points into
 # runs/ci_recovery/ (goal only: the pushout table is left out at this corner). signoff's [[rebuilt]] compares both with
 # samples/ci/. Then proof 2 is run afresh, by new searches at the five proof points within the last 3 x 3 index points
-# of every constraint table of the committed near-threshold sample and its pushout sibling, because whole tables at
-# 0.90 V cost too much for CI. It fails on any miss and when neither library holds a constraint table.
+# of every sky130_fd_sc_hd__dfxtp_1 constraint table of the committed near-threshold sample and its pushout sibling,
+# because whole tables at 0.90 V cost too much for CI. It fails on any miss and when neither library holds a dfxtp_1
+# table. The other cells there are judged from the sample's committed proof report (ugrol proofs).
 ci-slice: $(VENV)/installed
 	$(VENV)/bin/ugrol characterise --run ci --cell dfxtp_1 --corner tt_025C_1v80 -j $(JOBS)
 	$(VENV)/bin/ugrol verify --run ci -j $(JOBS)
 	$(VENV)/bin/ugrol block --run ci_recovery --cell dfrtp_4 --corner tt_025C_1v80 --table RESET_B_recovery_rising_rise --definition goal -j $(JOBS)
-	$(VENV)/bin/ugrol proof2 --lib samples/tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib --run ci_0v90 --block 3 -j $(JOBS)
+	$(VENV)/bin/ugrol proof2 --lib samples/tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib --run ci_0v90 --block 3 --cell dfxtp_1 -j $(JOBS)

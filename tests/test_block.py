@@ -1,5 +1,6 @@
 """Proof 2 on the last 3 x 3 block of a written table, as the CI slice runs it on the near-threshold sample."""
 
+import dataclasses
 import json
 from pathlib import Path
 
@@ -217,6 +218,23 @@ def test_fresh_block_on_a_garbled_index_fails_before_any_deck(fake_run):
         state["tables"][definition] = [table(definition, index_1=(10 * PS, 10 * PS, 400 * PS, 900 * PS))]
     with pytest.raises(UgrolError):
         verify.fresh_proof2(lib, "block", jobs=1, block=3)
+    assert "timescales" not in state and not state["searched"]
+
+
+def test_fresh_block_of_one_cell_searches_only_its_tables(fake_run):
+    lib, state = fake_run
+    for definition in ("goal", "pushout"):
+        other = dataclasses.replace(table(definition), cell="sky130_fd_sc_hd__dfrtp_4")
+        state["tables"][definition] = [other, table(definition)]
+    report = verify.fresh_proof2(lib, "block", jobs=1, block=3, cell_names=["dfxtp_1"])
+    assert {record["cell"] for record in report["tables"]} == {"sky130_fd_sc_hd__dfxtp_1"}
+    assert len(state["searched"]) == 1 and state["timescales"] == 1
+
+
+def test_fresh_block_of_a_cell_without_tables_fails_before_any_deck(fake_run):
+    lib, state = fake_run
+    with pytest.raises(UgrolError, match="no constraint table of sky130_fd_sc_hd__dfrtp_4"):
+        verify.fresh_proof2(lib, "block", jobs=1, block=3, cell_names=["dfrtp_4"])
     assert "timescales" not in state and not state["searched"]
 
 

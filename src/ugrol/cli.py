@@ -41,9 +41,12 @@ def main(argv=None):
     one.add_argument("-j", "--jobs", type=int, default=1)
     one.add_argument("--block", type=int, metavar="N",
                      help="search only the proof points between the last N index points of each axis of every table")
+    one.add_argument("--cell", action="append", help="only this cell's tables (repeatable); every cell by default")
     one = sub.add_parser("report", help="doc/anchors.md: every constraint entry against the kit")
     one.add_argument("--run", action="append", required=True, help="run id (repeatable; corners are gathered)")
     one.add_argument("--out", default="doc/anchors.md")
+    one.add_argument("--keep", action="store_true",
+                     help="read --out first and keep, word for word, the sections of its corners that no given run holds")
     one = sub.add_parser("history", help="shift of every constraint table's first entry per doubling of the clock high phase")
     one.add_argument("--run", required=True, help="run id: the result goes to runs/RUN_ID/history/")
     one.add_argument("--cell", required=True)
@@ -124,7 +127,7 @@ def main(argv=None):
         elif args.command == "proof2":
             from .verify import fresh_proof2, proof2_text
 
-            report = fresh_proof2(args.lib, args.run, jobs=args.jobs, block=args.block)
+            report = fresh_proof2(args.lib, args.run, jobs=args.jobs, block=args.block, cell_names=args.cell)
             print(proof2_text(report["tables"]))
             if not report["ok"]:
                 raise UgrolError(f"proof 2 misses on {args.lib} (runs/{args.run}/proof2.json)")
@@ -133,7 +136,7 @@ def main(argv=None):
         elif args.command == "report":
             from .report import anchors
 
-            print(anchors(args.run, args.out))
+            print(anchors(args.run, args.out, keep=args.keep))
         elif args.command == "history":
             from .history import history, text
 

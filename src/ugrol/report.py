@@ -167,6 +167,12 @@ def corner_section(folder, corner_name, kit):
 def history_section(folders, corner_names):
     """The shift per doubling of the clock high phase at every corner of the report and every corner that the
     runs' history folders hold; a corner without a history file gets one line."""
+    intro, parts = _history_parts(folders, corner_names)
+    return intro + [line for lines in parts.values() for line in lines]
+
+
+def _history_parts(folders, corner_names):
+    """The history section's opening and its subsection of each corner, in corner order."""
     found = {}
     for folder in folders:
         for path in sorted((folder / "history").glob("*.json")):
@@ -181,8 +187,9 @@ def history_section(folders, corner_names):
              f"the value at the shorter one. The written tables use kh = {PHASES['kh']:g}. A shift above the search "
              "tolerance is more than the search can resolve, so the written value still depends on how long the "
              "clock was held high before the measured edge.", ""]
+    intro, parts = lines, {}
     for corner_name in sorted(set(corner_names) | set(found)):
-        lines += [f"### {corner_name}", ""]
+        lines = parts[corner_name] = [f"### {corner_name}", ""]
         records = found.get(corner_name)
         if not records:
             lines += [f"No run of this report holds a history file at {corner_name}.", ""]
@@ -206,12 +213,127 @@ def history_section(folders, corner_names):
                              + " | ".join(f"{value:+.3f}" for value in shifts)
                              + f" | {table['tol_ps']:.3f} | {record['run']} |")
         lines.append("")
-    return lines
+    return intro, parts
 
 
-def anchors(run_ids, out):
+HISTORY_HEADING = "## History shift per doubling of the clock high phase"
+MEDIAN_HEADER = ["| corner | median error, goal | median error, pushout |", "|---|---:|---:|"]
+
+
+def _median_row(corner_name, medians):
+    return (f"| {corner_name} | {_shown(medians['goal'], '.1f', ' %')} "
+            f"| {_shown(medians['pushout'], '.1f', ' %')} |")
+
+
+def _corner_at(path, number, name, line):
+    try:
+        return Corner.parse(name).name
+    except UgrolError as error:
+        raise UgrolError(f"{path}:{number}: {line!r} names no corner ({error})") from None
+
+
+def read_anchors(path):
+    """The median rows, corner sections and history subsections of an earlier `ugrol report`, each as its own
+    lines exactly as the file holds them. The opening and the history section's opening are left to the generator."""
+    path = Path(path)
+    if not path.is_file():
+        raise UgrolError(f"{path}: no earlier report to keep corners from")
+    lines = path.read_text().split("\n")
+    if lines[-1] == "":
+        lines.pop()
+    heads = [k for k, line in enumerate(lines) if line.startswith("## ")]
+    top = lines[:heads[0]] if heads else lines
+
+    # median table
+    at = next((k for k in range(len(top) - 1) if top[k:k + 2] == MEDIAN_HEADER), None)
+    if at is None:
+        raise UgrolError(f"{path}: no median table (its header {MEDIAN_HEADER[0]!r} before the first section)")
+    rows = {}
+    k = at + 2
+    while k < len(top) and top[k].startswith("|"):
+        cells = top[k].split("|")
+        if len(cells) != 5 or cells[-1]:
+            raise UgrolError(f"{path}:{k + 1}: median row {top[k]!r} does not have three cells")
+        name = _corner_at(path, k + 1, cells[1].strip(), top[k])
+        if name in rows:
+            raise UgrolError(f"{path}:{k + 1}: a second median row at {name}")
+        rows[name] = top[k]
+        k += 1
+    if any(line.strip() for line in top[k:]):
+        raise UgrolError(f"{path}:{k + 1}: text between the median table and the first section")
+
+    # corner sections, then the history section's subsections
+    sections, history = {}, {}
+    seen_history = False
+    for position, head in enumerate(heads):
+        block = lines[head:heads[position + 1] if position + 1 < len(heads) else len(lines)]
+        if block[0] == HISTORY_HEADING:
+            if seen_history:
+                raise UgrolError(f"{path}:{head + 1}: a second history section")
+            seen_history = True
+            starts = [k for k, line in enumerate(block) if line.startswith("### ")]
+            for number, first in enumerate(starts):
+                name = _corner_at(path, head + first + 1, block[first][4:], block[first])
+                if name in history:
+                    raise UgrolError(f"{path}:{head + first + 1}: a second history subsection at {name}")
+                history[name] = block[first:starts[number + 1] if number + 1 < len(starts) else len(block)]
+            continue
+        if seen_history:
+            raise UgrolError(f"{path}:{head + 1}: section {block[0]!r} after the history section")
+        name = _corner_at(path, head + 1, block[0][3:], block[0])
+        if name in sections:
+            raise UgrolError(f"{path}:{head + 1}: a second section at {name}")
+        sections[name] = block
+
+    unlisted = [name for name in sections if name not in rows]
+    if unlisted:
+        raise UgrolError(f"{path}: no median row for the section at {', '.join(unlisted)}")
+    empty = [name for name in rows if name not in sections]
+    if empty:
+        raise UgrolError(f"{path}: a median row at {', '.join(empty)} but no section")
+    return {"path": path, "order": list(sections), "rows": rows, "sections": sections, "history": history}
+
+
+def _merged(earlier, generated, medians, folders):
+    """The median rows, corner sections and history lines of an earlier report whose corners that no run holds
+    are kept, in the file's order, with the runs' corners in their old places or appended."""
+    path = earlier["path"]
+    fresh = {}
+    for corner_name, lines in generated:
+        if corner_name in fresh:
+            raise UgrolError(f"two of the runs hold jobs at {corner_name}; --keep writes one section a corner")
+        fresh[corner_name] = lines
+    stray = [name for name in earlier["history"] if name not in earlier["sections"] and name not in fresh]
+    if stray:
+        raise UgrolError(f"{path}: a history subsection at {', '.join(stray)} has neither a kept nor a new section")
+    order = earlier["order"] + [name for name in fresh if name not in earlier["sections"]]
+    kept = [name for name in earlier["order"] if name not in fresh]
+    bare = [name for name in kept if name not in earlier["history"]]
+    if bare:
+        raise UgrolError(f"{path}: the kept section at {', '.join(bare)} has no history subsection")
+
+    intro, parts = _history_parts(folders, list(fresh))
+    clash = [name for name in kept if name in parts]
+    if clash:
+        # keeping the old subsection would hide the new file, and replacing it would split the corner across runs
+        raise UgrolError(f"the runs hold a history file at {', '.join(clash)}, whose section {path} keeps; "
+                         "give a run with jobs at that corner or leave the history run out")
+    rows = [earlier["rows"][name] if name in kept else _median_row(name, medians[name]) for name in order]
+    sections = [line for name in order for line in (earlier["sections"][name] if name in kept else fresh[name])]
+    history_lines = intro + [line for name in order for line in (earlier["history"][name] if name in kept else parts[name])]
+    history_lines += [line for name, lines in parts.items() if name not in order for line in lines]
+    return rows, sections, history_lines, kept
+
+
+def _listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + f" and {names[-1]}"
+
+
+def anchors(run_ids, out, keep=False):
+    path = ROOT / out if not Path(out).is_absolute() else Path(out)
+    earlier = read_anchors(path) if keep else None
     kit = Kit()
-    sections, medians, folders = [], {}, []
+    generated, medians, folders = [], {}, []
     for run_id in run_ids:
         folder = run_folder(run_id)
         folders.append(folder)
@@ -222,8 +344,15 @@ def anchors(run_ids, out):
         for corner_name in corners:
             Corner.parse(corner_name)
             lines, found = corner_section(folder, corner_name, kit)
-            sections += lines
+            generated.append((corner_name, lines))
             medians[corner_name] = found
+    if keep:
+        rows, sections, history_lines, kept = _merged(earlier, generated, medians, folders)
+    else:
+        rows = [_median_row(name, m) for name, m in medians.items()]
+        sections = [line for _, lines in generated for line in lines]
+        history_lines = history_section(folders, medians)
+        kept = []
     text = ["# Constraint anchors: ugrol against the kit's typical tables", "",
             "Generated by `ugrol report` (src/ugrol/report.py) from the runs named in each section; edit the generator, not this file.",
             "Each entry is the search of the paper's section III on the extracted netlist (decks/constraint.sp):",
@@ -238,12 +367,12 @@ def anchors(run_ids, out):
             "added). CLK to Q at goal is the clock-to-output delay of the last passing",
             "goal trial, and pushout at goal is its excess over the reference delay (the relaxed clock-to-output delay).",
             "trials counts the bisection trials of each definition and all trials of the entry (two references, the",
-            "coarse sweep and both bisections); floor is ceil(log2(sweep step / tolerance)) + sweep points + references.", "",
-            "| corner | median error, goal | median error, pushout |", "|---|---:|---:|"]
-    text += [f"| {name} | {_shown(m['goal'], '.1f', ' %')} | {_shown(m['pushout'], '.1f', ' %')} |"
-             for name, m in medians.items()]
-    text += [""] + sections + history_section(folders, medians)
-    path = ROOT / out if not Path(out).is_absolute() else Path(out)
+            "coarse sweep and both bisections); floor is ceil(log2(sweep step / tolerance)) + sweep points + references.", ""]
+    if kept:
+        text += [f"The sections at {_listed(kept)}, with their rows of the median table and their history subsections, are "
+                 "kept as the earlier generation of this file wrote them (`ugrol report --keep`).", ""]
+    text += MEDIAN_HEADER
+    text += rows + [""] + sections + history_lines
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text) + "\n")
     return path

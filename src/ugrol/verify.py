@@ -34,6 +34,7 @@ TRIAL is RELAXED0, RELAXED, INSIDE or OUTSIDE.
 """
 
 import json
+import math
 import re
 import time
 from dataclasses import asdict, dataclass, field
@@ -555,16 +556,20 @@ def pulse_proof2(folder, table):
     path = Path(folder) / "jobs" / f"{table.cell}.{table.corner}.{table.pin}_min_pulse_width_{table.edge}.json"
     if not path.is_file():
         raise UgrolError(f"{path}: the job of {table.name} is missing; proof 2 reads its direct points")
-    job = json.loads(path.read_text())
+    try:
+        points = [(point["index_1"], point["direct_s"]) for point in json.loads(path.read_text())["proof2"]["points"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise UgrolError(f"{path}: the job of {table.name} holds no readable proof 2 points ({error!r})") from None
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for point in points for v in point):
+        raise UgrolError(f"{path}: a proof 2 point of {table.name} is not a pair of finite numbers")
     index, values = list(table.index_1), list(table.values)
     records = []
-    for point in job["proof2"]["points"]:
-        x = point["index_1"]
+    for x, direct in points:
         if not index[0] <= x <= index[-1]:
             continue
         written = pulse.interpolate(index, values, x)
-        error, limit, ok = grids.judge(point["direct_s"], written, grids.PROOF_REL, grids.PROOF_ABS)
-        records.append({"related_ps": x * 1e12, "direct_ps": point["direct_s"] * 1e12, "table_ps": written * 1e12,
+        error, limit, ok = grids.judge(direct, written, grids.PROOF_REL, grids.PROOF_ABS)
+        records.append({"related_ps": x * 1e12, "direct_ps": direct * 1e12, "table_ps": written * 1e12,
                         "error_ps": error * 1e12, "limit_ps": limit * 1e12, "ok": ok})
     bare = [k for k in range(len(index) - 1)
             if not any(index[k] < r["related_ps"] * 1e-12 < index[k + 1] for r in records)]
@@ -899,10 +904,11 @@ def pending_key(record):
     return f"open:table{suffix}:{record['cell']}/{record['corner']}/{record['timing_type']}/{record['constraint']}"
 
 
-def fresh_proof2(lib_path, run_id, jobs=1, block=None):
+def fresh_proof2(lib_path, run_id, jobs=1, block=None, cell_names=None):
     """Proof 2 afresh on a written library and its *_pushout.lib sibling: new searches at the proof points of every
     constraint table, judged against both. Writes runs/RUN_ID/proof2.json; raises UgrolError on any miss.
-    block: only the proof points of each table's last block x block index points are searched and judged."""
+    block: only the proof points of each table's last block x block index points are searched and judged.
+    cell_names: only these cells' tables; a cell with no table in either library fails."""
     from . import characterise
 
     lib_path = Path(lib_path)
@@ -913,6 +919,13 @@ def fresh_proof2(lib_path, run_id, jobs=1, block=None):
     pushout_tables = tables_of(pushout_path, "pushout", allow_empty=True)
     if not goal_tables + pushout_tables:
         raise UgrolError(f"{lib_path} and its pushout sibling hold no constraint table: proof 2 has nothing to judge")
+    if cell_names:
+        wanted = {cells.cell(name).name for name in cell_names}
+        absent = sorted(wanted - {table.cell for table in goal_tables + pushout_tables})
+        if absent:
+            raise UgrolError(f"{lib_path} and its pushout sibling hold no constraint table of {', '.join(absent)}")
+        goal_tables = [table for table in goal_tables if table.cell in wanted]
+        pushout_tables = [table for table in pushout_tables if table.cell in wanted]
     pairs = {}
     for table in goal_tables + pushout_tables:
         pairs.setdefault((table.cell, table.pin, table.timing_type, table.table), []).append(table)
