@@ -45,18 +45,18 @@ let margin = ${margin}
 let tolabs = ${tolabs}
 let tolrel = ${tolrel}
 let tolmax = ${tolmax}
-let ks = ${ks}
-let kh = ${kh}
-let kl = ${kl}
-let kd = ${kd}
-* ---- entries: point, state, slew, state level, output sense, value to prove; a trailing 0 keeps a one-entry list
-* a vector
+* ---- entries: point, state, slew, state level, output sense, value to prove and priming phase multiples; a
+* trailing 0 keeps a one-entry list a vector
 compose ei values ${entry_i} 0
 compose es values ${entry_s} 0
 compose eslew values ${entry_slew} 0
 compose elevel values ${entry_level} 0
 compose esgn values ${entry_sgn} 0
 compose evalue values ${entry_value} 0
+compose eks values ${entry_ks} 0
+compose ekh values ${entry_kh} 0
+compose ekl values ${entry_kl} 0
+compose ekd values ${entry_kd} 0
 let psw = vector(nsweep)
 * ---- levels of the pulsed pin: before the priming edges, between them, after them; the pulse's sign
 let l0 = vdd * (mode eq 3)
@@ -74,6 +74,10 @@ while e lt length(ei) - 1
   let lev = elevel[e]
   let sgn = esgn[e]
   let value = evalue[e]
+  let ks = eks[e]
+  let kh = ekh[e]
+  let kl = ekl[e]
+  let kd = ekd[e]
   let rp = slew * rampk
   let rq = quick * rampk
   let slewps = slew * 1e12

@@ -299,7 +299,9 @@ report.
      - ``tests/test_relaxed.py::test_doubling_a_phase_moves_nothing`` and
        ``::test_doubling_the_clock_period_moves_no_delay`` at 1.80 V and 0.90 V, on one entry of
        every arc, the (10 ps, 10 ps) hold entry among them; the two drifting values are its listed
-       misses.
+       misses. ``tests/test_relaxed_pulse.py`` doubles each phase of every min_pulse_width table of
+       dfxtp_1 and dfrtp_4 at 10 ps at tt_025C_1v80; its listed miss is dfrtp_4's RESET_B low pulse in
+       the state CLK=1 (+0.469 ps against 0.276 ps), where the state CLK=0 sets the written value.
    * - S2
      - The deck's windows scaled as (1.8 / VDD)^2.
      - At tt_025C_0v90, 3 of 7 jobs of dfxtp_1 failed ("the relaxed trial did not capture", "the

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 import plain_deck
-from ugrol import UgrolError, cells, characterise, netlist, pulse, search
+from ugrol import UgrolError, cells, characterise, netlist, ngspice, pulse, search
 from ugrol.kit import Corner, Kit
 
 CASES = Path(__file__).parent / "cases"
@@ -218,6 +218,56 @@ def test_settings_of_each_arc_and_a_wrong_edge():
     assert [pulse.setting(dfrtp, dfrtp.pulses[0], edge).mode for edge in ("rise", "fall")] == [1, 2]
     with pytest.raises(UgrolError, match="no rise_constraint"):
         pulse.setting(dfrtp, clear, "rise")
+
+
+# ---- each point's own priming phases
+
+OWN = [{"ks": 1.0, "kh": 64.0, "kl": 20.0, "kd": 8.0}, {"ks": 2.0, "kh": 128.0, "kl": 40.0, "kd": 16.0},
+       {"ks": 3.0, "kh": 32.0, "kl": 10.0, "kd": 4.0}]
+
+
+def phase_fields(phases, slews=(10e-12, 20e-12, 40e-12)):
+    cell = cells.cell(CELL)
+    fields, _, _ = pulse.deck_fields(Kit(), cell, Corner.parse(CORNER), cell.pulses[0], "rise", {"delay_s": 300e-12},
+                                     list(slews), phases=phases)
+    return fields
+
+
+@pytest.mark.parametrize("order", [OWN, OWN[::-1]])
+def test_phase_fields_follow_the_entries(order):
+    fields = phase_fields(order)
+    assert fields["entry_i"] == "0 0 1 1 2 2"
+    for key in ("ks", "kh", "kl", "kd"):
+        assert fields[f"entry_{key}"] == " ".join(f"{phases[key]:g} {phases[key]:g}" for phases in order)
+    assert "compose eks values " + fields["entry_ks"] + " 0\n" in ngspice.fill("pulse_width.sp", **fields)
+
+
+def test_phase_fields_default_to_the_method():
+    fields = phase_fields(None)
+    assert [fields[f"entry_{key}"] for key in ("ks", "kh", "kl", "kd")] == ["1 1 1 1 1 1", "64 64 64 64 64 64",
+                                                                             "20 20 20 20 20 20", "8 8 8 8 8 8"]
+
+
+def test_phases_at_their_limits_are_taken():
+    assert pulse.check_phases([OWN[0] | {"kd": 20.0, "ks": 1e-3}], 1) == [OWN[0] | {"kd": 20.0, "ks": 1e-3}]
+
+
+@pytest.mark.parametrize("phases", [
+    [OWN[0] | {"ks": 0.0}],
+    [OWN[0] | {"kh": -64.0}],
+    [OWN[0] | {"kl": float("nan")}],
+    [{key: value for key, value in OWN[0].items() if key != "kd"}],
+    [OWN[0] | {"kx": 1.0}],
+    [OWN[0] | {"kd": 20.001}],
+    [OWN[0], OWN[1]],
+    [],
+])
+def test_a_bad_or_missing_phase_fails(phases):
+    with pytest.raises(UgrolError):
+        pulse.check_phases(phases, 1)
+    if len(phases) == 1:
+        with pytest.raises(UgrolError, match="phases"):
+            phase_fields(phases * 3)
 
 
 # ---- proof 1's own reading of a log

@@ -408,14 +408,34 @@ def check_deck(text, criteria, slews, states):
 
 # ---- decks
 
-def deck_fields(kit, cell, corner, arc, edge, timescale, slews, values=None):
+def check_phases(phases, points):
+    """The priming phases of each of points: method.PHASES for every point when phases is None, else phases itself,
+    one dict a point. A missing, extra, non-positive or non-finite multiple, or kd above kl, fails."""
+    if phases is None:
+        return [dict(method.PHASES) for _ in range(points)]
+    phases = list(phases)
+    if len(phases) != points:
+        raise UgrolError(f"{len(phases)} sets of phases for {points} points")
+    for own in phases:
+        if not isinstance(own, dict) or set(own) != set(method.PHASES) or not all(
+                isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in own.values()):
+            raise UgrolError(f"phases {own} are not positive multiples of {', '.join(method.PHASES)}")
+        # a clock high pulse: data must move after the priming clock has fallen
+        if own["kd"] > own["kl"]:
+            raise UgrolError(f"phases {own}: data would move while the clock is high (kd must be at most kl)")
+    return [dict(own) for own in phases]
+
+
+def deck_fields(kit, cell, corner, arc, edge, timescale, slews, values=None, phases=None):
     """(fields, setting, criteria) of one pulse deck over slews (s) and every state; with values (s, one a slew)
-    the deck runs proof 1 instead of a search."""
+    the deck runs proof 1 instead of a search. phases: each point's own priming phases (check_phases), by default
+    method.PHASES for all."""
     plan = setting(cell, arc, edge)
     if not slews:
         raise UgrolError(f"{cell.name} {table_name(arc, edge)}: no point to search")
     if values is not None and len(values) != len(slews):
         raise UgrolError(f"{len(values)} values for {len(slews)} points")
+    own = check_phases(phases, len(slews))
     if not timescale.get("delay_s", 0) > 0:
         raise UgrolError(f"{cell.name} {corner.name}: the timescale job gives no positive delay_s")
     edges, fields = method.common_fields(kit, cell, corner)
@@ -431,7 +451,7 @@ def deck_fields(kit, cell, corner, arc, edge, timescale, slews, values=None):
         "kspan": KSPAN, "kwide": KWIDE, "capmargin": method.CAP_MARGIN, "margin": MARGIN,
         "tolabs": method.TOL_ABS_PS * 1e-12, "tolrel": method.TOL_REL,
         "tolmax": method.TOL_MAX_PS * 1e-12, "tmax_share": method.TMAX_SHARE,
-        **{key: method.PHASES[key] for key in ("ks", "kh", "kl", "kd")},
+        **{f"entry_{key}": method.series(own[e[0]][key] for e in entries) for key in method.PHASES},
         "entry_i": method.series(e[0] for e in entries), "entry_s": method.series(e[1] for e in entries),
         "entry_slew": method.series(e[2] for e in entries),
         "entry_level": method.series(e[3].level for e in entries),
@@ -449,9 +469,10 @@ def _deck_path(work, name):
     return str(deck.relative_to(root)) if deck.is_relative_to(root) else str(deck)
 
 
-def search_points(kit, cell, corner, arc, edge, work, name, slews, timescale):
-    """({(i, state label): record}, CPU s, deck) of one search deck over slews (s) and every state."""
-    fields, plan, criteria = deck_fields(kit, cell, corner, arc, edge, timescale, slews)
+def search_points(kit, cell, corner, arc, edge, work, name, slews, timescale, phases=None):
+    """({(i, state label): record}, CPU s, deck) of one search deck over slews (s) and every state. phases: each
+    point's own priming phases, by default method.PHASES for all (the relaxed test doubles them one at a time)."""
+    fields, plan, criteria = deck_fields(kit, cell, corner, arc, edge, timescale, slews, phases=phases)
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("pulse_width.sp", **fields), work, name))
     try:
         found = check_deck(text, criteria, slews, plan.states)

@@ -36,9 +36,14 @@ Every phase is a multiple of the entry's reference delay or of its window, the r
 pin's ramp. The multiples are those of the constraint search (characterise.PHASES): the priming clock edge comes
 ks windows after time zero, the clock then stays high kh reference delays, low kl windows, and D moves kd windows
 before the pulse. For the low clock pulse the clock stays high after the capture; D moves kh reference delays after
-it and the pulse follows kd windows later. For the clear pulse the clock edges are quick edges
-(characterise.QUICK, 50 ps) and only RESET_B takes the point's transition. The transient stops 2.5 reference delays
-after the trailing crossing, with the constraint decks' largest time step (characterise.TMAX_SHARE).
+it and the pulse follows kd windows later, so kl is not read. For the clear pulse the clock edges are quick edges
+(characterise.QUICK, 50 ps) and only RESET_B takes the point's transition. The clock's high phase lasts kh
+reference delays, after which it falls (CLK=0) or stays high (CLK=1), and the pulse comes kl windows later. No data
+moves, so kd is not read. The transient stops 2.5 reference delays after the trailing crossing, with the constraint
+decks' largest time step (characterise.TMAX_SHARE).
+
+The deck reads the multiples entry by entry, so each point of a deck may carry its own (the phases argument of
+pulse.search_points). A table's search gives every point characterise.PHASES.
 
 The pulsed pin is driven by two sources in series, one for the priming edges and one for the pulse, so that each
 keeps a fixed count of breakpoints whether the pulse is a trapezoid or a triangle.
@@ -110,3 +115,16 @@ low), 197.2 ps and 210.4 ps (dfrtp_4 CLK high and low) and 321.4 ps (dfrtp_4 RES
 tests/test_pulse_width.py compares the value of dfxtp_1 CLK rise_constraint at 10 ps with a plain deck of its own
 priming, seven copies of the cell a deck, at widths 1 ps apart. The search gave 154.337 ps and the first passing
 width of the sweep was 154 ps.
+
+## Relaxed priming
+
+tests/test_relaxed_pulse.py searches the first index point (10 ps) of every table at tt_025C_1v80 with
+characterise.PHASES and with each phase that the pulse reads doubled, one deck a table. Its bound is the constraint
+tables' own, the larger of 0.2 ps and 0.1 % of the reference delay. The largest shift of a written value is 0.207 ps
+against a bound of 0.287 ps (dfxtp_1 CLK fall_constraint, Q=0, kh doubled from 64 to 128).
+
+One state misses. In the CLK=1 state of dfrtp_4's RESET_B pulse the clock stays high from the priming edge to the
+pulse, and the width grows with the length of the high phase: 302.462 ps at kh = 64, then 302.931, 303.380,
+303.967, 304.339 and 304.716 ps at 128 up to 2048 reference delays (run h_pulse), against a bound of 0.276 ps. The
+CLK=0 state is 42 ps wider and sets the written value, which moves 0.001 ps when kh is doubled. The test keeps the
+CLK=1 shift as a listed miss.
