@@ -682,6 +682,7 @@ def verify_run(run_folder, jobs=1, proof4=True):
                                     "misses": len(misses)})
         report["libraries"].append(entry)
     report["misses"] = [str(miss) for miss in all_misses]
+    record_proof1_misses(folder, report)
     proof2, faults = [], []
     for _, _, tables in plan:
         for table in tables:
@@ -860,9 +861,63 @@ def proof2_from_jobs(folder, table):
     return proof2_judge(table, points)
 
 
+PROOF1_LEFT_OUT = "proof1_left_out.json"
+
+
+def proof1_key(record):
+    return "/".join((record["definition"], record["cell"], record["pin"], record["timing_type"], record["constraint"]))
+
+
+def read_proof1_left_out(folder):
+    """{key: record} of the tables that missed proof 1 in an earlier verify of the run; {} where none did."""
+    path = Path(folder) / PROOF1_LEFT_OUT
+    if not path.is_file():
+        return {}
+    try:
+        found = {proof1_key(record): record for record in json.loads(path.read_text())}
+        if not all(record["misses"] and record["reason"] == "proof 1" for record in found.values()):
+            raise ValueError("a record without misses or of another reason")
+        return found
+    except (ValueError, KeyError, TypeError) as error:
+        raise UgrolError(f"{path}: not a list of proof 1 records ({error!r}); nothing was written") from None
+
+
+def record_proof1_misses(folder, report):
+    """Add each table of a verify report with a proof 1 miss to RUN/proof1_left_out.json, so that the run's next
+    write leaves it out. A table stays there once added: a rerun of verify no longer sees it, since it is no longer
+    written."""
+    known = read_proof1_left_out(folder)
+    added = False
+    for library in report["libraries"]:
+        for table in library["tables"]:
+            failed = [entry for entry in table["entries"] if not entry["ok"]]
+            if len(failed) != table["misses"]:
+                raise UgrolError(f"{library['library']} {table['cell']} {table['timing_type']} {table['table']}: "
+                                 f"{table['misses']} misses counted, {len(failed)} entries failed")
+            if not failed:
+                continue
+            record = {"cell": table["cell"], "corner": library["corner"], "pin": table["pin"],
+                      "timing_type": table["timing_type"], "constraint": table["table"],
+                      "definition": library["definition"], "reason": "proof 1"}
+            known[proof1_key(record)] = record | {"misses": [
+                {key: entry[key] for key in ("i", "j", "related_ps", "constrained_ps", "value_ps", "reasons")}
+                for entry in failed]}
+            added = True
+    if added:
+        path = Path(folder) / PROOF1_LEFT_OUT
+        path.write_text(json.dumps(sorted(known.values(), key=proof1_key), indent=1, default=float))
+
+
 def left_out(folder):
-    """[record] of every table a run's jobs left out of the written library, with its proof 2 error."""
+    """[record] of every table a run's jobs left out of the written library, with its proof 2 error, and of every
+    table that an earlier verify of the run found missing proof 1 (error_ps None, its misses listed)."""
     found = []
+    for record in read_proof1_left_out(folder).values():
+        first = record["misses"][0]
+        found.append({key: record[key] for key in ("cell", "corner", "timing_type", "constraint", "definition", "reason")}
+                     | {"error_ps": None, "limit_ps": None, "related_ps": first["related_ps"],
+                        "constrained_ps": first["constrained_ps"], "written_ps": first["value_ps"],
+                        "misses": len(record["misses"])})
     for path in sorted((Path(folder) / "jobs").glob("*.json")):
         job = json.loads(path.read_text())
         if job.get("kind") == "range":
@@ -1111,6 +1166,7 @@ def _check_short(sample, short, rows):
     for record in short["left_out"]:
         key = pending_key(record)
         if key not in rows:
-            faults.append(f"{key}: left out ({record['error_ps']:.2f} ps against {record['limit_ps']:.2f} ps) but not "
-                          "on the pending list")
+            why = (f"proof 1 missed at {record['misses']} entries" if record.get("reason") == "proof 1"
+                   else f"{record['error_ps']:.2f} ps against {record['limit_ps']:.2f} ps")
+            faults.append(f"{key}: left out ({why}) but not on the pending list")
     return lines, faults
