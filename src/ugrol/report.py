@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import UgrolError, assemble, history
+from . import UgrolError, assemble, history, verify
 from .characterise import PHASES, ROOT, run_folder
 from .kit import Corner, Kit
 
@@ -74,21 +74,25 @@ def _table_note(job):
                    f"over {len(job['decks'])} decks.")
 
 
-def _range_lines(cell_name, job):
-    """The range of each library at the corner: its top, max_capacitance and the tables written and left out."""
+def _range_lines(cell_name, job, proof1_out=()):
+    """The range of each library at the corner: its top, max_capacitance and the tables written and left out.
+    proof1_out: keys (definition, table name) of tables that a verify of the run left out for a proof 1 miss."""
     lines = [f"Range of {cell_name} (the range job, candidate tops "
              f"{', '.join(f'{top * 1e12:.0f}' for top in job['tops_s'])} ps):", "",
              "| library | top, max_transition (ps) | max_capacitance on Q (fF) | table | written | proof 2 worst (ps) | limit (ps) |",
              "|---|---:|---:|---|---|---:|---:|"]
     for definition, scope in job["definitions"].items():
-        tables = [(name, "yes" if name in scope["kept"] else f"no ({scope['left_out'][name]['reason']})",
+        tables = [(name, "no (proof 1)" if (definition, name) in proof1_out else "yes" if name in scope["kept"]
+                   else f"no ({scope['left_out'][name]['reason']})",
                    (scope["kept"].get(name) or {}).get("proof2") or scope["left_out"][name]["worst"])
                   for name in sorted(set(scope["kept"]) | set(scope["left_out"]))]
         for name, written, worst in tables:
             lines.append(f"| {definition} | {scope['top_s'] * 1e12:.0f} | {scope['max_capacitance_f']['Q'] * 1e15:.2f} | "
                          f"{name} | {written} | {worst['error_s'] * 1e12:.2f} | {worst['limit_s'] * 1e12:.2f} |")
     return lines + ["", "A table left out for range missed proof 2 at the lowest candidate top; one left out alone "
-                    "missed when searched again guided by its own values, as its written library reproduces it. The "
+                    "missed when searched again guided by its own values, as its written library reproduces it; one "
+                    "left out for proof 1 had an entry whose re-simulation just inside failed or just outside passed "
+                    "in a verify of the run (signoff/pending names the entry). The "
                     "tables below are the whole searched tables, of which each library writes the part up to its top.",
                     ""]
 
@@ -121,7 +125,9 @@ def corner_section(folder, corner_name, kit):
                 lines += [f"Grid of {cell_name}: the starting index of each table (below) x {job['ratio']:.4g}, the "
                           f"reference inverter's slew ratio to 1.80 V, in band {job['grid'].get('band', {}).get('band', '1v80')}.", ""]
             if job["cell"] == cell_name and job["kind"] == "range":
-                lines += _range_lines(cell_name, job)
+                lines += _range_lines(cell_name, job, {
+                    (record["definition"], f"{record['pin']}_{record['timing_type']}_{record['constraint'].split('_')[0]}")
+                    for record in verify.read_proof1_left_out(folder).values() if record["corner"] == corner_name})
         for job in sorted((j for j in jobs if j["cell"] == cell_name and j["kind"] == "constraint"),
                           key=lambda j: (j["timing_type"], j["edge"])):
             theirs = _kit_table(kit_tables, job["timing_type"], job["pin"], job["edge"])

@@ -682,7 +682,6 @@ def verify_run(run_folder, jobs=1, proof4=True):
                                     "misses": len(misses)})
         report["libraries"].append(entry)
     report["misses"] = [str(miss) for miss in all_misses]
-    record_proof1_misses(folder, report)
     proof2, faults = [], []
     for _, _, tables in plan:
         for table in tables:
@@ -710,6 +709,8 @@ def verify_run(run_folder, jobs=1, proof4=True):
     for lib, definition, tables in plan:
         faults += [f"{lib.name}: {fault}" for fault in accounted(lib, definition, tables, report["left_out"],
                                                                   pulse_tables_of(lib, definition))]
+    # after the accounting, since a table that misses now is still written in these libraries
+    record_proof1_misses(folder, report)
     libraries = [(lib, definition) for lib, definition, _ in plan] if proof4 else []
     report["proof4"], fours = [], proof4_all(libraries, folder / "proof4", jobs)
     for lib, outcome in fours:
@@ -862,6 +863,8 @@ def proof2_from_jobs(folder, table):
 
 
 PROOF1_LEFT_OUT = "proof1_left_out.json"
+PROOF1_FIELDS = {"cell", "corner", "pin", "timing_type", "constraint", "definition", "reason", "misses"}
+PROOF1_MISS_FIELDS = {"i", "j", "related_ps", "constrained_ps", "value_ps", "reasons"}
 
 
 def proof1_key(record):
@@ -874,10 +877,18 @@ def read_proof1_left_out(folder):
     if not path.is_file():
         return {}
     try:
-        found = {proof1_key(record): record for record in json.loads(path.read_text())}
-        if not all(record["misses"] and record["reason"] == "proof 1" for record in found.values()):
-            raise ValueError("a record without misses or of another reason")
-        return found
+        records = json.loads(path.read_text())
+        if not isinstance(records, list):
+            raise TypeError(f"the file holds a {type(records).__name__}, not a list")
+        for record in records:
+            if set(record) != PROOF1_FIELDS or record["reason"] != "proof 1":
+                raise ValueError(f"a record with the fields {sorted(record)} or reason {record.get('reason')!r}")
+            if not isinstance(record["misses"], list) or not record["misses"]:
+                raise ValueError("a record without a list of misses")
+            for miss in record["misses"]:
+                if set(miss) != PROOF1_MISS_FIELDS:
+                    raise ValueError(f"a miss with the fields {sorted(miss)}")
+        return {proof1_key(record): record for record in records}
     except (ValueError, KeyError, TypeError) as error:
         raise UgrolError(f"{path}: not a list of proof 1 records ({error!r}); nothing was written") from None
 
