@@ -6,7 +6,7 @@ without the fix, how bad that failure is, what we changed (or why nothing is cha
 or run that shows the fix at work. The findings come from the design review of the architecture (O for
 ordinary operation, L for limits and errors, B for budgets), the second review of the plan (R2-1 to
 R2-4), the review of the changes after the first landing (C1 to C6), the review after the third landing
-(T1 to T5) and the faults that our own runs and signoff showed, of the first landing and since (S1 to S12). Where a
+(T1 to T5) and the faults that our own runs and signoff showed, of the first landing and since (S1 to S13). Where a
 part is not built yet, the row names the entry of ``signoff/pending`` that holds it until it is built.
 
 Severity is high when the fault writes a wrong number or lets a check pass silently, medium when it
@@ -432,6 +432,18 @@ report.
        worst of both states entry by entry is not taken (``open:state:sky130_fd_sc_hd__dfrtp_4``).
      - signoff's arcs check on the samples of run s1; doc/constraint_search.md gives the values in
        both states.
+   * - S13
+     - A table whose entry missed proof 1 had no way out of the written library.
+     - At tt_025C_0v90 (run d4) dfrtp_4's pushout recovery_rising rise_constraint at (2473.5 ps,
+       242.8 ps) was written as -3940.03 ps, and ``ugrol verify`` found it passing 0.80 ps outside as
+       well as inside (Q crossing at 10849.6 ps against a limit of 10849.6 ps). verify failed, and the
+       only ways on were to search the entry again or to drop the whole cell.
+     - high
+     - Fixed. verify records each table with a proof 1 miss in ``runs/RUN/proof1_left_out.json``,
+       the run's next write leaves it out and names it in the header comment, and the short report
+       lists it, so that ``ugrol proofs`` wants its row on ``signoff/pending``. The boundary noise
+       behind the miss is issue 24's.
+     - ``tests/test_proof1_left_out.py``; run d4's second verify on the tt_025C_0v90 sample.
    * - T1
      - Holding the search tolerance under 0.4 ps would make the relaxed-priming test fail at every
        near-threshold corner.

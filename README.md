@@ -4,8 +4,8 @@ ugrol makes timing models of sky130_fd_sc_hd sequential cells from its own ngspi
 temperatures that no shipped corner covers. Release 0.1 builds constraint and delay tables by the bisection
 setup/hold search of the paper on DFF setup and hold time for synchronizer design (section III). Today it
 characterises sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 at any corner named in the kit's form
-(tt_040C_0v90, tt_000C_1v80). The committed samples hold both cells at tt_025C_1v80 and tt_100C_1v80, and dfxtp_1
-alone at tt_025C_0v90; signoff/pending lists what is not built yet.
+(tt_040C_0v90, tt_000C_1v80). The committed samples hold both cells at tt_025C_1v80, tt_100C_1v80 and tt_025C_0v90;
+signoff/pending lists what is not built yet.
 
 | cell | constraints | delays | min_pulse_width |
 |---|---|---|---|
@@ -22,7 +22,7 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
 
 `.ci/run` installs what it uses, runs `make test`, rebuilds the CI slice (`make ci-slice`: dfxtp_1 at
 tt_025C_1v80 with proofs 1, 2 and 4, the fixed 3 x 3 block of dfrtp_4's recovery_rising there with its proof 2
-points (`ugrol block`), then proof 2 afresh on the last 3 x 3 block of every table of the tt_025C_0v90 sample),
+points (`ugrol block`), then proof 2 afresh on the last 3 x 3 block of every dfxtp_1 table of the tt_025C_0v90 sample),
 checks the committed samples' proof reports (`ugrol proofs`) and runs both signoff configurations. signoff's
 `[[rebuilt]]` compares the slice's two small libraries with samples/ci/. On a clean clone of b07e283 it took
 41 min 15 s on two cores (`taskset -c 0,1`, empty HOME, other runs on the remaining cores): the tests were done at
@@ -126,7 +126,9 @@ with the earlier rule (eight points, the row's previous entries only, 0.1 of the
 `ugrol verify --run R` runs proof 1 (every written entry re-simulated just inside and just outside), judges proof 2
 against the written Liberty, runs proof 4 (two-flop paths timed by OpenSTA against ngspice, within 10 %) and writes
 `runs/R/verify.json` and a short report per corner, `runs/R/proofs/CORNER.json`, which each sample commits as
-`proofs.json`. `ugrol proofs` checks those committed reports, and `ugrol proof2 --lib LIB --run R` repeats proof 2
+`proofs.json`. A table with an entry that misses proof 1 is recorded in `runs/R/proof1_left_out.json`. Running the
+same `ugrol characterise` command again finds every job finished and writes the libraries without that table (the
+header comment names it), and the next verify then lists it as left out, so it must stand on `signoff/pending`. `ugrol proofs` checks those committed reports, and `ugrol proof2 --lib LIB --run R` repeats proof 2
 afresh on a written library. `--block 3` limits it to the proof points of the last 3 x 3 index points of each
 table, which CI runs on the near-threshold sample.
 

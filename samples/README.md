@@ -12,8 +12,8 @@ search settings. Netlists are the kit's layouts extracted by `signoff extract` (
 | tt_025C_1v80/ugrol_sky130_fd_sc_hd__tt_025C_1v80_pushout.lib | tt, 25 C, 1.80 V | dfxtp_1, dfrtp_4 | pushout | s1 |
 | tt_100C_1v80/ugrol_sky130_fd_sc_hd__tt_100C_1v80.lib | tt, 100 C, 1.80 V | dfxtp_1, dfrtp_4 | goal | s1 |
 | tt_100C_1v80/ugrol_sky130_fd_sc_hd__tt_100C_1v80_pushout.lib | tt, 100 C, 1.80 V | dfxtp_1, dfrtp_4 | pushout | s1 |
-| tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib | tt, 25 C, 0.90 V | dfxtp_1 | goal | d2 |
-| tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90_pushout.lib | tt, 25 C, 0.90 V | dfxtp_1 | pushout | d2 |
+| tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib | tt, 25 C, 0.90 V | dfxtp_1, dfrtp_4 | goal | d4 |
+| tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90_pushout.lib | tt, 25 C, 0.90 V | dfxtp_1, dfrtp_4 | pushout | d4 |
 | ci/dfxtp_1/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib | tt, 25 C, 1.80 V | dfxtp_1 | goal | ci |
 | ci/dfxtp_1/ugrol_sky130_fd_sc_hd__tt_025C_1v80_pushout.lib | tt, 25 C, 1.80 V | dfxtp_1 | pushout | ci |
 | ci/dfrtp_4_recovery/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib | tt, 25 C, 1.80 V | dfrtp_4, recovery_rising block | goal | ci_recovery |
@@ -35,30 +35,48 @@ again whole at commit 322fc65. Every table passes proof 2 and is written, except
 recovery_rising at both corners. It misses proof 2 by a few ps where its values cross zero, at the band's count of
 seven points an axis, and it stands on `signoff/pending` with its error.
 
-## The near-threshold sample (run d2)
+## The near-threshold sample (run d4)
 
-    .venv/bin/ugrol characterise --run d2 --cell dfxtp_1 --corner tt_025C_0v90 --only delay --only capacitance --only pulse
-    .venv/bin/ugrol adopt --run d2 --source r15 --cell dfxtp_1 --corner tt_025C_0v90
-    .venv/bin/ugrol characterise --run d2 --cell dfxtp_1 --corner tt_025C_0v90
-    .venv/bin/ugrol verify --run d2 -j 3
+    .venv/bin/ugrol characterise --run d4 --cell dfrtp_4 --cell dfxtp_1 --corner tt_025C_0v90 -j 8 --split 2
+    .venv/bin/ugrol adopt --run d4 --source d4x --cell dfxtp_1 --corner tt_025C_0v90
+    .venv/bin/ugrol characterise --run d4 --cell dfxtp_1 --corner tt_025C_0v90 -j 2
+    .venv/bin/ugrol characterise --run d4 --cell dfrtp_4 --cell dfxtp_1 --corner tt_025C_0v90 -j 4
+    .venv/bin/ugrol verify --run d4 -j 6
+    .venv/bin/ugrol history --run d4 --cell dfrtp_4 --corner tt_025C_0v90 -j 3
+    .venv/bin/ugrol history --run d4 --cell dfxtp_1 --corner tt_025C_0v90 -j 3
 
-dfxtp_1's grid, timescale, CLK to Q, capacitance and min_pulse_width jobs ran in run d2 at commit 322fc65. Its four
-constraint jobs and its range job come unchanged from run r15 (commit fa7eb8f), as `runs/d2/adopted.json` lists
-them and the Liberty's header says. Run r15 refined every table of band 0v90 up to 14 points an axis, going on
-from run r12 (11 points), and `ugrol index` stored its indices as band 0v90 of `cells.INDEX`. d2's own timescale,
-CLK to Q and capacitance jobs gave the same numbers as r15's, digit for digit, and its grid job the same slew ratio
-(its starting tables are the stored band-0v90 indices, where r15, a refinement run, started from the kit's). The
-same characterise command also started dfrtp_4's jobs at this corner; they were stopped. Commit 0537ee4 wrote the
-Liberty and ran `ugrol verify`.
+Every job of run d4 ran at commit 445d6b0 in a worktree of its own, on eight cores. To shorten the run's tail,
+dfxtp_1's hold_rising fall_constraint job ran alone in run d4x (the same commit, `characterise._one` called for that
+job, with d4's grid and timescale jobs), and `ugrol adopt` copied it into d4; the copy of that job that d4 started
+itself was stopped, so the first characterise command ended with that one failed job. The second ran dfxtp_1's
+range job while dfrtp_4's was still running in the first, and the third found every job finished and wrote the
+Liberty. The Liberty's header names the adopted job. Run d4 replaces run d2 here, whose dfxtp_1 jobs came from run
+r15 and did not outlive the machine. Its dfxtp_1 entries agree with d2's sample within the search tolerance (90
+entries of setup_rising rise_constraint compared, at most 0.30 ps apart), the range and the tables left out are
+the same, and `ugrol history` gives the same shifts to the last digit.
 
-Both libraries keep the range up to 6191 ps: max_transition 6.191 ns on CLK and D, and max_capacitance 0.01599 pF
-on Q, where Q's transition reaches 6.191 ns. The main library writes setup_rising rise_constraint and
-fall_constraint and hold_rising fall_constraint. The pushout library writes both setup_rising tables. The three
-tables left out miss proof 2 at the lowest candidate top and stand on `signoff/pending` with their errors. Each
-min_pulse_width table keeps its index points up to the top and the first point above it.
+dfrtp_4's D tables start from dfxtp_1's 14 x 14 index of band 0v90; its RESET_B tables start from the kit's 3 x 3,
+scaled, and are refined (recovery_rising to 14 x 14, removal_rising 5 x 5). Each cell keeps its own range:
 
-dfrtp_4 is not characterised at tt_025C_0v90 (`open:corner:sky130_fd_sc_hd__dfrtp_4/tt_025C_0v90`). Run d2 also
-holds its grid, timescale, CLK to Q and capacitance jobs there, which no library uses.
+| cell | top, max_transition | max_capacitance on Q | goal library | pushout library |
+|---|---:|---:|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | 6191 ps | 0.01599 pF | setup_rising rise and fall, hold_rising fall | setup_rising rise and fall |
+| sky130_fd_sc_hd__dfrtp_4 | 12140 ps | 0.13065 pF | setup_rising fall, hold_rising fall, recovery_rising, removal_rising | setup_rising fall, recovery_rising, removal_rising |
+
+The tables left out miss proof 2 at the lowest candidate top and stand on `signoff/pending` with their errors.
+dfrtp_4's hold_rising fall_constraint is written to the goal library alone, so its proof 2 of record is the second
+search guided by its own values (worst 4.80 ps against 8.89 ps). Each min_pulse_width table keeps its index points
+up to the top and the first point above it.
+
+The first `ugrol verify` of run d4 found one entry that misses proof 1: dfrtp_4's pushout recovery_rising
+rise_constraint at (2473.5 ps, 242.8 ps), written -3940.03 ps, passes 0.80 ps outside as well as inside. verify
+recorded the table in `runs/d4/proof1_left_out.json` (`verify.record_proof1_misses` was applied to that verify's
+report, since the run's verify ran at commit 445d6b0, before the record existed). At commit 215ef09,
+`assemble.write_libraries` wrote the two libraries again from the same jobs with that table left out (the goal
+library came out byte for byte the same), and `ugrol verify --run d4 -j 8` passed: proof 1 on 609 goal and 244 pushout
+entries with no miss, proof 2 on every table, both proofs of every min_pulse_width table, and proof 4 on the four paths
+of each library (setup period within 4.0 % and hold skew within 0.8 % of ngspice). The table stands on
+`signoff/pending` with its entry.
 
 ## The CI slice's libraries (runs ci and ci_recovery)
 
