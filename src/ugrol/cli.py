@@ -132,7 +132,8 @@ def main(argv=None):
             if not report["ok"]:
                 raise UgrolError(f"proof 2 misses on {args.lib} (runs/{args.run}/proof2.json)")
             where = "" if args.block is None else f"the last {args.block} x {args.block} block of "
-            print(f"proof2: {where}every constraint table of {args.lib} and its pushout sibling passes")
+            which = f"{', '.join(sorted({record['cell'] for record in report['tables']}))}'s" if args.cell else "constraint"
+            print(f"proof2: {where}every {which} table of {args.lib} and its pushout sibling passes")
         elif args.command == "report":
             from .report import anchors
 

@@ -24,11 +24,12 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
 tt_025C_1v80 with proofs 1, 2 and 4, the fixed 3 x 3 block of dfrtp_4's recovery_rising there with its proof 2
 points (`ugrol block`), then proof 2 afresh on the last 3 x 3 block of every dfxtp_1 table of the tt_025C_0v90 sample),
 checks the committed samples' proof reports (`ugrol proofs`) and runs both signoff configurations. signoff's
-`[[rebuilt]]` compares the slice's two small libraries with samples/ci/. On a clean clone of b07e283 it took
-41 min 15 s on two cores (`taskset -c 0,1`, empty HOME, other runs on the remaining cores): the tests were done at
-10 min 16 s, the slice at 39 min 41 s and both signoff runs at 41 min 15 s. Clean clones of 46286ca and fac5830 took
-38 min 28 s and 43 min 17 s. Before this issue it took 31 min 36 s (c6f3934). The slice now adds min_pulse_width to dfxtp_1's rebuild (two tables and their proof 1), dfrtp_4's
-recovery block (86 CPU-s in run ci_recovery) and the checks of dfrtp_4 in signoff.
+`[[rebuilt]]` compares the slice's two small libraries with samples/ci/. On a clean clone of df71546 it took
+24 min 34 s on two cores (`taskset -c 0,1`, empty HOME, no other run on the machine): the tests were done at
+7 min 16 s, the slice at 23 min 24 s and both signoff runs, which now judge dfrtp_4 at tt_025C_0v90 too, at
+24 min 34 s. A clean clone of 7d1ddf2, before the near-threshold sample gained dfrtp_4, took 29 min 13 s (tests
+9 min 45 s, slice 18 min 22 s, signoff 1 min 6 s) while run d4 shared its cores, and one of b07e283 took
+41 min 15 s with other runs on the remaining cores. The tests now include tests/test_relaxed_pulse.py (137 to 161 s wall on two cores in its own runs).
 
 `make main JOBS=4` runs four ngspice decks at once (one thread each). Results go to `runs/main/`:
 `lib/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib` (goal definition), `..._pushout.lib` (pushout definition),
