@@ -334,12 +334,14 @@ while e lt length(ei) - 1
     * the end check (1e-4 of the stop time) allows
     let tstop = ceil(tstop * 1e12) * 1e-12
     let tmax = ${tmax_share} * ref
-    let tstopr = tstop - t0s
+    * as in decks/verify.sp, the transient runs trail largest steps past its stop time and is judged up to it
+    let tstopr = tstop - t0s + ${trail} * tmax
+    let trun = tstop + ${trail} * tmax
     destroy all
     if rs
       tran $&tmax $&tstopr 0 $&tmax uic
     else
-      tran $&tmax $&tstop 0 $&tmax
+      tran $&tmax $&trun 0 $&tmax
     end
     * ---- measurements from the saved vectors, each after its sentinel; m_ names live in the transient's plot.
     * meas would round each time to seven significant digits, a tenth of a ps at some hundred ns, so every
@@ -368,7 +370,7 @@ while e lt length(ei) - 1
     let m_a = v(${pin})[0,m_n-2]
     let m_b = v(${pin})[1,m_n-1]
     let m_x = m_ta + (vin - m_a) / (m_b - m_a + (m_b eq m_a)) * m_dt
-    let m_hit = ((m_a lt vin) & (m_b ge vin)) | ((m_a gt vin) & (m_b le vin))
+    let m_hit = (((m_a lt vin) & (m_b ge vin)) | ((m_a gt vin) & (m_b le vin))) & (m_x le tstop)
     let m_dc = vecmax(m_hit * m_x)
     if m_dc le 0
       let m_dc = -1
@@ -377,9 +379,9 @@ while e lt length(ei) - 1
     let m_b = v(${output})[1,m_n-1]
     let m_x = m_ta + (vth - m_a) / (m_b - m_a + (m_b eq m_a)) * m_dt
     if sgn gt 0
-      let m_hit = (m_a lt vth) & (m_b ge vth) & (m_x ge c1)
+      let m_hit = (m_a lt vth) & (m_b ge vth) & (m_x ge c1) & (m_x le tstop)
     else
-      let m_hit = (m_a gt vth) & (m_b le vth) & (m_x ge c1)
+      let m_hit = (m_a gt vth) & (m_b le vth) & (m_x ge c1) & (m_x le tstop)
     end
     let m_q = vecmax(m_hit * m_x)
     if m_q le 0

@@ -187,8 +187,9 @@ while j lt nj
     * a whole number of ps prints exactly in the tran line below 1 us; the run goes one step past it anyway
     let tstop = ceil(tstop * 1e12) * 1e-12
     let tmax = tmaxk * ref
-    * the transient runs one largest step past its stop time: near a us ngspice may end some ps short of it
-    let trun = tstop + tmax
+    * the transient runs trail largest steps past its stop time, as in decks/constraint.sp: near a us ngspice may
+    * end some ps short of it
+    let trun = tstop + ${trail} * tmax
     destroy all
     tran $&tmax $&trun 0 $&tmax
     * ---- measurements from the saved vectors, each after its sentinel; m_ names live in the transient's plot.

@@ -6,7 +6,7 @@ without the fix, how bad that failure is, what we changed (or why nothing is cha
 or run that shows the fix at work. The findings come from the design review of the architecture (O for
 ordinary operation, L for limits and errors, B for budgets), the second review of the plan (R2-1 to
 R2-4), the review of the changes after the first landing (C1 to C6), the review after the third landing
-(T1 to T5) and the faults that our own runs and signoff showed, of the first landing and since (S1 to S13). Where a
+(T1 to T5) and the faults that our own runs and signoff showed, of the first landing and since (S1 to S14). Where a
 part is not built yet, the row names the entry of ``signoff/pending`` that holds it until it is built.
 
 Severity is high when the fault writes a wrong number or lets a check pass silently, medium when it
@@ -444,6 +444,20 @@ report.
        lists it, so that ``ugrol proofs`` wants its row on ``signoff/pending``. The boundary noise
        behind the miss is issue 24's.
      - ``tests/test_proof1_left_out.py``; run d4's second verify on the tt_025C_0v90 sample.
+   * - S14
+     - The search tolerance lay under the simulation's own noise on the boundary near threshold.
+     - sky130_fd_sc_hd__dfxtp_1 at tt_080C_0v70 with band 0v90's reltol 1e-4: 49 of 479 written entries
+       missed proof 1 (issue 24). The noise measure gives 0.40 to 1.13 ps at two points there against
+       the 0.4 ps tolerance (run n070), and 0.83 ps at one point at tt_025C_0v90 (run n090). The search
+       deck also ended its transients at the stop time while the verify deck ran one step past it.
+     - high
+     - Partly fixed. Both decks run one largest step past the stop time and judge up to it. ``ugrol
+       noise`` measures the spread, every constraint job measures its middle point first and fails on a
+       spread over the tolerance, and corners under 0.90 V take the new band 0v70 at reltol 1e-5 (0.00 to
+       0.12 ps at six points at tt_080C_0v70, and proof 1 passed on all 72 entries of four blocks there).
+       Band 0v90 keeps 1e-4 until its sample is rebuilt
+       (``open:settings:0v90``), and no setting holds at tt_025C_0v60 (``open:settings:below-0v70``).
+     - ``tests/test_noise.py``, with a deck patched to move the boundary with the stop time.
    * - T1
      - Holding the search tolerance under 0.4 ps would make the relaxed-priming test fail at every
        near-threshold corner.

@@ -255,3 +255,33 @@ def test_missing_pushout_sibling_fails(tmp_path):
     lib.write_text(NEAR_THRESHOLD.read_text())
     with pytest.raises(UgrolError, match="pushout sibling"):
         verify.fresh_proof2(lib, "test_block_alone", jobs=1, block=3)
+
+
+def test_a_block_in_a_band_with_candidate_tops_searches_its_proof_points_only(tmp_path, monkeypatch):
+    from ugrol import slice as block_module
+
+    ps = 1e-12
+    index = [688.0 * ps, 2795.2 * ps, 4902.3 * ps, 7009.5 * ps, 9116.6 * ps]
+    folder = tmp_path / "run"
+    (folder / "jobs").mkdir(parents=True)
+    (folder / "manifest.json").write_text(json.dumps({"commit": "0" * 40}))
+    corner = "tt_080C_0v70"
+    for pin in ("CLK", "D"):
+        (folder / "jobs" / f"sky130_fd_sc_hd__dfxtp_1.{corner}.{pin}_capacitance.json").write_text(
+            json.dumps({"rise_capacitance": 1.7e-15, "fall_capacitance": 1.8e-15}))
+    grid = {"tables": {"D_hold_rising_fall": (index, index, "test")},
+            "band": {"band": "0v70", "points": 14, "tops_s": [103207e-12, 68804.7e-12], "lowest_top_s": 13338.6e-12}}
+    searched = []
+
+    def fake_search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides=None, **settings):
+        searched.extend((x, y) for _, _, x, y, _ in entries)
+        return ({(i, j): {"goal_ps": (-30 * ps + 0.02 * x - 0.05 * y) / ps, "pushout_ps": (-20 * ps + 0.02 * x - 0.05 * y) / ps}
+                 for i, j, x, y, _ in entries}, 1.0, f"{name}.sp")
+
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: folder)
+    monkeypatch.setattr(block_module, "prepared", lambda folder, cell, corner: (grid, {"delay_s": 23e-9}))
+    monkeypatch.setattr(characterise, "_search", fake_search)
+    written = block_module.block("b", "dfxtp_1", corner, "D_hold_rising_fall", definitions=("goal",))
+    assert [path.name for path in written] == [f"ugrol_sky130_fd_sc_hd__{corner}.lib"]
+    assert len(searched) == 9 + 5
+    assert {x for x, _ in searched[:9]} == set(index[1:4])

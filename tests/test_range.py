@@ -14,7 +14,7 @@ def verdicts(**tables):
 def test_bands_follow_the_stated_rule():
     assert cells.band_of(1.80) == "1v80" and cells.band_of(1.95) == "1v80"
     assert cells.band_of(1.79) == "0v90" and cells.band_of(0.90) == "0v90"
-    assert cells.band_of(0.89) == "0v90" and cells.band_of(0.57) == "0v90"
+    assert cells.band_of(0.89) == "0v70" and cells.band_of(0.70) == "0v70" and cells.band_of(0.57) == "0v70"
     assert cells.band_of(1.20) == "0v90"
 
 

@@ -37,6 +37,7 @@ def run_job(monkeypatch, run, index, refine):
     """constraint_job on one hold_rising fall_constraint table, with run standing in for characterise._search."""
     monkeypatch.setattr(characterise, "_search", run)
     monkeypatch.setattr(characterise, "light_load", lambda kit, cell: 0.5e-15)
+    monkeypatch.setattr(characterise, "noise_probe", lambda *args: {"cpu_s": 0.0, "ok": True})
     cell = type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})()
     grid = {"tables": {"D_hold_rising_fall": (index, index, "test")}}
     corner = type("Corner", (), {"name": "tt_025C_1v80"})()
@@ -222,6 +223,7 @@ def test_a_seeded_job_goes_on_from_the_earlier_index_and_searches_only_what_is_n
     cell = type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})()
     corner = type("Corner", (), {"name": "tt_025C_1v80"})()
     monkeypatch.setattr(characterise, "light_load", lambda kit, cell: 0.5e-15)
+    monkeypatch.setattr(characterise, "noise_probe", lambda *args: {"cpu_s": 0.0, "ok": True})
 
     def refined_job(points, seed=None):
         run, calls = fake_search(KNEE)

@@ -187,26 +187,42 @@ def cell(name):
 
 # ---- bands of supply
 # A corner takes the band of the highest anchor supply at or below its own supply, and a corner below every anchor
-# takes the lowest band: tt_025C_1v80 and tt_100C_1v80 take 1v80, every corner under 1.80 V takes 0v90. Each band
-# makes its index at its own anchor (`ugrol characterise --refine` there, then `ugrol index`) and never borrows
-# another's. points is the count of index points an axis that refinement may reach. In band 0v90 eleven points (run
-# r12 at tt_025C_0v90) left the goal tables of setup_rising and hold_rising rise_constraint missing at the lowest
-# top, with intervals of 1.5 to 3 ns still under it, so the count there is 14. tops are the range rule's candidate
-# tops at the 1.80 V scale, highest first: the kit's top and the midpoints of the kit's intervals down to 255 ps,
-# the last above four reference inverter stage slews (4 x 48.3 ps at tt_025C_1v80). Every index of the band
-# holds each top as a point on both axes, so a range is a corner of the table. At 1.80 V the kit's range is kept.
+# takes the lowest band: tt_025C_1v80 and tt_100C_1v80 take 1v80, corners from 0.90 V to under 1.80 V take 0v90,
+# and every corner under 0.90 V takes 0v70. Each band makes its index at its own anchor (`ugrol characterise
+# --refine` there, then `ugrol index`) and never borrows another's; band 0v70 has made none yet, so its tables start
+# from the kit's index with its candidate tops. points is the count of index points an axis that refinement may
+# reach. In band 0v90 eleven points (run r12 at tt_025C_0v90) left the goal tables of setup_rising and hold_rising
+# rise_constraint missing at the lowest top, with intervals of 1.5 to 3 ns still under it, so the count there is 14.
+# tops are the range rule's candidate tops at the 1.80 V scale, highest first: the kit's top and the midpoints of
+# the kit's intervals down to 255 ps, the last above four reference inverter stage slews (4 x 48.3 ps at
+# tt_025C_1v80). Every index of the band holds each top as a point on both axes, so a range is a corner of the table.
+# At 1.80 V the kit's range is kept.
 # reltol is ngspice's for every deck of the band. At 1e-3 a clock-to-output delay of some ns jumps by up to 4 ps
 # between data offsets 0.05 ps apart (tt_025C_0v90, a pushout boundary near -12014 ps), so a bisection held under
 # 0.4 ps can chase a jump until its trial cap; at 1e-4 the same scan falls smoothly and crosses once.
+# A band's reltol must also keep the noise measure's spread (src/ugrol/noise.py: largest step 1 % either way, stop
+# one step later) under the 0.4 ps search tolerance at its lowest supply. With sky130_fd_sc_hd__dfxtp_1 at
+# tt_080C_0v70, at reltol 1e-4, hold_rising fall_constraint at (688.0 ps, 2795.2 ps) spread 1.13 ps (goal) and
+# 0.63 ps (pushout), and setup_rising fall_constraint at the same point 0.70 and 0.40 ps. At 1e-5 the same
+# points spread 0.06, 0.08, 0.00 and 0.10 ps at 1.8 times the CPU; 3e-5 left 0.70 ps, and trtol 1 beside 1e-5 left
+# 0.46 ps (run n070). So band 0v70 runs at 1e-5: the middle points of its four tables then spread 0.00 to 0.12 ps
+# (run n070b), and proof 1 passed on all 72 entries of four 3 x 3 blocks searched there (runs nb_* and nc_hf). At tt_025C_0v60 neither 1e-5 nor 1e-6 holds (6.0 to 8.6 ps, run
+# n060), and the printed values there have a resolution of 1 ps, so the band's settings are shown to hold down to
+# 0.70 V at 80 C only (signoff/pending). Every constraint job measures its table's middle point first and fails on
+# a spread over the tolerance. Band 0v90 keeps 1e-4, with which its committed sample was made: at tt_025C_0v90 its
+# spread was 0.06 to 0.29 ps at two points of sky130_fd_sc_hd__dfxtp_1 but 0.83 ps at the pushout recovery_rising
+# of sky130_fd_sc_hd__dfrtp_4 at (2473.5 ps, 242.8 ps), 0.04 ps at 1e-5 (run n090, signoff/pending).
 # krestart: windows before the capture edge from which a constraint trial restarts from its entry's primed state
 # (decks/constraint.sp; 0: every trial from time zero). It is kept where `ugrol bench --previous a634f32` found every
 # value within the search tolerance of the search from time zero. At tt_025C_1v80 it did so in runs b1 to b5 (largest
 # difference 0.233 ps against 0.365 ps). At tt_025C_0v90 two of 28 values missed in run b1 (0.440 and 0.410 ps
-# against 0.400 ps), so band 0v90 runs every trial from time zero (bench/README.md).
+# against 0.400 ps), so bands 0v90 and 0v70 run every trial from time zero (bench/README.md).
 BANDS = {
     "1v80": {"anchors": ("tt_025C_1v80", "tt_100C_1v80"), "points": 7, "tops": (), "reltol": 1e-3, "krestart": 3.0},
     "0v90": {"anchors": ("tt_025C_0v90",), "points": 14, "tops": (1500e-12, 1000e-12, 500e-12, 255e-12),
              "reltol": 1e-4, "krestart": 0.0},
+    "0v70": {"anchors": ("tt_080C_0v70",), "points": 14, "tops": (1500e-12, 1000e-12, 500e-12, 255e-12),
+             "reltol": 1e-5, "krestart": 0.0},
 }
 
 

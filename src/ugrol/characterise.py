@@ -12,13 +12,13 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import UgrolError, cells, grids, liberty, netlist, ngspice, search, stimulus
+from . import UgrolError, cells, grids, liberty, netlist, ngspice, noise, search, stimulus
 from .clear import clear_job
 from .kit import Corner, Kit
 from .method import (
     ROOT, QUICK, NSWEEP, NGUIDE, GSHARE, GNEAR, CAP_MARGIN, TOL_ABS_PS, TOL_REL, TOL_MAX_PS, TMAX_SHARE,
     KRESTART, DELAY_TMAX_SHARE, DEGRADE_PCT, GLITCH_SHARE, DEFINITIONS, PHASES, DOUBLINGS, KPER, SETTLE_SHARE,
-    SETTLE_DOUBLINGS, CAP_WINDOWS, common_fields, side_sources, series, light_load,
+    SETTLE_DOUBLINGS, CAP_WINDOWS, TRAIL, common_fields, side_sources, series, light_load, deck_settings, settings_fields,
 )
 from .pulse import pulse_job
 
@@ -84,9 +84,12 @@ def initial_fields(nodes, name, krestart):
             "ic_nodes": " ".join(nodes), "ic_count": len(nodes), "icbase": f"{name.lower()}_ic", "krestart": krestart}
 
 
-def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides=None, krestart=None):
+def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides=None, krestart=None, settings=None,
+            resolution=1.0):
     """({(i, j): entry dict}, cpu s, deck path) of one constraint deck over a list of entries.
     krestart: the deck's restart setting; by default the corner's band's (cells.BANDS).
+    settings: deck settings that replace the band's (method.deck_settings), as the noise measure's variants do.
+    resolution: a share of the search tolerance to stop at instead (the noise measure's finer searches).
 
     guides: per entry (guide, goal guess, pushout guess) in s; guide 0 sweeps the whole window, 1 sweeps around the
     guesses, 2 around the results of the entries of this deck that neighbour it in the table (search.guesses).
@@ -115,9 +118,9 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         "timing_type": arc.timing_type, "edge": edge, "output": arc.output.lower(), "load": light_load(kit, cell),
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "vold": vold * corner.vdd, "vnew": vnew * corner.vdd,
         "mode": arc.mode, "vth": vth, "refguess": timescale["delay_s"], "nsweep": NSWEEP,
-        "capmargin": CAP_MARGIN, "pushk": 1 + DEGRADE_PCT / 100, "tolabs": TOL_ABS_PS * 1e-12, "tolrel": TOL_REL,
-        "tolmax": TOL_MAX_PS * 1e-12,
-        "sgn": sense, "tmax_share": TMAX_SHARE, "holding": int(arc.holding), "glitch": GLITCH_SHARE,
+        "capmargin": CAP_MARGIN, "pushk": 1 + DEGRADE_PCT / 100, "tolabs": TOL_ABS_PS * resolution * 1e-12,
+        "tolrel": TOL_REL * resolution, "tolmax": TOL_MAX_PS * resolution * 1e-12,
+        "sgn": sense, "holding": int(arc.holding), "glitch": GLITCH_SHARE,
         "premove": int(arc.premove), "vstart": (vnew if arc.premove else vold) * corner.vdd,
         "vold_q": (capture if arc.holding else 1 - capture) * corner.vdd,
         "sides": side_sources(cell, (arc.related_pin, arc.pin), corner.vdd, arc.side_states[0]),
@@ -128,12 +131,14 @@ def _search(kit, cell, corner, arc, edge, work, name, entries, timescale, guides
         "entry_guide": series(g[0] for g in guides), "entry_gg": series((g[1] for g in guides), "({:.10g})"),
         "entry_gp": series((g[2] for g in guides), "({:.10g})"), "nguide": NGUIDE, "gshare": GSHARE,
         "gnear": GNEAR, **initial_fields(nodes, name, krestart),
+        **settings_fields(deck_settings(corner.vdd, settings)),
     }
     criteria = search.Criteria(vth=vth, sense=sense, pushk=1 + DEGRADE_PCT / 100, vdd=corner.vdd,
-                               tolabs=TOL_ABS_PS, tolrel=TOL_REL, tolmax=TOL_MAX_PS, nsweep=NSWEEP,
+                               tolabs=TOL_ABS_PS * resolution, tolrel=TOL_REL * resolution,
+                               tolmax=TOL_MAX_PS * resolution, nsweep=NSWEEP,
                                capmargin=CAP_MARGIN, nguide=NGUIDE, gshare=GSHARE,
                                gnear=GNEAR, holding=arc.holding, refsign=-1 if arc.mode == 3 else 1,
-                               glitch=GLITCH_SHARE)
+                               glitch=GLITCH_SHARE, share=resolution)
     plan = [(e[0], e[1], e[2], e[3], *g) for e, g in zip(entries, guides)]
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("constraint.sp", **fields), work, name))
     try:
@@ -371,6 +376,7 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
     if seed is not None:
         table.seed(seed)
     source = start[2] if len(start) > 2 else "the given grid"
+    probe = noise_probe(kit, cell, corner, arc, edge, work, timescale, start)
     table.search(table.grid_points(), "grid", "grid")
     rounds = []
     if refine:
@@ -400,7 +406,7 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
     entries_json = {f"{i},{j}": table.known[_key(x, y)] for i, x in enumerate(index_1) for j, y in enumerate(index_2)}
     states = {"-": {"tables": {definition: table.values(definition) for definition in DEFINITIONS}, "entries": entries_json}}
     cpu = {purpose: sum(d["cpu_s"] for d in table.decks if d["purpose"] == purpose)
-           for purpose in ("grid", "refinement", "proof 2")}
+           for purpose in ("grid", "refinement", "proof 2")} | {"noise": probe["cpu_s"]}
     return {
         "kind": "constraint", "cell": cell.name, "corner": corner.name, "pin": arc.pin, "related_pin": arc.related_pin,
         "timing_type": arc.timing_type, "edge": edge, "index_1": index_1, "index_2": index_2,
@@ -410,10 +416,22 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
         "timescale_s": timescale["delay_s"], "phases": PHASES, "cpu_s": sum(cpu.values()), "cpu_by_purpose_s": cpu,
         "decks": table.decks, "refinement": rounds, "refined": bool(rounds), "proof2": proof,
         "proof2_before_refinement": proofs[0] if len(proofs) > 1 else None, "proof2_alone": alone,
-        "left_out": left, "band": grid.get("band"), "ranges": ranges,
+        "left_out": left, "band": grid.get("band"), "ranges": ranges, "noise": probe,
         "states": states, "worst": {definition: _worst_table(states, definition, len(index_1), len(index_2))
                                     for definition in DEFINITIONS},
     }
+
+
+def noise_probe(kit, cell, corner, arc, edge, work, timescale, index):
+    """The noise measure at the middle point of a table's starting index, before its grid is searched. A spread
+    over the search tolerance fails the job with the figures, so that no value of the table is written."""
+    point = (index[0][len(index[0]) // 2], index[1][len(index[1]) // 2])
+    result = noise.measure(_search, kit, cell, corner, arc, edge, work, timescale, [point])
+    if not result["ok"]:
+        raise UgrolError(f"{cell.name} {corner.name} {grids.table_name(arc, edge)}: the boundary moves more than the "
+                         f"search tolerance under small changes to the transient, so the band's ngspice settings "
+                         f"cannot resolve it:\n{noise.text(result)}")
+    return result
 
 
 def _worst_table(states, definition, rows, columns):
@@ -843,7 +861,7 @@ def write_manifest(folder, kit, chosen, corners, jobs, refine=False):
         "kit_grid": {cell.name: grids.kit_grid(kit, cell) for cell in chosen},
         "search": {"nsweep": NSWEEP, "nguide": NGUIDE, "gshare": GSHARE, "gnear": GNEAR, "cap_margin": CAP_MARGIN, "tol_abs_ps": TOL_ABS_PS, "tol_rel": TOL_REL,
                    "tol_max_ps": TOL_MAX_PS, "quick_s": QUICK,
-                   "tmax_share": TMAX_SHARE, "delay_tmax_share": DELAY_TMAX_SHARE, "violation_delay_degrade_pct": DEGRADE_PCT, "options": {corner.name: ngspice.options(corner.vdd) for corner in corners},
+                   "tmax_share": TMAX_SHARE, "trail": TRAIL, "noise_resolution": noise.RESOLUTION, "delay_tmax_share": DELAY_TMAX_SHARE, "violation_delay_degrade_pct": DEGRADE_PCT, "options": {corner.name: ngspice.options(corner.vdd) for corner in corners},
                    "krestart": {corner.name: cells.BANDS[cells.band_of(corner.vdd)]["krestart"] for corner in corners},
                    "phases": PHASES, "doublings": DOUBLINGS, "kper": KPER, "settle_share": SETTLE_SHARE,
                    "settle_doublings": SETTLE_DOUBLINGS, "cap_windows": CAP_WINDOWS},

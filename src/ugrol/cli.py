@@ -1,4 +1,4 @@
-"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench | adopt | block | rewrite"""
+"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench | adopt | block | noise | rewrite"""
 
 import argparse
 import sys
@@ -70,6 +70,18 @@ def main(argv=None):
     one.add_argument("--definition", action="append", choices=("goal", "pushout"),
                      help="judge and write this definition's block (repeatable; default both)")
     one.add_argument("-j", "--jobs", type=int, default=1)
+    one = sub.add_parser("noise", help="spread of one constraint table's searched values under small changes to the "
+                                       "transient, beside the search tolerance")
+    one.add_argument("--run", required=True)
+    one.add_argument("--cell", required=True)
+    one.add_argument("--corner", required=True)
+    one.add_argument("--table", required=True, help="PIN_TIMINGTYPE_EDGE, e.g. D_hold_rising_fall")
+    one.add_argument("--point", action="append", metavar="RELATED_PS,CONSTRAINED_PS",
+                     help="related_pin_transition and constrained_pin_transition in ps (repeatable); by default the "
+                          "middle point of the table's starting index")
+    one.add_argument("--reltol", type=float, help="try this reltol in place of the band's")
+    one.add_argument("--trtol", type=float, help="try this trtol in place of the band's")
+    one.add_argument("--tmax-share", type=float, help="try this largest step, in reference delays, in place of the band's")
     one = sub.add_parser("rewrite", help="read a written Liberty and write it back in place, with no simulation")
     one.add_argument("--lib", required=True, help="one of ugrol's libraries; its comment, range and every group are kept")
     args = parser.parse_args(argv)
@@ -162,6 +174,43 @@ def main(argv=None):
             for path in block(args.run, args.cell, args.corner, args.table, args.jobs,
                               args.definition or ("goal", "pushout")):
                 print(path)
+        elif args.command == "noise":
+            import json
+
+            from . import cells, noise
+            from .characterise import _search, characterise, prepared
+            from .kit import Corner, Kit
+            from .slice import _arc_of
+
+            points = []
+            for text in args.point or []:
+                try:
+                    related, constrained = (float(value) * 1e-12 for value in text.split(","))
+                except ValueError:
+                    raise UgrolError(f"--point {text!r} is not RELATED_PS,CONSTRAINED_PS") from None
+                if not (related > 0 and constrained > 0):
+                    raise UgrolError(f"--point {text!r}: both transitions must be positive")
+                points.append((related, constrained))
+            settings = {key: value for key, value in (("reltol", args.reltol), ("trtol", args.trtol),
+                                                      ("tmax_share", args.tmax_share)) if value is not None}
+            kit, cell, corner = Kit(), cells.cell(args.cell), Corner.parse(args.corner)
+            arc, edge = _arc_of(cell, args.table)
+            folder = characterise(args.run, [cell.name], [corner.name], only=("capacitance",))
+            grid, timescale = prepared(folder, cell, corner)
+            if not points:
+                index_1, index_2, _ = grid["tables"][args.table]
+                points = [(index_1[len(index_1) // 2], index_2[len(index_2) // 2])]
+            name = f"{cell.name}.{corner.name}.{args.table}"
+            result = noise.measure(_search, kit, cell, corner, arc, edge, folder / "work" / f"{name}.noise", timescale,
+                                   points, settings)
+            path = folder / "noise" / f"{name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result | {"cell": cell.name, "corner": corner.name, "table": args.table},
+                                       indent=1, default=str))
+            print(noise.text(result, f"{cell.name} {args.table} at {corner.name}: "))
+            print(path)
+            if not result["ok"]:
+                raise UgrolError("a spread exceeds the search tolerance")
         elif args.command == "rewrite":
             from .liberty import rewrite_library
 

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import grids, netlist, ngspice, stimulus
+from . import UgrolError, cells, grids, netlist, ngspice, stimulus
 
 ROOT = Path(__file__).resolve().parents[2]
 QUICK = 50e-12  # s, slew of the edges that only lead up to a measurement
@@ -15,7 +15,9 @@ GNEAR = 0.015  # and this share beyond near guesses: given (a table's bilinear v
 # pass, so the margin allows a pass 2^-24 of the tolerance from it.
 CAP_MARGIN = 24
 TOL_ABS_PS, TOL_REL, TOL_MAX_PS = 0.2, 1e-3, 0.4  # search tolerance: 0.1 % of the reference delay, 0.2 to 0.4 ps
-TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the reference delay
+TMAX_SHARE = 1.0  # constraint decks: largest time step, as a share of the reference delay (a band may set its own)
+# constraint and verify decks: largest steps that each transient runs past its stop time; both judge up to it
+TRAIL = 1
 # constraint decks: trials after the reference restart from every node's voltage this many windows before the capture
 # edge (earlier where an entry's sweep reaches further), taken from one priming transient an entry; 0 never restarts.
 # The setting that the restart was measured with; each band keeps it or not (cells.BANDS krestart).
@@ -61,3 +63,25 @@ def series(values, form="{:.10g}"):
 def light_load(kit, cell):
     """The output load of constraint searches and the timescale: the first load index of the kit's delay table."""
     return grids.kit_grid(kit, cell)["delay"][1][0]
+
+
+def deck_settings(vdd, overrides=None):
+    """The ngspice settings of a constraint or verify deck at supply vdd: its band's reltol, trtol and tmax_share
+    (cells.BANDS), and TRAIL. overrides replaces any of them (the noise measure's variants)."""
+    band = cells.BANDS[cells.band_of(vdd)]
+    settings = {"reltol": band["reltol"], "trtol": band.get("trtol", ngspice.TRTOL),
+                "tmax_share": band.get("tmax_share", TMAX_SHARE), "trail": TRAIL}
+    for key, value in (overrides or {}).items():
+        if key not in settings:
+            raise UgrolError(f"no deck setting {key!r}; known: {', '.join(settings)}")
+        if not (isinstance(value, (int, float)) and value > 0):
+            raise UgrolError(f"deck setting {key} = {value!r} is not a positive number")
+        settings[key] = value
+    return settings
+
+
+def settings_fields(settings):
+    """The deck fields of deck_settings: the .option line, tmax_share and trail."""
+    return {"options": ngspice.OPTIONS.format(reltol=settings["reltol"], trtol=settings["trtol"]),
+            "tmax_share": settings["tmax_share"],
+            "trail": settings["trail"]}

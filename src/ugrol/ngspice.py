@@ -16,7 +16,8 @@ from . import UgrolError
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-OPTIONS = "klu method=gear reltol={reltol:g} chgtol=1e-16 trtol=0.15"
+OPTIONS = "klu method=gear reltol={reltol:g} chgtol=1e-16 trtol={trtol:g}"
+TRTOL = 0.15
 
 
 class DeckTemplate(Template):
@@ -26,10 +27,11 @@ class DeckTemplate(Template):
 
 
 def options(vdd):
-    """The .option line of every deck at a supply: reltol is its band's (cells.BANDS)."""
+    """The .option line of every deck at a supply: reltol and trtol are its band's (cells.BANDS)."""
     from . import cells
 
-    return OPTIONS.format(reltol=cells.BANDS[cells.band_of(vdd)]["reltol"])
+    band = cells.BANDS[cells.band_of(vdd)]
+    return OPTIONS.format(reltol=band["reltol"], trtol=band.get("trtol", TRTOL))
 
 
 def fill(template_name, **fields):

@@ -113,6 +113,7 @@ class Criteria:
     holding: bool = False  # a pass leaves the output as it was; the reference trials capture
     refsign: int = 1  # the reference trials' offset is refsign x the window (-1: the pin moves before the clock edge)
     glitch: float = 0.1  # holding arcs, pushout: the share of the supply that the output may stray from its rail
+    share: float = 1.0  # the share of the search tolerance that this search stops at (the noise measure's are finer)
 
 
 def tolerance(ref_ps, tolabs=0.2, tolrel=1e-3, tolmax=0.4):
@@ -120,6 +121,21 @@ def tolerance(ref_ps, tolabs=0.2, tolrel=1e-3, tolmax=0.4):
     if not (math.isfinite(ref_ps) and ref_ps > 0):
         raise UgrolError(f"reference delay {ref_ps!r} ps is not a positive number")
     return min(max(tolabs, tolrel * ref_ps), tolmax)
+
+
+def print_unit(value_ps):
+    """The last printed digit of a value in ps, as the deck's six significant digits give it."""
+    if not math.isfinite(value_ps):
+        raise UgrolError(f"value {value_ps!r} ps is not a finite number")
+    return 10.0 ** (math.floor(math.log10(max(abs(value_ps), 1e-6))) - 5)
+
+
+def check_print(value_ps, tol_ps):
+    """A value whose printed last digit is coarser than the search tolerance cannot be written to it: UgrolError."""
+    unit = print_unit(value_ps)
+    if unit > tol_ps:
+        raise UgrolError(f"{value_ps:g} ps prints to {unit:g} ps, coarser than the search tolerance of {tol_ps:g} ps: the "
+                         f"deck's six significant digits cannot carry a value of this size")
 
 
 def trial_cap(bracket_ps, tol_ps, margin):
@@ -404,6 +420,7 @@ def check_entry(log, i, j, criteria, guess=None):
             raise UgrolError(f"{where}: the RESULT line of {definition} is missing")
         if not _close(printed, final.off, 1.0):
             raise UgrolError(f"{where}: RESULT {definition} {printed} ps is not the last passing offset {final.off} ps")
+        check_print(final.off, tol / criteria.share)
         out[definition + "_ps"] = final.off
         out[definition + "_trials"] = len(steps)
         out[definition + "_bracket_ps"] = step

@@ -37,8 +37,10 @@ def block(run_id, cell_name, corner_name, table, jobs=1, definitions=DEFINITIONS
     index_1, index_2 = middle(start[0]), middle(start[1])
 
     started = time.time()
+    # a block has no range to cut: the band's candidate tops are not points of it
+    band = dict(grid["band"], tops_s=[]) if grid.get("band") else None
     searches = _Table(kit, cell, corner, arc, edge, folder / "work" / f"{table}_block", timescale, (index_1, index_2),
-                      grid.get("band"))
+                      band)
     searches.search(searches.grid_points(), "grid", "grid")
     proof = searches.proof2(0)
     job = {"kind": "block", "cell": cell.name, "corner": corner.name, "pin": arc.pin, "related_pin": arc.related_pin,

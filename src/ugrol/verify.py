@@ -584,7 +584,8 @@ def pulse_proof2(folder, table):
 
 def deck_fields(table, kit):
     """The fields of decks/verify.sp for one table."""
-    from .characterise import PHASES, QUICK, TMAX_SHARE, light_load, side_sources  # stimulus settings, not the judge
+    from .characterise import PHASES, QUICK, light_load, side_sources  # stimulus settings, not the judge
+    from .method import deck_settings, settings_fields
 
     cell = cells.cell(table.cell)
     arc = next(a for a in cell.constraints if a.timing_type == table.timing_type and a.pin == table.pin)
@@ -598,14 +599,14 @@ def deck_fields(table, kit):
         "cell": cell.name, "timing_type": table.timing_type, "table": table.table, "pin_name": arc.pin,
         "related_name": arc.related_pin, "corner": corner.name, "definition": c.definition,
         "models": netlist.models_path(corner.process), "section": corner.process, "netlist": path, "temp": corner.temp,
-        "options": ngspice.options(corner.vdd), "vdd": corner.vdd, "instance": netlist.instance(cell.name, ports),
+        "vdd": corner.vdd, "instance": netlist.instance(cell.name, ports),
         "output": arc.output.lower(), "load": light_load(kit, cell),
         "related": arc.related_pin.lower(), "pin": arc.pin.lower(), "mode": MODES[c.kind],
         "holding": int(c.holding), "sides": side_sources(cell, (arc.related_pin, arc.pin), corner.vdd, arc.side_states[0]),
         "premove": int(arc.premove), "vstart": vnew if arc.premove else corner.vdd - vnew,
         "vold": corner.vdd - vnew, "vnew": vnew, "vth": c.vth, "vin": edges.pin_share * corner.vdd,
         "pin_share": edges.pin_share, "rampk": edges.rampk, "quick": QUICK,
-        "refguess": written_delay(table.path, cell.name), "tmax_share": TMAX_SHARE, "tolabs": c.tolabs_ps * 1e-12,
+        "refguess": written_delay(table.path, cell.name), **settings_fields(deck_settings(corner.vdd)), "tolabs": c.tolabs_ps * 1e-12,
         "tolrel": c.tolrel, "tolmax": c.tolmax_ps * 1e-12, "margin": c.margin, "sgn": c.sense, **PHASES,
         "index_1": " ".join(f"{x:.10g}" for x in table.index_1),
         "index_2": " ".join(f"{x:.10g}" for x in table.index_2),

@@ -139,6 +139,14 @@ and doubled again, and `ugrol report` states the shift per doubling for every co
 measured up to +7.4 ps a doubling at tt_025C_0v90 (setup_rising fall_constraint), and run r13 at most 0.21 ps at
 the anchors.
 
+A searched value means something only where the boundary's own numerical noise is under the 0.4 ps search
+tolerance. `ugrol noise --run R --cell C --corner K --table T` searches one point again with the largest time step
+1 % shorter and longer and with the transient ended one step later, and prints the spread beside the tolerance
+(doc/constraint_search.md). Every constraint job does this at its middle point first and fails on a spread over
+the tolerance. At tt_080C_0v70 band 0v90's reltol 1e-4 spread up to 1.13 ps, so corners under 0.90 V take band 0v70
+at reltol 1e-5 (at most 0.12 ps at six points there, runs n070 and n070b), at about 1.8 times the CPU. No setting tried holds at
+tt_025C_0v60 (signoff/pending).
+
 ## Cost
 
 `ugrol bench` measures what a constraint table costs: CPU-s and trials an entry of dfxtp_1's setup_rising

@@ -94,3 +94,19 @@ save is the fixed cost of starting a transient, which was not measured on its ow
 The README gives dfxtp_1's cost per corner (runs c17 and c18 at tt_025C_1v80, run c19 at tt_025C_0v90). It
 restates the sweep estimate from those runs, and signoff/pending's `open:budget:sweep` states the gap to the
 budget.
+
+## The transient's end and band 0v70 (issue 24)
+
+Since issue 24 the search deck runs each trial one largest step past its stop time and judges it up to the stop
+time, as the verify deck does. Run bench24 (`ugrol bench --run bench24 --previous 082e53a`) measured what that
+changed:
+
+| corner | CPU-s an entry, 082e53a / this tree | largest difference of a value | entries past their tolerance |
+|---|---|---|---|
+| tt_025C_1v80 | 2.26 / 2.18 | 0.060 ps goal, 0.124 ps pushout | 0 |
+| tt_025C_0v90 | 11.06 / 10.96 | 0.000 ps | 0 |
+
+Corners under 0.90 V now take band 0v70 at reltol 1e-5, from the kit's index. Run bench24b (`ugrol bench --run
+bench24b --corner tt_080C_0v70`) took 17.66 CPU-s and 37.6 trials an entry there, on the middle 3 x 3 block of that
+index (17.5 to 68.8 ns). No earlier tree searched those points, so this is not a ratio. The noise measure's own
+searches at tt_080C_0v70 took 1.8 times the CPU at 1e-5 that they took at 1e-4 (run n070).

@@ -26,6 +26,24 @@ judges every trial again from the printed values.
 - Two relaxed trials come first (REF0, then REF). The second one's clock-to-output delay is the entry's reference
   delay, and the search tolerance is 0.1 % of it, held between 0.2 ps and 0.4 ps.
 - A coarse sweep of the offset follows, then two bisections: goal, then pushout.
+- Every trial runs one largest time step past its stop time and is judged up to the stop time, exactly as
+  decks/verify.sp runs and judges the trials of proof 1, so the two decks differ only in what they judge.
+
+## Noise on the boundary
+The search tolerance means something only where the simulation's own noise on the boundary is under it. The noise
+measure (`ugrol noise`, src/ugrol/noise.py) searches one point four times: with the band's settings, with the
+largest time step 1 % shorter and 1 % longer, and with the transient ended one largest step later. Each of these
+searches stops at a tenth of the tolerance, so that the spread of the four values is the boundary's own movement
+and not where a bisection stopped. A spread over the tolerance would spend proof 1's margin of twice the tolerance
+on noise alone. Every constraint job measures its table's middle point first and fails, with the four values
+printed and no value written, where a spread exceeds the tolerance.
+
+    .venv/bin/ugrol noise --run n --cell dfxtp_1 --corner tt_080C_0v70 --table D_hold_rising_fall --point 688.0,2795.2
+
+`--reltol`, `--trtol` and `--tmax-share` try other settings than the band's. Each band's reltol and the runs that
+chose it are stated in cells.BANDS. At 0.70 V the boundary moves far more than at 0.90 V, so corners under 0.90 V
+take band 0v70 at reltol 1e-5. A value of 100 ns or more prints to 1 ps with the deck's six significant digits,
+coarser than the tolerance, so such an entry fails its job (search.check_print).
 
 ## Holding arcs
 On a holding arc (removal_rising) a pass leaves the output where it was, so there is no crossing to time. The two
