@@ -20,16 +20,16 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
     make main     # the main job: dfxtp_1 and dfrtp_4 at tt_025C_1v80 into runs/main/, then proofs 1, 2 and 4
     make test     # the tests (.ci/run calls this)
 
-`.ci/run` installs what it uses, runs `make test`, rebuilds the CI slice (`make ci-slice`: dfxtp_1 at
-tt_025C_1v80 with proofs 1, 2 and 4, the fixed 3 x 3 block of dfrtp_4's recovery_rising there with its proof 2
-points (`ugrol block`), then proof 2 afresh on the last 3 x 3 block of every dfxtp_1 table of the tt_025C_0v90 sample),
-checks the committed samples' proof reports (`ugrol proofs`) and runs both signoff configurations. signoff's
-`[[rebuilt]]` compares the slice's two small libraries with samples/ci/. On a clean clone of df71546 it took
-24 min 34 s on two cores (`taskset -c 0,1`, empty HOME, no other run on the machine): the tests were done at
-7 min 16 s, the slice at 23 min 24 s and both signoff runs, which now judge dfrtp_4 at tt_025C_0v90 too, at
-24 min 34 s. A clean clone of 7d1ddf2, before the near-threshold sample gained dfrtp_4, took 29 min 13 s (tests
-9 min 45 s, slice 18 min 22 s, signoff 1 min 6 s) while run d4 shared its cores, and one of b07e283 took
-41 min 15 s with other runs on the remaining cores. The tests now include tests/test_relaxed_pulse.py (137 to 161 s wall on two cores in its own runs).
+`.ci/run` installs what it uses, runs `make test`, rebuilds the CI slice (`make ci-slice`: dfxtp_1 at tt_025C_1v80
+with proofs 1, 2 and 4, the fixed 3 x 3 block of dfrtp_4's recovery_rising there with its proof 2 points (`ugrol
+block`), then proof 2 afresh on the last 3 x 3 block of every dfxtp_1 table of the tt_025C_0v90 sample), checks the
+committed samples' proof reports (`ugrol proofs`) and runs both signoff configurations. signoff's `[[rebuilt]]`
+compares the slice's two small libraries with samples/ci/. On a clean clone of 86bf904, the first with every
+constraint job measuring its noise first, it took 31 min 48 s on two cores (`taskset -c 0,1`, empty HOME) while other
+runs used the remaining cores: the tests were done at 10 min 37 s, the slice at 30 min 33 s and both signoff runs at
+31 min 48 s. A clean clone of df71546 took 24 min 34 s with no other run on the machine (tests 7 min 16 s, slice 16
+min 8 s, signoff 1 min 10 s). The tests now include tests/test_relaxed_pulse.py (137 to 161 s wall on two cores in its
+own runs).
 
 `make main JOBS=4` runs four ngspice decks at once (one thread each). Results go to `runs/main/`:
 `lib/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib` (goal definition), `..._pushout.lib` (pushout definition),
@@ -139,13 +139,13 @@ and doubled again, and `ugrol report` states the shift per doubling for every co
 measured up to +7.4 ps a doubling at tt_025C_0v90 (setup_rising fall_constraint), and run r13 at most 0.21 ps at
 the anchors.
 
-A searched value means something only where the boundary's own numerical noise is under the 0.4 ps search
-tolerance. `ugrol noise --run R --cell C --corner K --table T` searches one point again with the largest time step
-1 % shorter and longer and with the transient ended one step later, and prints the spread beside the tolerance
-(doc/constraint_search.md). Every constraint job does this at its middle point first and fails on a spread over
-the tolerance. At tt_080C_0v70 band 0v90's reltol 1e-4 spread up to 1.13 ps, so corners under 0.90 V take band 0v70
-at reltol 1e-5 (at most 0.12 ps at six points there, runs n070 and n070b), at about 1.8 times the CPU. No setting tried holds at
-tt_025C_0v60 (signoff/pending).
+A searched value means something only where the boundary's own numerical noise is under the 0.4 ps search tolerance.
+`ugrol noise --run R --cell C --corner K --table T` searches one point again with the largest time step 1 % shorter
+and longer and with the transient ended one step later, and prints the spread beside the tolerance
+(doc/constraint_search.md). Every constraint job does this at its middle point first and fails on a spread over the
+tolerance. At tt_080C_0v70 band 0v90's reltol 1e-4 spread up to 1.13 ps, so corners under 0.90 V take band 0v70 at
+reltol 1e-5 (at most 0.12 ps at six points there, runs n070 and n070b), at about 1.8 times the CPU. No setting tried
+holds at tt_025C_0v60 (signoff/pending).
 
 ## Cost
 

@@ -98,13 +98,16 @@ budget.
 ## The transient's end and band 0v70 (issue 24)
 
 Since issue 24 the search deck runs each trial one largest step past its stop time and judges it up to the stop
-time, as the verify deck does. Run bench24 (`ugrol bench --run bench24 --previous 082e53a`) measured what that
-changed:
+time, as the verify deck does. Runs bench24 and bench24r (`ugrol bench --previous 082e53a`, the second recorded in
+bench/figures.csv as issue 24) measured what that changed:
 
-| corner | CPU-s an entry, 082e53a / this tree | largest difference of a value | entries past their tolerance |
-|---|---|---|---|
-| tt_025C_1v80 | 2.26 / 2.18 | 0.060 ps goal, 0.124 ps pushout | 0 |
-| tt_025C_0v90 | 11.06 / 10.96 | 0.000 ps | 0 |
+| corner | CPU-s an entry, 082e53a / this tree, run bench24 | the same, run bench24r | largest difference of a value | entries past their tolerance |
+|---|---|---|---|---|
+| tt_025C_1v80 | 2.26 / 2.18 (1.04) | 2.21 / 2.30 (0.96) | 0.060 ps goal, 0.124 ps pushout | 0 |
+| tt_025C_0v90 | 11.06 / 10.96 (1.01) | 8.69 / 9.22 (0.94) | 0.000 ps | 0 |
+
+The values were the same in both runs. The ratio moved by 0.08 between two runs of the same trees, so the change
+costs nothing that these runs can tell apart.
 
 Corners under 0.90 V now take band 0v70 at reltol 1e-5, from the kit's index. Run bench24b (`ugrol bench --run
 bench24b --corner tt_080C_0v70`) took 17.66 CPU-s and 37.6 trials an entry there, on the middle 3 x 3 block of that

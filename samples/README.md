@@ -78,6 +78,15 @@ entries with no miss, proof 2 on every table, both proofs of every min_pulse_wid
 of each library (setup period within 4.0 % and hold skew within 0.8 % of ngspice). The table stands on
 `signoff/pending` with its entry.
 
+The noise measure (`ugrol noise`) spreads 0.83 ps at that entry at band 0v90's reltol 1e-4, against the 0.40 ps
+search tolerance, and 0.04 ps at 1e-5 (run n090), so the miss is the boundary's numerical noise. The sample keeps
+1e-4 until it is searched again at the band's next setting (`open:settings:0v90`).
+
+Proof 1 was run again at commit 86bf904, whose search deck ends its transients as the verify deck does, on every
+library of the three sample corners (decks/verify.sp through `verify._run_tables`, runs p1s090, p1s180 and p1s100):
+no miss among the 609 goal and 244 pushout entries at tt_025C_0v90 and the 490 goal and 441 pushout entries at each
+1.80 V corner.
+
 ## The CI slice's libraries (runs ci and ci_recovery)
 
     make ci-slice JOBS=2
