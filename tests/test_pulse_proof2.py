@@ -32,7 +32,8 @@ def write_job(folder, written, points):
     path = job_path(folder, written)
     path.parent.mkdir(parents=True, exist_ok=True)
     found = [{"index_1": x * 1e-12, "direct_s": direct * 1e-12} for x, direct in points]
-    path.write_text(json.dumps({"kind": "pulse", "proof2": {"points": found}}))
+    path.write_text(json.dumps({"kind": "pulse", "cell": written.cell, "corner": written.corner, "pin": written.pin,
+                                "edge": written.edge, "proof2": {"points": found}}))
     return folder
 
 
@@ -144,3 +145,13 @@ def test_garbled_job_fails(tmp_path, text):
     with pytest.raises(UgrolError) as raised:
         verify.pulse_proof2(tmp_path, table())
     assert str(path) in str(raised.value)
+
+
+@pytest.mark.parametrize("field, value", [("cell", "sky130_fd_sc_hd__dfrtp_4"), ("corner", "tt_100C_1v80"),
+                                          ("pin", "RESET_B"), ("edge", "fall"), ("kind", "constraint")])
+def test_a_job_of_another_table_fails(tmp_path, field, value):
+    path = job_path(write_job(tmp_path, table(), EXACT), table())
+    job = json.loads(path.read_text())
+    path.write_text(json.dumps(job | {field: value}))
+    with pytest.raises(UgrolError, match="is not the one of"):
+        verify.pulse_proof2(tmp_path, table())

@@ -18,7 +18,7 @@ from .kit import Corner, Kit
 from .method import (
     ROOT, QUICK, NSWEEP, NGUIDE, GSHARE, GNEAR, CAP_MARGIN, TOL_ABS_PS, TOL_REL, TOL_MAX_PS, TMAX_SHARE,
     KRESTART, DELAY_TMAX_SHARE, DEGRADE_PCT, GLITCH_SHARE, DEFINITIONS, PHASES, DOUBLINGS, KPER, SETTLE_SHARE,
-    SETTLE_DOUBLINGS, CAP_WINDOWS, TRAIL, common_fields, side_sources, series, light_load, deck_settings, settings_fields,
+    SETTLE_DOUBLINGS, CAP_WINDOWS, TRAIL, check_phases, common_fields, side_sources, series, light_load, deck_settings, settings_fields,
 )
 from .pulse import pulse_job
 
@@ -61,10 +61,7 @@ def check_entries(entries):
     if not entries:
         raise UgrolError("no constraint entry to search")
     for _, _, _, _, phases in entries:
-        if set(phases) != set(PHASES) or min(phases.values()) <= 0:
-            raise UgrolError(f"phases {phases} are not positive multiples of {', '.join(PHASES)}")
-        if phases["kd"] > phases["kl"]:
-            raise UgrolError(f"phases {phases}: hold data would move while the clock is high (kd must be at most kl)")
+        check_phases(phases)
     shape = (max(e[0] for e in entries) + 1, max(e[1] for e in entries) + 1)
     if len({(e[0], e[1]) for e in entries}) != len(entries) or len(entries) != shape[0] * shape[1]:
         raise UgrolError(f"entries {[(e[0], e[1]) for e in entries]} do not fill a table once")

@@ -1,5 +1,6 @@
 """The settings and deck fields that every measurement of ugrol shares: search, stimulus and priming."""
 
+import math
 from pathlib import Path
 
 from . import UgrolError, cells, grids, netlist, ngspice, stimulus
@@ -63,6 +64,16 @@ def series(values, form="{:.10g}"):
 def light_load(kit, cell):
     """The output load of constraint searches and the timescale: the first load index of the kit's delay table."""
     return grids.kit_grid(kit, cell)["delay"][1][0]
+
+
+def check_phases(phases):
+    """One point's priming phases: every multiple of PHASES, each a positive finite number, and kd at most kl
+    (hold data must move after the priming clock has fallen). UgrolError otherwise."""
+    if not isinstance(phases, dict) or set(phases) != set(PHASES) or not all(
+            isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in phases.values()):
+        raise UgrolError(f"phases {phases} are not positive multiples of {', '.join(PHASES)}")
+    if phases["kd"] > phases["kl"]:
+        raise UgrolError(f"phases {phases}: hold data would move while the clock is high (kd must be at most kl)")
 
 
 def deck_settings(vdd, overrides=None):

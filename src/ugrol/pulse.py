@@ -417,12 +417,7 @@ def check_phases(phases, points):
     if len(phases) != points:
         raise UgrolError(f"{len(phases)} sets of phases for {points} points")
     for own in phases:
-        if not isinstance(own, dict) or set(own) != set(method.PHASES) or not all(
-                isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in own.values()):
-            raise UgrolError(f"phases {own} are not positive multiples of {', '.join(method.PHASES)}")
-        # a clock high pulse: data must move after the priming clock has fallen
-        if own["kd"] > own["kl"]:
-            raise UgrolError(f"phases {own}: data would move while the clock is high (kd must be at most kl)")
+        method.check_phases(own)
     return [dict(own) for own in phases]
 
 

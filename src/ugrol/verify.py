@@ -557,9 +557,14 @@ def pulse_proof2(folder, table):
     if not path.is_file():
         raise UgrolError(f"{path}: the job of {table.name} is missing; proof 2 reads its direct points")
     try:
-        points = [(point["index_1"], point["direct_s"]) for point in json.loads(path.read_text())["proof2"]["points"]]
+        job = json.loads(path.read_text())
+        points = [(point["index_1"], point["direct_s"]) for point in job["proof2"]["points"]]
     except (ValueError, KeyError, TypeError) as error:
         raise UgrolError(f"{path}: the job of {table.name} holds no readable proof 2 points ({error!r})") from None
+    want = {"kind": "pulse", "cell": table.cell, "corner": table.corner, "pin": table.pin, "edge": table.edge}
+    wrong = {key: job.get(key) for key, value in want.items() if job.get(key) != value}
+    if wrong:
+        raise UgrolError(f"{path}: the job is not the one of {table.name}: {wrong}, expected {want}")
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for point in points for v in point):
         raise UgrolError(f"{path}: a proof 2 point of {table.name} is not a pair of finite numbers")
     index, values = list(table.index_1), list(table.values)
