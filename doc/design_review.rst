@@ -456,7 +456,8 @@ report.
        spread over the tolerance, and corners under 0.90 V take the new band 0v70 at reltol 1e-5 (0.00 to
        0.12 ps at six points at tt_080C_0v70, and proof 1 passed on all 72 entries of four blocks there).
        Band 0v90 keeps 1e-4 until its sample is rebuilt
-       (``open:settings:0v90``), and no setting holds at tt_025C_0v60 (``open:settings:below-0v70``).
+       (``open:settings:0v90``), and band 0v70 holds at tt_080C_0v70 only, not at 25 C or 0 C at 0.70 V nor at
+       tt_025C_0v60 (``open:settings:0v70``).
      - ``tests/test_noise.py``, with a deck patched to move the boundary with the stop time.
    * - T1
      - Holding the search tolerance under 0.4 ps would make the relaxed-priming test fail at every

@@ -200,18 +200,20 @@ def cell(name):
 # reltol is ngspice's for every deck of the band. At 1e-3 a clock-to-output delay of some ns jumps by up to 4 ps
 # between data offsets 0.05 ps apart (tt_025C_0v90, a pushout boundary near -12014 ps), so a bisection held under
 # 0.4 ps can chase a jump until its trial cap; at 1e-4 the same scan falls smoothly and crosses once.
-# A band's reltol must also keep the noise measure's spread (src/ugrol/noise.py: largest step 1 % either way, stop
-# one step later) under the 0.4 ps search tolerance at its lowest supply. With sky130_fd_sc_hd__dfxtp_1 at
-# tt_080C_0v70, at reltol 1e-4, hold_rising fall_constraint at (688.0 ps, 2795.2 ps) spread 1.13 ps (goal) and
-# 0.63 ps (pushout), and setup_rising fall_constraint at the same point 0.70 and 0.40 ps. At 1e-5 the same
-# points spread 0.06, 0.08, 0.00 and 0.10 ps at 1.8 times the CPU; 3e-5 left 0.70 ps, and trtol 1 beside 1e-5 left
-# 0.46 ps (run n070). So band 0v70 runs at 1e-5: the middle points of its four tables then spread 0.00 to 0.12 ps
-# (run n070b), and proof 1 passed on all 72 entries of four 3 x 3 blocks searched there (runs nb_* and nc_hf). At tt_025C_0v60 neither 1e-5 nor 1e-6 holds (6.0 to 8.6 ps, run
-# n060), and the printed values there have a resolution of 1 ps, so the band's settings are shown to hold down to
-# 0.70 V at 80 C only (signoff/pending). Every constraint job measures its table's middle point first and fails on
-# a spread over the tolerance. Band 0v90 keeps 1e-4, with which its committed sample was made: at tt_025C_0v90 its
-# spread was 0.06 to 0.29 ps at two points of sky130_fd_sc_hd__dfxtp_1 but 0.83 ps at the pushout recovery_rising
-# of sky130_fd_sc_hd__dfrtp_4 at (2473.5 ps, 242.8 ps), 0.04 ps at 1e-5 (run n090, signoff/pending).
+# A band's reltol must also keep the noise measure's spread (src/ugrol/noise.py: largest step 1 % either way, stop one
+# step later) under the 0.4 ps search tolerance at its lowest supply. With sky130_fd_sc_hd__dfxtp_1 at tt_080C_0v70,
+# at reltol 1e-4, hold_rising fall_constraint at (688.0 ps, 2795.2 ps) spread 1.13 ps (goal) and 0.63 ps (pushout),
+# and setup_rising fall_constraint at the same point 0.70 and 0.40 ps. At 1e-5 the same points spread 0.06, 0.08, 0.00
+# and 0.10 ps at 1.8 times the CPU, while 3e-5 left 0.70 ps and trtol 1 beside 1e-5 left 0.46 ps (run n070). So band
+# 0v70 runs at 1e-5. The middle points of its four tables there then spread 0.00 to 0.12 ps (run n070b), and proof 1
+# passed on all 72 entries of four 3 x 3 blocks searched there (runs nb_* and nc_hf). It does not hold at the band's
+# colder and lower corners. At tt_025C_0v70 the hold_rising fall_constraint's middle point spread 0.50 and 1.00 ps,
+# and the other values measured at 25 C and 0 C there exceed 100 ns, which print to 1 ps (run n070t). At tt_025C_0v60
+# reltol 1e-5 spread 2.0 to 7.4 ps and 1e-6 4.0 to 8.6 ps (run n060). So its settings are shown to hold at
+# tt_080C_0v70 only (signoff/pending), and every constraint job measures its table's middle point first and fails on a
+# spread over the tolerance. Band 0v90 keeps 1e-4, with which its committed sample was made. At tt_025C_0v90 its
+# spread was 0.06 to 0.29 ps at two points of sky130_fd_sc_hd__dfxtp_1 but 0.83 ps at the pushout recovery_rising of
+# sky130_fd_sc_hd__dfrtp_4 at (2473.5 ps, 242.8 ps), and 0.04 ps there at 1e-5 (run n090, signoff/pending).
 # krestart: windows before the capture edge from which a constraint trial restarts from its entry's primed state
 # (decks/constraint.sp; 0: every trial from time zero). It is kept where `ugrol bench --previous a634f32` found every
 # value within the search tolerance of the search from time zero. At tt_025C_1v80 it did so in runs b1 to b5 (largest

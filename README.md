@@ -144,8 +144,8 @@ A searched value means something only where the boundary's own numerical noise i
 and longer and with the transient ended one step later, and prints the spread beside the tolerance
 (doc/constraint_search.md). Every constraint job does this at its middle point first and fails on a spread over the
 tolerance. At tt_080C_0v70 band 0v90's reltol 1e-4 spread up to 1.13 ps, so corners under 0.90 V take band 0v70 at
-reltol 1e-5 (at most 0.12 ps at six points there, runs n070 and n070b), at about 1.8 times the CPU. No setting tried
-holds at tt_025C_0v60 (signoff/pending).
+reltol 1e-5 (at most 0.12 ps at six points there, runs n070 and n070b), at about 1.8 times the CPU. The band holds
+at tt_080C_0v70 only: at 25 C and 0 C, and at 0.60 V, no setting tried does (signoff/pending).
 
 ## Cost
 
