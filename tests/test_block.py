@@ -279,7 +279,7 @@ def test_a_block_in_a_band_with_candidate_tops_searches_its_proof_points_only(tm
                  for i, j, x, y, _ in entries}, 1.0, f"{name}.sp")
 
     monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: folder)
-    monkeypatch.setattr(block_module, "prepared", lambda folder, cell, corner: (grid, {"delay_s": 23e-9}))
+    monkeypatch.setattr(characterise, "prepared", lambda folder, cell, corner: (grid, {"delay_s": 23e-9}))
     monkeypatch.setattr(characterise, "_search", fake_search)
     written = block_module.block("b", "dfxtp_1", corner, "D_hold_rising_fall", definitions=("goal",))
     assert [path.name for path in written] == [f"ugrol_sky130_fd_sc_hd__{corner}.lib"]

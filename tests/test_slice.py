@@ -2,7 +2,7 @@
 
 import pytest
 
-from ugrol import UgrolError, cells, slice
+from ugrol import UgrolError, cells, grids, slice
 
 PS = 1e-12
 
@@ -23,10 +23,10 @@ def test_an_index_one_point_short_fails():
 
 
 def test_the_table_is_found_by_its_name():
-    arc, edge = slice._arc_of(cells.cell("dfrtp_4"), "RESET_B_recovery_rising_rise")
+    arc, edge = grids.arc_of(cells.cell("dfrtp_4"), "RESET_B_recovery_rising_rise")
     assert (arc.timing_type, edge) == ("recovery_rising", "rise")
     with pytest.raises(UgrolError, match="no constraint table"):
-        slice._arc_of(cells.cell("dfrtp_4"), "RESET_B_recovery_rising_fall")
+        grids.arc_of(cells.cell("dfrtp_4"), "RESET_B_recovery_rising_fall")
 
 
 @pytest.mark.parametrize("definitions", [(), ("goal", "median")])

@@ -422,8 +422,7 @@ def constraint_job(kit, cell, corner, arc, edge, work, grid, timescale, entries=
 def noise_probe(kit, cell, corner, arc, edge, work, timescale, index):
     """The noise measure at the middle point of a table's starting index, before its grid is searched. A spread
     over the search tolerance fails the job with the figures, so that no value of the table is written."""
-    point = (index[0][len(index[0]) // 2], index[1][len(index[1]) // 2])
-    result = noise.measure(_search, kit, cell, corner, arc, edge, work, timescale, [point])
+    result = noise.measure(_search, kit, cell, corner, arc, edge, work, timescale, [noise.middle_point(index)])
     if not result["ok"]:
         raise UgrolError(f"{cell.name} {corner.name} {grids.table_name(arc, edge)}: the boundary moves more than the "
                          f"search tolerance under small changes to the transient, so the band's ngspice settings "
@@ -806,6 +805,32 @@ def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_s
                          + (f" and {skipped} were not started, for want of the jobs before them" if skipped else "")
                          + f"; finished jobs are kept in {folder / 'jobs'}:\n" + "\n".join(errors))
     return folder
+
+
+def table_run(run_id, cell_name, corner_name, table, jobs=1):
+    """(kit, cell, corner, arc, edge, run folder, grid, timescale) for work on one constraint table outside a
+    characterisation: the run's grid, timescale and capacitance jobs are run first where they are missing."""
+    kit, cell, corner = Kit(), cells.cell(cell_name), Corner.parse(corner_name)
+    arc, edge = grids.arc_of(cell, table)
+    folder = characterise(run_id, [cell.name], [corner.name], jobs=jobs, only=("capacitance",))
+    grid, timescale = prepared(folder, cell, corner)
+    return kit, cell, corner, arc, edge, folder, grid, timescale
+
+
+def noise_run(run_id, cell_name, corner_name, table, points=None, settings=None):
+    """`ugrol noise`: the noise measure on one table at the given points (s), by default the middle point of its
+    starting index, under settings in place of the band's. Writes runs/RUN_ID/noise/CELL.CORNER.TABLE.json and
+    returns (result, path)."""
+    kit, cell, corner, arc, edge, folder, grid, timescale = table_run(run_id, cell_name, corner_name, table)
+    points = points or [noise.middle_point(grid["tables"][table])]
+    name = f"{cell.name}.{corner.name}.{table}"
+    result = noise.measure(_search, kit, cell, corner, arc, edge, folder / "work" / f"{name}.noise", timescale,
+                           points, settings)
+    path = folder / "noise" / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result | {"cell": cell.name, "corner": corner.name, "table": table}, indent=1,
+                               default=str))
+    return result, path
 
 
 def adopt(run_id, source_id, cell_name, corner_name):

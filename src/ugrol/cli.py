@@ -175,12 +175,8 @@ def main(argv=None):
                               args.definition or ("goal", "pushout")):
                 print(path)
         elif args.command == "noise":
-            import json
-
-            from . import cells, noise
-            from .characterise import _search, characterise, prepared
-            from .kit import Corner, Kit
-            from .slice import _arc_of
+            from . import noise
+            from .characterise import noise_run
 
             points = []
             for text in args.point or []:
@@ -193,21 +189,8 @@ def main(argv=None):
                 points.append((related, constrained))
             settings = {key: value for key, value in (("reltol", args.reltol), ("trtol", args.trtol),
                                                       ("tmax_share", args.tmax_share)) if value is not None}
-            kit, cell, corner = Kit(), cells.cell(args.cell), Corner.parse(args.corner)
-            arc, edge = _arc_of(cell, args.table)
-            folder = characterise(args.run, [cell.name], [corner.name], only=("capacitance",))
-            grid, timescale = prepared(folder, cell, corner)
-            if not points:
-                index_1, index_2, _ = grid["tables"][args.table]
-                points = [(index_1[len(index_1) // 2], index_2[len(index_2) // 2])]
-            name = f"{cell.name}.{corner.name}.{args.table}"
-            result = noise.measure(_search, kit, cell, corner, arc, edge, folder / "work" / f"{name}.noise", timescale,
-                                   points, settings)
-            path = folder / "noise" / f"{name}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(result | {"cell": cell.name, "corner": corner.name, "table": args.table},
-                                       indent=1, default=str))
-            print(noise.text(result, f"{cell.name} {args.table} at {corner.name}: "))
+            result, path = noise_run(args.run, args.cell, args.corner, args.table, points, settings)
+            print(noise.text(result, f"{args.cell} {args.table} at {args.corner}: "))
             print(path)
             if not result["ok"]:
                 raise UgrolError("a spread exceeds the search tolerance")

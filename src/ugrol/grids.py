@@ -114,6 +114,16 @@ def table_name(arc, edge):
     return f"{arc.pin}_{arc.timing_type}_{edge}"
 
 
+def arc_of(cell, table):
+    """(arc, edge) of a cell's constraint table by its name (table_name)."""
+    for arc in cell.constraints:
+        for edge in arc.edges:
+            if table_name(arc, edge) == table:
+                return arc, edge
+    known = ", ".join(table_name(arc, edge) for arc in cell.constraints for edge in arc.edges)
+    raise UgrolError(f"{cell.name} has no constraint table {table!r}; known: {known}")
+
+
 def with_tops(index, tops):
     """The index with every candidate top added as a point (1.80 V scale)."""
     return sorted({round(x, 18) for x in index} | {round(t, 18) for t in tops})

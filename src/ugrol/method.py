@@ -79,9 +79,8 @@ def check_phases(phases):
 def deck_settings(vdd, overrides=None):
     """The ngspice settings of a constraint or verify deck at supply vdd: its band's reltol, trtol and tmax_share
     (cells.BANDS), and TRAIL. overrides replaces any of them (the noise measure's variants)."""
-    band = cells.BANDS[cells.band_of(vdd)]
-    settings = {"reltol": band["reltol"], "trtol": band.get("trtol", ngspice.TRTOL),
-                "tmax_share": band.get("tmax_share", TMAX_SHARE), "trail": TRAIL}
+    settings = ngspice.band_options(vdd) | {
+        "tmax_share": cells.BANDS[cells.band_of(vdd)].get("tmax_share", TMAX_SHARE), "trail": TRAIL}
     for key, value in (overrides or {}).items():
         if key not in settings:
             raise UgrolError(f"no deck setting {key!r}; known: {', '.join(settings)}")
@@ -94,5 +93,4 @@ def deck_settings(vdd, overrides=None):
 def settings_fields(settings):
     """The deck fields of deck_settings: the .option line, tmax_share and trail."""
     return {"options": ngspice.OPTIONS.format(reltol=settings["reltol"], trtol=settings["trtol"]),
-            "tmax_share": settings["tmax_share"],
-            "trail": settings["trail"]}
+            "tmax_share": settings["tmax_share"], "trail": settings["trail"]}

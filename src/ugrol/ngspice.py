@@ -26,12 +26,17 @@ class DeckTemplate(Template):
     pattern = r"\$\{(?P<braced>[a-z_][a-z0-9_]*)\}|(?P<escaped>\$\$\$)|(?P<named>(?!))|(?P<invalid>(?!))"
 
 
-def options(vdd):
-    """The .option line of every deck at a supply: reltol and trtol are its band's (cells.BANDS)."""
+def band_options(vdd):
+    """{"reltol", "trtol"}: the ngspice tolerances of the band of a supply (cells.BANDS)."""
     from . import cells
 
     band = cells.BANDS[cells.band_of(vdd)]
-    return OPTIONS.format(reltol=band["reltol"], trtol=band.get("trtol", TRTOL))
+    return {"reltol": band["reltol"], "trtol": band.get("trtol", TRTOL)}
+
+
+def options(vdd):
+    """The .option line of every deck at a supply, with its band's tolerances."""
+    return OPTIONS.format(**band_options(vdd))
 
 
 def fill(template_name, **fields):

@@ -14,6 +14,11 @@ from .method import DEFINITIONS, PHASES, deck_settings
 RESOLUTION = 0.1  # noise searches stop at this share of the search tolerance
 
 
+def middle_point(index):
+    """(related_pin_transition, constrained_pin_transition) at the middle of a table's index (index_1, index_2, ...)."""
+    return index[0][len(index[0]) // 2], index[1][len(index[1]) // 2]
+
+
 def variants(settings):
     """[(label, settings)]: the deck's settings first, then each small change."""
     return [("as set", dict(settings)),
@@ -71,8 +76,9 @@ def measure(search, kit, cell, corner, arc, edge, work, timescale, points, setti
 def text(result, name=""):
     """The printout: each point's values under every variant, the spread and the search tolerance."""
     settings = result["settings"]
-    lines = [f"{name}noise at reltol {settings['reltol']:g}, trtol {settings['trtol']:g}, largest step {settings['tmax_share']:g} reference delays, "
-             f"{settings['trail']} step(s) past the stop time; searches stop at {RESOLUTION:g} of the search tolerance"]
+    lines = [f"{name}noise at reltol {settings['reltol']:g}, trtol {settings['trtol']:g}, largest step "
+             f"{settings['tmax_share']:g} reference delays, {settings['trail']} step(s) past the stop time; searches "
+             f"stop at {RESOLUTION:g} of the search tolerance"]
     for record in result["points"]:
         for definition in DEFINITIONS:
             got = record[definition]
@@ -83,4 +89,3 @@ def text(result, name=""):
                          f"({values} ps)")
     lines.append(f"  {result['cpu_s']:.1f} CPU-s in {len(result['decks'])} decks")
     return "\n".join(lines)
-

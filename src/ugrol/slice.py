@@ -3,22 +3,11 @@
 import json
 import time
 
-from . import UgrolError, assemble, cells, characterise, grids, liberty
+from . import UgrolError, assemble, characterise, liberty
 from .bench import BLOCK, middle
-from .characterise import DEFINITIONS, _Table, prepared, run_folder
-from .corner import Corner
-from .kit import Kit
+from .characterise import DEFINITIONS, _Table
 
 SIZE = BLOCK  # points an axis, as the bench's block
-
-
-def _arc_of(cell, table):
-    for arc in cell.constraints:
-        for edge in arc.edges:
-            if grids.table_name(arc, edge) == table:
-                return arc, edge
-    known = ", ".join(grids.table_name(arc, edge) for arc in cell.constraints for edge in arc.edges)
-    raise UgrolError(f"{cell.name} has no constraint table {table!r}; known: {known}")
 
 
 def block(run_id, cell_name, corner_name, table, jobs=1, definitions=DEFINITIONS):
@@ -29,10 +18,8 @@ def block(run_id, cell_name, corner_name, table, jobs=1, definitions=DEFINITIONS
     definitions = tuple(definitions)
     if not definitions or any(definition not in DEFINITIONS for definition in definitions):
         raise UgrolError(f"definitions {definitions} are not among {', '.join(DEFINITIONS)}")
-    kit, cell, corner = Kit(), cells.cell(cell_name), Corner.parse(corner_name)
-    arc, edge = _arc_of(cell, table)
-    folder = characterise.characterise(run_id, [cell.name], [corner.name], jobs=jobs, only=("capacitance",))
-    grid, timescale = prepared(folder, cell, corner)
+    kit, cell, corner, arc, edge, folder, grid, timescale = characterise.table_run(run_id, cell_name, corner_name,
+                                                                                   table, jobs)
     start = grid["tables"][table]
     index_1, index_2 = middle(start[0]), middle(start[1])
 
