@@ -1,4 +1,4 @@
-"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench | adopt | block | noise | rewrite"""
+"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench | adopt | block | noise | sweep | rewrite"""
 
 import argparse
 import sys
@@ -82,6 +82,16 @@ def main(argv=None):
     one.add_argument("--reltol", type=float, help="try this reltol in place of the band's")
     one.add_argument("--trtol", type=float, help="try this trtol in place of the band's")
     one.add_argument("--tmax-share", type=float, help="try this largest step, in reference delays, in place of the band's")
+    one = sub.add_parser("sweep", help="the datasheet: each cell's floor and one searched point a table at every corner "
+                                       "of the sweep, one temperature a part (datasheet/tt_TTTC.csv)")
+    one.add_argument("--run", required=True)
+    one.add_argument("--temperature", action="append", type=int,
+                     help="a part of the sweep, in C (repeatable; all seven by default)")
+    one.add_argument("--cell", action="append", help="cell, by full or short name (repeatable; every built cell by default)")
+    one.add_argument("--corner", action="append",
+                     help="only this corner, with no floor (repeatable): a check of a few rows")
+    one.add_argument("--rows", help="folder for the rows (default datasheet/)")
+    one.add_argument("-j", "--jobs", type=int, default=1)
     one = sub.add_parser("rewrite", help="read a written Liberty and write it back in place, with no simulation")
     one.add_argument("--lib", required=True, help="one of ugrol's libraries; its comment, range and every group are kept")
     args = parser.parse_args(argv)
@@ -194,6 +204,15 @@ def main(argv=None):
             print(path)
             if not result["ok"]:
                 raise UgrolError("a spread exceeds the search tolerance")
+        elif args.command == "sweep":
+            from pathlib import Path
+
+            from . import cells, sweep
+
+            for path in sweep.sweep(args.run, args.temperature or sweep.TEMPERATURES, args.cell or sorted(cells.CATALOGUE),
+                                    jobs=args.jobs, corners=args.corner,
+                                    rows=Path(args.rows) if args.rows else sweep.DATASHEET):
+                print(path)
         elif args.command == "rewrite":
             from .liberty import rewrite_library
 

@@ -45,9 +45,10 @@ def stages(ports):
     return "\n".join(lines)
 
 
-def parse_reference_slew(text):
-    """{vdd in V: (rise_transition, fall_transition) in s} from the deck's SLEW lines: one at 1.80 V and one other."""
-    found, done = {}, False
+def parse_reference_slew(text, vdd=None):
+    """{vdd in V: (rise_transition, fall_transition) in s} from the deck's SLEW lines: one at 1.80 V and one other.
+    With vdd at 1.80 V the deck runs that supply twice, and both lines must agree."""
+    printed, done = [], False
     for raw in text.splitlines():
         line = raw.strip()
         if search._ERROR.search(line) and not search._MEASURE_FAILED.match(line):
@@ -60,20 +61,29 @@ def parse_reference_slew(text):
             match = _SLEW.match(line)
             if not match:
                 raise UgrolError(f"garbled slew line: {line[:200]}")
-            vdd, rise, fall = match.group(1, 2, 3)
+            supply, rise, fall = match.group(1, 2, 3)
             if "ABSENT" in (rise.upper(), fall.upper()):
                 raise UgrolError(f"stage 3 did not cross a slew threshold: {line}")
-            if float(vdd) in found:
-                raise UgrolError(f"the slew at {vdd} V is printed twice")
             slews = (float(rise) * 1e-12, float(fall) * 1e-12)
             if not all(math.isfinite(value) and value > 0 for value in slews):
                 raise UgrolError(f"slew not positive: {line}")
-            found[float(vdd)] = slews
+            printed.append((float(supply), slews, line))
         elif line == "DONE":
             done = True
     if not done:
         raise UgrolError("the reference slew log has no DONE line")
-    if len(found) != 2 or not any(abs(vdd - VREF) < 1e-9 for vdd in found):
+    if vdd is not None and abs(vdd - VREF) < 1e-9:
+        if len(printed) != 2 or not all(abs(supply - VREF) < 1e-9 for supply, _, _ in printed) \
+                or printed[0][2] != printed[1][2]:
+            raise UgrolError(f"a deck run twice at {VREF} V must print one SLEW line twice; it printed "
+                             f"{[line for _, _, line in printed]}")
+        return {VREF: printed[0][1]}
+    found = {}
+    for supply, slews, _ in printed:
+        if supply in found:
+            raise UgrolError(f"the slew at {supply:g} V is printed twice")
+        found[supply] = slews
+    if len(found) != 2 or not any(abs(supply - VREF) < 1e-9 for supply in found):
         raise UgrolError(f"the reference slew log needs a SLEW line at {VREF} V and one other; it has {sorted(found)}")
     return found
 
@@ -153,15 +163,9 @@ def starting_tables(cell, kit_constraint, factor, vdd, stored=None):
     return found
 
 
-def grid_job(kit, cell, corner, work, fresh=False):
-    """The grid of a cell at a corner; below 1.80 V it runs decks/reference_slew.sp in the folder work. fresh: every
-    constraint table starts from the kit's index (a refinement run that makes a band's index), not cells.INDEX."""
-    base = kit_grid(kit, cell)
-    stored = {} if fresh else None
-    if corner.vdd >= VREF - 1e-9:
-        tables = starting_tables(cell, base["constraint"], 1.0, corner.vdd, stored)
-        return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": 1.0, "slews": None,
-                "grid": _listed(base) | {"tables": tables, "band": band_facts(corner.vdd, 1.0, None)}, "cpu_s": 0}
+def stage_slew(kit, corner, work):
+    """{"slews", "ratio", "stage_s", "cpu_s"}: decks/reference_slew.sp at the corner, at 1.80 V too; stage_s is the
+    mean of the reference inverter stage's rising and falling output slews at the corner's supply."""
     path, ports = netlist.netlist(REFERENCE)
     edges = stimulus.edges(kit.header(KIT_CORNER))
     fields = {
@@ -173,16 +177,30 @@ def grid_job(kit, cell, corner, work, fresh=False):
     }
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("reference_slew.sp", **fields), work, "reference_slew"))
     try:
-        slews = parse_reference_slew(text)
+        slews = parse_reference_slew(text, corner.vdd)
         factor = ratio(slews, corner.vdd)
     except UgrolError as error:
-        raise UgrolError(f"{cell.name} {corner.name} grid: {error}") from None
+        raise UgrolError(f"reference slew at {corner.name}: {error}") from None
     stage = sum(next(value for key, value in slews.items() if abs(key - corner.vdd) < 1e-9)) / 2
-    return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": factor,
-            "slews": {f"{vdd:g}": list(values) for vdd, values in slews.items()},
+    return {"slews": {f"{vdd:g}": list(values) for vdd, values in slews.items()}, "ratio": factor, "stage_s": stage,
+            "cpu_s": cpu}
+
+
+def grid_job(kit, cell, corner, work, fresh=False):
+    """The grid of a cell at a corner; below 1.80 V it runs decks/reference_slew.sp in the folder work. fresh: every
+    constraint table starts from the kit's index (a refinement run that makes a band's index), not cells.INDEX."""
+    base = kit_grid(kit, cell)
+    stored = {} if fresh else None
+    if corner.vdd >= VREF - 1e-9:
+        tables = starting_tables(cell, base["constraint"], 1.0, corner.vdd, stored)
+        return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": 1.0, "slews": None,
+                "grid": _listed(base) | {"tables": tables, "band": band_facts(corner.vdd, 1.0, None)}, "cpu_s": 0}
+    found = stage_slew(kit, corner, work)
+    factor, stage = found["ratio"], found["stage_s"]
+    return {"kind": "grid", "cell": cell.name, "corner": corner.name, "ratio": factor, "slews": found["slews"],
             "grid": _listed(scaled(base, factor)) | {"tables": starting_tables(cell, base["constraint"], factor, corner.vdd, stored),
                                                      "band": band_facts(corner.vdd, factor, stage)},
-            "cpu_s": cpu}
+            "cpu_s": found["cpu_s"]}
 
 
 LOWEST_TOP = 4  # reference inverter stage slews: the lowest top a range may have

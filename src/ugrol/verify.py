@@ -43,7 +43,7 @@ from pathlib import Path
 from joblib import Parallel, delayed
 
 from . import UgrolError, cells, grids, ngspice, netlist, paths, pulse, stimulus
-from .kit import Corner, Kit, read_header
+from .kit import HEADER_CORNER, Corner, Kit, read_header
 from .liberty import LIBRARY_PREFIX, bilinear, library_corner, read_library, read_library_info, written_delay
 
 DEFINITIONS = ("goal", "pushout")
@@ -587,8 +587,9 @@ def pulse_proof2(folder, table):
             "ok": all(record["ok"] for record in records)}
 
 
-def deck_fields(table, kit):
-    """The fields of decks/verify.sp for one table."""
+def deck_fields(table, kit, refguess=None):
+    """The fields of decks/verify.sp for one table. refguess (s) starts the relaxed trials; by default the written
+    library's own clock-to-output delay."""
     from .characterise import PHASES, QUICK, light_load, side_sources  # stimulus settings, not the judge
     from .method import deck_settings, settings_fields
 
@@ -611,7 +612,7 @@ def deck_fields(table, kit):
         "premove": int(arc.premove), "vstart": vnew if arc.premove else corner.vdd - vnew,
         "vold": corner.vdd - vnew, "vnew": vnew, "vth": c.vth, "vin": edges.pin_share * corner.vdd,
         "pin_share": edges.pin_share, "rampk": edges.rampk, "quick": QUICK,
-        "refguess": written_delay(table.path, cell.name), **settings_fields(deck_settings(corner.vdd)), "tolabs": c.tolabs_ps * 1e-12,
+        "refguess": written_delay(table.path, cell.name) if refguess is None else refguess, **settings_fields(deck_settings(corner.vdd)), "tolabs": c.tolabs_ps * 1e-12,
         "tolrel": c.tolrel, "tolmax": c.tolmax_ps * 1e-12, "margin": c.margin, "sgn": c.sense, **PHASES,
         "index_1": " ".join(f"{x:.10g}" for x in table.index_1),
         "index_2": " ".join(f"{x:.10g}" for x in table.index_2),
@@ -630,6 +631,29 @@ def _run_table(table, fields, folder):
         text, fault = "", f"the deck did not run: {str(error)[:400]}"
     misses, records = check_table(text, table, fault)
     return misses, records, round(time.time() - started, 3), str(work)
+
+
+def point_proof1(cell_name, corner_name, pin, timing_type, edge, definition, related, constrained, value, refguess,
+                 folder):
+    """Proof 1 of one searched value that no Liberty holds (a datasheet row): the verify deck on a table of one
+    entry, its thresholds from the kit's header. {"ok", "record", "misses", "seconds", "deck"}."""
+    kit = Kit()
+    header_path = kit.liberty_path(HEADER_CORNER)
+    header = read_header(header_path)
+    corner = Corner.parse(corner_name)
+    cell = cells.cell(cell_name)
+    arc = next((a for a in cell.constraints if (a.pin, a.timing_type) == (pin, timing_type)), None)
+    if arc is None or edge not in arc.edges:
+        raise UgrolError(f"{cell_name} has no {timing_type} {edge}_constraint on {pin}")
+    captured = arc.capture[edge]
+    sense = (-1 if captured else 1) if arc.holding else (1 if captured else -1)
+    criteria = Criteria(definition, arc.kind, corner.vdd, header.output_threshold_pct_rise / 100 * corner.vdd, sense,
+                        holding=arc.holding)
+    table = Table("datasheet", str(header_path), cell.name, arc.pin, arc.related_pin, arc.timing_type,
+                  f"{edge}_constraint", corner.name, criteria, (related,), (constrained,), ((value,),))
+    misses, records, seconds, work = _run_table(table, deck_fields(table, kit, refguess), folder)
+    return {"ok": not misses, "record": records[0], "misses": [str(miss) for miss in misses], "seconds": seconds,
+            "deck": work}
 
 
 def _run_tables(tables, folder, jobs):
