@@ -28,8 +28,13 @@ test: $(VENV)/installed
 # of every sky130_fd_sc_hd__dfxtp_1 constraint table of the committed near-threshold sample and its pushout sibling,
 # because whole tables at 0.90 V cost too much for CI. It fails on any miss and when neither library holds a dfxtp_1
 # table. The other cells there are judged from the sample's committed proof report (ugrol proofs).
+# Last, sky130_fd_sc_hd__dfxtp_1's datasheet rows at tt_025C_1v80 and tt_025C_0v90 are searched afresh, each with proof
+# 1, and held against the committed rows within the search tolerance and, with every committed row at a sample corner,
+# against the sample tables at the datasheet point within proof 2's bound.
 ci-slice: $(VENV)/installed
 	$(VENV)/bin/ugrol characterise --run ci --cell dfxtp_1 --corner tt_025C_1v80 -j $(JOBS)
 	$(VENV)/bin/ugrol verify --run ci -j $(JOBS)
 	$(VENV)/bin/ugrol block --run ci_recovery --cell dfrtp_4 --corner tt_025C_1v80 --table RESET_B_recovery_rising_rise --definition goal -j $(JOBS)
 	$(VENV)/bin/ugrol proof2 --lib samples/tt_025C_0v90/ugrol_sky130_fd_sc_hd__tt_025C_0v90.lib --run ci_0v90 --block 3 --cell dfxtp_1 -j $(JOBS)
+	$(VENV)/bin/ugrol sweep --run ci_sheet --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_025C_0v90 --rows runs/ci_sheet/rows -j $(JOBS)
+	$(VENV)/bin/ugrol crosscheck --fresh runs/ci_sheet/rows

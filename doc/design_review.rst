@@ -6,7 +6,7 @@ without the fix, how bad that failure is, what we changed (or why nothing is cha
 or run that shows the fix at work. The findings come from the design review of the architecture (O for
 ordinary operation, L for limits and errors, B for budgets), the second review of the plan (R2-1 to
 R2-4), the review of the changes after the first landing (C1 to C6), the review after the third landing
-(T1 to T5) and the faults that our own runs and signoff showed, of the first landing and since (S1 to S14). Where a
+(T1 to T5), the review of the plan's sweep and budgets (U4) and the faults that our own runs and signoff showed, of the first landing and since (S1 to S14). Where a
 part is not built yet, the row names the entry of ``signoff/pending`` that holds it until it is built.
 
 Severity is high when the fault writes a wrong number or lets a check pass silently, medium when it
@@ -100,10 +100,12 @@ report.
      - A floor found at one generous offset with slow edges. The 3 x 3 searches, verify.py's trials
        and signoff's ramp differ and drop the cell from its own last corner.
      - medium
-     - Not built yet, because the supply sweep and its floors are not built. The rule has since
-       changed (R2-2), so the floor will come from functional capture alone.
-     - ``open:sweep:supply`` carries the rule. Every failed job above the floor, and every part that a
-       proof leaves out there, is to be listed there by name.
+     - Fixed. The floor is no grid point: ``ugrol floor`` bisects on VDD to 10 mV at the slowest slew of
+       the cell's starting grid, and the sweep's corners are 1.80 V down in 0.10 V steps to it and the
+       floor itself. Every datasheet value there passes proof 1 in its own deck or is left out and
+       listed, and a failed job never moves the floor (R2-2).
+     - ``tests/test_floor.py`` (the bisection at its 10 mV limit) and ``tests/test_sweep.py`` (a failed
+       job above the floor is listed and the floor stays). Run sw1, datasheet/floors.csv.
    * - L4b, B5
      - The mismatch-dropped fault cannot fail a check.
      - The 200-sample reference run and the ring's transistor Monte Carlo share one deck template,
@@ -185,9 +187,11 @@ report.
      - A job that fails at a supply where the cell still captures lifts the floor above that supply,
        and the miss is then reported as a corner outside the cell's range.
      - high
-     - Not built yet, because the supply sweep is not built.
-     - ``open:sweep:supply`` carries the rule. The floor comes from functional capture alone, and
-       every miss above it is listed.
+     - Fixed. The floor job judges capture alone (``src/ugrol/floor.py``), and no other job feeds it.
+       A datasheet job that fails, or a value that misses proof 1, at a supply at or above the floor
+       goes to its part's misses file and to ``signoff/pending`` as ``open:datasheet:CELL/CORNER/...``
+       with its error.
+     - ``tests/test_sweep.py`` (a failed job above the floor is listed and floors.csv is unchanged).
    * - R2-3
      - The latch setup criterion measures the D to Q delay instead of the setup time.
      - A search on dlxtp_1 setup_falling that times D to Q writes that delay in place of the setup
@@ -276,11 +280,15 @@ report.
        14 us). A floor set by "still captures" alone moves with the simulated window and drags the
        sweep to 0.45 V.
      - high
-     - Partly fixed. Capture is bounded by the timescale search's count of 12 doublings
-       (``DOUBLINGS`` in ``src/ugrol/characterise.py``) from the cell's 1.80 V, 25 C delay
-       (``delay_1v80`` in ``src/ugrol/cells.py``). The floor search itself is not built.
-     - ``tests/test_timescale.py::test_never_settling_window_fails_the_job`` for the count. The floor
-       search waits in ``open:sweep:supply``.
+     - Fixed. A supply captures when, with clock and data ramps of the slowest grid slew there, the
+       output stores 0, captures 1 and captures 0, crosses output_threshold_pct within 4096 times the
+       cell's 1.80 V, 25 C delay of each clock crossing (``DOUBLINGS`` from ``delay_1v80``), and lies
+       within 10 % of its rail before the next clock ramp. Each phase of the trial is one whole ramp
+       plus that bound, because at the floor the slowest slew is some us, longer than the bound itself.
+       So at the floor the clock-to-output delay is mostly the clock ramp's own, about 0.46 times the
+       slew (dfxtp_1 at tt_025C_0v60: 2711 ns against a 3450 ns slew).
+     - ``tests/test_timescale.py::test_never_settling_window_fails_the_job`` for the count;
+       ``tests/test_floor.py`` for the capture judge just under and over the bound.
    * - S1
      - The stimulus of the first landing was not relaxed.
      - At tt_025C_1v80 the dfxtp_1 hold_rising rise_constraint at (10 ps, 10 ps) was -27.21 ps in the
@@ -459,6 +467,20 @@ report.
        (``open:settings:0v90``), and band 0v70 holds at tt_080C_0v70 only, not at 25 C or 0 C at 0.70 V nor at
        tt_025C_0v60 (``open:settings:0v70``).
      - ``tests/test_noise.py``, with a deck patched to move the boundary with the stop time.
+   * - U4
+     - Parts run at different commits can decide a trend.
+     - Parts at 0 to 25 C run before a change to the priming and parts at 40 to 100 C after it. Near the
+       supply where the temperature trend turns, the true change per 20 C is a few ps, so the engine
+       change decides "held" or "turned".
+     - high
+     - Fixed. Every job and row carries the engine key: a hash of decks/*.sp, search.py, stimulus.py,
+       method.py, cells.py and ngspice.py (whose option line every deck takes), ngspice's version and the
+       kit's model file. A rerun skips a finished job only under the same key. The part writer takes only
+       the jobs of the tree's key, the floors writer refuses a floors.csv of another key, and the
+       datasheet and plots writers refuse mixed keys at one corner or in one trend, naming the parts
+       to run again.
+     - ``tests/test_sweep.py`` (a job of another key is run again), ``tests/test_datasheet.py`` (mixed
+       keys refused in both orders).
    * - T1
      - Holding the search tolerance under 0.4 ps would make the relaxed-priming test fail at every
        near-threshold corner.

@@ -193,18 +193,18 @@ def test_the_header_comment_names_the_table(run, kit):
 
 @pytest.fixture
 def samples(tmp_path):
-    """The sample copied, with dfxtp_1's hold_rising fall_constraint taken out of its pushout library and listed
+    """The sample copied, with dfxtp_1's setup_rising fall_constraint taken out of its pushout library and listed
     as left out for proof 1, and a pending list of the committed rows only."""
     folder = tmp_path / "samples" / SAMPLE.name
     shutil.copytree(SAMPLE, folder)
     lib = folder / "ugrol_sky130_fd_sc_hd__tt_025C_1v80_pushout.lib"
     text = lib.read_text()
-    start = text.index("fall_constraint", text.index("timing_type : hold_rising"))
+    start = text.index("fall_constraint", text.index("timing_type : setup_rising", text.index('cell ("sky130_fd_sc_hd__dfxtp_1")')))
     lib.write_text(text[:start] + text[text.index("}", start) + 1:])
 
     run = tmp_path / "run"
     (run / "jobs").mkdir(parents=True)
-    missed = table(failed=[(0, 1)]) | {"cell": DFXTP_1, "pin": "D", "timing_type": "hold_rising",
+    missed = table(failed=[(0, 1)]) | {"cell": DFXTP_1, "pin": "D", "timing_type": "setup_rising",
                                       "table": "fall_constraint"}
     verify.record_proof1_misses(run, report(missed))
     (record,) = verify.left_out(run)
@@ -221,7 +221,7 @@ def samples(tmp_path):
 def test_a_proof1_table_must_stand_on_pending(samples):
     folder, pending, record = samples
     key = verify.pending_key(record)
-    assert key == f"open:table_pushout:{DFXTP_1}/{CORNER}/hold_rising/fall_constraint"
+    assert key == f"open:table_pushout:{DFXTP_1}/{CORNER}/setup_rising/fall_constraint"
     faults = verify.check_samples(folder, pending)[1]
     assert len(faults) == 1 and f"{key}: left out (proof 1 missed at 1 entries) but not on the pending list" in faults[0]
     pending.write_text(pending.read_text() + f"{key}  proof 1 missed\n")

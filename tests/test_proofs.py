@@ -174,12 +174,12 @@ def test_a_proof1_miss_and_a_proof4_miss_fail(samples):
 
 
 def leave_out(samples):
-    """Take hold_rising fall_constraint out of the sample's pushout library and record it as left out."""
+    """Take dfxtp_1's setup_rising fall_constraint out of the sample's pushout library and record it as left out."""
     lib = samples[0] / SAMPLE.name / "ugrol_sky130_fd_sc_hd__tt_025C_1v80_pushout.lib"
     text = lib.read_text()
-    start = text.index("fall_constraint", text.index("timing_type : hold_rising"))
+    start = text.index("fall_constraint", text.index("timing_type : setup_rising", text.index('cell ("sky130_fd_sc_hd__dfxtp_1")')))
     lib.write_text(text[:start] + text[text.index("}", start) + 1:])
-    record = {"cell": "sky130_fd_sc_hd__dfxtp_1", "corner": SAMPLE.name, "timing_type": "hold_rising",
+    record = {"cell": "sky130_fd_sc_hd__dfxtp_1", "corner": SAMPLE.name, "timing_type": "setup_rising",
               "constraint": "fall_constraint", "definition": "pushout", "error_ps": 3.1, "limit_ps": 2.0}
     short = short_report(samples[0] / SAMPLE.name)
     short["left_out"] = short["left_out"] + [record]

@@ -755,25 +755,76 @@ def _one(kit_name, cell_name, corner_name, name, kind, arguments, folder, refine
     return name
 
 
-def _run(todo, jobs):
-    """Run the jobs, jobs at a time; the error texts of those that failed."""
+class Progress:
+    """One printed line a finished job: the job, its value, and jobs done of jobs planned."""
+
+    def __init__(self, out=print):
+        self.done, self.planned, self.out = 0, 0, out
+
+    def plan(self, count):
+        self.planned += count
+
+    def finished(self, name, summary):
+        self.done += 1
+        self.out(f"[{self.done}/{self.planned}] {name}: {summary}", flush=True)
+
+
+def job_summary(folder, name):
+    """The value or table of a finished job, in a few words, from its JSON."""
+    path = folder / "jobs" / f"{name}.json"
+    try:
+        job = json.loads(path.read_text())
+        kind = job["kind"]
+        if kind == "constraint":
+            flags = {True: "yes", False: "no", None: "by the range job"}
+            left = ", ".join(f"{definition} {flags[job['left_out'][definition]]}" for definition in DEFINITIONS)
+            return f"table {len(job['index_1'])} x {len(job['index_2'])}, left out: {left}"
+        if kind == "delay":
+            return f"{len(job['tables'])} tables {len(job['index_1'])} x {len(job['index_2'])}"
+        if kind == "capacitance":
+            return ", ".join(f"{form} {job[form] * 1e15:.6g} fF" for form in ("rise_capacitance", "fall_capacitance"))
+        if kind == "pulse":
+            return f"index {len(job['index_1'])} points" + (", left out" if job["left_out"] else "")
+        if kind == "grid":
+            return f"ratio {job['ratio']:.6g}"
+        if kind == "timescale":
+            return f"delay {job['delay_s'] * 1e12:.6g} ps"
+        if kind == "range":
+            return "tops " + ", ".join(f"{definition} {job['definitions'][definition]['top_s'] * 1e12:.6g} ps"
+                                       for definition in DEFINITIONS)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise UgrolError(f"{path}: the finished job cannot be read back ({error!r})") from None
+    raise UgrolError(f"{path}: no summary for a job of kind {kind!r}")
+
+
+def _run(todo, jobs, progress):
+    """Run the jobs, jobs at a time, with a line on progress as each ends; the error texts of those that failed."""
     def guarded(*args):
         try:
-            return _one(*args), None
+            name = _one(*args)
+            return name, job_summary(args[6], name), None
         except UgrolError as error:
-            return args[3], str(error)
+            return args[3], None, str(error)
 
+    errors = []
     if not todo:
-        return []
-    return [f"{name}: {error}" for name, error in Parallel(n_jobs=jobs, backend="loky")(
-        delayed(guarded)(*args) for args in todo) if error]
+        return errors
+    for name, summary, error in Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(
+            delayed(guarded)(*args) for args in todo):
+        if error is None:
+            progress.finished(name, summary)
+        else:
+            progress.finished(name, "FAILED: " + (error.splitlines() or ["(no message)"])[0][:300])
+            errors.append(f"{name}: {error}")
+    return errors
 
 
 def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_sc_hd", only=None, refine=False,
-                 split=1, seed=None):
-    """Run every missing job of the cells at the corners, the grid and timescale of each first. Returns the run
-    folder; the Liberty is written by assemble.write_libraries. refine: start every constraint table from the
-    kit's index and refine it (otherwise tables start from cells.INDEX and are refined only where proof 2 misses)."""
+                 split=1, seed=None, out=print):
+    """Run every missing job of the cells at the corners, the grid and timescale of each first, printing a line
+    through out as each ends. Returns the run folder; the Liberty is written by assemble.write_libraries. refine:
+    start every constraint table from the kit's index and refine it (otherwise tables start from cells.INDEX and are
+    refined only where proof 2 misses)."""
     kit = Kit(kit_name)
     chosen = [cells.cell(name) for name in cell_names]
     corners = [Corner.parse(name) for name in corner_names]
@@ -794,11 +845,19 @@ def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_s
                                           seed))
     write_manifest(folder, kit, chosen, corners, jobs, refine)
     errors, skipped = [], 0
+    progress = Progress(out)
+    progress.plan(sum(len(stage) for stage in stages))
     for stage in stages:
         failed = {tuple(error.split(":", 1)[0].split(".")[:2]) for error in errors}
         ready = [args for args in stage if (args[1], args[2]) not in failed]
-        skipped += len(stage) - len(ready)
-        errors += _run(ready, jobs)
+        left = len(stage) - len(ready)
+        if left:
+            progress.planned -= left
+            pairs = sorted({f"{args[1]} at {args[2]}" for args in stage if (args[1], args[2]) in failed})
+            out(f"{left} job{'s' if left > 1 else ''} not started, for want of the failed jobs before them "
+                f"({'; '.join(pairs)}): {progress.planned} planned now", flush=True)
+        skipped += left
+        errors += _run(ready, jobs, progress)
     if errors:
         total = sum(len(stage) for stage in stages)
         raise UgrolError(f"{len(errors)} of {total} jobs failed"

@@ -1,4 +1,5 @@
-"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench | adopt | block | noise | sweep | rewrite"""
+"""ugrol extract | characterise | index | verify | proofs | proof2 | report | history | bench | adopt | block | noise | floor | sweep | crosscheck | datasheet | plots
+| rewrite"""
 
 import argparse
 import sys
@@ -91,7 +92,32 @@ def main(argv=None):
     one.add_argument("--corner", action="append",
                      help="only this corner, with no floor (repeatable): a check of a few rows")
     one.add_argument("--rows", help="folder for the rows (default datasheet/)")
+    one.add_argument("--write", action="store_true",
+                     help="run nothing: write the parts' rows and the floors from the run's finished jobs")
+    one.add_argument("--pending", action="store_true",
+                     help="run nothing: write signoff/pending's rows of the values left out, from the rows' misses files")
     one.add_argument("-j", "--jobs", type=int, default=1)
+    one = sub.add_parser("floor", help="the lowest supply at which a cell captures at one temperature, by bisection on "
+                                       "VDD to 10 mV")
+    one.add_argument("--run", required=True, help="run id: the trials' decks go to runs/RUN_ID/work/")
+    one.add_argument("--cell", required=True)
+    one.add_argument("--temperature", required=True, type=int, help="C")
+    one = sub.add_parser("crosscheck", help="the datasheet rows against the sample tables at the datasheet point, and "
+                                            "rows searched afresh against the committed ones")
+    one.add_argument("--committed", default="datasheet", help="folder of the committed rows (default datasheet/)")
+    one.add_argument("--fresh", help="folder of rows searched afresh (ugrol sweep --corner ... --rows DIR)")
+    one.add_argument("--samples", default="samples")
+    one.add_argument("--pending", default="signoff/pending")
+    one.add_argument("--leave-out", metavar="RUN",
+                     help="leave every sample table that a committed row misses out of its sample, taking proof 4 "
+                          "again in runs/RUN/, and print the rows that signoff/pending needs")
+    one = sub.add_parser("datasheet", help="doc/datasheet.md from the sweep's rows: floors, values, trend findings")
+    one.add_argument("--rows", help="folder of the parts and floors.csv (default datasheet/)")
+    one.add_argument("--out", default="doc/datasheet.md")
+    one.add_argument("--cpu", metavar="FILE", help="JSON {part: CPU-s}, e.g. {\"tt_025C\": 5400}, for the Cost section")
+    one = sub.add_parser("plots", help="setup and hold against VDD and temperature from the sweep's rows, as PNG files")
+    one.add_argument("--rows", help="folder of the parts and floors.csv (default datasheet/)")
+    one.add_argument("--out", default="doc/plots")
     one = sub.add_parser("rewrite", help="read a written Liberty and write it back in place, with no simulation")
     one.add_argument("--lib", required=True, help="one of ugrol's libraries; its comment, range and every group are kept")
     args = parser.parse_args(argv)
@@ -209,9 +235,56 @@ def main(argv=None):
 
             from . import cells, sweep
 
+            if args.pending:
+                count = sweep.write_pending("signoff/pending", Path(args.rows) if args.rows else sweep.DATASHEET)
+                print(f"signoff/pending: {count} rows of values left out of the datasheet")
+                return 0
+            rows = Path(args.rows) if args.rows else sweep.DATASHEET
+            if args.write:
+                for path in sweep.write(args.run, args.temperature or sweep.TEMPERATURES, rows):
+                    print(path)
+                return 0
             for path in sweep.sweep(args.run, args.temperature or sweep.TEMPERATURES, args.cell or sorted(cells.CATALOGUE),
-                                    jobs=args.jobs, corners=args.corner,
-                                    rows=Path(args.rows) if args.rows else sweep.DATASHEET):
+                                    jobs=args.jobs, corners=args.corner, rows=rows):
+                print(path)
+        elif args.command == "floor":
+            import json
+
+            from . import cells
+            from .characterise import run_folder
+            from .floor import floor_job, text
+            from .kit import Kit
+
+            cell = cells.cell(args.cell)
+            folder = run_folder(args.run)
+            result = floor_job(Kit(), cell, args.temperature, folder / "work" / f"{cell.name}.floor_{args.temperature}C")
+            path = folder / "floor" / f"{cell.name}.{args.temperature}C.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1))
+            print(text(result))
+            print(path)
+        elif args.command == "crosscheck":
+            from .crosscheck import crosscheck
+
+            from .characterise import run_folder
+
+            work = run_folder(args.leave_out) / "proof4" if args.leave_out else None
+            report, faults = crosscheck(args.committed, args.samples, args.pending, args.fresh, work)
+            if work is not None:
+                print(report)
+                return 0
+            print(report)
+            if faults:
+                raise UgrolError(f"{len(faults)} rows miss the cross-check:\n" + "\n".join(faults))
+            print("crosscheck: every row passes")
+        elif args.command == "datasheet":
+            from . import datasheet, sweep
+
+            print(datasheet.write(args.rows or sweep.DATASHEET, args.out, cpu=args.cpu))
+        elif args.command == "plots":
+            from . import plots, sweep
+
+            for path in plots.write(args.rows or sweep.DATASHEET, args.out):
                 print(path)
         elif args.command == "rewrite":
             from .liberty import rewrite_library

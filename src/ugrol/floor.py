@@ -48,7 +48,7 @@ def capture(kit, cell, temp, millivolts, work):
 def bisect(trial, low=LOW_MV, high=HIGH_MV, step=STEP_MV):
     """(floor in mV, trials): the lowest supply on the step grid that captures, by bisection between low (must not
     capture) and high (must capture). trial(mV) -> record with "captures"."""
-    if not (isinstance(low, int) and isinstance(high, int) and isinstance(step, int)) or not 0 < step <= high - low:
+    if any(isinstance(value, bool) or not isinstance(value, int) for value in (low, high, step)) or not 0 < step <= high - low:
         raise UgrolError(f"bracket {low} to {high} mV with step {step} mV is not a whole bracket")
     if (high - low) % step:
         raise UgrolError(f"bracket {low} to {high} mV is not a whole number of {step} mV steps")
@@ -64,7 +64,8 @@ def bisect(trial, low=LOW_MV, high=HIGH_MV, step=STEP_MV):
     if not tried(high):
         raise UgrolError(f"no capture at {high} mV, the top of the bracket")
     if tried(low):
-        raise UgrolError(f"capture at {low} mV, the bottom of the bracket: the floor lies lower")
+        raise UgrolError(f"capture at {low} mV, the bottom of the bracket: the floor lies lower, where no trial here "
+                         f"can judge it")
     while high - low > step:
         middle = low + (high - low) // step // 2 * step
         if tried(middle):
@@ -98,3 +99,18 @@ def floor_job(kit, cell, temp, work):
             "corner": Corner.make("tt", temp, found / 1000).name, "step_mV": STEP_MV,
             "bracket_mV": [low, HIGH_MV], "doublings": DOUBLINGS, "trials": trials, "unjudged": unjudged,
             "cpu_s": sum(trial["cpu_s"] for trial in trials)}
+
+
+def text(result):
+    """The printout of a floor job: each trial, then the floor."""
+    lines = [f"{result['cell']} at {result['temperature_C']:g} C, bracket {result['bracket_mV'][0]} to "
+             f"{result['bracket_mV'][1]} mV:"]
+    for skipped in result.get("unjudged", []):
+        lines.append(f"  {skipped['millivolts']} mV not judged: {skipped['reason']}")
+    for trial in result["trials"]:
+        how = ("captures" if trial["captures"] else "does not capture") + (f" ({trial['reason']})" if trial.get("reason") else "")
+        delays = (f", clock to output {trial['rise_s'] * 1e9:.4g} / {trial['fall_s'] * 1e9:.4g} ns"
+                  if trial.get("rise_s") is not None else "")
+        lines.append(f"  {trial['millivolts']} mV: slowest slew {trial['slowest_s'] * 1e9:.4g} ns, {how}{delays}")
+    lines.append(f"floor {result['floor_V']:.2f} V ({result['corner']}), {result['cpu_s']:.1f} CPU-s")
+    return "\n".join(lines)

@@ -15,6 +15,7 @@ The writer converts to the units of the kit header. The reader goes through libe
 import math
 import os
 import re
+import textwrap
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -995,10 +996,11 @@ def read_comment(path):
     return "\n".join(line.strip() for line in m[1].strip().splitlines())
 
 
-def rewrite_library(path):
+def rewrite_library(path, leave_out=(), why=""):
     """Read one of our libraries through the reader and write it back in place through the writer, with its own
     header comment, header, corner, areas and cells. A library that holds an attribute or group that the writer
-    does not write is refused, as the rewrite would drop it."""
+    does not write is refused, as the rewrite would drop it. leave_out: (cell, timing_type, edge) of constraint
+    tables to drop, each of which must be there; why, the reason added to the header comment."""
     path, group = _parse_file(path)
     name = _text(group.args)
     if not name.startswith(LIBRARY_PREFIX):
@@ -1014,4 +1016,20 @@ def rewrite_library(path):
     cells = [cell_from_group(cg, header.time_scale, header.cap_scale, header.templates, path)
              for cg in group.get_groups("cell")]
     areas = read_library_info(path)["areas"]
+    if leave_out:
+        if not why.strip():
+            raise UgrolError("a table left out needs its reason")
+        for cell_name, timing_type, edge in leave_out:
+            cell = next((c for c in cells if c["cell"] == cell_name), None)
+            groups = [g for g in (cell or {}).get("constraints", []) if g["timing_type"] == timing_type]
+            table = f"{edge}_constraint"
+            if len(groups) != 1 or table not in groups[0]:
+                raise UgrolError(f"{path}: {cell_name} has no {timing_type} {table} to leave out")
+            del groups[0][table]
+            if not any(key in groups[0] for key in CONSTRAINT_TABLES):
+                cell["constraints"].remove(groups[0])
+        names = ", ".join(f"{cell_name} {timing_type} {edge}_constraint" for cell_name, timing_type, edge in leave_out)
+        comment = f"{comment}\nLeft out by `ugrol rewrite` after the writing: {names}. {why.strip()}"
+    # an added note is one long line: wrap it as the writer wraps its own
+    comment = "\n".join(textwrap.fill(line, 100) if len(line) > 100 else line for line in comment.splitlines())
     return write_library(path, header, corner, cells, definition, areas.__getitem__, comment)

@@ -14,21 +14,20 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import UgrolError, cells, grids, ngspice, netlist, pulse, verify
-from .characterise import _search, any_delay_job, run_folder, timescale_job
+from . import UgrolError, cells, grids, ngspice, netlist, pulse, search, verify
+from .characterise import Progress, _search, any_delay_job, run_folder, timescale_job
 from .corner import Corner
 from .floor import floor_job
 from .kit import Kit
 from .method import DEFINITIONS, PHASES, ROOT, light_load
-from .search import worst
 
 TEMPERATURES = (0, 20, 25, 40, 60, 80, 100)
 TOP_MV, STEP_MV = 1800, 100
 ENGINE_MODULES = ("search.py", "stimulus.py", "method.py", "cells.py", "ngspice.py")
 DATASHEET = ROOT / "datasheet"
 COLUMNS = ("cell", "corner", "temperature_C", "vdd_V", "pin", "related_pin", "timing_type", "edge", "definition",
-           "value_ps", "related_pin_transition_ps", "constrained_pin_transition_ps", "load_fF", "reference_delay_ps",
-           "trials", "clock_to_output_ps", "run", "engine_key")
+           "value_ps", "tolerance_ps", "related_pin_transition_ps", "constrained_pin_transition_ps", "load_fF",
+           "reference_delay_ps", "trials", "clock_to_output_ps", "run", "engine_key")
 MISS_COLUMNS = ("cell", "corner", "job", "definition", "reason", "run", "engine_key")
 FLOOR_COLUMNS = ("cell", "temperature_C", "floor_V", "corner", "bracket_low_mV", "bracket_high_mV", "trials", "cpu_s",
                  "run", "engine_key")
@@ -53,7 +52,7 @@ def engine_key():
 
 def supplies(floor_mv):
     """Supplies in mV from 1.80 V down in 0.10 V steps to the floor, and the floor itself."""
-    if not (isinstance(floor_mv, int) and 0 < floor_mv <= TOP_MV):
+    if isinstance(floor_mv, bool) or not (isinstance(floor_mv, int) and 0 < floor_mv <= TOP_MV):
         raise UgrolError(f"floor {floor_mv!r} mV is not a whole supply at or under {TOP_MV} mV")
     found = list(range(TOP_MV, floor_mv - 1, -STEP_MV))
     return found if found[-1] == floor_mv else found + [floor_mv]
@@ -113,7 +112,7 @@ def pulse_row(kit, cell, corner, arc, edge, work, point):
     name = pulse.table_name(arc, edge)
     found, cpu, deck = pulse.search_points(kit, cell, corner, arc, edge, work, name, [slew], timescale)
     states = {label: record["value_ps"] * 1e-12 for (_, label), record in found.items()}
-    state, value = worst(states)
+    state, value = search.worst(states)
     proof = pulse.proof1(kit, cell, corner, arc, edge, [slew], [value], work, timescale)
     return {"states": {label: record for (_, label), record in found.items()}, "state": state, "value_s": value,
             "proof1": proof, "deck": deck, "cpu_s": cpu + proof["cpu_s"]}
@@ -188,7 +187,7 @@ def run_job(folder, key, name, kind, cell_name, corner_name, arguments):
         failed.parent.mkdir(parents=True, exist_ok=True)
         failed.write_text(json.dumps({"job": name, "engine_key": key, "error": str(error)}))
         return name, "failed", str(error)
-    result |= {"job": name, "kind": kind if kind != "floor" else "floor", "cell": cell.name,
+    result |= {"job": name, "kind": kind, "cell": cell.name,
                "corner": corner_name if kind != "floor" else result["corner"], "table": arguments_name(kind, arguments),
                "engine_key": key, "wall_s": round(time.time() - started, 3)}
     _write(folder, name, result)
@@ -207,20 +206,6 @@ def arguments_name(kind, arguments):
     return kind
 
 
-class Progress:
-    """One printed line a finished job: the job, its value, and jobs done of jobs planned."""
-
-    def __init__(self, out=print):
-        self.done, self.planned, self.out = 0, 0, out
-
-    def plan(self, count):
-        self.planned += count
-
-    def finished(self, name, summary):
-        self.done += 1
-        self.out(f"[{self.done}/{self.planned}] {name}: {summary}", flush=True)
-
-
 def run_stage(todo, jobs, progress):
     """Run the jobs [(folder, key, name, kind, cell, corner, arguments)], jobs at a time, printing a line as each
     ends; returns {name: error} of those that failed."""
@@ -230,7 +215,7 @@ def run_stage(todo, jobs, progress):
     results = Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(
         delayed(run_job)(*args) for args in todo)
     for name, summary, error in results:
-        progress.finished(name, summary if error is None else f"FAILED: {error.splitlines()[0][:300]}")
+        progress.finished(name, summary if error is None else f"FAILED: {(error.splitlines() or ['(no message)'])[0][:300]}")
         if error is not None:
             errors[name] = error
     return errors
@@ -287,14 +272,47 @@ def sweep(run_id, temperatures, cell_names, jobs=1, out=print, corners=None, row
     progress.plan(len(todo) + len(tables))
     errors |= run_stage(todo, jobs, progress)
     ready = [args for args in tables if finished(folder, f"{args[4]}.{args[5]}.point", key) is not None]
-    progress.planned -= len(tables) - len(ready)
+    if len(ready) < len(tables):
+        progress.planned -= len(tables) - len(ready)
+        out(f"{len(tables) - len(ready)} jobs not started, for want of their corner's datasheet point: "
+            f"{progress.planned} planned now")
     errors |= run_stage(ready, jobs, progress)
     written = [write_part(folder, run_id, temperature, key, rows) for temperature in temperatures]
     if not corners:
         written.append(write_floors(folder, run_id, key, rows))
+    spent = cpu_by_part(folder, key)
+    (folder / "cpu.json").write_text(json.dumps(spent, indent=1))
+    for part, seconds in spent.items():
+        out(f"{part}: {seconds / 3600:.2f} CPU-h")
     if errors:
         out(f"{len(errors)} jobs failed; each stands in its part's misses file, and a rerun tries it again")
     return written
+
+
+def write(run_id, temperatures, rows=DATASHEET):
+    """Write the parts' rows and the floors from a run's finished jobs under the tree's engine key, running
+    nothing. Returns the paths written."""
+    folder = run_folder(run_id)
+    if not (folder / "jobs").is_dir():
+        raise UgrolError(f"{folder} holds no jobs")
+    key = engine_key()
+    written = [write_part(folder, run_id, check_temperature(t), key, rows) for t in temperatures]
+    written.append(write_floors(folder, run_id, key, rows))
+    (folder / "cpu.json").write_text(json.dumps(cpu_by_part(folder, key), indent=1))
+    return written
+
+
+def cpu_by_part(folder, key):
+    """{part: CPU-s} of every finished job of the engine key, floors included; a failed job's CPU is not recorded."""
+    spent = {}
+    for path in sorted((folder / "jobs").glob("*.json")):
+        job = json.loads(path.read_text())
+        if job.get("engine_key") != key:
+            continue
+        temperature = job["temperature_C"] if job["kind"] == "floor" else Corner.parse(job["corner"]).temp
+        part = part_name(temperature)
+        spent[part] = spent.get(part, 0.0) + job["cpu_s"]
+    return dict(sorted(spent.items()))
 
 
 # ---- rows
@@ -304,15 +322,15 @@ def rows_of(folder, run_id, temperature, key):
     part = part_name(temperature)
     rows, misses = [], []
     for path in sorted((folder / "jobs").glob(f"*.{part}_*.json")):
-        job = json.loads(path.read_text())
+        job = _read_json(path)
         if job.get("engine_key") != key or job["kind"] in ("point", "floor"):
             continue
         corner = Corner.parse(job["corner"])
         cell = cells.cell(job["cell"])
         point = job["point"]
         common = {"cell": cell.name, "corner": corner.name, "temperature_C": f"{corner.temp:g}",
-                  "vdd_V": f"{corner.vdd:.2f}", "load_fF": f"{point['load'] * 1e15:.4g}",
-                  "reference_delay_ps": f"{point['reference_delay_s'] * 1e12:.6g}", "run": run_id, "engine_key": key}
+                  "vdd_V": f"{corner.vdd:.2f}", "load_fF": f"{point['load'] * 1e15:.4g}", "run": run_id,
+                  "engine_key": key}
         slew = f"{point['stage_s'] * 1e12:.6g}"
         if job["kind"] == "constraint":
             arc, edge = grids.arc_of(cell, job["table"])
@@ -327,6 +345,7 @@ def rows_of(folder, run_id, temperature, key):
                 rows.append(common | {
                     "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type, "edge": edge,
                     "definition": definition, "value_ps": f"{entry[definition + '_ps']:.6g}",
+                    "tolerance_ps": f"{entry['tol_ps']:.4g}", "reference_delay_ps": f"{entry['ref_ps']:.6g}",
                     "related_pin_transition_ps": slew, "constrained_pin_transition_ps": slew,
                     "trials": entry[definition + "_trials"], "clock_to_output_ps": _shown(entry.get(definition + "_q_ps"))})
         elif job["kind"] == "pulse":
@@ -338,20 +357,29 @@ def rows_of(folder, run_id, temperature, key):
                                "reason": "proof 1 misses: " + "; ".join(reasons), "run": run_id, "engine_key": key})
                 continue
             chosen = job["states"][job["state"]]
+            try:
+                search.check_print(job["value_s"] * 1e12, chosen["tol_ps"])
+            except UgrolError as error:
+                misses.append({"cell": cell.name, "corner": corner.name, "job": job["table"], "definition": "both",
+                               "reason": str(error), "run": run_id, "engine_key": key})
+                continue
             rows.append(common | {
                 "pin": arc_pin, "related_pin": arc_pin, "timing_type": "min_pulse_width", "edge": edge,
-                "definition": "both", "value_ps": f"{job['value_s'] * 1e12:.6g}", "related_pin_transition_ps": slew,
+                "definition": "both", "value_ps": f"{job['value_s'] * 1e12:.6g}", "tolerance_ps": f"{chosen['tol_ps']:.4g}",
+                "reference_delay_ps": f"{chosen['ref_ps']:.6g}", "related_pin_transition_ps": slew,
                 "constrained_pin_transition_ps": "", "trials": chosen.get("trials", ""), "clock_to_output_ps": ""})
         else:
             related, pin = job["table"].split("_")[:2]
             for form, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
                 rows.append(common | {
                     "pin": pin, "related_pin": related, "timing_type": "rising_edge", "edge": edge,
-                    "definition": "relaxed", "value_ps": f"{job['tables'][form] * 1e12:.6g}",
+                    "definition": "relaxed", "value_ps": f"{job['tables'][form] * 1e12:.6g}", "tolerance_ps": "",
+                    "reference_delay_ps": f"{point['reference_delay_s'] * 1e12:.6g}",
                     "related_pin_transition_ps": slew, "constrained_pin_transition_ps": "", "trials": "",
                     "clock_to_output_ps": ""})
-    for path in sorted((folder / "failed").glob(f"*.{part}_*.txt")) if (folder / "failed").is_dir() else []:
-        failure = json.loads(path.read_text())
+    failures = [*(folder / "failed").glob(f"*.{part}_*.txt"), *(folder / "failed").glob(f"*.{part}.floor.txt")]
+    for path in sorted(failures):
+        failure = _read_json(path)
         if failure.get("engine_key") != key:
             continue
         cell_name, corner_name, table = failure["job"].split(".", 2)
@@ -359,6 +387,13 @@ def rows_of(folder, run_id, temperature, key):
                        "reason": "job failed: " + " ".join(failure["error"].split())[:600], "run": run_id,
                        "engine_key": key})
     return rows, misses
+
+
+def _read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise UgrolError(f"{path} is not valid JSON ({error})") from None
 
 
 def _shown(value_ps):
@@ -405,6 +440,10 @@ def write_floors(folder, run_id, key, out=DATASHEET):
             "cell": job["cell"], "temperature_C": f"{job['temperature_C']:g}", "floor_V": f"{job['floor_V']:.2f}",
             "corner": job["corner"], "bracket_low_mV": job["bracket_mV"][0], "bracket_high_mV": job["bracket_mV"][1],
             "trials": len(job["trials"]), "cpu_s": f"{job['cpu_s']:.1f}", "run": run_id, "engine_key": key}
+    stale = sorted({part_name(float(row["temperature_C"])) for row in found.values() if row["engine_key"] != key})
+    if stale:
+        raise UgrolError(f"{path} holds floors of another engine key than run {run_id}'s ({key}): run the parts "
+                         f"{', '.join(stale)} again under this one")
     out.mkdir(parents=True, exist_ok=True)
     rows = sorted(found.values(), key=lambda r: (r["cell"], float(r["temperature_C"])))
     path.write_text(_csv(FLOOR_COLUMNS, rows, f"Generated by `ugrol sweep --run {run_id}` (src/ugrol/sweep.py): "
@@ -427,3 +466,42 @@ def read_rows(path, columns=COLUMNS):
             raise UgrolError(f"{path}: row {number} does not have {len(columns)} fields")
         rows.append(row)
     return rows
+
+
+# ---- signoff/pending
+
+BEGIN, END = "# BEGIN datasheet misses", "# END datasheet misses"
+
+
+def pending_rows(folder=DATASHEET):
+    """One signoff/pending row a value left out of the datasheet, from every part's misses file."""
+    lines = []
+    for path in sorted(Path(folder).glob("tt_*C_misses.csv")):
+        for miss in read_rows(path, MISS_COLUMNS):
+            reason = " ".join(miss["reason"].split())
+            if len(reason) > 400:
+                reason = reason[:400] + " ..."
+            name = f"open:datasheet:{miss['cell']}/{miss['corner']}/{miss['job']}/{miss['definition']}"
+            lines.append(f"{name}  left out of the datasheet (run {miss['run']}): {reason}")
+    return lines
+
+
+def write_pending(pending, folder=DATASHEET):
+    """Replace the generated block of signoff/pending (between its BEGIN and END lines, added at the end when
+    missing) with pending_rows. Returns the count of rows."""
+    path = Path(pending)
+    text = path.read_text()
+    rows = pending_rows(folder)
+    block = [BEGIN + " (generated by `ugrol sweep --pending`; a row a value left out, from datasheet/*_misses.csv)",
+             *rows, END]
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.startswith(BEGIN)]
+    ends = [k for k, line in enumerate(lines) if line.startswith(END)]
+    if len(starts) > 1 or len(ends) > 1 or len(starts) != len(ends) or (starts and ends[0] < starts[0]):
+        raise UgrolError(f"{path}: the block {BEGIN!r} ... {END!r} is not there once and in order")
+    if starts:
+        lines[starts[0]:ends[0] + 1] = block
+    else:
+        lines += block
+    path.write_text("\n".join(lines) + "\n")
+    return len(rows)

@@ -55,13 +55,54 @@ starts at the cell's 1.80 V delay and doubles until the output settles, at most 
 (decks/timescale.sp). Every window, priming phase and sweep span of the other decks follows from that delay,
 so a cell that does not settle within the count fails its jobs with the sweep of windows printed.
 
+## The datasheet
+
+The datasheet is one searched point a table at every corner of the sweep: 0, 20, 25, 40, 60, 80 and 100 C, and
+1.80 V down in 0.10 V steps to each cell's floor, with the floor itself as a corner. A part is one temperature:
+
+    .venv/bin/ugrol sweep --run R --temperature 25 -j 8      # every built cell; all seven parts without --temperature
+    .venv/bin/ugrol floor --run R --cell dfxtp_1 --temperature 25
+
+A part first finds each cell's floor (`src/ugrol/floor.py`). A supply captures when, with clock and data ramps of
+the slowest slew of the cell's starting grid there, Q stores 0, captures 1 and captures 0, crosses
+output_threshold_pct within 4096 times the cell's 1.80 V, 25 C delay of each clock crossing (the timescale
+search's 12 doublings), and lies within 10 % of its rail before the next clock ramp. Each phase of that trial is
+one whole ramp plus the bound. The floor is the lowest supply that captures, by bisection on VDD to 10 mV from a
+bracket of 0.40 to 0.90 V. Its low end moves up in 50 mV steps while the reference inverter chain itself does
+not settle there. No other job touches the floor, so a job that fails above it is a listed miss.
+
+At each corner the point job measures the datasheet point: related_pin_transition and
+constrained_pin_transition both equal to the reference inverter stage's slew there (the mean of its rising and
+falling output slews from decks/reference_slew.sp, 48.3 ps at tt_025C_1v80), and the light load. Then every
+constraint arc and edge is searched there once for both definitions, each value with proof 1 in its own verify
+deck, every min_pulse_width edge with its own proof 1, and CLK to Q (cell_rise, cell_fall) by decks/delay.sp. A
+value that misses proof 1, or a job that fails, is left out of the rows and goes to the part's misses file and to
+signoff/pending (`ugrol sweep --pending` writes those rows). The constraint jobs of Liberty tables measure the
+boundary's noise first (see below); the datasheet's rows are guarded by proof 1 alone, because the noise measure
+costs four searches a point.
+
+Each part writes datasheet/tt_TTTC.csv (a row a cell, corner, arc, edge and definition, with the point, the
+search tolerance, the reference delay, the trials, CLK to Q at the written value, the run and the engine key) and
+datasheet/tt_TTTC_misses.csv, and the floors go to datasheet/floors.csv. The engine key is a hash of decks/*.sp,
+search.py, stimulus.py, method.py, cells.py and ngspice.py, ngspice's version and the kit's model file. A rerun
+skips a finished job only under the same key, and the writers refuse rows of different keys at one corner or in
+one trend, naming the parts to run again. A sweep prints one line a finished job, as `ugrol characterise` does.
+`ugrol sweep --write` writes a run's rows again from its finished jobs, running nothing.
+
+`ugrol datasheet` writes doc/datasheet.md (floors, every value, the trend findings and the cost) and `ugrol plots`
+writes doc/plots/ from the rows. `ugrol crosscheck` holds the committed rows at each sample corner against the
+sample tables' bilinear value at the datasheet point, within proof 2's bound, and with `--fresh DIR` holds rows
+searched afresh against the committed ones within the search tolerance; the CI slice does both for dfxtp_1 at
+tt_025C_1v80 and tt_025C_0v90.
+
 ## Grids and proofs
 
 Each constraint table starts from the index stored for its band of supply in `src/ugrol/cells.py` (`INDEX`,
-generated), times the corner's slew ratio; a table with no stored index starts from the kit's. There are two
+generated), times the corner's slew ratio; a table with no stored index starts from the kit's. There are three
 bands (`cells.BANDS`). A corner at 1.80 V takes band 1v80, whose index is made at tt_025C_1v80 and tt_100C_1v80
-with seven points an axis. Every corner below 1.80 V takes band 0v90, whose index is made at tt_025C_0v90 with up
-to 14 points an axis. A band never borrows the other's index. The 1v80 index is made at the two anchor corners
+with seven points an axis. Corners from 0.90 V to under 1.80 V take band 0v90, whose index is made at tt_025C_0v90
+with up to 14 points an axis, and corners under 0.90 V take band 0v70, which has no index of its own yet. A band
+never borrows another's index. The 1v80 index is made at the two anchor corners
 by refinement and then written into cells.py:
 
     .venv/bin/ugrol characterise --run R --cell dfxtp_1 --corner tt_025C_1v80 --corner tt_100C_1v80 --refine -j 8
