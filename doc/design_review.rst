@@ -285,8 +285,10 @@ report.
        cell's 1.80 V, 25 C delay of each clock crossing (``DOUBLINGS`` from ``delay_1v80``), and lies
        within 10 % of its rail before the next clock ramp. Each phase of the trial is one whole ramp
        plus that bound, because at the floor the slowest slew is some us, longer than the bound itself.
-       So at the floor the clock-to-output delay is mostly the clock ramp's own, about 0.46 times the
-       slew (dfxtp_1 at tt_025C_0v60: 2711 ns against a 3450 ns slew).
+       Every supply tried from 0.40 V up stores both values, so the floor is where the delay, which there
+       is mostly the clock ramp's own (0.76 to 0.79 times the slew), reaches the bound: dfxtp_1's floor job
+       at 25 C measured 2711 ns of CLK to Q at a 3450 ns slew at 0.60 V and 960 ns at a 1254 ns slew at
+       0.66 V, its floor (run sw1).
      - ``tests/test_timescale.py::test_never_settling_window_fails_the_job`` for the count;
        ``tests/test_floor.py`` for the capture judge just under and over the bound.
    * - S1

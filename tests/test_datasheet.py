@@ -241,3 +241,14 @@ def test_commands(rows, tmp_path):
     (rows / "floors.csv").unlink()
     assert main(["datasheet", "--rows", str(rows), "--out", str(tmp_path / "again.md")]) == 1
     assert main(["plots", "--rows", str(rows), "--out", str(tmp_path / "again")]) == 1
+
+
+
+def test_a_failed_floor_stops_the_writer_by_name(rows):
+    misses = next(rows.glob("tt_025C_misses.csv"))
+    key = next(line for line in next(rows.glob("tt_025C.csv")).read_text().splitlines()
+               if line.startswith("sky130")).rsplit(",", 1)[1]
+    misses.write_text(misses.read_text() + f"sky130_fd_sc_hd__dfxtp_1,tt_025C,floor,both,job failed: no capture at "
+                                           f"900 mV,tcase,{key}\n")
+    with pytest.raises(UgrolError, match="the floor job of sky130_fd_sc_hd__dfxtp_1 failed"):
+        datasheet.read_parts(rows)

@@ -436,3 +436,12 @@ def test_proof_judge_takes_the_sample_time_to_its_printed_digits(samp, judged):
     long = {"w": 4000.0, "ld": 0.0, "wd": 4000.0, "v0": 0.0, "q": 9000.0, "samp": samp, "vs": 0.89, "ref": 7187.63,
             "end": 20000.0}
     assert (pulse._proof_verdict(long, 1, 0.45, 4000.0, 7187.63)[0] is not None) is judged
+
+
+@pytest.mark.parametrize("measured, judged", [(14499.4, True), (14499.5, False)])
+def test_proof_judge_takes_the_measured_width_to_its_printed_digits(measured, judged):
+    # run sw1 at tt_025C_1v00: the relaxed pulse programmed as 14499.3 ps and measured as 14499.4 ps; one unit of the
+    # sixth digit (0.1 ps) and the stimulus allowance (0.02 ps) apart at most
+    wide = {"w": 14499.3, "ld": 0.0, "wd": measured, "v0": 0.0, "q": 2927.18, "samp": 5854.7, "vs": 1.0, "ref": 2927.35,
+            "end": 7319.18}
+    assert (pulse._proof_verdict(wide, 1, 0.5, 14499.3, 2927.35)[0] is not None) is judged

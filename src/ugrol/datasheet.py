@@ -218,6 +218,10 @@ def _row(record, where, part, temperature):
 
 
 def _miss(record, where, part, temperature):
+    if record.get("job") == "floor":
+        # a part whose floor failed has no corners to write rows for
+        raise UgrolError(f"{where}: the floor job of {record.get('cell')} failed ({record.get('reason', '')[:300]}); "
+                         f"run the part again")
     corner = _corner(record["corner"], where, temperature)
     _stamp(record, where)
     try:
@@ -567,7 +571,10 @@ delay ({DOUBLINGS} doublings) of each capturing clock crossing. The bisection st
 the cell must capture, and at the first
 supply from {floor.LOW_MV} mV up, in {floor.RAISE_MV} mV steps, at which the reference inverter chain settles. The
 corners of a cell at a temperature run from 1.80 V down in 0.10 V steps to its floor, and the floor itself is a
-corner. A corner under a cell's floor is outside the cell's range and has no rows.
+corner. A corner under a cell's floor is outside the cell's range and has no rows. Every supply that the floor jobs
+of run sw1 tried stored both values; at the slowest slew the delay is mostly the clock ramp's own (0.76 to 0.79
+times the slew), so the floor is the supply at which the grid's slowest slew grows past about 1.4 us (design
+review, finding C6).
 
 Every row carries the engine key of the run that made it ({', '.join(keys)} here). Rows of different keys at one
 corner, or in one trend, are refused."""

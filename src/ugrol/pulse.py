@@ -653,7 +653,9 @@ def _proof_verdict(trial, sense, vth, width_ps, ref_ps):
         return None, "the line is missing"
     if trial == "ABORTED":
         return None, "the transient stopped early (ABORTED)"
-    gap = 5e-6 * max(abs(width_ps), 1.0) + STIMULUS_PS
+    # the programmed and the measured width are both printed with six significant digits, so they may differ by one
+    # unit of the last digit (run sw1 at tt_025C_1v00: w=14499.3, wd=14499.4)
+    gap = 1e-5 * max(abs(width_ps), 1.0) + STIMULUS_PS
     if abs(trial["w"] - width_ps) > gap:
         return None, f"the deck tried {trial['w']:g} ps, not {width_ps:g} ps"
     if abs(trial["ld"]) > STIMULUS_PS or abs(trial["wd"] - width_ps) > gap:

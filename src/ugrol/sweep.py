@@ -481,8 +481,12 @@ def pending_rows(folder=DATASHEET):
             reason = " ".join(miss["reason"].split())
             if len(reason) > 400:
                 reason = reason[:400] + " ..."
-            name = f"open:datasheet:{miss['cell']}/{miss['corner']}/{miss['job']}/{miss['definition']}"
-            lines.append(f"{name}  left out of the datasheet (run {miss['run']}): {reason}")
+            # named as the libraries' tables are (open:table, open:table_pushout); a definition as a key's last
+            # part would read as a signoff goal (verify.gate_row)
+            kind = "datasheet_pushout" if miss["definition"] == "pushout" else "datasheet"
+            what = {"goal": "the goal value", "pushout": "the pushout value"}.get(miss["definition"], "both values")
+            name = f"open:{kind}:{miss['cell']}/{miss['corner']}/{miss['job']}"
+            lines.append(f"{name}  {what} left out of the datasheet (run {miss['run']}): {reason}")
     return lines
 
 

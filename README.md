@@ -89,6 +89,11 @@ skips a finished job only under the same key, and the writers refuse rows of dif
 one trend, naming the parts to run again. A sweep prints one line a finished job, as `ugrol characterise` does.
 `ugrol sweep --write` writes a run's rows again from its finished jobs, running nothing.
 
+Run sw1 made the committed datasheet: both cells at all seven temperatures, 101 corners, 2558 rows and 109 values
+left out, in 7.79 CPU-hours (74 min on seven cores). The floors run from 0.72 V (dfxtp_1) and 0.73 V (dfrtp_4) at
+0 C to 0.49 V and 0.51 V at 100 C. 89 of the 109 values left out lie near the floors and are 100 ns or more, which the
+decks' six significant digits print to 1 ps (`open:settings:0v70`); the other 20 miss proof 1, all at 0.73 V or lower.
+
 `ugrol datasheet` writes doc/datasheet.md (floors, every value, the trend findings and the cost) and `ugrol plots`
 writes doc/plots/ from the rows. `ugrol crosscheck` holds the committed rows at each sample corner against the
 sample tables' bilinear value at the datasheet point, within proof 2's bound, and with `--fresh DIR` holds rows

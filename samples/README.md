@@ -1,8 +1,10 @@
 # Committed Liberty samples
 
-Each Liberty file here is copied unchanged from the `lib/` folder of the run named below, and each `proofs.json`
-is that run's `proofs/CORNER.json`, the short report that `ugrol verify` wrote for the corner (proof 1 per
-library, proof 2 per table, min_pulse_width's proofs 1 and 2 per table, proof 4 per path, and the tables left out).
+Each Liberty file here is copied from the `lib/` folder of the run named below, and each `proofs.json` is that
+run's `proofs/CORNER.json`, the short report that `ugrol verify` wrote for the corner (proof 1 per library, proof 2
+per table, min_pulse_width's proofs 1 and 2 per table, proof 4 per path, and the tables left out). The two 1.80 V
+samples were changed once since, by `ugrol crosscheck --leave-out` (see "Tables left out by the datasheet
+cross-check" below); the others are unchanged.
 `runs/RUN/manifest.json` records the commit, the kit files and their sha256, ngspice-45, the kit's grid and the
 search settings. Netlists are the kit's layouts extracted by `signoff extract` (parasitics "c").
 
@@ -34,6 +36,35 @@ Three dfrtp_4 jobs at tt_100C_1v80 (setup_rising rise and fall, hold_rising rise
 again whole at commit 322fc65. Every table passes proof 2 and is written, except the pushout table of dfrtp_4's
 recovery_rising at both corners. It misses proof 2 by a few ps where its values cross zero, at the band's count of
 seven points an axis, and it stands on `signoff/pending` with its error.
+
+## Tables left out by the datasheet cross-check
+
+At each sample corner the datasheet row of a table, searched at the corner's datasheet point (both transitions at
+the reference inverter stage's slew, 48.31 ps at tt_025C_1v80 and 48.66 ps at tt_100C_1v80), must agree with the
+table's bilinear value there within proof 2's bound. Five hold_rising fall_constraint tables of the 1.80 V samples
+do not: the point lies in the first interval of both axes (10 to 132.5 ps and 10 to 255 ps), where the tables
+bend more than the band's seven points follow. The rows came from run swx, which searched the three sample corners
+at the same engine key as the sweep's run sw1. The same search at three grid points of dfxtp_1's tables gave the
+committed entries within 0.25 ps, so the gap is the tables' interpolation, not the search.
+
+    .venv/bin/ugrol crosscheck --committed ROWS --leave-out lo2
+    .venv/bin/ugrol rewrite --lib LIB      # each of the four changed libraries, to wrap the added comment
+
+This wrote each changed library again without the tables (`ugrol rewrite`'s leave-out, with the reason in the
+header comment), removed their proof 2 records and proof 1 counts from `proofs.json`, added them to its left-out
+list, and took proof 4 afresh on the four changed libraries (every path passes). The tables stand on
+`signoff/pending` with their errors:
+
+| corner | cell | library | error | proof 2's bound |
+|---|---|---|---:|---:|
+| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | goal | 3.30 ps | 3.13 ps |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | pushout | 2.24 ps | 2.00 ps |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | pushout | 2.57 ps | 2.00 ps |
+| tt_100C_1v80 | sky130_fd_sc_hd__dfrtp_4 | goal | 2.81 ps | 2.70 ps |
+| tt_100C_1v80 | sky130_fd_sc_hd__dfxtp_1 | pushout | 2.02 ps | 2.00 ps |
+
+samples/ci keeps dfxtp_1's pushout hold_rising fall_constraint, because it is the reference of the CI slice's
+rebuild, which writes every table that its own proofs pass.
 
 ## The near-threshold sample (run d4)
 
