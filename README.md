@@ -24,12 +24,11 @@ on the machine; each command makes `.venv` and installs the pinned packages on f
 with proofs 1, 2 and 4, the fixed 3 x 3 block of dfrtp_4's recovery_rising there with its proof 2 points (`ugrol
 block`), then proof 2 afresh on the last 3 x 3 block of every dfxtp_1 table of the tt_025C_0v90 sample), checks the
 committed samples' proof reports (`ugrol proofs`) and runs both signoff configurations. signoff's `[[rebuilt]]`
-compares the slice's two small libraries with samples/ci/. On a clean clone of 86bf904, the first with every
-constraint job measuring its noise first, it took 31 min 48 s on two cores (`taskset -c 0,1`, empty HOME) while other
-runs used the remaining cores: the tests were done at 10 min 37 s, the slice at 30 min 33 s and both signoff runs at
-31 min 48 s. A clean clone of df71546 took 24 min 34 s with no other run on the machine (tests 7 min 16 s, slice 16
-min 8 s, signoff 1 min 10 s). The tests now include tests/test_relaxed_pulse.py (137 to 161 s wall on two cores in its
-own runs).
+compares the slice's two small libraries with samples/ci/. The slice ends with dfxtp_1's datasheet rows at
+tt_025C_1v80 and tt_025C_0v90 searched afresh and cross-checked (`ugrol sweep --corner`, `ugrol crosscheck`, see The
+datasheet). On a clean clone of ed44d10, the first with the datasheet in the slice, it took 22 min 29 s on two
+cores (`taskset -c 0,1`, empty HOME) with no other run on the machine: the tests were done at 6 min 52 s, the slice
+at 21 min 35 s and both signoff runs at 22 min 29 s.
 
 `make main JOBS=4` runs four ngspice decks at once (one thread each). Results go to `runs/main/`:
 `lib/ugrol_sky130_fd_sc_hd__tt_025C_1v80.lib` (goal definition), `..._pushout.lib` (pushout definition),
@@ -268,8 +267,9 @@ each the slowest over the four states of CLK and D (decks/clear.sp).
 ## Layout
 
 The documents are in doc/: anchors.md (every constraint entry against the kit, with its run),
-constraint_search.md (how decks/constraint.sp searches, primes and restarts) and design_review.rst (each finding of
-the design review, its failing case and what shows it handled). bench/ holds the bench's worker, its README and
+constraint_search.md (how decks/constraint.sp searches, primes and restarts), datasheet.md and plots/ (generated from
+the rows in datasheet/) and design_review.rst (each finding of the design review, its failing case and what shows it
+handled). bench/ holds the bench's worker, its README and
 the committed figures of each landing.
 samples/README.md names the run behind the committed Liberty. `ugrol adopt` copies one cell's finished jobs at a
 corner from another run, and the Liberty's header names them; `ugrol rewrite` writes a library back through the
