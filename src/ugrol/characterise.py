@@ -31,16 +31,23 @@ def run_folder(run_id):
     return RUNS / run_id
 
 
-def timescale_job(kit, cell, corner, work):
-    """The relaxed clock-to-output delay at the corner: a window that doubles from the cell's 1.80 V delay."""
+def timescale_fields(kit, cell, corner, window, doublings):
+    """(edges, fields) of decks/timescale.sp: clock and data of the cell's first delay arc, the light load, the first
+    window and the count of doublings."""
     edges, fields = common_fields(kit, cell, corner)
     arc = cell.delays[0]
     data = cell.data_pin
+    fields |= {"related": arc.related_pin.lower(), "output": arc.pin.lower(), "data": data.lower(),
+               "load": light_load(kit, cell), "vth": edges.vth_share * corner.vdd, "window": window,
+               "doublings": doublings, "sides": side_sources(cell, (arc.related_pin, data), corner.vdd)}
+    return edges, fields
+
+
+def timescale_job(kit, cell, corner, work):
+    """The relaxed clock-to-output delay at the corner: a window that doubles from the cell's 1.80 V delay."""
     if not cell.delay_1v80 > 0:
         raise UgrolError(f"{cell.name}: the catalogue gives no 1.80 V delay to start the timescale search from")
-    fields |= {"related": arc.related_pin.lower(), "output": arc.pin.lower(), "data": data.lower(),
-               "load": light_load(kit, cell), "vth": edges.vth_share * corner.vdd, "window": cell.delay_1v80,
-               "doublings": DOUBLINGS, "sides": side_sources(cell, (arc.related_pin, data), corner.vdd)}
+    _, fields = timescale_fields(kit, cell, corner, cell.delay_1v80, DOUBLINGS)
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("timescale.sp", **fields), work, "timescale"))
     try:
         found = search.check_timescale(text, corner.vdd, cell.delay_1v80 * 1e12, DOUBLINGS)
@@ -797,6 +804,22 @@ def job_summary(folder, name):
     raise UgrolError(f"{path}: no summary for a job of kind {kind!r}")
 
 
+def run_reported(function, todo, jobs, progress):
+    """Run function(*args) for each args of todo, jobs at a time; each returns (name, summary, error text or None).
+    A line goes to progress as each ends. Returns {name: error text} of those that failed."""
+    errors = {}
+    if not todo:
+        return errors
+    for name, summary, error in Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(
+            delayed(function)(*args) for args in todo):
+        if error is None:
+            progress.finished(name, summary)
+        else:
+            progress.finished(name, "FAILED: " + (error.splitlines() or ["(no message)"])[0][:300])
+            errors[name] = error
+    return errors
+
+
 def _run(todo, jobs, progress):
     """Run the jobs, jobs at a time, with a line on progress as each ends; the error texts of those that failed."""
     def guarded(*args):
@@ -806,17 +829,7 @@ def _run(todo, jobs, progress):
         except UgrolError as error:
             return args[3], None, str(error)
 
-    errors = []
-    if not todo:
-        return errors
-    for name, summary, error in Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(
-            delayed(guarded)(*args) for args in todo):
-        if error is None:
-            progress.finished(name, summary)
-        else:
-            progress.finished(name, "FAILED: " + (error.splitlines() or ["(no message)"])[0][:300])
-            errors.append(f"{name}: {error}")
-    return errors
+    return [f"{name}: {error}" for name, error in run_reported(guarded, todo, jobs, progress).items()]
 
 
 def characterise(run_id, cell_names, corner_names, jobs=1, kit_name="sky130_fd_sc_hd", only=None, refine=False,

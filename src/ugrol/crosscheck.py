@@ -6,8 +6,9 @@ import json
 import math
 from pathlib import Path
 
-from . import UgrolError, grids, liberty, pulse, search, verify
+from . import UgrolError, grids, liberty, paths, pulse, search, verify
 from .corner import Corner
+from .sweep import read_rows
 
 CONSTRAINTS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
 
@@ -189,12 +190,10 @@ def sample_libraries(samples):
 
 def read_folder(folder):
     """Every row of the parts in a folder of rows (tt_TTTC.csv, the misses files aside); none fails."""
-    from .sweep import read_rows
-
-    paths = sorted(path for path in Path(folder).glob("tt_*C.csv"))
-    if not paths:
+    found = sorted(path for path in Path(folder).glob("tt_*C.csv"))
+    if not found:
         raise UgrolError(f"{folder}: no part of the datasheet (tt_TTTC.csv)")
-    return [row for path in paths for row in read_rows(path)]
+    return [row for path in found for row in read_rows(path)]
 
 
 def crosscheck(committed, samples, pending, fresh=None, leave_out_work=None):
@@ -265,9 +264,6 @@ def leave_out(sample, misses, work, jobs=1):
     record for each, drops their proof 2 records and proof 1 counts, and takes proof 4 afresh on every library that
     changed. misses: {(cell, corner, timing_type, edge, definition): cross-check record}. Returns the rows for
     signoff/pending."""
-    from .liberty import rewrite_library
-    from .paths import proof4
-
     sample = Path(sample)
     short_path = sample / "proofs.json"
     short = json.loads(short_path.read_text())
@@ -285,7 +281,7 @@ def leave_out(sample, misses, work, jobs=1):
                    f"ps at ({record['related_ps']:.4g} ps, {record['constrained_ps']:.4g} ps)"
                    for key, record in sorted(here.items())) + ").")
         tables = {t.name: t for t in verify.tables_of(lib, definition)}
-        rewrite_library(lib, drops, why)
+        liberty.rewrite_library(lib, drops, why)
         changed.append((lib, definition, name))
         for key, record in sorted(here.items()):
             cell, _, timing_type, edge, _ = key
@@ -309,7 +305,7 @@ def leave_out(sample, misses, work, jobs=1):
                         f"{_where(table.index_1, record['related_ps'] * 1e-12, table.index_2, record['constrained_ps'] * 1e-12)}"
                         f" ({len(table.index_1)} x {len(table.index_2)} points)")
     for lib, definition, name in changed:
-        record = proof4(lib, definition, work, jobs)
+        record = paths.proof4(lib, definition, work, jobs)
         short["proof4"] = [r for r in short["proof4"] if r["library"] != name] + [
             {"library": name, "definition": definition} | {key: path[key] for key in PROOF4_KEYS[2:]}
             | {"spice": {key: path["spice"][key] for key in ("setup_period_s", "hold_skew_s")}}

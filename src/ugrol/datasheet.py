@@ -314,23 +314,18 @@ def _check_cover(sheet):
                                  f"{part.name} again")
             corners = sweep.supplies(found.millivolts)
             expected = sheet_of(cell)
-            written, left_out = {}, {}
-            for row in part.rows:
-                if row.cell != cell:
-                    continue
-                if row.millivolts not in corners:
-                    raise UgrolError(f"{row.where}: {row.corner} is not a corner of {cell}'s range at "
+            for item, where in [(row, row.where) for row in part.rows] + [(miss, part.misses_path.name)
+                                                                            for miss in part.misses]:
+                if item.cell == cell and item.millivolts not in corners:
+                    raise UgrolError(f"{where}: {item.corner} is not a corner of {cell}'s range at "
                                      f"{part.temperature} C (floor {found.millivolts / 1000:.2f} V)")
+            written, left_out = {}, {}
+            for row in (row for row in part.rows if row.cell == cell):
                 identity = (row.millivolts, row.timing_type, row.pin, row.related_pin, row.edge, row.definition)
                 if identity in written:
                     raise UgrolError(f"{row.where}: a second row of {cell} {row.corner} {' '.join(identity[1:])}")
                 written[identity] = row
-            for miss in part.misses:
-                if miss.cell != cell:
-                    continue
-                if miss.millivolts not in corners:
-                    raise UgrolError(f"{part.misses_path.name}: {miss.corner} is not a corner of {cell}'s range at "
-                                     f"{part.temperature} C (floor {found.millivolts / 1000:.2f} V)")
+            for miss in (miss for miss in part.misses if miss.cell == cell):
                 left_out.setdefault(miss.millivolts, []).append(miss)
             for millivolts in corners:
                 for identity, (table, _, _) in expected.items():

@@ -2,7 +2,8 @@
 
 from . import UgrolError, grids, ngspice, search
 from .corner import Corner
-from .method import DOUBLINGS, common_fields, light_load, side_sources
+from .characterise import timescale_fields
+from .method import DOUBLINGS
 
 STEP_MV = 10  # the bisection stops at this bracket
 LOW_MV, HIGH_MV = 400, 900  # the bracket it starts from: no capture at the low end, capture at the high end
@@ -19,15 +20,10 @@ def capture(kit, cell, temp, millivolts, work):
     folder = work / corner.name
     slew = grids.stage_slew(kit, corner, folder)
     slowest = max(max(index) for index in grids.kit_grid(kit, cell)["constraint"]) * slew["ratio"]
-    edges, fields = common_fields(kit, cell, corner)
-    ramp = slowest * edges.rampk
     bound = cell.delay_1v80 * 2 ** DOUBLINGS
-    arc = cell.delays[0]
-    data = cell.data_pin
-    fields |= {"related": arc.related_pin.lower(), "output": arc.pin.lower(), "data": data.lower(),
-               "load": light_load(kit, cell), "vth": edges.vth_share * corner.vdd, "doublings": 0,
-               "sides": side_sources(cell, (arc.related_pin, data), corner.vdd), "quick": slowest,
-               "window": bound + ramp}
+    edges, fields = timescale_fields(kit, cell, corner, bound, 0)
+    ramp = slowest * edges.rampk
+    fields |= {"window": bound + ramp, "quick": slowest}
     text, cpu = ngspice.timed(lambda: ngspice.run(ngspice.fill("timescale.sp", **fields), folder, "capture"))
     record = {"vdd": corner.vdd, "corner": corner.name, "slowest_s": slowest, "ramp_s": ramp, "bound_s": bound,
               "ratio": slew["ratio"], "cpu_s": slew["cpu_s"] + cpu}

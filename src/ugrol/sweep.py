@@ -15,7 +15,7 @@ from pathlib import Path
 from joblib import Parallel, delayed
 
 from . import UgrolError, cells, grids, ngspice, netlist, pulse, search, verify
-from .characterise import Progress, _search, any_delay_job, run_folder, timescale_job
+from .characterise import Progress, _search, any_delay_job, run_folder, run_reported, timescale_job
 from .corner import Corner
 from .floor import floor_job
 from .kit import Kit
@@ -206,21 +206,6 @@ def arguments_name(kind, arguments):
     return kind
 
 
-def run_stage(todo, jobs, progress):
-    """Run the jobs [(folder, key, name, kind, cell, corner, arguments)], jobs at a time, printing a line as each
-    ends; returns {name: error} of those that failed."""
-    errors = {}
-    if not todo:
-        return errors
-    results = Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")(
-        delayed(run_job)(*args) for args in todo)
-    for name, summary, error in results:
-        progress.finished(name, summary if error is None else f"FAILED: {(error.splitlines() or ['(no message)'])[0][:300]}")
-        if error is not None:
-            errors[name] = error
-    return errors
-
-
 def sweep(run_id, temperatures, cell_names, jobs=1, out=print, corners=None, rows=DATASHEET):
     """Run every part (one temperature each) of the sweep for the cells into one run folder, then write each part's
     rows under the folder rows. Returns the paths written. A rerun skips every job finished under the same engine
@@ -251,7 +236,7 @@ def sweep(run_id, temperatures, cell_names, jobs=1, out=print, corners=None, row
                 todo.append((folder, key, name, "floor", cell.name, str(temperature), ()))
             floors[cell.name, temperature] = name
     progress.plan(len(todo))
-    errors = run_stage(todo, jobs, progress)
+    errors = run_reported(run_job, todo, jobs, progress)
 
     # datasheet points, then every table
     plan = [(cell, corner) for cell in chosen for corner in corners or []]
@@ -270,13 +255,13 @@ def sweep(run_id, temperatures, cell_names, jobs=1, out=print, corners=None, row
             if finished(folder, name, key) is None:
                 tables.append((folder, key, name, kind, cell.name, corner.name, arguments))
     progress.plan(len(todo) + len(tables))
-    errors |= run_stage(todo, jobs, progress)
+    errors |= run_reported(run_job, todo, jobs, progress)
     ready = [args for args in tables if finished(folder, f"{args[4]}.{args[5]}.point", key) is not None]
     if len(ready) < len(tables):
         progress.planned -= len(tables) - len(ready)
         out(f"{len(tables) - len(ready)} jobs not started, for want of their corner's datasheet point: "
             f"{progress.planned} planned now")
-    errors |= run_stage(ready, jobs, progress)
+    errors |= run_reported(run_job, ready, jobs, progress)
     written = [write_part(folder, run_id, temperature, key, rows) for temperature in temperatures]
     if not corners:
         written.append(write_floors(folder, run_id, key, rows))
