@@ -1,0 +1,59 @@
+"""The committed floors against a plain deck: each flop stores and captures at its floor, with the kit's own
+inverters on every pin and phases far longer than the capture needs, and not 10 mV under it."""
+
+import csv
+from pathlib import Path
+
+import pytest
+
+from plain_deck import run_plain
+from ugrol import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+# Listed misses, each a row of signoff/pending: the floors of run sw1 were set by the floor trial's slowest grid slew
+# and its 1.111 us bound, not by the cell
+LISTED = {("sky130_fd_sc_hd__dfxtp_1", 25, 0.50)}
+INSTANCES = {
+    "sky130_fd_sc_hd__dfxtp_1": "xdut clk d vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfxtp_1",
+    "sky130_fd_sc_hd__dfrtp_4": "xdut clk d reset_b vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfrtp_4",
+}
+
+
+def captures(cell, vdd, temp, phase, folder):
+    """(stored and captured both values, the levels): Q within 10 % of the supply of its rail at the end of the
+    clear (dfrtp_4 only), after capturing 1, after capturing 0 and at the end."""
+    ramp = max(100e-12, phase * 1e-5)
+    times = {"t1": 1, "t2": 2, "t3": 3, "t4": 4, "t5": 5, "t6": 6, "t25": 2.5, "t45": 4.5}
+    fields = {name: f"{k * phase:.10g}" for name, k in times.items()}
+    fields |= {f"{name}r": f"{k * phase + ramp:.10g}" for name, k in times.items()}
+    fields |= {"t7": f"{7 * phase:.10g}", "t7e": f"{7 * phase * 0.99999:.10g}", "step": f"{phase / 50:.10g}"}
+    found = run_plain("capture_plain.sp", folder, netlist.netlist(cell)[0], cell=cell, vdd=vdd, temp=temp,
+                      phase=f"{phase:g}", inverter=netlist.netlist("sky130_fd_sc_hd__inv_2")[0],
+                      dut=INSTANCES[cell], **fields)
+    low, high = 0.1 * vdd, 0.9 * vdd
+    ok = found["q_one"] > high and found["q_zero"] < low and found["q_end"] > high
+    if cell.endswith("dfrtp_4"):
+        ok = ok and found["q_clear"] < low
+    return ok, found
+
+
+def committed_floor(cell, temperature):
+    with open(ROOT / "datasheet" / "floors.csv", newline="") as stream:
+        rows = [row for row in csv.DictReader(line for line in stream if not line.startswith("#"))
+                if row["cell"] == cell and float(row["temperature_C"]) == temperature]
+    assert len(rows) == 1, f"datasheet/floors.csv holds {len(rows)} rows of {cell} at {temperature} C"
+    return float(rows[0]["floor_V"])
+
+
+def test_dfxtp_1_captures_at_0v50_inside_its_range(tmp_path):
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    ok, levels = captures(cell, 0.50, 25, 20e-6, tmp_path)
+    assert ok, f"{cell} does not capture at tt_025C_0v50 with 20 us phases: {levels}"
+    floor = committed_floor(cell, 25)
+    text = (f"{cell} stores and captures at 0.50 V, 25 C (with 20 us phases), but datasheet/floors.csv puts its "
+            f"floor at {floor:.2f} V")
+    if (cell, 25, 0.50) in LISTED:
+        assert floor > 0.50, f"{cell}'s floor at 25 C is {floor:.2f} V now; take it off LISTED and signoff/pending"
+        print(f"listed miss: {text}")
+    else:
+        assert floor <= 0.50, text
