@@ -2,7 +2,7 @@
 * A ramp of ${ramp} s (0 to 100 %) drives stage 1. Each stage output carries the next stage's input and
 * ${load} F, so stage 3's output edges are the slews of ordinary logic. The deck runs at ${vref} V and at
 * ${vdd} V, one transient window at a time: the window doubles until stage 3 settles within ${settle} of
-* its rail after each edge, at most ${doublings} doublings.
+* the supply of its static level after each edge, at most ${doublings} doublings.
 * Generated from decks/reference_slew.sp by ugrol.grids; values are in seconds, farads and volts.
 
 * ---- circuit
@@ -43,6 +43,26 @@ while s lt length(supplies)
   alter vpb = $&v
   let vlo = lower * v
   let vhi = upper * v
+  * ---- stage 3's static levels with a low and with a high input: near threshold leakage holds them off the rails
+  let pwa = vector(10) * 0
+  alter @vin[pwl] = pwa
+  op
+  let x = v(n3)
+  set s_high = "$&x"
+  destroy all
+  let pwa = vector(10) * 0 + v
+  let pwa[0] = 0
+  let pwa[2] = 1
+  let pwa[4] = 2
+  let pwa[6] = 3
+  let pwa[8] = 4
+  alter @vin[pwl] = pwa
+  op
+  let x = v(n3)
+  set s_low = "$&x"
+  destroy all
+  let q_high = $s_high
+  let q_low = $s_low
   let w = ${window}
   let k = 0
   let settled = 0
@@ -78,7 +98,7 @@ while s lt length(supplies)
     meas tran m_r20 when v(n3)=$&vlo rise=1 td=m_t2
     meas tran m_r80 when v(n3)=$&vhi rise=1 td=m_t2
     let m_ok = m_end ge tstop * 0.9999
-    let m_settled = (abs(m_low) le settle * v) & (abs(m_high - v) le settle * v)
+    let m_settled = (abs(m_low - q_low) le settle * v) & (abs(m_high - q_high) le settle * v)
     set s_ok = "$&m_ok"
     set s_settled = "$&m_settled"
     set s_rise = ABSENT

@@ -100,12 +100,12 @@ report.
      - A floor found at one generous offset with slow edges. The 3 x 3 searches, verify.py's trials
        and signoff's ramp differ and drop the cell from its own last corner.
      - medium
-     - Fixed. The floor is no grid point: ``ugrol floor`` bisects on VDD to 10 mV at the slowest slew of
-       the cell's starting grid, and the sweep's corners are 1.80 V down in 0.10 V steps to it and the
+     - Fixed. The floor is no grid point: ``ugrol floor`` bisects on VDD to 10 mV with kit inverter
+       edges on every input, and the sweep's corners are 1.80 V down in 0.10 V steps to it and the
        floor itself. Every datasheet value there passes proof 1 in its own deck or is left out and
        listed, and a failed job never moves the floor (R2-2).
      - ``tests/test_floor.py`` (the bisection at its 10 mV limit) and ``tests/test_sweep.py`` (a failed
-       job above the floor is listed and the floor stays). Run sw1, datasheet/floors.csv.
+       job above the floor is listed and the floor stays). Run sw2, datasheet/floors.csv.
    * - L4b, B5
      - The mismatch-dropped fault cannot fail a check.
      - The 200-sample reference run and the ring's transistor Monte Carlo share one deck template,
@@ -275,22 +275,11 @@ report.
        ``.ci/run``) fails on a pending row that names a proof, a goal or the reference check.
      - ``tests/test_proofs.py::test_gate_rows`` and ``test_a_gate_on_pending_fails``.
    * - C6
-     - The floor has no bound, so it is not defined.
-     - With 20 us clock phases dfxtp_1 at 25 C stores both values down to 0.45 V (CLK to Q 12 to
-       14 us). A floor set by "still captures" alone moves with the simulated window and drags the
-       sweep to 0.45 V.
+     - The floor followed the trial's slow ramp and 1.111 us bound, not the cell.
+     - dfxtp_1 captures at 0.50 V, 25 C, under its 0.66 V floor.
      - high
-     - Fixed. A supply captures when, with clock and data ramps of the slowest grid slew there, the
-       output stores 0, captures 1 and captures 0, crosses output_threshold_pct within 4096 times the
-       cell's 1.80 V, 25 C delay of each clock crossing (``DOUBLINGS`` from ``delay_1v80``), and lies
-       within 10 % of its rail before the next clock ramp. Each phase of the trial is one whole ramp
-       plus that bound, because at the floor the slowest slew is some us, longer than the bound itself.
-       Every supply tried from 0.40 V up stores both values, so the floor is where the delay, which there
-       is mostly the clock ramp's own (0.76 to 0.79 times the slew), reaches the bound: dfxtp_1's floor job
-       at 25 C measured 2711 ns of CLK to Q at a 3450 ns slew at 0.60 V and 960 ns at a 1254 ns slew at
-       0.66 V, its floor (run sw1).
-     - ``tests/test_timescale.py::test_never_settling_window_fails_the_job`` for the count;
-       ``tests/test_floor.py`` for the capture judge just under and over the bound.
+     - Fixed: kit inverter edges, phases doubled until capture holds 128 times longer.
+     - ``tests/test_floor_range.py``
    * - S1
      - The stimulus of the first landing was not relaxed.
      - At tt_025C_1v80 the dfxtp_1 hold_rising rise_constraint at (10 ps, 10 ps) was -27.21 ps in the
@@ -320,7 +309,7 @@ report.
      - high
      - Fixed by a measured timescale. A timescale job per cell and corner (``decks/timescale.sp``)
        finds the relaxed clock-to-output delay with a window that doubles from the cell's 1.80 V,
-       25 C delay until the output settles, at most 12 doublings. Every window, phase and sweep span
+       25 C delay until the output settles, at most 34 doublings. Every window, phase and sweep span
        follows from it.
      - ``tests/test_timescale.py::test_never_settling_window_fails_the_job`` and
        ``::test_settling_on_the_last_doubling_passes``, and run r2 at tt_025C_0v90.

@@ -10,9 +10,6 @@ from plain_deck import run_plain
 from ugrol import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-# Listed misses, each a row of signoff/pending: the floors of run sw1 were set by the floor trial's slowest grid slew
-# and its 1.111 us bound, not by the cell
-LISTED = {("sky130_fd_sc_hd__dfxtp_1", 25, 0.50)}
 INSTANCES = {
     "sky130_fd_sc_hd__dfxtp_1": "xdut clk d vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfxtp_1",
     "sky130_fd_sc_hd__dfrtp_4": "xdut clk d reset_b vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfrtp_4",
@@ -50,10 +47,19 @@ def test_dfxtp_1_captures_at_0v50_inside_its_range(tmp_path):
     ok, levels = captures(cell, 0.50, 25, 20e-6, tmp_path)
     assert ok, f"{cell} does not capture at tt_025C_0v50 with 20 us phases: {levels}"
     floor = committed_floor(cell, 25)
-    text = (f"{cell} stores and captures at 0.50 V, 25 C (with 20 us phases), but datasheet/floors.csv puts its "
-            f"floor at {floor:.2f} V")
-    if (cell, 25, 0.50) in LISTED:
-        assert floor > 0.50, f"{cell}'s floor at 25 C is {floor:.2f} V now; take it off LISTED and signoff/pending"
-        print(f"listed miss: {text}")
-    else:
-        assert floor <= 0.50, text
+    assert floor <= 0.50, (f"{cell} stores and captures at 0.50 V, 25 C (with 20 us phases), but "
+                           f"datasheet/floors.csv puts its floor at {floor:.2f} V")
+
+
+# At the floors the capture needs phases of about 0.6 ms (100 C) to 4.5 ms (25 C) and must hold up to 128 times that
+# (run sw2). The plain deck gives the floor 50 ms phases, inside that span at both temperatures, and the supply 10 mV
+# under it 2 s phases, past it.
+@pytest.mark.parametrize("cell", sorted(INSTANCES))
+@pytest.mark.parametrize("temperature", [25, 100])
+def test_each_floor_captures_and_the_supply_under_it_does_not(tmp_path, cell, temperature):
+    floor = committed_floor(cell, temperature)
+    ok, levels = captures(cell, floor, temperature, 0.05, tmp_path / "floor")
+    assert ok, f"{cell} does not capture at its {temperature} C floor, {floor:.2f} V, with 50 ms phases: {levels}"
+    under = round(floor - 0.01, 2)
+    ok, levels = captures(cell, under, temperature, 2.0, tmp_path / "under")
+    assert not ok, f"{cell} captures at {under:.2f} V, 10 mV under its {temperature} C floor, with 2 s phases: {levels}"

@@ -146,12 +146,17 @@ def test_grid_at_0v90_against_trig_targ(kit, tmp_path):
     assert found["cpu_s"] > 0
 
     assert abs(second["v_low"]) < 0.009 and abs(second["v_high"] - 0.9) < 0.009, second
-    rise, fall = found["slews"]["0.9"]
-    where = (f"stage 3 at 0.90 V: ugrol rise {rise * 1e12:.2f} ps fall {fall * 1e12:.2f} ps, plain deck "
-             f"rise {second['rise_transition'] * 1e12:.2f} ps fall {second['fall_transition'] * 1e12:.2f} ps")
+    slews_agree(found["slews"]["0.9"], second, "0.90 V")
+
+
+def slews_agree(slews, second, supply):
+    """ugrol's stage 3 slews within 1 % of the plain deck's, whose rise and fall lie far enough apart that swapped
+    edges fall outside that band."""
+    rise, fall = slews
+    where = (f"stage 3 at {supply}: ugrol rise {rise * 1e12:.6g} ps fall {fall * 1e12:.6g} ps, plain deck "
+             f"rise {second['rise_transition'] * 1e12:.6g} ps fall {second['fall_transition'] * 1e12:.6g} ps")
     assert rise == pytest.approx(second["rise_transition"], rel=0.01), where
     assert fall == pytest.approx(second["fall_transition"], rel=0.01), where
-    # rise and fall lie far apart here, so swapped edges fall outside the 1 % band
     assert abs(second["rise_transition"] / second["fall_transition"] - 1) > 0.02, where
 
 
@@ -162,3 +167,16 @@ def test_window_one_doubling_short_fails(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(grids, "DOUBLINGS", needed - 1)
     with pytest.raises(UgrolError, match="did not settle"):
         grids.grid_job(kit, cells.cell(CELL), Corner.parse("tt_025C_0v90"), tmp_path / "ugrol")
+
+
+@pytest.mark.ngspice
+def test_stage_slew_near_threshold_against_trig_targ(kit, tmp_path):
+    # at 0.26 V leakage holds stage 3's high level more than 1 % under the rail, so the chain settles to its static
+    # levels, not to the rails
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        plain = pool.submit(run_inverter_deck, "reference_slew_second_0v26.sp", tmp_path / "plain")
+        found = grids.stage_slew(kit, Corner.parse("tt_025C_0v26"), tmp_path / "ugrol")
+        second = plain.result()
+
+    assert second["v_high"] < 0.99 * 0.26 and abs(second["v_low"]) < 0.0026, second
+    slews_agree(found["slews"]["0.26"], second, "0.26 V")

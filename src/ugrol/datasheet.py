@@ -558,18 +558,17 @@ clock edge, and the pushout value the boundary at which CLK to Q stays within {1
 reference delay, the search's own relaxed CLK to Q. On removal_rising the output holds its cleared value instead,
 so those rows carry no CLK to Q.
 
-A cell's floor at a temperature is the lowest supply on a {floor.STEP_MV} mV grid at which it still captures,
-found by bisection on VDD. Each trial drives clock and data at the slowest slew of the cell's starting grid. The
-cell captures when its output stores 0, captures 1 and captures 0, settles within 10 % of its rail before each
-next clock ramp, and crosses the output threshold within {2 ** DOUBLINGS} times its 1.80 V, 25 C clock-to-output
-delay ({DOUBLINGS} doublings) of each capturing clock crossing. The bisection starts at {floor.HIGH_MV} mV, where
-the cell must capture, and at the first
-supply from {floor.LOW_MV} mV up, in {floor.RAISE_MV} mV steps, at which the reference inverter chain settles. The
-corners of a cell at a temperature run from 1.80 V down in 0.10 V steps to its floor, and the floor itself is a
-corner. A corner under a cell's floor is outside the cell's range and has no rows. Every supply that the floor jobs
-of run sw1 tried stored both values; at the slowest slew the delay is mostly the clock ramp's own (0.76 to 0.79
-times the slew), so the floor is the supply at which the grid's slowest slew grows past about 1.4 us (design
-review, finding C6).
+A cell's floor at a temperature is the lowest supply on a {floor.STEP_MV} mV grid at which it still stores and
+captures, found by bisection on VDD between {floor.LOW_MV} and {floor.HIGH_MV} mV. Each trial drives the clock, the
+data and the clear (where the cell has one) through two {floor.DRIVER} on the same supply and loads the output with
+one more, so the cell sees the edges and the load of the kit's own logic there. The trial clears the cell where it
+can, then captures 1, 0 and 1, and the output must lie within {floor.SETTLE * 100:g} % of the supply of its rail at
+the end of every phase. The phases start at the cell's 1.80 V, 25 C clock-to-output delay and double, at most
+{DOUBLINGS} times, until one length settles and so does every length up to {2 ** floor.CONFIRM} times it. We ask
+for that run because near the floor some supplies capture with short phases and lose the value with long ones. No
+bound is set on the clock-to-output delay, so a floor corner's delays reach milliseconds. The corners of a cell at
+a temperature run from 1.80 V down in 0.10 V steps to its floor, and the floor itself is a corner. A corner under a
+cell's floor is outside the cell's range and has no rows.
 
 Every row carries the engine key of the run that made it ({', '.join(keys)} here). Rows of different keys at one
 corner, or in one trend, are refused."""

@@ -33,7 +33,7 @@ DEFINITIONS = ("goal", "pushout")
 # hold data holds the captured value; the high phase in reference delays, the others in windows (reference delay
 # plus both ramps). Hold data moves within the low phase even when kd is doubled, so kl stays above 2 x kd.
 PHASES = {"ks": 1.0, "kh": 64.0, "kl": 20.0, "kd": 8.0}
-DOUBLINGS = 12  # timescale search: windows from the cell's 1.80 V, 25 C delay up to 4096 times it
+DOUBLINGS = 34  # timescale and capture searches: windows from the cell's 1.80 V, 25 C delay up to 2^34 times it
 KPER = 8.0  # delay deck: first clock period in timescales, beside both ramps
 SETTLE_SHARE = 1e-3  # delay deck: the output within 0.1 % of the supply of its rail before the next edge
 SETTLE_DOUBLINGS = 6  # delay deck: doublings of the clock period allowed to get there

@@ -47,12 +47,15 @@ max_capacitance tell OpenSTA where the tables end, and the datasheet's anchors r
 
 The header (units, thresholds, slew_derate_from_library, the driver waveform) always comes from the kit's
 tt_025C_1v80 file, and nom_voltage, nom_temperature, voltage_map and operating_conditions from the corner.
-Two jobs run first for each cell and corner. The grid job keeps the kit's index values at 1.80 V and, below
-it, scales every transition index by the slew of a sky130_fd_sc_hd__inv_2 chain there over its slew at
-1.80 V (decks/reference_slew.sp). The timescale job finds the relaxed clock-to-output delay with a window that
-starts at the cell's 1.80 V delay and doubles until the output settles, at most 12 times
-(decks/timescale.sp). Every window, priming phase and sweep span of the other decks follows from that delay,
-so a cell that does not settle within the count fails its jobs with the sweep of windows printed.
+Two jobs run first for each cell and corner. The grid job keeps the kit's index values at 1.80 V and, below it,
+scales every transition index by the slew of a sky130_fd_sc_hd__inv_2 chain there over its slew at 1.80 V
+(decks/reference_slew.sp). Its window doubles, at most 34 times, until stage 3 lies within 1 % of the supply of its
+static level after each edge (an operating point with the input low and one with it high), because near threshold
+leakage holds that level off the rail: at tt_025C_0v26 the high level is 7.3 mV (2.8 %) under it (the plain deck of
+tests/test_grids.py). The timescale job finds the relaxed clock-to-output delay with a window that starts at the
+cell's 1.80 V delay and doubles until the output settles, at most 34 times (decks/timescale.sp). Every window,
+priming phase and sweep span of the other decks follows from that delay, so a cell that does not settle within the
+count fails its jobs with the sweep of windows printed.
 
 ## The datasheet
 
@@ -62,13 +65,16 @@ The datasheet is one searched point a table at every corner of the sweep: 0, 20,
     .venv/bin/ugrol sweep --run R --temperature 25 -j 8      # every built cell; all seven parts without --temperature
     .venv/bin/ugrol floor --run R --cell dfxtp_1 --temperature 25
 
-A part first finds each cell's floor (`src/ugrol/floor.py`). A supply captures when, with clock and data ramps of
-the slowest slew of the cell's starting grid there, Q stores 0, captures 1 and captures 0, crosses
-output_threshold_pct within 4096 times the cell's 1.80 V, 25 C delay of each clock crossing (the timescale
-search's 12 doublings), and lies within 10 % of its rail before the next clock ramp. Each phase of that trial is
-one whole ramp plus the bound. The floor is the lowest supply that captures, by bisection on VDD to 10 mV from a
-bracket of 0.40 to 0.90 V. Its low end moves up in 50 mV steps while the reference inverter chain itself does
-not settle there. No other job touches the floor, so a job that fails above it is a listed miss.
+A part first finds each cell's floor (`src/ugrol/floor.py`, decks/capture.sp): the lowest supply on a 10 mV grid
+at which the cell still stores and captures, by bisection on VDD between 0.05 and 0.90 V. Clock, data and the
+clear (where the cell has one) are each driven through two sky130_fd_sc_hd__inv_2 on the same supply, and Q
+drives one more, so the cell sees the edges and the load of the kit's own logic there. The trial clears the cell
+where it can, then captures 1, 0 and 1, and Q must lie within 10 % of the supply of its rail at the end of every
+phase. The phases start at the cell's 1.80 V, 25 C delay and double, at most 34 times, until one length settles
+and so does every length up to 128 times it, because near the floor some supplies capture with short phases and
+lose the value with long ones. No bound is set on CLK to Q, and the timescale search and the reference inverter
+chain may double as often, so that every job reaches down to the floor. No other job touches the floor, so a job
+that fails above it is a listed miss.
 
 At each corner the point job measures the datasheet point: related_pin_transition and
 constrained_pin_transition both equal to the reference inverter stage's slew there (the mean of its rising and
@@ -88,10 +94,14 @@ skips a finished job only under the same key, and the writers refuse rows of dif
 one trend, naming the parts to run again. A sweep prints one line a finished job, as `ugrol characterise` does.
 `ugrol sweep --write` writes a run's rows again from its finished jobs, running nothing.
 
-Run sw1 made the committed datasheet: both cells at all seven temperatures, 101 corners, 2558 rows and 109 values
-left out, in 7.79 CPU-hours (74 min on seven cores). The floors run from 0.72 V (dfxtp_1) and 0.73 V (dfrtp_4) at
-0 C to 0.49 V and 0.51 V at 100 C. 89 of the 109 values left out lie near the floors and are 100 ns or more, which the
-decks' six significant digits print to 1 ps (`open:settings:0v70`); the other 20 miss proof 1, all at 0.73 V or lower.
+Run sw2 made the committed datasheet: both cells at all seven temperatures, 241 cell corners, 2567 rows and 560
+values left out, in 9.56 CPU-hours (100 min on seven cores). The floors run from 0.36 V (dfxtp_1) and 0.37 V
+(dfrtp_4) at 0 C down to 0.13 V and 0.16 V at 80 and 100 C. Near them the cells still work, but the values do not
+fit the method: 372 of the 560 are 100 ns or more, which the decks' six significant digits print coarser than the
+search tolerance (`open:spec:print`), 131 miss proof 1, and 57 jobs at 0.50 V or lower did not finish (ngspice's
+time step too small in 25, a CLK to Q deck whose output does not settle within its doublings of the clock period in
+19, a coarse sweep without one change in 10, a relaxed trial that does not capture in 3). All but 94 of the 560 lie
+under 0.60 V, and no row lies under 0.30 V.
 
 `ugrol datasheet` writes doc/datasheet.md (floors, every value, the trend findings and the cost) and `ugrol plots`
 writes doc/plots/ from the rows. `ugrol crosscheck` holds the committed rows at each sample corner against the
