@@ -15,7 +15,7 @@ VREF = 1.8  # V, the supply of the kit's own indices
 LOAD = 5e-15  # F on every stage output, besides the next stage's input
 RAMP = 100e-12  # s, 0 to 100 % ramp into stage 1
 WINDOW = 100e-12  # s, first window between the input edges
-DOUBLINGS = 34  # of the window, at most (tt_025C_0v60 took 13 in run n060)
+DOUBLINGS = 34  # of the window, at most (tt_025C_0v27 took 25 in run sw2)
 SETTLE = 0.01  # share of the supply left to the rail at the end of each window
 STEPS = 1000  # time steps a window, at least
 _SLEW = re.compile(rf"SLEW vdd=({search.NUMBER}) rise=({search.NUMBER}|ABSENT|absent) "
