@@ -1,15 +1,11 @@
 """The committed floors against a plain deck: each flop stores and captures at its floor, with the kit's own
 inverters on every pin and phases far longer than the capture needs, and not 10 mV under it."""
 
-import csv
-from pathlib import Path
-
 import pytest
 
 from plain_deck import run_plain
-from ugrol import netlist
+from ugrol import datasheet, netlist
 
-ROOT = Path(__file__).resolve().parents[1]
 INSTANCES = {
     "sky130_fd_sc_hd__dfxtp_1": "xdut clk d vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfxtp_1",
     "sky130_fd_sc_hd__dfrtp_4": "xdut clk d reset_b vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfrtp_4",
@@ -35,11 +31,7 @@ def captures(cell, vdd, temp, phase, folder):
 
 
 def committed_floor(cell, temperature):
-    with open(ROOT / "datasheet" / "floors.csv", newline="") as stream:
-        rows = [row for row in csv.DictReader(line for line in stream if not line.startswith("#"))
-                if row["cell"] == cell and float(row["temperature_C"]) == temperature]
-    assert len(rows) == 1, f"datasheet/floors.csv holds {len(rows)} rows of {cell} at {temperature} C"
-    return float(rows[0]["floor_V"])
+    return datasheet.read_parts().floors[cell, temperature].millivolts / 1000
 
 
 def test_dfxtp_1_captures_at_0v50_inside_its_range(tmp_path):
